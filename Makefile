@@ -1,0 +1,90 @@
+# widedrive: `make` builds the library, `make check` tests and signs it off.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+PY := /usr/bin/python3
+JOBS := $(shell nproc)
+
+BUILD := build/cmake
+WIDEDRIVE := $(BUILD)/widedrive
+CONFIG := signoff/widedrive.toml
+CELLS := widedrive__inv_8
+TIMES := build/ci_time.tsv
+STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
+
+# Debian packages the project needs; the EDA tools come with the machine
+APT_PACKAGES := cmake g++ make libtomlplusplus-dev libgtest-dev python3-pytest python3-numpy
+TOOLS := signoff magic netgen klayout ngspice
+
+.PHONY: all deps generator views fresh unit check-py extract check-strap signoff pending check
+
+all: views
+
+deps:
+	@missing=""; \
+	for package in $(APT_PACKAGES); do \
+	  dpkg-query -W -f='$${Status}' $$package 2>/dev/null | grep -q 'ok installed' || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
+	    echo "installing$$missing"; \
+	    apt-get update -qq; \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing >/dev/null; \
+	  else \
+	    echo "missing Debian packages:$$missing (apt-get install them as root)"; exit 1; \
+	  fi; \
+	fi
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool (README.md lists what the machine must have)"; exit 1; }; \
+	done
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
+
+# A cache made in another folder (a copy of the project) is thrown away.
+generator: deps
+	@if [ -f $(BUILD)/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(BUILD)/CMakeCache.txt; then \
+	  rm -rf $(BUILD); \
+	fi
+	@[ -f $(BUILD)/Makefile ] || cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake --build $(BUILD) -j $(JOBS)
+
+# committed views
+views: generator
+	$(WIDEDRIVE) build
+
+# views that the rebuilt check holds the committed ones to, and the GDS
+fresh: generator
+	$(WIDEDRIVE) build --views build/views
+
+unit: generator
+	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
+
+check-py:
+	$(PY) -m pytest -q tests/checks
+
+extract: fresh
+	signoff extract $(CONFIG) $(CELLS)
+
+# design review R1: the output's two rows are joined across the VPWR rail
+check-strap:
+	$(PY) tools/strap_resistance.py build/extracted/widedrive__inv_8.spice --net Y --rail VGND --max-ohm 300
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+check: deps
+	@mkdir -p build; rm -f $(TIMES)
+	$(call STAGE,generator) $(MAKE) --no-print-directory generator
+	$(call STAGE,unit) $(MAKE) --no-print-directory unit
+	$(call STAGE,check-py) $(MAKE) --no-print-directory check-py
+	$(call STAGE,extract) $(MAKE) --no-print-directory extract
+	$(call STAGE,check-strap) $(MAKE) --no-print-directory check-strap
+	$(call STAGE,signoff) $(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
+	@$(PY) tools/ci_time_report.py $(TIMES) --print

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The design review of the plan raised eleven findings, R1 to R11. Each is kept here with the case that fails, the fix taken into the design, and the test or run that covers it. A row whose test comes with a later part of the library says so, and that part is on the pending list until it is built.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The output halves in the two rows cannot be joined across the middle rail. VPWR is full width on met1 and li1, so a strap there shorts Y to VPWR. Without a strap the halves meet only through the pfet drain diffusion, about 320 ohm per strip at 197 ohm/sq, and LVS cannot see that.
+     - The li1 under VPWR is cut where the output crosses, and the output runs on li1 under the met1 rail. The pfet sources reach met1 through mcons on their own li1 pieces.
+     - LVS of widedrive__inv_8 in ``signoff run signoff/widedrive.toml``, which cannot see this fault, and the project's own check ``tools/strap_resistance.py``, run by ``make check`` on build/extracted/widedrive__inv_8.spice. It takes the nfets of each row by the VGND rail they reach, joins each row's drains, and requires the resistance between the two rows to stay below 300 ohm. The bound is argued in tests/checks/test_strap_resistance.py: the layout gives 164 ohm, and the same layout with the li1 crossing cut gives 601 ohm. That cut layout is also the fault ``output_crossing_cut`` of the sign-off, which must make the check fail. The finding names clkbuf_16, which comes later, so inv_8 stands in for now and the run on clkbuf_16 is pending.
+   * - R2
+     - high
+     - CI cannot end within 60 minutes. Characterisation in decks of 49 instances costs at least 113 CPU-minutes, and TSPC bisections at 96 cycles, run once by make and again by signoff, cost about 140.
+     - Characterisation runs seven transients of seven instances per cell and corner. The benches run only inside signoff, with 48 cycles. The budget is counted in CPU-minutes and restated from the first CI run. Case C4 below cuts the benches further.
+     - reports/ci_time.md from a real CI run, with CPU and wall minutes per stage. Pending until the first whole CI run.
+   * - R3
+     - high
+     - The glitch measured while shifting at half of fmax rides on the ringing of the supply loop (near 1 GHz, Q above 100, 40 ns decay). One buffer gave 125, 301 and 954 mV at 1.5, 1.2 and 1.1 GHz against a bound of 180 mV, and sources tied to the outer ground drove a 539 mV common-mode ring.
+     - The eq. (8) glitch is measured on one edge from a settled supply, with the register in a stated state. Continuous shifting is a separate figure at a fixed 500 MHz, printed with f0 and Q. Every source is referenced to the inner rails. Case C2 below moves f0 to 750 MHz.
+     - The TSPC bench's glitch_edge and glitch_run rows at every corner. The bench is not built yet, so these rows are pending.
+   * - R4
+     - high
+     - lvtn bands that reach the top and bottom cell edges touch at one corner point when two of our cells sit diagonally, which breaks lvtn.1a and lvtn.2. No tap or fill cell draws lvtn to close the gap.
+     - lvtn stops 0.19 um short of the outer rail centres (y = 0.19 to 1.015 and 4.425 to 5.25). nfet gates stay 0.18 um inside it, so wn is 0.42 to about 0.47 um.
+     - The generator unit test ``TemplateTest.LvtnBands`` (tests/unit/test_template.cpp), run on every built cell. The routed block's DRC comes with the block and is pending.
+   * - R5
+     - medium
+     - slope_ratio could never fail. With fmax found through the same buffer, each edge must finish within half a period, so the ratio stays at or below 0.15.
+     - fmax_ideal_mhz is found on the register alone with an ideal 25 ps clock, searched up to 20 GHz, and slope_ratio is taken against it.
+     - A bench case just past the limit, a slowed clock edge that gives a ratio above 1, which must fail the row. Not built yet, pending with the bench.
+   * - R6
+     - medium
+     - trend_ok followed the supply collapse instead of the series resistance. At 750 MHz the 0 ohm case had the slowest measured edge and the largest glitch, and at 100 MHz two rise times tied.
+     - Rise time and glitch come from the same settled edge. The series resistances are chosen so that each ideal rise time is at least 1.5 times the last. trend_ok also fails where the order of the rise times differs from that of the resistances.
+     - The trend_ok rows at every corner, and a unit test of the trend rule with unequal values in both orders. Not built yet, pending with the bench.
+   * - R7
+     - medium
+     - With Cd set from an estimated Cs, a 30% error in the estimate alone decides the margin (237 mV against 145 mV for a true eq. (8) case).
+     - Cs is the charge drawn on one edge, from a second simulation, and it sets the bound. The estimate from node capacitances is only a cross-check within a factor of 1.5. Since case C2, Cd is set by the resonance and Cs also enters the check Cd >= 4 Cs.
+     - The bench's cs_ff against cs_nodes_ff at every corner, and a unit test just past the factor. Not built yet, pending with the bench.
+   * - R8
+     - medium
+     - The widest cells cannot be placed. OpenROAD puts a tap every 13.8 um along a row pair, and 31-site and 32-site double-height cells failed detailed placement with DPL-0036. clkbuf_24 at the density of clkbuf_16 would need 32 sites.
+     - The greatest cell width is 29 sites, in the template and in every sizing candidate.
+     - The generator unit test ``BadInput.ThirtySitesRefused`` (tests/unit/test_bad_input.cpp). The routed block with every cell comes later and is pending.
+   * - R9
+     - medium
+     - The block cannot come first if its RTL names all eleven cells. Before the seven non-central cells exist it cannot link, so the routed check fails and the central cells cannot gate CI alone.
+     - The register bank's RTL is written from the configured cell list. With the central cells only, clkbuf_16 and clkinv_16 carry the clock and buf_8 and inv_8 the enables.
+     - The routed check on the first block. Not built yet, pending.
+   * - R10
+     - medium
+     - A 16-finger clkbuf_16 whose fingers each hold two nfet halves is a D23 pull-down. A true D16 would then have about 11 such fingers, and the fault "one of the 16 output fingers" has nothing to act on.
+     - A finger is one gate in one row, two to a column. clkbuf_16 keeps 16 output fingers, as the kit's does. Dn means at least the current of the kit's cell of the same name, and D24 at least 1.5 times D16.
+     - doc/sizing_notes.md, which sets the drive of widedrive__inv_8 against sky130_fd_sc_hd__inv_8. The dropped-finger fault comes with clkbuf_16 and is pending.
+   * - R11
+     - low
+     - The specification's least nfet width of 0.36 um cannot be simulated with nfet_01v8_lvt, whose model has no bin below 0.42 um.
+     - 0.42 um is the least width. The deviation from the specification's 0.36 um is recorded in this row and in the widedrive architecture, section "Template".
+     - The generator unit test ``BadInput.LvtWidthBelowBin``, which must refuse 0.41 um.
+
+Cases on the TSPC bench and the sizing study
+--------------------------------------------
+
+Four further cases were raised against the TSPC bench and the sizing study. Neither is built yet, so each rule below is part of the description that the build will follow, and each case stays on the pending list until its test runs.
+
+.. list-table:: Cases C1 to C4
+   :header-rows: 1
+   :widths: 5 40 15 40
+
+   * - ID
+     - Failing case
+     - Status
+     - Rule that answers it
+   * - C1
+     - A buffer with a slow falling edge, or a ringing supply that upsets the dynamic nodes, makes the register lose its pattern at 500 MHz and then hold constant data. Constant data draws less charge, so glitch_run_margin_mv can improve. The single-edge rows and fmax_ideal_mhz never see the failure, and fmax_mhz is reported only, so every row passes for a cell that cannot clock TSPC logic.
+     - not built yet
+     - In the 500 MHz run the output of every flip-flop is compared with its expected bit on every cycle at every corner, and any wrong bit makes the bench command exit non-zero. Given in doc/tspc_bench.md, section "Shifting at 500 MHz".
+   * - C2
+     - With Cd = 4 Cs the loop rings at 1 GHz, and 500 MHz edges land two ring periods apart, so the ringing adds from edge to edge. In benches/tspc/supply_ring.sp the VGND glitch grows from 218 mV on the first edge to 989 mV by the fifth, against a bound of 180 mV, so no sizing can meet glitch_run_margin_mv.
+     - not built yet
+     - Cd is 2.25 pF in total, putting f0 at 750 MHz, and must be at least 4 Cs. The bench exits non-zero if f0 lies outside 700 to 800 MHz. The same deck gives 124 mV on the first edge and no growth over 5 edges or 48 cycles, against a bound of 111 mV from that Cd. L, R, the 500 MHz run and the limits are kept. Given in doc/tspc_bench.md, section "Choice of Cd".
+   * - C3
+     - The sizing study chooses clock cells by least delay alone, so a clock buffer with unequal rise and fall transitions can win.
+     - not built yet
+     - A clock-cell candidate must have rise_transition and fall_transition within 10% of each other at every load point of the typical corner, and the least delay is chosen among those that pass. CI applies the same test to the Liberty tables once they exist. Given in doc/sizing_notes.md, section "Clock cells".
+   * - C4
+     - The fmax searches overrun the CPU budget. Each is 13 steps of 48 cycles, 624 cycles or 312 to 562 s, so four buffers at three corners take 62 to 112 CPU-minutes against 20 budgeted.
+     - not built yet
+     - fmax_mhz moves to ``make tspc-fmax`` outside CI. fmax_ideal_mhz is found on a short register of four flip-flops, compared once with the 32-bit register. The budget is restated in cycle counts, about 11 to 19 CPU-minutes for the benches. Given in doc/tspc_bench.md, section "Cost".

@@ -1,0 +1,76 @@
+#include "build.hpp"
+
+#include "cells/inverter.hpp"
+#include "geometry/errors.hpp"
+#include "geometry/rules.hpp"
+#include "template/template.hpp"
+#include "views/views.hpp"
+
+#include <algorithm>
+#include <filesystem>
+#include <fstream>
+
+namespace wd {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+void write_text(const fs::path& path, const std::string& text)
+{
+    fs::create_directories(path.parent_path());
+    std::ofstream out(path);
+    out << text;
+    if (!out)
+        throw std::runtime_error("cannot write " + path.string());
+}
+
+}  // namespace
+
+std::vector<std::string> build_library(const BuildOptions& options)
+{
+    const RuleTable rules = RuleTable::load(options.rules);
+    std::vector<CellSizing> sizings = read_sizing(options.sizing);
+
+    for (const auto& wanted : options.cells) {
+        bool found = false;
+        for (const auto& s : sizings)
+            found = found || s.name == wanted;
+        if (!found)
+            throw InputError(options.sizing, 0, "unknown cell '" + wanted + "': the sizing file has no entry for it");
+    }
+
+    std::vector<BuiltCell> built;
+    for (const auto& s : sizings) {
+        if (!options.cells.empty() &&
+            std::find(options.cells.begin(), options.cells.end(), s.name) == options.cells.end())
+            continue;
+        if (s.cell->function != Function::inverter)
+            throw InputError(s.file, s.line, s.name + ": buffers are not generated yet");
+        built.push_back(build_inverter(s, rules));
+    }
+
+    const std::string line = "Written by widedrive build from " + options.sizing + " and " + options.rules +
+                             "; do not edit.";
+    const fs::path root(options.root), views(options.views);
+    std::vector<std::string> written;
+    auto text = [&](const fs::path& path, const std::string& content) {
+        write_text(path, content);
+        written.push_back(path.string());
+    };
+
+    text(views / "lef/widedrive_site.lef", frame::site_lef(line));
+    for (const auto& b : built) {
+        const std::string& name = b.sizing.name;
+        text(views / "cdl" / (name + ".cdl"), cdl_view(b.sizing, line));
+        text(views / "lef" / (name + ".lef"), lef_view(b, line));
+        text(views / "verilog" / (name + ".v"), verilog_view(b.sizing, line));
+        fs::path gds = root / "build/gds" / (name + ".gds");
+        fs::create_directories(gds.parent_path());
+        write_gds(*b.cell, gds.string());
+        written.push_back(gds.string());
+    }
+    return written;
+}
+
+}  // namespace wd

@@ -1,0 +1,22 @@
+#pragma once
+
+#include "cells/built_cell.hpp"
+
+#include <string>
+#include <vector>
+
+namespace wd {
+
+struct BuildOptions {
+    std::string sizing = "cells/sizing.toml";
+    std::string rules = "tech/sky130.rules";
+    std::string root = ".";            // build/gds goes below this folder
+    std::string views = "views";       // and the text views below this one
+    std::vector<std::string> cells;    // empty: every cell of the sizing file
+};
+
+// Builds every requested cell in memory, then writes all views. Any input error is
+// thrown before the first file is written.
+std::vector<std::string> build_library(const BuildOptions& options);
+
+}  // namespace wd

@@ -1,0 +1,139 @@
+#include "sizing.hpp"
+
+#include "geometry/errors.hpp"
+
+#include <toml++/toml.hpp>
+
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace wd {
+
+const std::vector<LibraryCell>& library_cells()
+{
+    static const std::vector<LibraryCell> cells{
+        {"widedrive__inv_4", Function::inverter, false, 4},
+        {"widedrive__inv_8", Function::inverter, false, 8},
+        {"widedrive__inv_16", Function::inverter, false, 16},
+        {"widedrive__inv_24", Function::inverter, false, 24},
+        {"widedrive__buf_4", Function::buffer, false, 4},
+        {"widedrive__buf_8", Function::buffer, false, 8},
+        {"widedrive__buf_16", Function::buffer, false, 16},
+        {"widedrive__clkbuf_8", Function::buffer, true, 8},
+        {"widedrive__clkbuf_16", Function::buffer, true, 16},
+        {"widedrive__clkbuf_24", Function::buffer, true, 24},
+        {"widedrive__clkinv_16", Function::inverter, true, 16},
+    };
+    return cells;
+}
+
+const LibraryCell* find_library_cell(const std::string& name)
+{
+    for (const auto& c : library_cells())
+        if (c.name == name)
+            return &c;
+    return nullptr;
+}
+
+namespace {
+
+long line_of(const toml::node& node) { return static_cast<long>(node.source().begin.line); }
+
+const toml::node& require(const toml::table& entry, const std::string& key, const CellSizing& s)
+{
+    const toml::node* node = entry.get(key);
+    if (!node)
+        throw InputError(s.file, s.line, s.name + ": missing key '" + key + "'");
+    return *node;
+}
+
+Coord length(const toml::table& entry, const std::string& key, const CellSizing& s)
+{
+    const toml::node& node = require(entry, key, s);
+    double um;
+    if (auto f = node.value_exact<double>())
+        um = *f;
+    else if (auto i = node.value_exact<std::int64_t>())
+        um = static_cast<double>(*i);
+    else
+        throw InputError(s.file, line_of(node), s.name + ": '" + key + "' must be a length in um");
+    try {
+        return um_to_nm(um);
+    } catch (const std::invalid_argument& e) {
+        throw InputError(s.file, line_of(node), s.name + ": '" + key + "': " + e.what());
+    }
+}
+
+std::string word(const toml::table& entry, const std::string& key, const CellSizing& s,
+                 const std::set<std::string>& allowed)
+{
+    const toml::node& node = require(entry, key, s);
+    auto text = node.value_exact<std::string>();
+    if (!text || !allowed.count(*text)) {
+        std::string list;
+        for (const auto& a : allowed)
+            list += (list.empty() ? "" : ", ") + a;
+        throw InputError(s.file, line_of(node), s.name + ": '" + key + "' must be one of " + list);
+    }
+    return *text;
+}
+
+}  // namespace
+
+std::vector<CellSizing> parse_sizing(const std::string& text, const std::string& path)
+{
+    toml::table root;
+    try {
+        root = toml::parse(text, path);
+    } catch (const toml::parse_error& e) {
+        throw InputError(path, static_cast<long>(e.source().begin.line), std::string(e.description()));
+    }
+
+    std::vector<CellSizing> result;
+    for (const auto& [key, node] : root) {
+        CellSizing s;
+        s.name = std::string(key.str());
+        s.file = path;
+        s.line = static_cast<long>(key.source().begin.line);
+        const toml::table* entry = node.as_table();
+        if (!entry)
+            throw InputError(path, s.line, s.name + ": expected a table of sizes");
+        s.cell = find_library_cell(s.name);
+        if (!s.cell)
+            throw InputError(path, s.line, "unknown cell '" + s.name + "'");
+
+        static const std::set<std::string> keys{"fingers", "wn", "wp", "gate_contacts", "strap"};
+        for (const auto& [k, v] : *entry) {
+            if (!keys.count(std::string(k.str())))
+                throw InputError(path, line_of(v), s.name + ": unknown key '" + std::string(k.str()) + "'");
+            s.key_lines[std::string(k.str())] = line_of(v);
+        }
+
+        const toml::node& fingers = require(*entry, "fingers", s);
+        auto count = fingers.value_exact<std::int64_t>();
+        if (!count || *count < 2 || *count % 2)
+            throw InputError(path, line_of(fingers), s.name + ": 'fingers' must be an even whole number of at least 2");
+        s.fingers = static_cast<int>(*count);
+        s.wn = length(*entry, "wn", s);
+        s.wp = length(*entry, "wp", s);
+        s.gate_contacts = word(*entry, "gate_contacts", s, {"lower", "both"});
+        s.strap = word(*entry, "strap", s, {"met1"});
+        result.push_back(s);
+    }
+    if (result.empty())
+        throw InputError(path, 0, "the sizing file names no cell");
+    return result;
+}
+
+std::vector<CellSizing> read_sizing(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw InputError(path, 0, "cannot open the sizing file");
+    std::stringstream text;
+    text << in.rdbuf();
+    return parse_sizing(text.str(), path);
+}
+
+}  // namespace wd

@@ -1,0 +1,57 @@
+#include "columns.hpp"
+
+#include <stdexcept>
+
+namespace wd {
+
+Columns Columns::plan(int count, Coord pitch, const RuleTable& rules)
+{
+    Columns c;
+    c.count = count;
+    c.pitch = pitch;
+    c.contact = rules["licon.1"];
+    c.gate_length = rules["poly.1a"];
+    if (c.gate_length + 2 * rules["licon.11"] + c.contact > pitch)
+        throw std::logic_error("a contacted strip does not fit between fingers on the site pitch");
+
+    // Half of difftap.3 to the cell edge, so that any neighbour keeping the same can abut.
+    Coord edge = rules["difftap.3"] / 2;
+    c.first_strip = edge + rules["licon.5a"] + c.contact / 2;
+    c.first_strip = (c.first_strip + 4) / 5 * 5;
+    return c;
+}
+
+Coord Columns::diff_x0(const RuleTable& rules) const
+{
+    return strip(0) - contact / 2 - rules["licon.5a"];
+}
+
+Coord Columns::diff_x1(const RuleTable& rules) const
+{
+    return strip(count) + contact / 2 + rules["licon.5a"];
+}
+
+Coord Columns::right_extent(const RuleTable& rules) const
+{
+    return diff_x1(rules) + rules["difftap.3"] / 2;
+}
+
+std::vector<Rect> contact_column(Coord x, Coord y0, Coord y1, Coord contact, Coord space)
+{
+    std::vector<Rect> cuts;
+    Coord span = y1 - y0;
+    if (span < contact)
+        return cuts;
+    int n = static_cast<int>((span - contact) / (contact + space)) + 1;
+    Coord used = n * contact + (n - 1) * space;
+    Coord start = (y0 + (span - used) / 2 + 4) / 5 * 5;
+    if (start + used > y1)
+        start = y0;
+    for (int i = 0; i < n; ++i) {
+        Coord y = start + i * (contact + space);
+        cuts.push_back({x - contact / 2, y, x + contact / 2, y + contact});
+    }
+    return cuts;
+}
+
+}  // namespace wd

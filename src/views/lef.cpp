@@ -1,0 +1,111 @@
+#include "views.hpp"
+
+#include "template/template.hpp"
+
+#include <map>
+#include <sstream>
+
+namespace wd {
+
+namespace {
+
+void rect_line(std::ostringstream& lef, const Rect& r, const char* indent)
+{
+    lef << indent << "RECT " << nm_to_um(r.x0) << " " << nm_to_um(r.y0) << " " << nm_to_um(r.x1) << " "
+        << nm_to_um(r.y1) << " ;\n";
+}
+
+const char* lef_layer(const Layer& l)
+{
+    if (l == layer::li1)
+        return "li1";
+    if (l == layer::met1)
+        return "met1";
+    return nullptr;
+}
+
+}  // namespace
+
+std::string lef_view(const BuiltCell& built, const std::string& generator_line)
+{
+    const std::string& name = built.sizing.name;
+    const Coord w = built.width;
+    std::ostringstream lef;
+    lef << "# " << generator_line << "\n"
+        << "VERSION 5.7 ;\n"
+        << "BUSBITCHARS \"[]\" ;\n"
+        << "DIVIDERCHAR \"/\" ;\n\n"
+        << "MACRO " << name << "\n"
+        << "  CLASS CORE ;\n"
+        << "  FOREIGN " << name << " ;\n"
+        << "  ORIGIN 0.000 0.000 ;\n"
+        << "  SIZE " << nm_to_um(w) << " BY " << nm_to_um(frame::height) << " ;\n"
+        << "  SYMMETRY X Y ;\n"
+        << "  SITE " << frame::site_name << " ;\n";
+
+    // Signal pins take every li1 and met1 shape of their net, except the upper gate
+    // bus, which reaches the input only through the poly fingers.
+    std::map<std::string, std::map<std::string, std::vector<Rect>>> pin_shapes;
+    std::map<std::string, std::vector<Rect>> obstructions;
+    bool first_a = true;
+    for (const auto& ns : built.wiring) {
+        const char* l = lef_layer(ns.shape.layer);
+        if (!l)
+            continue;
+        bool signal = ns.net == "A" || ns.net == "Y";
+        if (ns.net == "A" && !first_a)
+            signal = false;
+        if (ns.net == "A")
+            first_a = false;
+        if (signal)
+            pin_shapes[ns.net][l].push_back(ns.shape.rect);
+        else if (l == std::string("li1"))
+            obstructions[l].push_back(ns.shape.rect);
+    }
+
+    const Rect vgnd_low{0, -frame::vgnd_met1_half, w, frame::vgnd_met1_half};
+    for (const auto& pin : built.pins) {
+        lef << "  PIN " << pin.name << "\n"
+            << "    DIRECTION " << pin.direction << " ;\n"
+            << "    USE " << pin.use << " ;\n";
+        if (pin.name == "VGND" || pin.name == "VPWR")
+            lef << "    SHAPE ABUTMENT ;\n";
+        lef << "    PORT\n";
+        if (pin.name == "VGND") {
+            lef << "      LAYER met1 ;\n";
+            rect_line(lef, vgnd_low, "        ");
+            rect_line(lef, frame::mirror(vgnd_low), "        ");
+        } else if (pin.name == "VPWR") {
+            lef << "      LAYER met1 ;\n";
+            rect_line(lef, {0, frame::vpwr_met1_lo, w, frame::vpwr_met1_hi}, "        ");
+        } else if (pin.name == "VPB") {
+            lef << "      LAYER nwell ;\n";
+            rect_line(lef, {-frame::nwell_overhang, frame::nwell_lo, w + frame::nwell_overhang, frame::nwell_hi},
+                      "        ");
+        } else if (pin.name == "VNB") {
+            lef << "      LAYER pwell ;\n";
+            rect_line(lef, {frame::track_x0 - 85, -85, frame::track_x0 + 85, 85}, "        ");
+        } else {
+            for (const auto& [l, rects] : pin_shapes[pin.name]) {
+                lef << "      LAYER " << l << " ;\n";
+                for (const auto& r : rects)
+                    rect_line(lef, r, "        ");
+            }
+        }
+        lef << "    END\n"
+            << "  END " << pin.name << "\n";
+    }
+
+    lef << "  OBS\n";
+    for (const auto& [l, rects] : obstructions) {
+        lef << "    LAYER " << l << " ;\n";
+        for (const auto& r : rects)
+            rect_line(lef, r, "      ");
+    }
+    lef << "  END\n"
+        << "END " << name << "\n\n"
+        << "END LIBRARY\n";
+    return lef.str();
+}
+
+}  // namespace wd

@@ -1,0 +1,154 @@
+#include "build.hpp"
+#include "geometry/errors.hpp"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+
+using namespace wd;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string source_dir = WD_SOURCE_DIR;
+
+const char* good_entry = R"([widedrive__inv_8]
+fingers = 10
+wn = 0.465
+wp = 0.80
+gate_contacts = "both"
+strap = "met1"
+)";
+
+struct Attempt {
+    std::string message;
+    std::string file;
+    long line = -1;
+    bool wrote_nothing = false;
+};
+
+// Runs a build into an empty folder and reports the error it gave
+Attempt build_with(const std::string& sizing_text, const std::string& rules_path = source_dir + "/tech/sky130.rules",
+                   std::vector<std::string> cells = {})
+{
+    const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
+    fs::path dir = fs::temp_directory_path() / ("widedrive_bad_input_" + std::string(test->name()));
+    fs::remove_all(dir);
+    fs::create_directories(dir / "out");
+    fs::path sizing = dir / "sizing.toml";
+    std::ofstream(sizing) << sizing_text;
+
+    BuildOptions options;
+    options.sizing = sizing.string();
+    options.rules = rules_path;
+    options.root = (dir / "out").string();
+    options.views = (dir / "out" / "views").string();
+    options.cells = std::move(cells);
+    Attempt attempt;
+    try {
+        build_library(options);
+        attempt.message = "(no error)";
+    } catch (const InputError& e) {
+        attempt.message = e.what();
+        attempt.file = e.file();
+        attempt.line = e.line();
+    }
+    attempt.wrote_nothing = fs::is_empty(dir / "out");
+    return attempt;
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    text.replace(text.find(from), from.size(), to);
+    return text;
+}
+
+}  // namespace
+
+TEST(BadInput, GoodEntryBuilds)
+{
+    auto a = build_with(good_entry);
+    EXPECT_EQ(a.message, "(no error)");
+    EXPECT_FALSE(a.wrote_nothing);
+}
+
+TEST(BadInput, GarbledSizingFile)
+{
+    auto a = build_with(replaced(good_entry, "wp = 0.80", "wp = = 0.80"));
+    EXPECT_NE(a.file.find("sizing.toml"), std::string::npos) << a.message;
+    EXPECT_EQ(a.line, 4) << a.message;
+    EXPECT_TRUE(a.wrote_nothing);
+}
+
+TEST(BadInput, MissingKey)
+{
+    auto a = build_with(replaced(good_entry, "wn = 0.465\n", ""));
+    EXPECT_NE(a.message.find("missing key 'wn'"), std::string::npos) << a.message;
+    EXPECT_EQ(a.line, 1);
+    EXPECT_TRUE(a.wrote_nothing);
+}
+
+TEST(BadInput, UnknownCellInSizingFile)
+{
+    auto a = build_with(replaced(good_entry, "widedrive__inv_8", "widedrive__nand_2"));
+    EXPECT_NE(a.message.find("unknown cell 'widedrive__nand_2'"), std::string::npos) << a.message;
+    EXPECT_EQ(a.line, 1);
+    EXPECT_TRUE(a.wrote_nothing);
+}
+
+TEST(BadInput, UnknownCellAsked)
+{
+    auto a = build_with(good_entry, source_dir + "/tech/sky130.rules", {"widedrive__inv_9"});
+    EXPECT_NE(a.message.find("unknown cell 'widedrive__inv_9'"), std::string::npos) << a.message;
+    EXPECT_TRUE(a.wrote_nothing);
+}
+
+TEST(BadInput, RuleMissingFromTable)
+{
+    fs::path rules = fs::temp_directory_path() / "widedrive_missing_rule.rules";
+    fs::remove(rules);
+    {
+        std::ifstream in(source_dir + "/tech/sky130.rules");
+        std::ofstream out(rules);
+        std::string line;
+        while (std::getline(in, line))
+            if (line.rfind("licon.14", 0) != 0)
+                out << line << "\n";
+    }
+    auto a = build_with(good_entry, rules.string());
+    EXPECT_NE(a.message.find("licon.14"), std::string::npos) << a.message;
+    EXPECT_NE(a.file.find("widedrive_missing_rule.rules"), std::string::npos) << a.message;
+    EXPECT_TRUE(a.wrote_nothing);
+}
+
+// design review R11
+TEST(BadInput, LvtWidthBelowBin)
+{
+    auto a = build_with(replaced(good_entry, "wn = 0.465", "wn = 0.41"));
+    EXPECT_NE(a.message.find("below 0.420 um"), std::string::npos) << a.message;
+    EXPECT_EQ(a.line, 3);
+    EXPECT_TRUE(a.wrote_nothing);
+
+    auto least = build_with(replaced(good_entry, "wn = 0.465", "wn = 0.42"));
+    EXPECT_EQ(least.message, "(no error)");
+}
+
+// design review R8: 56 fingers make 28 columns and 30 sites
+TEST(BadInput, ThirtySitesRefused)
+{
+    auto a = build_with(replaced(good_entry, "fingers = 10", "fingers = 56"));
+    EXPECT_NE(a.message.find("30 sites wide"), std::string::npos) << a.message;
+    EXPECT_EQ(a.line, 2);
+    EXPECT_TRUE(a.wrote_nothing);
+
+    auto widest = build_with(replaced(good_entry, "fingers = 10", "fingers = 54"));
+    EXPECT_EQ(widest.message, "(no error)");
+}
+
+TEST(BadInput, OffGridAndOddFingers)
+{
+    EXPECT_EQ(build_with(replaced(good_entry, "wp = 0.80", "wp = 0.803")).line, 4);
+    EXPECT_EQ(build_with(replaced(good_entry, "fingers = 10", "fingers = 9")).line, 2);
+    EXPECT_EQ(build_with(replaced(good_entry, "strap = \"met1\"", "strap = \"met3\"")).line, 6);
+}

@@ -1,0 +1,52 @@
+# widedrive
+
+widedrive is a library of double-height inverters, buffers and clock buffers for SKY130. A cell spans two 2.72 um sky130_fd_sc_hd rows and sits in an ordinary hd block beside the kit's cells, taps and fill. The output stage is folded across both rows and shares its p diffusion across the middle VPWR rail, which gives short gate fingers with a contact in each row and a short output strap. The cells are written by a C++17 generator from a sizing file, so every view of a cell comes from one source.
+
+The first cell is widedrive__inv_8. The other ten cells of the first release, the characterisation, the routed block and the TSPC bench are on the pending list, signoff/pending.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the generator and writes the committed views (views/cdl, views/lef, views/verilog) and the GDS (build/gds) |
+| `make check` | the test command: unit tests, a fresh build into build/views and build/gds, the project's own checks, extraction, then `signoff run signoff/widedrive.toml` whole |
+
+Both commands start with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
+
+## Tools the machine must have
+
+The project builds nothing that it signs off with. These come with the machine and are not installed by the project: `signoff`, Magic, Netgen, KLayout with its Python module (named by `PYTHON_EXE`), ngspice, and the SKY130 kit in `$PDK_ROOT` (sky130A). `make deps` stops with a clear message where one is missing.
+
+`signoff` is the project's sign-off. It judges the layouts, schematics, LEF and Verilog against the kit's decks and the specification's limits, and its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the library stands now.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| src/ | the generator: geometry core, template, devices, cell builders, view writers |
+| tech/sky130.rules | the design rules that the generator draws to, by the kit's rule names, in nm |
+| cells/sizing.toml | the output stage of each cell |
+| views/ | committed views, each naming the command that wrote it in its first line |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, own checks, test cases (tests/cases), files from elsewhere (tests/fixtures) and planted faults (tests/faults) |
+| tools/ | the project's own checks and report tools |
+| benches/ | SPICE decks for sizing and the TSPC bench |
+| doc/ | design review table, sizing notes, TSPC bench description |
+| reports/ | short reports, each naming the run that made it |
+
+## Generator
+
+```
+build/cmake/widedrive build [--sizing cells/sizing.toml] [--rules tech/sky130.rules] [--root .] [--views views] [CELL ...]
+```
+
+It reads the sizing file and the rule table, builds every cell in memory, and writes its views only when every cell was built. An input error names the file and line and writes nothing.
+
+Each cell entry of cells/sizing.toml gives the output stage:
+
+| key | meaning |
+|---|---|
+| fingers | gates of the output stage, half in each row (even) |
+| wn, wp | nfet_01v8_lvt and pfet_01v8 width of each finger, in um |
+| gate_contacts | `lower` (the lower gate band only) or `both` |
+| strap | `met1`: an li1 output in each row with a met1 strap |
