@@ -21,7 +21,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - high
      - CI cannot end within 60 minutes. Characterisation in decks of 49 instances costs at least 113 CPU-minutes, and TSPC bisections at 96 cycles, run once by make and again by signoff, cost about 140.
      - Characterisation runs seven transients of seven instances per cell and corner. The benches run only inside signoff, with 48 cycles. The budget is counted in CPU-minutes and restated from the first CI run. Case C4 below cuts the benches further.
-     - reports/ci_time.md from a real CI run, with CPU and wall minutes per stage. Pending until the first whole CI run.
+     - reports/ci_time.md, written by tools/ci_time_report.py from the stage times of a run of ``bash .ci/run`` in a fresh clone, with CPU and wall minutes per stage and the core count. It covers the stages built so far. Characterisation, the block and the benches add their rows when they are built.
    * - R3
      - high
      - The glitch measured while shifting at half of fmax rides on the ringing of the supply loop (near 1 GHz, Q above 100, 40 ns decay). One buffer gave 125, 301 and 954 mV at 1.5, 1.2 and 1.1 GHz against a bound of 180 mV, and sources tied to the outer ground drove a 539 mV common-mode ring.

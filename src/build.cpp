@@ -59,7 +59,7 @@ std::vector<std::string> build_library(const BuildOptions& options)
         written.push_back(path.string());
     };
 
-    text(views / "lef/widedrive_site.lef", frame::site_lef(line));
+    text(views / "lef/widedrive_site.lef", site_lef_view(line));
     for (const auto& b : built) {
         const std::string& name = b.sizing.name;
         text(views / "cdl" / (name + ".cdl"), cdl_view(b.sizing, line));

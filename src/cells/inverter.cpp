@@ -5,7 +5,7 @@
 #include "template/template.hpp"
 
 #include <algorithm>
-#include <sstream>
+#include <cstdlib>
 
 namespace wd {
 
@@ -111,7 +111,13 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
                      cols.gate(cols.count - 1) + half + rules["licon.8"], gc_hi + rules["licon.8a"]};
     Rect bus{cols.gate(0) - half - li_end, gc_lo, cols.gate(cols.count - 1) + half + li_end, gc_hi + li_end};
     const Coord pin_y = frame::nearest_track_y((bus.y0 + bus.y1) / 2);
-    const Coord pin_x = frame::nearest_track_x((bus.x0 + bus.x1) / 2);
+    // The input pin goes over a source strip near the middle, where no output jumper
+    // covers the bus on met1.
+    Coord middle_source = cols.strip(0);
+    for (int i = 0; i < cols.strips(); i += 2)
+        if (std::abs(cols.strip(i) - (bus.x0 + bus.x1) / 2) < std::abs(middle_source - (bus.x0 + bus.x1) / 2))
+            middle_source = cols.strip(i);
+    const Coord pin_x = frame::nearest_track_x(middle_source);
     const Rect a_pin{pin_x - half, pin_y - half, pin_x + half, pin_y + half};
     bus.x0 = std::min(bus.x0, a_pin.x0);
     bus.x1 = std::max(bus.x1, a_pin.x1);

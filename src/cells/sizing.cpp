@@ -4,7 +4,6 @@
 
 #include <toml++/toml.hpp>
 
-#include <fstream>
 #include <set>
 #include <sstream>
 
@@ -128,12 +127,7 @@ std::vector<CellSizing> parse_sizing(const std::string& text, const std::string&
 
 std::vector<CellSizing> read_sizing(const std::string& path)
 {
-    std::ifstream in(path);
-    if (!in)
-        throw InputError(path, 0, "cannot open the sizing file");
-    std::stringstream text;
-    text << in.rdbuf();
-    return parse_sizing(text.str(), path);
+    return parse_sizing(read_input(path, "sizing file"), path);
 }
 
 }  // namespace wd

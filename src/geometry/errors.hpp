@@ -1,5 +1,7 @@
 #pragma once
 
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -28,5 +30,16 @@ private:
     std::string file_;
     long line_;
 };
+
+// The whole of an input file, or an InputError naming it
+inline std::string read_input(const std::string& path, const std::string& what)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw InputError(path, 0, "cannot open the " + what);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
 
 }  // namespace wd

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <stdexcept>
 #include <tuple>
 
 namespace wd {
@@ -31,11 +32,6 @@ Rect Rect::from_corners(Coord ax, Coord ay, Coord bx, Coord by)
 bool Rect::contains(const Rect& other) const
 {
     return other.x0 >= x0 && other.y0 >= y0 && other.x1 <= x1 && other.y1 <= y1;
-}
-
-bool Rect::overlaps(const Rect& other) const
-{
-    return other.x0 < x1 && x0 < other.x1 && other.y0 < y1 && y0 < other.y1;
 }
 
 bool Rect::operator<(const Rect& other) const
@@ -77,13 +73,6 @@ const std::vector<Layer>& all()
     return layers;
 }
 
-const Layer& by_name(const std::string& name)
-{
-    for (const auto& l : all())
-        if (l.name == name)
-            return l;
-    throw std::invalid_argument("unknown layer " + name);
-}
 }  // namespace layer
 
 const std::vector<Orientation>& all_orientations()
@@ -220,21 +209,6 @@ std::vector<Rect> Cell::shapes_on(const Layer& layer) const
         if (s.layer == layer)
             rects.push_back(s.rect);
     return rects;
-}
-
-Rect Cell::bbox() const
-{
-    auto shapes = flat_shapes();
-    if (shapes.empty())
-        return {};
-    Rect box = shapes.front().rect;
-    for (const auto& s : shapes) {
-        box.x0 = std::min(box.x0, s.rect.x0);
-        box.y0 = std::min(box.y0, s.rect.y0);
-        box.x1 = std::max(box.x1, s.rect.x1);
-        box.y1 = std::max(box.y1, s.rect.y1);
-    }
-    return box;
 }
 
 }  // namespace wd

@@ -1,8 +1,6 @@
 #pragma once
 
 #include <cstdint>
-#include <map>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -33,8 +31,6 @@ struct Rect {
     Coord height() const { return y1 - y0; }
     bool empty() const { return x1 <= x0 || y1 <= y0; }
     bool contains(const Rect& other) const;
-    bool overlaps(const Rect& other) const;
-    Rect moved(Coord dx, Coord dy) const { return {x0 + dx, y0 + dy, x1 + dx, y1 + dy}; }
     Rect grown(Coord d) const { return {x0 - d, y0 - d, x1 + d, y1 + d}; }
     bool operator==(const Rect& other) const
     {
@@ -69,7 +65,6 @@ extern const Layer met1, met1_label, met1_pin;
 extern const Layer nsdm, psdm, lvtn, hvtp;
 extern const Layer areaid_standardc, pr_boundary;
 const std::vector<Layer>& all();
-const Layer& by_name(const std::string& name);
 }  // namespace layer
 
 // The eight orientations, named as in LEF and DEF (R0 = N, MX = FS, ...)
@@ -124,7 +119,6 @@ public:
     std::vector<Shape> flat_shapes() const;
     std::vector<Label> flat_labels() const;
     std::vector<Rect> shapes_on(const Layer& layer) const;
-    Rect bbox() const;
 
 private:
     std::string name_;

@@ -3,19 +3,13 @@
 #include "errors.hpp"
 
 #include <cctype>
-#include <fstream>
 #include <sstream>
 
 namespace wd {
 
 RuleTable RuleTable::load(const std::string& path)
 {
-    std::ifstream in(path);
-    if (!in)
-        throw InputError(path, 0, "cannot open the rule table");
-    std::stringstream text;
-    text << in.rdbuf();
-    return parse(text.str(), path);
+    return parse(read_input(path, "rule table"), path);
 }
 
 RuleTable RuleTable::parse(const std::string& text, const std::string& path)

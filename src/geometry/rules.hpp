@@ -15,7 +15,6 @@ public:
     static RuleTable parse(const std::string& text, const std::string& path);
 
     Coord operator[](const std::string& name) const;
-    bool has(const std::string& name) const { return values_.count(name) != 0; }
     const std::string& path() const { return path_; }
     std::size_t size() const { return values_.size(); }
 

@@ -1,7 +1,6 @@
 #include "template.hpp"
 
 #include <cmath>
-#include <sstream>
 
 namespace wd::frame {
 
@@ -57,22 +56,6 @@ void draw(Cell& cell, int sites)
     cell.add_label(layer::nwell_label, "VPB", {track_x0, row_height});
     cell.add(layer::pwell_pin, {track_x0 - half, -half, track_x0 + half, half});
     cell.add_label(layer::pwell_label, "VNB", {track_x0, 0});
-}
-
-std::string site_lef(const std::string& generator_line)
-{
-    std::ostringstream lef;
-    lef << "# " << generator_line << "\n"
-        << "VERSION 5.7 ;\n"
-        << "BUSBITCHARS \"[]\" ;\n"
-        << "DIVIDERCHAR \"/\" ;\n\n"
-        << "SITE " << site_name << "\n"
-        << "  CLASS CORE ;\n"
-        << "  SYMMETRY X Y ;\n"
-        << "  SIZE " << nm_to_um(site_width) << " BY " << nm_to_um(height) << " ;\n"
-        << "END " << site_name << "\n\n"
-        << "END LIBRARY\n";
-    return lef.str();
 }
 
 }  // namespace wd::frame

@@ -3,7 +3,6 @@
 #include "geometry/geometry.hpp"
 #include "geometry/rules.hpp"
 
-#include <string>
 
 namespace wd::frame {
 
@@ -50,8 +49,5 @@ Coord nearest_track_y(Coord y);
 
 // Rails, wells, implants, lvtn and markers of a cell of the given number of sites
 void draw(Cell& cell, int sites);
-
-// LEF of SITE widedrive_dbl
-std::string site_lef(const std::string& generator_line);
 
 }  // namespace wd::frame

@@ -24,18 +24,36 @@ const char* lef_layer(const Layer& l)
     return nullptr;
 }
 
+void header(std::ostringstream& lef, const std::string& generator_line)
+{
+    lef << "# " << generator_line << "\n"
+        << "VERSION 5.7 ;\n"
+        << "BUSBITCHARS \"[]\" ;\n"
+        << "DIVIDERCHAR \"/\" ;\n\n";
+}
+
 }  // namespace
+
+std::string site_lef_view(const std::string& generator_line)
+{
+    std::ostringstream lef;
+    header(lef, generator_line);
+    lef << "SITE " << frame::site_name << "\n"
+        << "  CLASS CORE ;\n"
+        << "  SYMMETRY X Y ;\n"
+        << "  SIZE " << nm_to_um(frame::site_width) << " BY " << nm_to_um(frame::height) << " ;\n"
+        << "END " << frame::site_name << "\n\n"
+        << "END LIBRARY\n";
+    return lef.str();
+}
 
 std::string lef_view(const BuiltCell& built, const std::string& generator_line)
 {
     const std::string& name = built.sizing.name;
     const Coord w = built.width;
     std::ostringstream lef;
-    lef << "# " << generator_line << "\n"
-        << "VERSION 5.7 ;\n"
-        << "BUSBITCHARS \"[]\" ;\n"
-        << "DIVIDERCHAR \"/\" ;\n\n"
-        << "MACRO " << name << "\n"
+    header(lef, generator_line);
+    lef << "MACRO " << name << "\n"
         << "  CLASS CORE ;\n"
         << "  FOREIGN " << name << " ;\n"
         << "  ORIGIN 0.000 0.000 ;\n"

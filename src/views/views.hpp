@@ -9,6 +9,7 @@ namespace wd {
 
 // Each view starts with a comment line naming the command that wrote it.
 std::string cdl_view(const CellSizing& sizing, const std::string& generator_line);
+std::string site_lef_view(const std::string& generator_line);
 std::string lef_view(const BuiltCell& built, const std::string& generator_line);
 std::string verilog_view(const CellSizing& sizing, const std::string& generator_line);
 

@@ -58,6 +58,14 @@ Attempt build_with(const std::string& sizing_text, const std::string& rules_path
     return attempt;
 }
 
+// The build stopped with this text at this line of the sizing file and wrote nothing.
+void expect_refused(const Attempt& a, const std::string& text, long line)
+{
+    EXPECT_NE(a.message.find(text), std::string::npos) << a.message;
+    EXPECT_EQ(a.line, line) << a.message;
+    EXPECT_TRUE(a.wrote_nothing) << a.message;
+}
+
 std::string replaced(std::string text, const std::string& from, const std::string& to)
 {
     text.replace(text.find(from), from.size(), to);
@@ -77,24 +85,18 @@ TEST(BadInput, GarbledSizingFile)
 {
     auto a = build_with(replaced(good_entry, "wp = 0.80", "wp = = 0.80"));
     EXPECT_NE(a.file.find("sizing.toml"), std::string::npos) << a.message;
-    EXPECT_EQ(a.line, 4) << a.message;
-    EXPECT_TRUE(a.wrote_nothing);
+    expect_refused(a, "", 4);
 }
 
 TEST(BadInput, MissingKey)
 {
-    auto a = build_with(replaced(good_entry, "wn = 0.465\n", ""));
-    EXPECT_NE(a.message.find("missing key 'wn'"), std::string::npos) << a.message;
-    EXPECT_EQ(a.line, 1);
-    EXPECT_TRUE(a.wrote_nothing);
+    expect_refused(build_with(replaced(good_entry, "wn = 0.465\n", "")), "missing key 'wn'", 1);
 }
 
 TEST(BadInput, UnknownCellInSizingFile)
 {
-    auto a = build_with(replaced(good_entry, "widedrive__inv_8", "widedrive__nand_2"));
-    EXPECT_NE(a.message.find("unknown cell 'widedrive__nand_2'"), std::string::npos) << a.message;
-    EXPECT_EQ(a.line, 1);
-    EXPECT_TRUE(a.wrote_nothing);
+    expect_refused(build_with(replaced(good_entry, "widedrive__inv_8", "widedrive__nand_2")),
+                   "unknown cell 'widedrive__nand_2'", 1);
 }
 
 TEST(BadInput, UnknownCellAsked)
@@ -125,10 +127,7 @@ TEST(BadInput, RuleMissingFromTable)
 // design review R11
 TEST(BadInput, LvtWidthBelowBin)
 {
-    auto a = build_with(replaced(good_entry, "wn = 0.465", "wn = 0.41"));
-    EXPECT_NE(a.message.find("below 0.420 um"), std::string::npos) << a.message;
-    EXPECT_EQ(a.line, 3);
-    EXPECT_TRUE(a.wrote_nothing);
+    expect_refused(build_with(replaced(good_entry, "wn = 0.465", "wn = 0.41")), "below 0.420 um", 3);
 
     auto least = build_with(replaced(good_entry, "wn = 0.465", "wn = 0.42"));
     EXPECT_EQ(least.message, "(no error)");
@@ -137,10 +136,7 @@ TEST(BadInput, LvtWidthBelowBin)
 // design review R8: 56 fingers make 28 columns and 30 sites
 TEST(BadInput, ThirtySitesRefused)
 {
-    auto a = build_with(replaced(good_entry, "fingers = 10", "fingers = 56"));
-    EXPECT_NE(a.message.find("30 sites wide"), std::string::npos) << a.message;
-    EXPECT_EQ(a.line, 2);
-    EXPECT_TRUE(a.wrote_nothing);
+    expect_refused(build_with(replaced(good_entry, "fingers = 10", "fingers = 56")), "30 sites wide", 2);
 
     auto widest = build_with(replaced(good_entry, "fingers = 10", "fingers = 54"));
     EXPECT_EQ(widest.message, "(no error)");

@@ -166,3 +166,12 @@ TEST(Rules, MissingRuleNamesIt)
         EXPECT_NE(std::string(e.what()).find("small.rules"), std::string::npos);
     }
 }
+
+TEST(Geometry, LayersHaveDistinctGdsNumbers)
+{
+    std::set<std::pair<int, int>> numbers;
+    for (const auto& l : layer::all())
+        EXPECT_TRUE(numbers.insert({l.gds_layer, l.gds_datatype}).second) << l.name;
+    EXPECT_EQ(numbers.count({68, 20}), 1u);
+    EXPECT_EQ(numbers.count({125, 44}), 1u);
+}

@@ -2,6 +2,7 @@
 #include "cells/sizing.hpp"
 #include "geometry/rules.hpp"
 #include "template/template.hpp"
+#include "views/views.hpp"
 
 #include <gtest/gtest.h>
 
@@ -70,7 +71,7 @@ TEST(TemplateTest, GatesInsideLvtnAndWidthInSites)
 
 TEST(TemplateTest, SiteLef)
 {
-    std::string lef = frame::site_lef("Written by a test");
+    std::string lef = site_lef_view("Written by a test");
     EXPECT_NE(lef.find("SITE widedrive_dbl"), std::string::npos);
     EXPECT_NE(lef.find("SYMMETRY X Y ;"), std::string::npos);
     EXPECT_NE(lef.find("SIZE 0.460 BY 5.440 ;"), std::string::npos);
