@@ -36,7 +36,7 @@ def read_table(path):
 
 
 def minutes(seconds):
-    return f"{seconds / 60:.1f}"
+    return f"{seconds / 60:.2f}"
 
 
 def table_text(stages):

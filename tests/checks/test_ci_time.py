@@ -40,7 +40,7 @@ def test_report_sums_stages(tmp_path):
     assert run(REPORT, table, "--out", out).returncode == 0
     text = out.read_text()
     assert text.startswith("<!-- Written by tools/ci_time_report.py")
-    assert "| all | 3.0 | 15.0 | |" in text
+    assert "| all | 3.00 | 15.00 | |" in text
 
 
 def test_report_refuses_garbled_and_missing_tables(tmp_path):
