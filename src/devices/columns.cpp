@@ -18,6 +18,10 @@ Columns Columns::plan(int count, Coord pitch, const RuleTable& rules)
     Coord edge = rules["difftap.3"] / 2;
     c.first_strip = edge + rules["licon.5a"] + c.contact / 2;
     c.first_strip = (c.first_strip + 4) / 5 * 5;
+
+    // A neighbour's hvtp may end at the shared edge, so our first pfet gate keeps hvtp.4.
+    if (c.gate(0) - c.gate_length / 2 < rules["hvtp.4"])
+        throw std::logic_error("the first gate is closer to the cell edge than hvtp.4");
     return c;
 }
 
