@@ -113,9 +113,10 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
     const Coord pin_y = frame::nearest_track_y((bus.y0 + bus.y1) / 2);
     // The input pin goes over a source strip near the middle, where no output jumper
     // covers the bus on met1.
+    const Coord centre = (bus.x0 + bus.x1) / 2;
     Coord middle_source = cols.strip(0);
-    for (int i = 0; i < cols.strips(); i += 2)
-        if (std::abs(cols.strip(i) - (bus.x0 + bus.x1) / 2) < std::abs(middle_source - (bus.x0 + bus.x1) / 2))
+    for (int i = 2; i < cols.strips(); i += 2)
+        if (std::abs(cols.strip(i) - centre) < std::abs(middle_source - centre))
             middle_source = cols.strip(i);
     const Coord pin_x = frame::nearest_track_x(middle_source);
     const Rect a_pin{pin_x - half, pin_y - half, pin_x + half, pin_y + half};

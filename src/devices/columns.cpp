@@ -1,6 +1,6 @@
 #include "columns.hpp"
 
-#include <stdexcept>
+#include "geometry/errors.hpp"
 
 namespace wd {
 
@@ -12,7 +12,8 @@ Columns Columns::plan(int count, Coord pitch, const RuleTable& rules)
     c.contact = rules["licon.1"];
     c.gate_length = rules["poly.1a"];
     if (c.gate_length + 2 * rules["licon.11"] + c.contact > pitch)
-        throw std::logic_error("a contacted strip does not fit between fingers on the site pitch");
+        throw InputError(rules.path(), 0,
+                         "poly.1a, licon.11 and licon.1 leave no contacted strip between fingers on the site pitch");
 
     // Half of difftap.3 to the cell edge, so that any neighbour keeping the same can abut.
     Coord edge = rules["difftap.3"] / 2;
@@ -21,7 +22,7 @@ Columns Columns::plan(int count, Coord pitch, const RuleTable& rules)
 
     // A neighbour's hvtp may end at the shared edge, so our first pfet gate keeps hvtp.4.
     if (c.gate(0) - c.gate_length / 2 < rules["hvtp.4"])
-        throw std::logic_error("the first gate is closer to the cell edge than hvtp.4");
+        throw InputError(rules.path(), 0, "the first gate cannot keep hvtp.4 from the cell edge");
     return c;
 }
 

@@ -3,7 +3,6 @@
 #include "geometry/geometry.hpp"
 #include "geometry/rules.hpp"
 
-
 namespace wd::frame {
 
 // Double-height hd template, in nm. The lower row is hd row 0 (R0), the upper one

@@ -124,6 +124,26 @@ TEST(BadInput, RuleMissingFromTable)
     EXPECT_TRUE(a.wrote_nothing);
 }
 
+// The first gate edge lies 0.415 um from the cell edge.
+TEST(BadInput, RuleTableLeavesNoRoomForHvtpSpacing)
+{
+    auto with_hvtp = [](const std::string& value) {
+        fs::path rules = fs::temp_directory_path() / ("widedrive_hvtp_" + value + ".rules");
+        std::ifstream in(source_dir + "/tech/sky130.rules");
+        std::ofstream out(rules);
+        std::string line;
+        while (std::getline(in, line))
+            out << (line.rfind("hvtp.4", 0) == 0 ? "hvtp.4 " + value : line) << "\n";
+        return rules.string();
+    };
+    auto a = build_with(good_entry, with_hvtp("420"));
+    EXPECT_NE(a.message.find("hvtp.4"), std::string::npos) << a.message;
+    EXPECT_NE(a.file.find("widedrive_hvtp_420.rules"), std::string::npos) << a.message;
+    EXPECT_TRUE(a.wrote_nothing);
+
+    EXPECT_EQ(build_with(good_entry, with_hvtp("415")).message, "(no error)");
+}
+
 // design review R11
 TEST(BadInput, LvtWidthBelowBin)
 {
