@@ -74,6 +74,14 @@ check-strap:
 signoff:
 	signoff run $(CONFIG)
 
+# drive bench, reports/drive.md: our cells beside the kit's at tt; not part of check
+.PHONY: drive
+drive: fresh
+	$(PY) benches/drive/drive.py extract
+	$(PY) benches/drive/drive.py simulate
+	$(PY) benches/drive/drive.py crosscheck
+	$(PY) benches/drive/drive.py report
+
 pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
