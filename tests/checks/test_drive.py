@@ -1,0 +1,418 @@
+"""Tests of the drive bench (benches/drive) on hand-written ngspice outputs, Liberty and tables; no ngspice runs."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "drive"
+CASES = ROOT / "tests" / "cases" / "drive"
+SMALL_LIBERTY = CASES / "small.lib"
+sys.path.insert(0, str(BENCH))
+
+import crosscheck  # noqa: E402
+import drive  # noqa: E402
+import report  # noqa: E402
+
+TWO_LOADS = [0.0005, 0.00178511]
+INV = drive.Pair("widedrive__inv_8", "sky130_fd_sc_hd__inv_8", "A", "Y", True)
+
+
+def read(name, loads=TWO_LOADS):
+    return drive.read_measurements((CASES / name).read_text(), "widedrive__inv_8", "extracted", loads)
+
+
+def stimulus(**changes):
+    values = dict(
+        models=Path("/unused/sky130.lib.spice"), vdd=1.8, temperature=25.0, transition_ns=0.06, ramp_ns=0.1,
+        lead_ns=1.0, window_ns=16.0, slew_low=0.2, slew_high=0.8, loads_pf=list(TWO_LOADS))
+    values.update(changes)
+    return drive.Stimulus(**values)
+
+
+# ngspice output
+
+def test_two_loads_are_read():
+    values = read("two_loads.out")
+    assert len(values) == 2
+    assert all(len(load) == len(drive.QUANTITIES) * len(drive.EDGES) for load in values)
+    assert values[0]["delay_inrise"] == pytest.approx(1.915268e-11)
+    assert values[1]["delay_infall"] == pytest.approx(4.631598e-11)
+    assert values[1]["qdd_infall"] == pytest.approx(-3.29728e-14)
+    assert values[0]["yend_infall"] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("case, name, load, says", [
+    ("missing.out", "qdd_infall_1", "0.00178511 pF", "printed no value"),
+    ("failed.out", "slew_infall_1", "0.00178511 pF", "as failed"),
+    ("garbled.out", "yend_infall_0", "0.0005 pF", "garbled"),
+])
+def test_faulty_output_stops_naming_cell_netlist_and_load(case, name, load, says):
+    assert (CASES / case).read_text().startswith("* deliberate test case")
+    with pytest.raises(drive.BenchError) as error:
+        read(case)
+    message = str(error.value)
+    assert message.startswith(f"widedrive__inv_8, extracted netlist, load {load}: ")
+    assert name in message and says in message
+
+
+@pytest.mark.parametrize("line", [
+    "delay_inrise_1      =  nan targ=  1.123280e-09 trig=  1.102062e-09",
+    "delay_inrise_1      =",
+    "delay_inrise_1      =  2.121883e-11 targ=  1.123280e-09 trig=",
+    "delay_inrise_1      =  2.121883e-11 extra",
+    "delay_inrise_1 2.121883e-11",
+])
+def test_garbled_variants_stop(line):
+    text = re.sub(r"(?m)^delay_inrise_1 .*$", line, (CASES / "two_loads.out").read_text())
+    says = r"schematic netlist, load 0.00178511 pF: garbled value of measurement delay_inrise_1"
+    with pytest.raises(drive.BenchError, match=says):
+        drive.read_measurements(text, "widedrive__inv_8", "schematic", TWO_LOADS)
+
+
+def test_repeated_unknown_and_error_lines_stop():
+    text = (CASES / "two_loads.out").read_text()
+    with pytest.raises(drive.BenchError, match="load 0.0005 pF: measurement idd_inrise_0 is printed twice"):
+        drive.read_measurements(text + "idd_inrise_0 = -1.6e-09\n", "widedrive__inv_8", "extracted", TWO_LOADS)
+    with pytest.raises(drive.BenchError, match="delay_inrise_2 that the deck does not make"):
+        drive.read_measurements(text + "delay_inrise_2 = 2e-11\n", "widedrive__inv_8", "extracted", TWO_LOADS)
+    with pytest.raises(drive.BenchError, match="widedrive__inv_8, extracted netlist: ngspice error"):
+        drive.read_measurements(text + "Error: no such vector out9\n", "widedrive__inv_8", "extracted", TWO_LOADS)
+
+
+def test_three_loads_expected_from_two_load_output_stop():
+    with pytest.raises(drive.BenchError, match="load 0.01 pF: ngspice printed no value for measurement delay_inrise_2"):
+        read("two_loads.out", TWO_LOADS + [0.01])
+
+
+# figures of one instance
+
+def test_inverting_edges_and_energy():
+    values = read("two_loads.out")[1]
+    figures = drive.instance_figures(values, TWO_LOADS[1], stimulus(), True, "inv")
+    vdd, window = 1.8, 16e-9
+    assert figures["tphl_ps"] == pytest.approx(21.21883)
+    assert figures["tplh_ps"] == pytest.approx(46.31598)
+    assert figures["fall_ps"] == pytest.approx(23.54569)
+    assert figures["rise_ps"] == pytest.approx(33.78418)
+    assert figures["cin_rise_ff"] == pytest.approx(3.40032e-14 / vdd * 1e15)
+    assert figures["cin_fall_ff"] == pytest.approx(3.39938e-14 / vdd * 1e15)
+    fall = -vdd * 6.54548e-15 - vdd * 1.669876e-09 * window
+    rise = vdd * 3.29728e-14 - vdd * 2.784395e-11 * window - TWO_LOADS[1] * 1e-12 * vdd ** 2
+    assert figures["energy_fall_fj"] == pytest.approx(fall * 1e15)
+    assert figures["energy_rise_fj"] == pytest.approx(rise * 1e15)
+
+
+def test_non_inverting_takes_the_rise_on_the_rising_input():
+    values = {f"{quantity}_{edge}": 1e-11 for quantity in drive.QUANTITIES for edge in drive.EDGES}
+    values.update(delay_inrise=3e-11, delay_infall=2e-11, yend_inrise=1.8, yend_infall=0.0)
+    figures = drive.instance_figures(values, 0.01, stimulus(), False, "buf")
+    assert figures["tplh_ps"] == pytest.approx(30.0)
+    assert figures["tphl_ps"] == pytest.approx(20.0)
+
+
+def test_unsettled_output_and_delay_out_of_window_stop():
+    values = read("two_loads.out")[0]
+    with pytest.raises(drive.BenchError, match="not settled to 0 V at the end of the fall window"):
+        drive.instance_figures(dict(values, yend_inrise=0.01), TWO_LOADS[0], stimulus(), True, "inv")
+    with pytest.raises(drive.BenchError, match="the rise delay .* outside its"):
+        drive.instance_figures(dict(values, delay_infall=20e-9), TWO_LOADS[0], stimulus(), True, "inv")
+
+
+# wiring cost
+
+def delays(load, tplh, tphl, cell="widedrive__inv_8"):
+    return {"cell": cell, "load_pf": load, "tplh_ps": tplh, "tphl_ps": tphl}
+
+
+def test_wiring_cost_takes_the_rise_when_it_is_worse():
+    cost, edge = report.load_wiring_cost(delays(0.08, 130.0, 88.0), delays(0.08, 100.0, 80.0))
+    assert (cost, edge) == (pytest.approx(0.30), "rise")
+
+
+def test_wiring_cost_takes_the_fall_when_it_is_worse():
+    cost, edge = report.load_wiring_cost(delays(0.08, 110.0, 100.0), delays(0.08, 100.0, 80.0))
+    assert (cost, edge) == (pytest.approx(0.25), "fall")
+
+
+@pytest.mark.parametrize("order", ["largest first", "largest last"])
+def test_cell_wiring_cost_is_the_largest_load(order):
+    loads = [0.001, 0.01, 0.1]
+    extracted = [delays(0.001, 12.0, 10.0), delays(0.01, 21.0, 20.0), delays(0.1, 105.0, 100.0)]
+    schematic = [delays(0.001, 10.0, 10.0), delays(0.01, 20.0, 20.0), delays(0.1, 100.0, 100.0)]
+    if order == "largest last":
+        extracted.reverse()
+        schematic.reverse()
+        loads.reverse()
+    cost, edge, load = report.cell_wiring_cost(extracted, schematic)
+    assert (cost, edge, load) == (pytest.approx(0.2), "rise", 0.001)
+
+
+def test_wiring_cost_needs_matching_loads():
+    with pytest.raises(report.TableError, match="against schematic"):
+        report.cell_wiring_cost([delays(0.01, 1, 1)], [delays(0.02, 1, 1)])
+
+
+# cell list
+
+def test_cell_list_of_the_project():
+    pairs = drive.read_cell_list()
+    assert pairs[0] == INV
+
+
+def test_missing_cell_list(tmp_path):
+    with pytest.raises(drive.BenchError, match=r"nothing\.toml: cannot read the cell list"):
+        drive.read_cell_list(tmp_path / "nothing.toml")
+
+
+PAIR_TEXT = "[[pair]]\ncell = \"a\"\nkit = \"b\"\ninput = \"A\"\noutput = \"Y\"\n"
+
+
+@pytest.mark.parametrize("text, says", [
+    ("[[pair]\ncell = 1\n", "unreadable cell list"),
+    ("", "no \\[\\[pair\\]\\] entry"),
+    (PAIR_TEXT, "pair 1: missing key inverting"),
+    (PAIR_TEXT + "inverting = \"yes\"\n", "inverting must be a boolean"),
+    (PAIR_TEXT + "inverting = true\ncorner = \"tt\"\n", "unknown key corner"),
+    (PAIR_TEXT.replace("\"a\"", "\"\""), "cell must be a non-empty string"),
+    ("title = \"x\"\n", "unknown key title"),
+])
+def test_unreadable_cell_list(tmp_path, text, says):
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    with pytest.raises(drive.BenchError, match=says):
+        drive.read_cell_list(path)
+
+
+def test_cell_list_not_utf8(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_bytes(b"\xff\xfe[[pair]]\n")
+    with pytest.raises(drive.BenchError, match="cannot read the cell list"):
+        drive.read_cell_list(path)
+
+
+def test_command_line_stops_on_a_missing_cell_list(tmp_path):
+    completed = subprocess.run(
+        [sys.executable, str(BENCH / "drive.py"), "extract", "--cells", str(tmp_path / "nothing.toml")],
+        capture_output=True, text=True, timeout=60)
+    assert completed.returncode == 1
+    assert "cannot read the cell list" in completed.stderr and "nothing.toml" in completed.stderr
+
+
+# Liberty
+
+def test_small_liberty():
+    tables = drive.kit_tables(SMALL_LIBERTY, "test_inv_1")
+    assert tables.transitions_ns == [0.02, 0.2, 1.5]
+    assert tables.transition_ns == 0.2
+    assert tables.loads_pf == [0.0005, 0.005, 0.05]
+    assert tables.slowest_ns == 0.42
+    assert (tables.slew_low, tables.slew_high, tables.vdd, tables.temperature) == (0.2, 0.8, 1.8, 25.0)
+    settings = drive.stimulus_for(tables, Path("models"))
+    assert settings.ramp_ns == pytest.approx(0.2 / 0.6)
+    assert settings.window_ns == 5.0
+    assert settings.window("infall") == (6.0, 11.0)
+
+
+def test_kit_liberty_gives_inv_8_its_middle_transition_and_seven_loads():
+    tables = drive.kit_tables(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / drive.KIT / drive.LIBERTY, INV.kit)
+    assert tables.transition_ns == pytest.approx(0.122474)
+    loads = [0.0005, 0.0017851, 0.0063732, 0.0227538, 0.081236, 0.29003, 1.03547]
+    assert tables.loads_pf == pytest.approx(loads, rel=1e-5)
+    assert tables.slowest_ns == pytest.approx(1.4821471)
+
+
+def test_cell_absent_from_liberty():
+    with pytest.raises(drive.BenchError, match=r"cell nokit__inv_8 is not in the Liberty .*small\.lib"):
+        drive.kit_tables(SMALL_LIBERTY, "nokit__inv_8")
+
+
+def test_missing_liberty(tmp_path):
+    with pytest.raises(drive.BenchError, match=r"nothing\.lib: cannot read the Liberty"):
+        drive.kit_tables(tmp_path / "nothing.lib", "test_inv_1")
+
+
+def test_unreadable_liberty(tmp_path):
+    binary = tmp_path / "binary.lib"
+    binary.write_bytes(b"library (\xff\xfe) {\n")
+    with pytest.raises(drive.BenchError, match="cannot read the Liberty"):
+        drive.kit_tables(binary, "test_inv_1")
+    with pytest.raises(drive.BenchError, match="cannot read the Liberty"):
+        drive.kit_tables(tmp_path, "test_inv_1")
+    no_cells = tmp_path / "empty.lib"
+    no_cells.write_text("library (empty) {\n}\n")
+    with pytest.raises(drive.BenchError, match="no cell groups"):
+        drive.kit_tables(no_cells, "test_inv_1")
+
+
+def test_liberty_without_a_middle_transition():
+    with pytest.raises(drive.BenchError, match="2 points and so no middle point"):
+        drive.kit_tables(SMALL_LIBERTY, "test_inv_even")
+
+
+# bench deck
+
+def test_bench_deck_has_one_instance_and_every_measurement_per_load():
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    deck = drive.bench_deck("widedrive__inv_8", "extracted", ports, INV, stimulus())
+    assert deck.startswith("* written by benches/drive/drive.py simulate")
+    for index in range(len(TWO_LOADS)):
+        assert f"x{index} in{index} 0 0 supply{index} supply{index} out{index} widedrive__inv_8" in deck
+        assert len(re.findall(rf"(?m)^vin{index} ", deck)) == 1
+        assert len(re.findall(rf"(?m)^vdd{index} ", deck)) == 1
+    names = re.findall(r"(?m)^meas tran (\S+)", deck)
+    assert len(names) == len(set(names)) == len(TWO_LOADS) * len(drive.QUANTITIES) * len(drive.EDGES)
+    assert "targ v(out0) val=0.9 fall=1 td=1.000000n" in deck
+    assert "targ v(out0) val=0.9 rise=1 td=17.000000n" in deck
+
+
+def test_non_inverting_deck_flips_the_output_edges():
+    buffer = drive.Pair("widedrive__buf_8", "sky130_fd_sc_hd__buf_8", "A", "X", False)
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
+    deck = drive.bench_deck("widedrive__buf_8", "schematic", ports, buffer, stimulus())
+    assert "targ v(out0) val=0.9 rise=1 td=1.000000n" in deck
+    assert "targ v(out0) val=0.9 fall=1 td=17.000000n" in deck
+
+
+def test_unknown_port_stops():
+    with pytest.raises(drive.BenchError, match="port KAPWR is neither pin A, pin Y nor a supply"):
+        drive.port_nodes(["A", "KAPWR", "VGND", "Y"], INV, "in0", "out0", "supply0", "cell")
+    with pytest.raises(drive.BenchError, match="no port Y"):
+        drive.port_nodes(["A", "VGND", "VPWR"], INV, "in0", "out0", "supply0", "cell")
+
+
+# cross-check arithmetic
+
+def synthetic_waves(load_pf):
+    time = np.linspace(0, 33e-9, 330001)
+
+    def ramp(points):
+        return np.interp(time, [at * 1e-9 for at, level in points], [level for at, level in points])
+
+    def pulse(start, stop, charge):
+        return np.where((time >= start * 1e-9) & (time < stop * 1e-9), charge / ((stop - start) * 1e-9), 0.0)
+
+    vdd = 1.8
+    vin = ramp([(0, 0), (1, 0), (1.1, vdd), (17, vdd), (17.1, 0), (33, 0)])
+    vout = ramp([(0, vdd), (1.05, vdd), (1.25, 0), (17.2, 0), (17.5, vdd), (33, vdd)])
+    input_current = pulse(1, 1.1, -20e-15 * vdd) + pulse(17, 17.1, 20e-15 * vdd)
+    charging = load_pf * 1e-12 * vdd + 50e-15 / vdd
+    supply_current = -1e-9 + pulse(1.05, 1.25, 10e-15 / vdd) + pulse(17.2, 17.5, -charging)
+    return {"time": time, "v(a)": vin, "v(y)": vout, "i(vin)": input_current, "i(vsupply)": supply_current}
+
+
+def test_crosscheck_measures_synthetic_waves():
+    figures = crosscheck.measure(synthetic_waves(0.1), stimulus(), 0.1)
+    assert figures["tphl_ps"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["tplh_ps"] == pytest.approx(300.0, rel=1e-3)
+    assert figures["fall_ps"] == pytest.approx(120.0, rel=1e-3)
+    assert figures["rise_ps"] == pytest.approx(180.0, rel=1e-3)
+    assert figures["cin_rise_ff"] == pytest.approx(20.0, rel=2e-3)
+    assert figures["cin_fall_ff"] == pytest.approx(20.0, rel=2e-3)
+    assert figures["energy_rise_fj"] == pytest.approx(50.0, rel=2e-3)
+    assert figures["energy_fall_fj"] == pytest.approx(-10.0, rel=2e-3)
+
+
+def test_crosscheck_catches_swapped_edges_and_a_factor_two():
+    waves = crosscheck.measure(synthetic_waves(0.1), stimulus(), 0.1)
+    assert all(row["agrees"] for row in crosscheck.compare(dict(waves), waves))
+    swapped = dict(waves, tplh_ps=waves["tphl_ps"], tphl_ps=waves["tplh_ps"])
+    assert {row["figure"] for row in crosscheck.compare(swapped, waves) if not row["agrees"]} == {"tplh_ps", "tphl_ps"}
+    doubled = dict(waves, cin_rise_ff=2 * waves["cin_rise_ff"])
+    assert [row["figure"] for row in crosscheck.compare(doubled, waves) if not row["agrees"]] == ["cin_rise_ff"]
+    nudged = dict(waves, rise_ps=1.03 * waves["rise_ps"], energy_fall_fj=1.04 * waves["energy_fall_fj"])
+    assert [row["figure"] for row in crosscheck.compare(nudged, waves) if not row["agrees"]] == ["rise_ps"]
+
+
+def test_crosscheck_waves_file_is_read_strictly(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(a) v(y) i(vin)\n0 0 0 0\n")
+    with pytest.raises(drive.BenchError, match="the header is not"):
+        crosscheck.read_waves(path)
+    path.write_text(" " + " ".join(crosscheck.COLUMNS) + "\n" + "0 0 1.8 0 x\n" * 200)
+    with pytest.raises(drive.BenchError, match="unreadable waveform line"):
+        crosscheck.read_waves(path)
+
+
+# tables and report
+
+def figure_rows(pair, ours, kit, scale=1.0):
+    """Extracted delays 1.2 times the schematic's; scale slows the extracted tplh further."""
+    rows = []
+    for side, cell, area in (("ours", ours, 17.5168), ("kit", kit, 11.2608)):
+        for netlist, slower in (("extracted", 1.2 * scale), ("schematic", 1.0)):
+            for load in (0.01, 0.1):
+                base = 100 * load / 0.1 + 20
+                rows.append({
+                    "pair": pair, "side": side, "cell": cell, "netlist": netlist, "transition_ps": 122.474,
+                    "load_pf": load, "area_um2": area, "tplh_ps": slower * base, "tphl_ps": base * 0.6,
+                    "rise_ps": base, "fall_ps": base * 0.5, "cin_rise_ff": 18.9, "cin_fall_ff": 18.8,
+                    "energy_rise_fj": 53.0, "energy_fall_fj": -11.7})
+    return rows
+
+
+def crosscheck_result():
+    rows = [{"figure": figure, "bench": 1.0, "waveform": 1.0, "difference": 0.0, "tolerance": tolerance, "agrees": True}
+            for figure, tolerance in crosscheck.TOLERANCES.items()]
+    return {"cell": INV.cell, "netlist": "extracted", "load_pf": 0.081236, "rows": rows}
+
+
+CONDITIONS = {"corner": "tt", "vdd": 1.8, "temperature": 25.0, "slew_low": 0.2, "slew_high": 0.8, "windows": "16 ns"}
+
+
+def test_table_round_trip_and_strictness(tmp_path):
+    path = tmp_path / "drive.tsv"
+    run = "commit abc1234, 2026-12-20 10:00 UTC, ngspice-45, 8 cores"
+    table = report.Table("tester", run, figure_rows(INV.cell, INV.cell, INV.kit))
+    report.write_table(path, table)
+    assert path.read_text().startswith("# written by tester; run: commit abc1234")
+    again = report.read_table(path)
+    assert again.run == table.run
+    assert again.rows == [row | {field: pytest.approx(row[field], rel=1e-6) for field in report.NUMBER_FIELDS}
+                          for row in table.rows]
+
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:3] + [lines[3].replace("\t", "\t\t", 1)] + lines[4:]) + "\n")
+    with pytest.raises(report.TableError, match=r"drive\.tsv:4: 16 fields"):
+        report.read_table(path)
+    path.write_text("\n".join(lines[:3] + [lines[3].replace("122.474", "fast")] + lines[4:]) + "\n")
+    with pytest.raises(report.TableError, match="'fast' is not a number"):
+        report.read_table(path)
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(report.TableError, match="is not at the loads"):
+        report.read_table(path)
+    path.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(report.TableError, match="does not name its writer and run"):
+        report.read_table(path)
+
+
+def test_report_names_the_run_and_renders_before_the_repair():
+    current = report.Table("tester", "commit bbbbbbb, 2026-12-21 10:00 UTC, ngspice-45, 8 cores",
+                           figure_rows(INV.cell, INV.cell, INV.kit))
+    before = report.Table("tester", "commit aaaaaaa, 2026-12-20 10:00 UTC, ngspice-45, 8 cores",
+                          figure_rows(INV.cell, INV.cell, INV.kit, scale=1.1))
+    text = report.markdown(current, crosscheck_result(), before, "writer", CONDITIONS)
+    lines = text.splitlines()
+    assert lines[0].startswith("<!-- Written by writer") and "commit bbbbbbb" in lines[0]
+    assert "This run: commit bbbbbbb, 2026-12-21 10:00 UTC, ngspice-45, 8 cores." in lines[:5]
+    assert "## Before the repair" in lines
+    after_part, before_part = text.split("## Before the repair")
+    assert "commit aaaaaaa" in before_part
+    assert "| 0.01 | ours | 36.0 / 30.0 |" in after_part
+    assert "| 0.01 | ours | 39.6 / 30.0 |" in before_part
+    assert "| widedrive__inv_8 | 17.52 | +20.0% at 0.01 pF (rise) | +32.0% at 0.01 pF (rise) |" in text
+
+
+def test_report_of_the_same_run_does_not_repeat_it():
+    current = report.Table("tester", "commit bbbbbbb, 2026-12-21 10:00 UTC, ngspice-45, 8 cores",
+                           figure_rows(INV.cell, INV.cell, INV.kit))
+    text = report.markdown(current, crosscheck_result(), current, "writer", CONDITIONS)
+    assert "are those of this run, so they are not repeated" in text
+    assert text.count("| 0.01 | ours |") == 1
+    without = report.markdown(current, crosscheck_result(), None, "writer", CONDITIONS)
+    assert "Before the repair" not in without and "before the repair" not in without
