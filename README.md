@@ -10,6 +10,7 @@ The first cell is widedrive__inv_8. The other ten cells of the first release, th
 |---|---|
 | `make` | builds the generator and writes the committed views (views/cdl, views/lef, views/verilog) and the GDS (build/gds) |
 | `make check` | the test command: unit tests, a fresh build into build/views and build/gds, the project's own checks, extraction, then `signoff run signoff/widedrive.toml` whole |
+| `make drive` | the drive bench: each of our cells beside the kit cell of the same name at tt, extracted and schematic, with a cross-check from waveforms; writes reports/drive.md and reports/drive.tsv, and is not part of `make check` |
 
 Both commands start with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
 
