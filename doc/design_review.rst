@@ -16,7 +16,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - high
      - The output halves in the two rows cannot be joined across the middle rail. VPWR is full width on met1 and li1, so a strap there shorts Y to VPWR. Without a strap the halves meet only through the pfet drain diffusion, about 320 ohm per strip at 197 ohm/sq, and LVS cannot see that.
      - The li1 under VPWR is cut where the output crosses, and the output runs on li1 under the met1 rail. The pfet sources reach met1 through mcons on their own li1 pieces.
-     - LVS of widedrive__inv_8 in ``signoff run signoff/widedrive.toml``, which cannot see this fault, and the project's own check ``tools/strap_resistance.py``, run by ``make check`` on build/extracted/widedrive__inv_8.spice. It takes the nfets of each row by the VGND rail they reach, joins each row's drains, and requires the resistance between the two rows to stay below 300 ohm. The bound is argued in tests/checks/test_strap_resistance.py: the layout gives 164 ohm, and the same layout with the li1 crossing cut gives 601 ohm. That cut layout is also the fault ``output_crossing_cut`` of the sign-off, which must make the check fail. The finding names clkbuf_16, which comes later, so inv_8 stands in for now and the run on clkbuf_16 is pending.
+     - LVS of widedrive__inv_8 in ``signoff run signoff/widedrive.toml``, which cannot see this fault, and the project's own check ``tools/strap_resistance.py``, run by ``make check`` on build/extracted/widedrive__inv_8.spice. It takes the nfets of each row by the VGND rail they reach, joins each row's drains, and requires the resistance between the two rows to stay below 300 ohm. The bound is argued in tests/checks/test_strap_resistance.py: the layout gives 205 ohm, and the same layout with the li1 crossing cut gives 416 ohm. That cut layout is also the fault ``output_crossing_cut`` of the sign-off, which must make the check fail. The finding names clkbuf_16, which comes later, so inv_8 stands in for now and the run on clkbuf_16 is pending.
    * - R2
      - high
      - CI cannot end within 60 minutes. Characterisation in decks of 49 instances costs at least 113 CPU-minutes, and TSPC bisections at 96 cycles, run once by make and again by signoff, cost about 140.

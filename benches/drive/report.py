@@ -142,6 +142,22 @@ def cell_wiring_cost(extracted_rows, schematic_rows):
     return worst
 
 
+def against_kit(table, pair):
+    """Per load: our wiring cost, the kit's, and whether ours is no larger, as a list of rows."""
+    costs = {}
+    for side in SIDES:
+        extracted, schematic = table.side(pair, side, "extracted"), table.side(pair, side, "schematic")
+        if not extracted or len(extracted) != len(schematic):
+            raise TableError(f"{pair}: {side} has no extracted and schematic figures at the same loads")
+        costs[side] = [(row["load_pf"], load_wiring_cost(row, other)) for row, other in zip(extracted, schematic)]
+    if [load for load, cost in costs["ours"]] != [load for load, cost in costs["kit"]]:
+        raise TableError(f"{pair}: our loads and the kit's differ")
+    rows = []
+    for (load, ours), (_, kit) in zip(costs["ours"], costs["kit"]):
+        rows.append({"load_pf": load, "ours": ours, "kit": kit, "no_larger": ours[0] <= kit[0]})
+    return rows
+
+
 # cross-check table
 
 def write_crosscheck(path, writer, run, result):
@@ -210,16 +226,33 @@ def pair_table(table, pair):
     return "\n".join(lines)
 
 
+def comparison_table(table, pair):
+    rows = against_kit(table, pair)
+    lines = [
+        "| load (pF) | ours | kit | ours no larger |",
+        "|---:|---:|---:|---|",
+    ]
+    for row in rows:
+        (ours, ours_edge), (kit, kit_edge) = row["ours"], row["kit"]
+        lines.append(f"| {row['load_pf']:.4g} | {100 * ours:+.1f}% {ours_edge} | {100 * kit:+.1f}% {kit_edge} "
+                     f"| {'yes' if row['no_larger'] else 'no'} |")
+    met = sum(row["no_larger"] for row in rows)
+    return "\n".join(lines), f"Ours is no larger at {met} of {len(rows)} loads."
+
+
 def run_tables(table, level):
     lines = []
     for pair in table.pairs():
         ours, kit = table.cell(pair, "ours"), table.cell(pair, "kit")
         transition = table.side(pair, "ours", "extracted")[0]["transition_ps"]
+        comparison, count = comparison_table(table, pair)
         lines += [
             f"{level} {ours} beside {kit}", "",
             f"Input transition {transition:.1f} ps. Each entry gives the extracted netlist's figure and then "
             "the schematic's.", "",
-            pair_table(table, pair), ""]
+            pair_table(table, pair), "",
+            f"Wiring cost of {ours} against {kit}, load by load, each on its worse edge. {count}", "",
+            comparison, ""]
     return lines
 
 

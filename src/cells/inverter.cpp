@@ -53,6 +53,44 @@ void check_sizes(const CellSizing& s, const RuleTable& rules)
                              ", which is what the n-well holds with difftap.8");
 }
 
+
+// Pin x of the input and the output, each on an li1 track
+struct PinPlace {
+    Coord input = 0;
+    Coord output = 0;
+    Coord output_strip = 0;
+};
+
+// The input pin goes over a source strip, where a router's mcon and met1 keep m1.2 from the
+// output jumpers on the drains beside it. The output pin goes on a drain strip's li1.
+bool place_pins(const Columns& cols, const RuleTable& rules, Coord width, PinPlace& pins)
+{
+    const Coord half = rules["licon.1"] / 2;
+    const Coord m1_half = rules["ct.1"] / 2 + rules["m1.4"];
+    const Coord input_slack = cols.pitch - 2 * m1_half - rules["m1.2"];
+    const Coord output_slack = cols.pitch - rules["li.3"] - 2 * half;
+    const Coord centre = width / 2;
+
+    auto nearest = [&](int first, Coord slack, Coord& track, Coord& strip) {
+        bool found = false;
+        for (int i = first; i < cols.strips(); i += 2) {
+            Coord x = cols.strip(i);
+            Coord t = frame::nearest_track_x(x);
+            if (std::abs(t - x) > slack)
+                continue;
+            if (!found || std::abs(x - centre) < std::abs(strip - centre)) {
+                track = t;
+                strip = x;
+                found = true;
+            }
+        }
+        return found;
+    };
+    Coord input_strip = 0;
+    return nearest(0, input_slack, pins.input, input_strip) &&
+           nearest(1, output_slack, pins.output, pins.output_strip);
+}
+
 }  // namespace
 
 BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
@@ -60,8 +98,32 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
     check_sizes(s, rules);
 
     const int fingers_per_row = s.fingers / 2;
-    const Columns cols = Columns::plan(fingers_per_row, frame::site_width, rules);
-    const int sites = static_cast<int>((cols.right_extent(rules) + frame::site_width - 1) / frame::site_width);
+    Columns cols = Columns::plan(fingers_per_row, rules);
+    const Coord least_width = cols.right_extent(rules);
+    int sites = static_cast<int>((least_width + frame::site_width - 1) / frame::site_width);
+
+    // The columns move right within the spare width, centred where the pins allow, and
+    // the cell grows by a site where no shift puts both pins on tracks.
+    const Coord leftmost = cols.first_strip;
+    PinPlace pin_x_of;
+    bool placed = false;
+    while (sites <= frame::greatest_sites) {
+        const Coord spare = frame::width_nm(sites) - least_width;
+        std::vector<Coord> shifts;
+        for (Coord shift = 0; shift <= spare; shift += 5)
+            shifts.push_back(shift);
+        std::stable_sort(shifts.begin(), shifts.end(),
+                         [&](Coord a, Coord b) { return std::abs(2 * a - spare) < std::abs(2 * b - spare); });
+        for (Coord shift : shifts) {
+            cols.first_strip = leftmost + shift;
+            placed = place_pins(cols, rules, frame::width_nm(sites), pin_x_of);
+            if (placed)
+                break;
+        }
+        if (placed)
+            break;
+        ++sites;
+    }
     if (sites > frame::greatest_sites)
         throw InputError(s.file, s.line_of("fingers"),
                          s.name + ": " + std::to_string(s.fingers) + " fingers make the cell " +
@@ -111,14 +173,7 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
                      cols.gate(cols.count - 1) + half + rules["licon.8"], gc_hi + rules["licon.8a"]};
     Rect bus{cols.gate(0) - half - li_end, gc_lo, cols.gate(cols.count - 1) + half + li_end, gc_hi + li_end};
     const Coord pin_y = frame::nearest_track_y((bus.y0 + bus.y1) / 2);
-    // The input pin goes over a source strip near the middle, where no output jumper
-    // covers the bus on met1.
-    const Coord centre = (bus.x0 + bus.x1) / 2;
-    Coord middle_source = cols.strip(0);
-    for (int i = 2; i < cols.strips(); i += 2)
-        if (std::abs(cols.strip(i) - centre) < std::abs(middle_source - centre))
-            middle_source = cols.strip(i);
-    const Coord pin_x = frame::nearest_track_x(middle_source);
+    const Coord pin_x = pin_x_of.input;
     const Rect a_pin{pin_x - half, pin_y - half, pin_x + half, pin_y + half};
     bus.x0 = std::min(bus.x0, a_pin.x0);
     bus.x1 = std::max(bus.x1, a_pin.x1);
@@ -147,11 +202,20 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
     if (nc_lo - ndiff_lo < rules["licon.5c"] || ndiff_hi - nc_hi < rules["licon.5c"])
         throw std::logic_error(s.name + ": nfet contact enclosure");
 
-    // Drain strips take the li1 that the neighbouring source strips leave.
-    const Coord drain_half = cols.pitch - li_space - half;
+    // Drain li1 is a bare strip, kept off the poly beside it to hold down the Miller
+    // capacitance from A to Y. The output pin may sit on a pad as wide as the source
+    // strips beside it leave.
+    const Coord pad_half = cols.pitch - li_space - half;
     const Coord drain_li_lo = bus.y1 + li_space;
-    const Coord jumper_top = frame::vpwr_met1_lo - rules["m1.2"];
-    const Rect pdc_row{0, jumper_top - m1_end - contact, 0, jumper_top - m1_end};
+
+    // The met1 output strap runs low in each row, away from the VPWR rail, and keeps m1.2
+    // from a router's met1 pad on the input pin below it.
+    const Coord strap_height = contact + 2 * m1_side;
+    const Coord strap_lo = std::max(pin_y + half + m1_end + rules["m1.2"], drain_li_lo - m1_side);
+    const Coord strap_hi = strap_lo + strap_height;
+    const Rect pdc_row{0, strap_lo + m1_side, 0, strap_hi - m1_side};
+    if (frame::vpwr_met1_lo - strap_hi < rules["m1.2"])
+        throw std::logic_error(s.name + ": the output strap meets the VPWR rail");
 
     std::vector<Coord> drains;
     for (int i = 0; i < cols.strips(); ++i) {
@@ -164,8 +228,12 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
         for (const auto& c : cuts)
             paint.put(layer::licon, c);
 
+        // Each source reaches VGND through an mcon on its contact and a met1 tab to the
+        // rail. Against the li1 strip alone, that takes about 70 ohm off each nfet's source.
         if (!cols.is_drain(i)) {
             paint.both(layer::li1, {x - half, 0, x + half, nc_hi + li_end}, "VGND");
+            paint.both(layer::mcon, {x - half, nc_lo, x + half, nc_hi});
+            paint.both(layer::met1, {x - half - m1_side, 0, x + half + m1_side, nc_hi + m1_end}, "VGND");
             Coord lo = std::min(cuts.front().y0 - li_end, frame::vpwr_li1_lo);
             Coord hi = std::max(cuts.back().y1 + li_end, frame::vpwr_li1_hi);
             paint.put(layer::li1, {x - half, lo, x + half, hi}, "VPWR");
@@ -173,33 +241,33 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
         }
 
         drains.push_back(x);
-        const Rect nli{x - drain_half, nc_lo - li_end, x + drain_half, nc_hi + li_end};
+        const Rect nli{x - half, nc_lo - li_end, x + half, nc_hi + li_end};
         if (nli.width() * nli.height() < rules["li.6"])
             throw std::logic_error(s.name + ": nfet drain li1 under li.6");
         paint.both(layer::li1, nli, "Y");
         paint.both(layer::mcon, {x - half, nc_lo, x + half, nc_hi});
-        paint.put(layer::li1, {x - drain_half, drain_li_lo, x + drain_half, frame::mirror_y(drain_li_lo)}, "Y");
+        paint.put(layer::li1, {x - half, drain_li_lo, x + half, frame::mirror_y(drain_li_lo)}, "Y");
         paint.both(layer::mcon, {x - half, pdc_row.y0, x + half, pdc_row.y1});
-        const Rect jumper{x - half - m1_side, nc_lo - m1_end, x + half + m1_side, jumper_top};
+        const Rect jumper{x - half - m1_side, nc_lo - m1_end, x + half + m1_side, strap_hi};
         if (jumper.y0 - frame::vgnd_met1_half < rules["m1.2"])
             throw std::logic_error(s.name + ": output jumper too close to VGND");
         paint.both(layer::met1, jumper, "Y");
     }
 
     // met1 output strap across the drains in each row
-    const Coord strap_height = contact + 2 * m1_end;
-    paint.both(layer::met1,
-               {drains.front() - half - m1_side, jumper_top - strap_height, drains.back() + half + m1_side, jumper_top},
-               "Y");
+    paint.both(layer::met1, {drains.front() - half - m1_end, strap_lo, drains.back() + half + m1_end, strap_hi}, "Y");
 
-    // Output pin on the first drain strip at a track
-    const Coord y_x = frame::nearest_track_x(drains.front());
+    // output pin on a drain strip at a track
+    const Coord y_x = pin_x_of.output;
     Coord y_y = frame::track_y0;
     while (y_y - half < drain_li_lo)
         y_y += frame::track_y_pitch;
     const Rect y_pin{y_x - half, y_y - half, y_x + half, y_y + half};
-    if (!Rect{drains.front() - drain_half, drain_li_lo, drains.front() + drain_half, frame::row_height}.contains(y_pin))
+    const Coord y_strip = pin_x_of.output_strip;
+    if (!Rect{y_strip - pad_half, drain_li_lo, y_strip + pad_half, frame::row_height}.contains(y_pin))
         throw std::logic_error(s.name + ": the output pin is off its strip");
+    paint.put(layer::li1, {std::min(y_pin.x0, y_strip - half), y_pin.y0, std::max(y_pin.x1, y_strip + half), y_pin.y1},
+              "Y");
     paint.put(layer::li1_pin, y_pin);
     built.cell->add_label(layer::li1_label, "Y", {y_x, y_y});
 
@@ -207,8 +275,8 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
     std::vector<std::pair<Coord, Coord>> pieces;
     Coord from = 0;
     for (Coord d : drains) {
-        pieces.push_back({from, d - drain_half - li_space});
-        from = d + drain_half + li_space;
+        pieces.push_back({from, d - half - li_space});
+        from = d + half + li_space;
     }
     pieces.push_back({from, w});
     // Rail mcons keep half of ct.2 to the cell edge, so that an abutting cell's mcons
@@ -237,7 +305,8 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
         }
     }
 
-    // VGND mcons, one a site as in the kit
+    // VGND rail mcons, one a site as in the kit, so that they meet a neighbour's above
+    // or below exactly
     for (int k = 0; k < sites; ++k) {
         Coord cx = frame::track_x0 + k * frame::site_width;
         paint.both(layer::mcon, {cx - half, -half, cx + half, half});

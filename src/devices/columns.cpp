@@ -2,18 +2,29 @@
 
 #include "geometry/errors.hpp"
 
+#include <algorithm>
+
 namespace wd {
 
-Columns Columns::plan(int count, Coord pitch, const RuleTable& rules)
+Coord Columns::least_pitch(const RuleTable& rules)
+{
+    const Coord gate = rules["poly.1a"];
+    Coord pitch = gate + 2 * rules["licon.11"] + rules["licon.1"];
+    pitch = std::max(pitch, gate + rules["poly.2"]);
+    pitch = std::max(pitch, rules["li.1"] + rules["li.3"]);
+    pitch = std::max(pitch, rules["licon.1"] + rules["licon.2"]);
+    pitch = std::max(pitch, rules["ct.1"] + rules["ct.2"]);
+    // Gates sit half a pitch from the strips, so the pitch is kept a whole number of 10 nm.
+    return (pitch + 9) / 10 * 10;
+}
+
+Columns Columns::plan(int count, const RuleTable& rules)
 {
     Columns c;
     c.count = count;
-    c.pitch = pitch;
+    c.pitch = least_pitch(rules);
     c.contact = rules["licon.1"];
     c.gate_length = rules["poly.1a"];
-    if (c.gate_length + 2 * rules["licon.11"] + c.contact > pitch)
-        throw InputError(rules.path(), 0,
-                         "poly.1a, licon.11 and licon.1 leave no contacted strip between fingers on the site pitch");
 
     // Half of difftap.3 to the cell edge, so that any neighbour keeping the same can abut.
     Coord edge = rules["difftap.3"] / 2;

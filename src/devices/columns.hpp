@@ -7,8 +7,8 @@
 
 namespace wd {
 
-// A row of poly fingers on the site pitch with contacted diffusion strips between
-// them. Strip 0 is a source, and sources alternate with drains.
+// A row of poly fingers with contacted diffusion strips between them, at the tightest
+// pitch that the rules allow. Strip 0 is a source, and sources alternate with drains.
 struct Columns {
     int count = 0;            // poly fingers in one row
     Coord pitch = 0;          // strip to strip
@@ -16,7 +16,9 @@ struct Columns {
     Coord contact = 0;        // licon size
     Coord gate_length = 0;
 
-    static Columns plan(int count, Coord pitch, const RuleTable& rules);
+    static Coord least_pitch(const RuleTable& rules);
+    // Strip 0 as far left as half of difftap.3 to the cell edge allows
+    static Columns plan(int count, const RuleTable& rules);
 
     int strips() const { return count + 1; }
     Coord strip(int i) const { return first_strip + i * pitch; }

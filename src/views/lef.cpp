@@ -77,7 +77,7 @@ std::string lef_view(const BuiltCell& built, const std::string& generator_line)
             first_a = false;
         if (signal)
             pin_shapes[ns.net][l].push_back(ns.shape.rect);
-        else if (l == std::string("li1"))
+        else
             obstructions[l].push_back(ns.shape.rect);
     }
 

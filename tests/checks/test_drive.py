@@ -158,6 +158,37 @@ def test_wiring_cost_needs_matching_loads():
         report.cell_wiring_cost([delays(0.01, 1, 1)], [delays(0.02, 1, 1)])
 
 
+def pair_table(ours_delays, kit_delays):
+    rows = []
+    for side, cell, figures in (("ours", INV.cell, ours_delays), ("kit", INV.kit, kit_delays)):
+        for kind in ("extracted", "schematic"):
+            for load, extracted, schematic in figures:
+                values = extracted if kind == "extracted" else schematic
+                rows.append(delays(load, *values, cell=cell) | {"pair": INV.cell, "side": side, "netlist": kind})
+    return report.Table("tester", "run", rows)
+
+
+def test_against_kit_load_by_load():
+    table = pair_table(
+        [(0.01, (13.0, 10.0), (10.0, 10.0)), (0.1, (104.0, 110.0), (100.0, 100.0))],
+        [(0.01, (12.0, 10.0), (10.0, 10.0)), (0.1, (115.0, 100.0), (100.0, 100.0))])
+    rows = report.against_kit(table, INV.cell)
+    assert [row["load_pf"] for row in rows] == [0.01, 0.1]
+    assert rows[0]["ours"] == (pytest.approx(0.3), "rise") and rows[0]["kit"] == (pytest.approx(0.2), "rise")
+    assert rows[0]["no_larger"] is False
+    assert rows[1]["ours"] == (pytest.approx(0.1), "fall") and rows[1]["kit"] == (pytest.approx(0.15), "rise")
+    assert rows[1]["no_larger"] is True
+    text, count = report.comparison_table(table, INV.cell)
+    assert "| 0.01 | +30.0% rise | +20.0% rise | no |" in text
+    assert count == "Ours is no larger at 1 of 2 loads."
+
+
+def test_against_kit_needs_the_same_loads():
+    table = pair_table([(0.01, (13.0, 10.0), (10.0, 10.0))], [(0.02, (12.0, 10.0), (10.0, 10.0))])
+    with pytest.raises(report.TableError, match="our loads and the kit's differ"):
+        report.against_kit(table, INV.cell)
+
+
 # cell list
 
 def test_cell_list_of_the_project():

@@ -17,10 +17,10 @@ CROSSING_CUT = CASES / "inv_8_crossing_cut.spice"
 KIT_INV_8 = ROOT / "tests" / "fixtures" / "strap_resistance" / "sky130_fd_sc_hd__inv_8.spice"
 
 # Project bound between the two nfet bands of an output. Magic's device-terminal resistors
-# alone account for about 170 ohm in inv_8 (five drains of about 430 ohm in parallel in
-# each band, and two bands in series). The generated inv_8 gives 164 ohm and the copy with
-# its li1 crossing under VPWR cut gives 601 ohm, so 300 ohm sits about 1.8 times above the
-# good layout and 2 times below the broken one.
+# alone account for much of it (five drains in parallel in each band, and two bands in
+# series). The generated inv_8 gives 205 ohm and the copy with its li1 crossing under VPWR
+# cut gives 416 ohm, so 300 ohm sits about 1.5 times above the good layout and 1.4 times
+# below the broken one.
 BOUND = 300.0
 
 RESULT = re.compile(
@@ -56,7 +56,7 @@ def line_of(path, start):
 
 
 # generated cells
-INV_8_BANDS = [["X0", "X3", "X8", "X9", "X11"], ["X2", "X5", "X10", "X12", "X14"]]
+INV_8_BANDS = [["X1", "X6", "X10", "X12", "X14"], ["X2", "X3", "X5", "X7", "X9"]]
 
 
 def test_generated_inv_8_passes():
@@ -65,7 +65,7 @@ def test_generated_inv_8_passes():
     assert completed.returncode == 0, completed.stderr
     found = result(completed)
     assert found["cell"] == "widedrive__inv_8"
-    assert found["ohm"] == pytest.approx(164.4, abs=0.1)
+    assert found["ohm"] == pytest.approx(205.1, abs=0.1)
     assert found["bands"] == INV_8_BANDS
     assert completed.stderr == ""
 
@@ -75,7 +75,7 @@ def test_cut_crossing_fails():
     completed = run(CROSSING_CUT, bound=BOUND)
     assert completed.returncode == 1
     found = result(completed)
-    assert found["ohm"] == pytest.approx(601.0, abs=0.1)
+    assert found["ohm"] == pytest.approx(416.2, abs=0.1)
     assert found["bands"] == INV_8_BANDS
     assert f"not below {BOUND:g} ohm" in completed.stderr
 

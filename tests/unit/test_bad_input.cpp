@@ -124,7 +124,7 @@ TEST(BadInput, RuleMissingFromTable)
     EXPECT_TRUE(a.wrote_nothing);
 }
 
-// The first gate edge lies 0.415 um from the cell edge.
+// The first gate edge lies 0.40 um from the cell edge at the least column pitch.
 TEST(BadInput, RuleTableLeavesNoRoomForHvtpSpacing)
 {
     auto with_hvtp = [](const std::string& value) {
@@ -136,12 +136,12 @@ TEST(BadInput, RuleTableLeavesNoRoomForHvtpSpacing)
             out << (line.rfind("hvtp.4", 0) == 0 ? "hvtp.4 " + value : line) << "\n";
         return rules.string();
     };
-    auto a = build_with(good_entry, with_hvtp("420"));
+    auto a = build_with(good_entry, with_hvtp("405"));
     EXPECT_NE(a.message.find("hvtp.4"), std::string::npos) << a.message;
-    EXPECT_NE(a.file.find("widedrive_hvtp_420.rules"), std::string::npos) << a.message;
+    EXPECT_NE(a.file.find("widedrive_hvtp_405.rules"), std::string::npos) << a.message;
     EXPECT_TRUE(a.wrote_nothing);
 
-    EXPECT_EQ(build_with(good_entry, with_hvtp("415")).message, "(no error)");
+    EXPECT_EQ(build_with(good_entry, with_hvtp("400")).message, "(no error)");
 }
 
 // design review R11
@@ -153,12 +153,12 @@ TEST(BadInput, LvtWidthBelowBin)
     EXPECT_EQ(least.message, "(no error)");
 }
 
-// design review R8: 56 fingers make 28 columns and 30 sites
+// design review R8: 60 fingers make 30 columns and 30 sites
 TEST(BadInput, ThirtySitesRefused)
 {
-    expect_refused(build_with(replaced(good_entry, "fingers = 10", "fingers = 56")), "30 sites wide", 2);
+    expect_refused(build_with(replaced(good_entry, "fingers = 10", "fingers = 60")), "30 sites wide", 2);
 
-    auto widest = build_with(replaced(good_entry, "fingers = 10", "fingers = 54"));
+    auto widest = build_with(replaced(good_entry, "fingers = 10", "fingers = 58"));
     EXPECT_EQ(widest.message, "(no error)");
 }
 

@@ -1,11 +1,13 @@
 #include "cells/inverter.hpp"
 #include "cells/sizing.hpp"
+#include "devices/columns.hpp"
 #include "geometry/rules.hpp"
 #include "template/template.hpp"
 #include "views/views.hpp"
 
 #include <gtest/gtest.h>
 
+#include <fstream>
 #include <sstream>
 
 using namespace wd;
@@ -95,4 +97,33 @@ TEST(TemplateTest, PinsOnTracks)
         }
         EXPECT_EQ(pins, 2) << built.sizing.name;
     }
+}
+
+// The column pitch comes from the rule table, not the site pitch.
+TEST(TemplateTest, ColumnPitchFromRules)
+{
+    auto rules = RuleTable::load(source_dir + "/tech/sky130.rules");
+    EXPECT_EQ(Columns::least_pitch(rules), 430);
+
+    std::ifstream in(source_dir + "/tech/sky130.rules");
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string wider = text.str();
+    auto at = wider.find("licon.11     55");
+    ASSERT_NE(at, std::string::npos);
+    wider.replace(at, 15, "licon.11     65");
+    EXPECT_EQ(Columns::least_pitch(RuleTable::parse(wider, "wider.rules")), 450);
+}
+
+// Ten fingers of inv_8 fit in 6 sites at the rule-driven pitch, where the site pitch
+// needed 7.
+TEST(TemplateTest, InverterEightInSixSites)
+{
+    for (const auto& built : every_built_cell())
+        if (built.sizing.name == "widedrive__inv_8") {
+            EXPECT_EQ(built.sizing.fingers, 10);
+            EXPECT_EQ(built.sites, 6);
+            return;
+        }
+    FAIL() << "widedrive__inv_8 is not in the sizing file";
 }

@@ -7,7 +7,7 @@ MACRO widedrive__inv_8
   CLASS CORE ;
   FOREIGN widedrive__inv_8 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.220 BY 5.440 ;
+  SIZE 2.760 BY 5.440 ;
   SYMMETRY X Y ;
   SITE widedrive_dbl ;
   PIN A
@@ -15,7 +15,7 @@ MACRO widedrive__inv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.325 1.075 2.495 1.325 ;
+        RECT 0.355 1.075 2.405 1.325 ;
     END
   END A
   PIN VGND
@@ -24,8 +24,8 @@ MACRO widedrive__inv_8
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.220 0.240 ;
-        RECT 0.000 5.200 3.220 5.680 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 5.200 2.760 5.680 ;
     END
   END VGND
   PIN VNB
@@ -41,7 +41,7 @@ MACRO widedrive__inv_8
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 3.410 4.135 ;
+        RECT -0.190 1.305 2.950 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -50,7 +50,7 @@ MACRO widedrive__inv_8
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 3.220 2.960 ;
+        RECT 0.000 2.480 2.760 2.960 ;
     END
   END VPWR
   PIN Y
@@ -58,43 +58,51 @@ MACRO widedrive__inv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.515 0.435 0.925 0.765 ;
-        RECT 0.515 4.675 0.925 5.005 ;
-        RECT 0.515 1.495 0.925 3.945 ;
-        RECT 1.435 0.435 1.845 0.765 ;
-        RECT 1.435 4.675 1.845 5.005 ;
-        RECT 1.435 1.495 1.845 3.945 ;
-        RECT 2.355 0.435 2.765 0.765 ;
-        RECT 2.355 4.675 2.765 5.005 ;
-        RECT 2.355 1.495 2.765 3.945 ;
+        RECT 0.650 0.435 0.820 0.765 ;
+        RECT 0.650 4.675 0.820 5.005 ;
+        RECT 0.650 1.495 0.820 3.945 ;
+        RECT 1.510 0.435 1.680 0.765 ;
+        RECT 1.510 4.675 1.680 5.005 ;
+        RECT 1.510 1.495 1.680 3.945 ;
+        RECT 2.370 0.435 2.540 0.765 ;
+        RECT 2.370 4.675 2.540 5.005 ;
+        RECT 2.370 1.495 2.540 3.945 ;
+        RECT 1.510 1.785 1.695 1.955 ;
       LAYER met1 ;
-        RECT 0.605 0.455 0.835 2.340 ;
-        RECT 0.605 3.100 0.835 4.985 ;
-        RECT 1.525 0.455 1.755 2.340 ;
-        RECT 1.525 3.100 1.755 4.985 ;
-        RECT 2.445 0.455 2.675 2.340 ;
-        RECT 2.445 3.100 2.675 4.985 ;
-        RECT 0.605 2.050 2.675 2.340 ;
-        RECT 0.605 3.100 2.675 3.390 ;
+        RECT 0.620 0.455 0.850 1.705 ;
+        RECT 0.620 3.735 0.850 4.985 ;
+        RECT 1.480 0.455 1.710 1.705 ;
+        RECT 1.480 3.735 1.710 4.985 ;
+        RECT 2.340 0.455 2.570 1.705 ;
+        RECT 2.340 3.735 2.570 4.985 ;
+        RECT 0.590 1.475 2.600 1.705 ;
+        RECT 0.590 3.735 2.600 3.965 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 3.220 0.085 ;
-      RECT 0.000 5.355 3.220 5.525 ;
-      RECT 0.325 4.115 2.495 4.365 ;
-      RECT 0.175 0.000 0.345 0.765 ;
-      RECT 0.175 4.675 0.345 5.440 ;
-      RECT 0.175 2.045 0.345 3.395 ;
-      RECT 1.095 0.000 1.265 0.765 ;
-      RECT 1.095 4.675 1.265 5.440 ;
-      RECT 1.095 2.045 1.265 3.395 ;
-      RECT 2.015 0.000 2.185 0.765 ;
-      RECT 2.015 4.675 2.185 5.440 ;
-      RECT 2.015 2.045 2.185 3.395 ;
-      RECT 0.000 2.635 0.345 2.805 ;
-      RECT 1.095 2.635 1.265 2.805 ;
-      RECT 2.015 2.635 2.185 2.805 ;
+      RECT 0.000 -0.085 2.760 0.085 ;
+      RECT 0.000 5.355 2.760 5.525 ;
+      RECT 0.355 4.115 2.405 4.365 ;
+      RECT 0.220 0.000 0.390 0.765 ;
+      RECT 0.220 4.675 0.390 5.440 ;
+      RECT 0.220 1.875 0.390 3.565 ;
+      RECT 1.080 0.000 1.250 0.765 ;
+      RECT 1.080 4.675 1.250 5.440 ;
+      RECT 1.080 1.875 1.250 3.565 ;
+      RECT 1.940 0.000 2.110 0.765 ;
+      RECT 1.940 4.675 2.110 5.440 ;
+      RECT 1.940 1.875 2.110 3.565 ;
+      RECT 0.000 2.635 0.480 2.805 ;
+      RECT 0.990 2.635 1.340 2.805 ;
+      RECT 1.850 2.635 2.200 2.805 ;
+    LAYER met1 ;
+      RECT 0.190 0.000 0.420 0.745 ;
+      RECT 0.190 4.695 0.420 5.440 ;
+      RECT 1.050 0.000 1.280 0.745 ;
+      RECT 1.050 4.695 1.280 5.440 ;
+      RECT 1.910 0.000 2.140 0.745 ;
+      RECT 1.910 4.695 2.140 5.440 ;
   END
 END widedrive__inv_8
 
