@@ -24,6 +24,8 @@ vp060 sp060 0 1.8
 xp060 0 0 sp060 sp060 sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
 vp080 sp080 0 1.8
 xp080 0 0 sp080 sp080 sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
+vp0825 sp0825 0 1.8
+xp0825 0 0 sp0825 sp0825 sky130_fd_pr__pfet_01v8 w=0.825 l=0.15
 vp100 sp100 0 1.8
 xp100 0 0 sp100 sp100 sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 vp1235 sp1235 0 1.8
@@ -50,6 +52,8 @@ let i_p060 = -1e6*i(vp060)
 echo pfet_01v8_w0.6_ua = $&i_p060
 let i_p080 = -1e6*i(vp080)
 echo pfet_01v8_w0.8_ua = $&i_p080
+let i_p0825 = -1e6*i(vp0825)
+echo pfet_01v8_w0.825_ua = $&i_p0825
 let i_p100 = -1e6*i(vp100)
 echo pfet_01v8_w1.0_ua = $&i_p100
 let i_p1235 = -1e6*i(vp1235)

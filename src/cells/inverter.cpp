@@ -53,7 +53,6 @@ void check_sizes(const CellSizing& s, const RuleTable& rules)
                              ", which is what the n-well holds with difftap.8");
 }
 
-
 // Pin x of the input and the output, each on an li1 track
 struct PinPlace {
     Coord input = 0;
@@ -229,7 +228,7 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
             paint.put(layer::licon, c);
 
         // Each source reaches VGND through an mcon on its contact and a met1 tab to the
-        // rail. Against the li1 strip alone, that takes about 70 ohm off each nfet's source.
+        // rail. Against the li1 strip alone, that takes about 75 ohm off each nfet's source.
         if (!cols.is_drain(i)) {
             paint.both(layer::li1, {x - half, 0, x + half, nc_hi + li_end}, "VGND");
             paint.both(layer::mcon, {x - half, nc_lo, x + half, nc_hi});
