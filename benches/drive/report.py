@@ -127,29 +127,33 @@ def load_wiring_cost(extracted, schematic):
     return max(costs, key=lambda cost: cost[0])
 
 
-def cell_wiring_cost(extracted_rows, schematic_rows):
-    """The largest wiring cost over the loads, as (cost, edge, load_pf)."""
+def load_costs(extracted_rows, schematic_rows):
+    """The wiring cost at each load, as a list of (load_pf, (cost, edge))."""
     if not extracted_rows or len(extracted_rows) != len(schematic_rows):
         raise TableError("the extracted and schematic figures are not at the same loads")
-    worst = None
+    costs = []
     for extracted, schematic in zip(extracted_rows, schematic_rows):
         if extracted["load_pf"] != schematic["load_pf"]:
             raise TableError(
                 f"extracted load {extracted['load_pf']:g} pF against schematic {schematic['load_pf']:g} pF")
-        cost, edge = load_wiring_cost(extracted, schematic)
-        if worst is None or cost > worst[0]:
-            worst = (cost, edge, extracted["load_pf"])
-    return worst
+        costs.append((extracted["load_pf"], load_wiring_cost(extracted, schematic)))
+    return costs
+
+
+def cell_wiring_cost(extracted_rows, schematic_rows):
+    """The largest wiring cost over the loads, as (cost, edge, load_pf)."""
+    load, (cost, edge) = max(load_costs(extracted_rows, schematic_rows), key=lambda item: item[1][0])
+    return cost, edge, load
 
 
 def against_kit(table, pair):
     """Per load: our wiring cost, the kit's, and whether ours is no larger, as a list of rows."""
     costs = {}
     for side in SIDES:
-        extracted, schematic = table.side(pair, side, "extracted"), table.side(pair, side, "schematic")
-        if not extracted or len(extracted) != len(schematic):
-            raise TableError(f"{pair}: {side} has no extracted and schematic figures at the same loads")
-        costs[side] = [(row["load_pf"], load_wiring_cost(row, other)) for row, other in zip(extracted, schematic)]
+        try:
+            costs[side] = load_costs(table.side(pair, side, "extracted"), table.side(pair, side, "schematic"))
+        except TableError as error:
+            raise TableError(f"{pair}, {side}: {error}")
     if [load for load, cost in costs["ours"]] != [load for load, cost in costs["kit"]]:
         raise TableError(f"{pair}: our loads and the kit's differ")
     rows = []

@@ -70,15 +70,13 @@ bool place_pins(const Columns& cols, const RuleTable& rules, Coord width, PinPla
     const Coord output_slack = cols.pitch - rules["li.3"] - 2 * half;
     const Coord centre = width / 2;
 
-    auto nearest = [&](int first, Coord slack, Coord& track, Coord& strip) {
+    // The strip of the given parity nearest the centre whose nearest track lies within the slack
+    auto nearest = [&](int first, Coord slack, Coord& strip) {
         bool found = false;
         for (int i = first; i < cols.strips(); i += 2) {
             Coord x = cols.strip(i);
-            Coord t = frame::nearest_track_x(x);
-            if (std::abs(t - x) > slack)
-                continue;
-            if (!found || std::abs(x - centre) < std::abs(strip - centre)) {
-                track = t;
+            if (std::abs(frame::nearest_track_x(x) - x) <= slack &&
+                (!found || std::abs(x - centre) < std::abs(strip - centre))) {
                 strip = x;
                 found = true;
             }
@@ -86,8 +84,11 @@ bool place_pins(const Columns& cols, const RuleTable& rules, Coord width, PinPla
         return found;
     };
     Coord input_strip = 0;
-    return nearest(0, input_slack, pins.input, input_strip) &&
-           nearest(1, output_slack, pins.output, pins.output_strip);
+    if (!nearest(0, input_slack, input_strip) || !nearest(1, output_slack, pins.output_strip))
+        return false;
+    pins.input = frame::nearest_track_x(input_strip);
+    pins.output = frame::nearest_track_x(pins.output_strip);
+    return true;
 }
 
 }  // namespace
