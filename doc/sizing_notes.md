@@ -2,16 +2,17 @@
 
 A widedrive cell of drive Dn must sink and source at least the saturation current of the kit's cell of the same function and drive. The currents are taken at the typical corner (tt, 25 C, 1.8 V) with Vgs = Vds = 1.8 V. For widedrive__inv_8 the reference is sky130_fd_sc_hd__inv_8, whose output stage has 8 nfet_01v8 of W = 0.65 um and 8 pfet_01v8_hvt of W = 1.0 um, all at L = 0.15 um.
 
-Our cells use nfet_01v8_lvt and pfet_01v8 at the same length. A finger is one gate in one row and holds one nfet of width wn and one pfet of width wp. The nfet width wn lies between 0.42 and 0.465 um. The lvtn band sets the upper end, and the nfet_01v8_lvt model, which has no bin below 0.42 um, sets the lower.
+Our cells use nfet_01v8_lvt and pfet_01v8 at the same length. A finger is one gate in one row and holds one nfet of width wn and one pfet of width wp. The nfet width wn lies between 0.42 and 0.465 um. The lvtn band sets the upper end, and the nfet_01v8_lvt model, which has no bin below 0.42 um, sets the lower. The pfet width wp lies between 0.42 and 1.235 um, the widest pfet that the n-well still encloses.
 
-The entry for widedrive__inv_8 in cells/sizing.toml is 10 fingers with wn = 0.465 um and wp = 0.825 um. The calculation below is where it comes from, and the section "Extraction loss of the output stage" explains why wp moved from the first 0.80 um to 0.825 um. The sizing study comes later. It measures every candidate on its extracted netlist, beside the kit cell extracted the same way, and it may change this entry.
+The entry for widedrive__inv_8 in cells/sizing.toml is 10 fingers with wn = 0.465 um and wp = 0.825 um. The calculation below is where it comes from, and the section "Extraction loss of the output stage" explains why wp moved from the first 0.80 um to 0.825 um. The sizing study comes later. It measures every candidate on its extracted netlist, beside the kit cell extracted the same way, and it may change this entry and every entry for the other cells below.
 
 ## Device currents
 
-Each device was simulated alone at its DC operating point, with the gate tied to the drain so that Vgs = Vds = 1.8 V. The deck is benches/sizing/idsat.sp, run from the project root with `OMP_NUM_THREADS=1 ngspice -b benches/sizing/idsat.sp` (ngspice-45, sky130.lib.spice section tt).
+Each device was simulated alone at its DC operating point, with the gate tied to the drain so that Vgs = Vds = 1.8 V. The deck is benches/sizing/idsat.sp, run from the project root with `OMP_NUM_THREADS=1 ngspice -b benches/sizing/idsat.sp` (ngspice-45, sky130.lib.spice section tt). It holds the kit's devices for inv_8, buf_8, clkbuf_16 and clkinv_16 and every width that the entries below use.
 
 | device | W (um) | Idsat (uA) | per width (uA/um) |
 |---|---|---|---|
+| nfet_01v8 (kit) | 0.42 | 185.4 | 441.4 |
 | nfet_01v8 (kit) | 0.65 | 296.2 | 455.6 |
 | pfet_01v8_hvt (kit) | 1.0 | 133.7 | 133.7 |
 | nfet_01v8_lvt | 0.42 | 216.0 | 514.4 |
@@ -19,12 +20,16 @@ Each device was simulated alone at its DC operating point, with the gate tied to
 | nfet_01v8_lvt | 0.465 | 241.8 | 520.0 |
 | pfet_01v8 | 0.42 | 75.9 | 180.7 |
 | pfet_01v8 | 0.6 | 111.2 | 185.3 |
+| pfet_01v8 | 0.655 | 122.5 | 187.0 |
+| pfet_01v8 | 0.7 | 131.3 | 187.5 |
 | pfet_01v8 | 0.8 | 149.6 | 187.1 |
 | pfet_01v8 | 0.825 | 154.0 | 186.7 |
+| pfet_01v8 | 0.995 | 182.2 | 183.1 |
 | pfet_01v8 | 1.0 | 183.0 | 183.0 |
+| pfet_01v8 | 1.165 | 214.3 | 184.0 |
 | pfet_01v8 | 1.235 | 227.5 | 184.2 |
 
-The current per width of pfet_01v8 stays within 181 to 187 uA/um over the whole range, so we interpolate linearly between the simulated widths below.
+The current per width of pfet_01v8 stays within 181 to 188 uA/um over the whole range, so we interpolate linearly between the simulated widths below.
 
 ## Pull-down
 
@@ -64,7 +69,7 @@ The two checks of the drive definition hold for this entry:
 
 ## When extraction takes the margin
 
-The 2.1% pull-down margin is thin. Extraction puts contact and strap resistance in series with every finger of both cells, and ours need not lose the same share as the kit's. If the study finds our inv_8 short of the kit's extracted current, the next candidate is 11 fingers at wn = 0.465 um and wp = 0.73 um. It sinks 11 x 241.8 = 2660 uA (1.12 times the kit's), sources about 11 x 136.2 = 1498 uA (1.40 times, interpolated), and has a gate area of 1.972 um^2, just inside the target. At wp = 0.73 um each pfet source strip holds four contacts, as it did at 0.80 um. An odd finger count leaves the last column with a finger in one row only. The floor plan allows it, but the generator builds even counts only so far.
+The 2.1% pull-down margin is thin. Extraction puts contact and strap resistance in series with every finger of both cells, and ours need not lose the same share as the kit's. If the study finds our inv_8 short of the kit's extracted current, the next candidate is 11 fingers at wn = 0.465 um and wp = 0.73 um. It sinks 11 x 241.8 = 2660 uA (1.12 times the kit's), sources about 11 x 136.2 = 1498 uA (1.40 times, interpolated), and has a gate area of 1.972 um^2, just inside the target. At wp = 0.73 um each pfet source strip holds four contacts, as it did at 0.80 um. An odd finger count leaves the last column with its lower finger only. The generator is being extended to build odd counts now, which the first stage of clkbuf_16 below needs as well.
 
 ## Extraction loss of the output stage
 
@@ -118,8 +123,131 @@ From reports/drive.md (before: commit 2127a40; after: commit 7c7faa2), at tt wit
 
 Our falling delay is shorter than the kit's at every load, before and after, and at 0.29 pF it is 178.4 ps against 194.3 ps. The wiring cost is now no larger than the kit's at 0.29 and 1.035 pF. It is larger by 0.06 points at 0.0812 pF (13.64% against 13.58%) and by more at the four loads below. At 0.0005 pF ours is +225% against the kit's +82%: there the schematic falling delay is 5.5 ps, because neither schematic carries junction or wire capacitance, and the ratio mostly measures those. The miss is a row on signoff/pending. The sizing study, which runs its candidates through the same bench, may still close part of it (12 fingers of wn = 0.42 um make every edge strip a source).
 
+## Width and input capacitance of the other cells
+
+A column holds two fingers, one in each row, and the columns sit at a pitch of 0.43 um. An inverter of c columns is about 0.52 + 0.43 c um wide. A buffer puts its first stage of c1 columns at the left on its own diffusion, which costs 0.09 um more than a shared strip, so with c2 output columns it is about 1.04 + 0.43 (c1 + c2) um wide. A stage with an odd finger count may add up to 0.06 um. The width is rounded up to whole 0.46 um sites, and the generator may add one site to put both pins on li1 tracks. For inv_8 the formula gives 0.52 + 0.43 x 5 = 2.67 um, or 6 sites, which is what the generator builds. Every cell below is far inside the greatest width of 29 sites (13.34 um).
+
+The input-capacitance target is a gate area. To see how much room it leaves in farads, we scale by the capacitance per gate area of our extracted inv_8, 18.9 fF over 1.935 um^2, or 9.76 fF/um^2 (`make drive` at commit 7c7faa2, "Drive of the cells beside the kit's", section "This run"). This figure includes the wiring of our layout. The kit's cells have less per area in the kit's typical-corner Liberty, so a cell that meets the area target by a few percent may still match the kit's capacitance closely, as clkinv_16 does below.
+
+| kit cell | input capacitance in the kit's Liberty (fF) | gate area on A (um^2) | per area (fF/um^2) |
+|---|---|---|---|
+| sky130_fd_sc_hd__inv_8 | 17.65 | 1.980 | 8.92 |
+| sky130_fd_sc_hd__buf_8 | 7.01 | 0.743 | 9.44 |
+| sky130_fd_sc_hd__clkbuf_16 | 7.40 | 0.852 | 8.68 |
+| sky130_fd_sc_hd__clkinv_16 | 37.75 | 4.608 | 8.19 |
+
+## Buffers
+
+### widedrive__buf_8
+
+The kit's buf_8 has a first stage of 3 fingers and an output stage of 8, each finger an nfet_01v8 of 0.65 um and a pfet_01v8_hvt of 1.0 um. Its output stage is the same as that of its inv_8, so the drive target is the one our inv_8 meets, 2369 uA pull-down and 1070 uA pull-up. The input target is the gate area of the kit's first stage, 3 x (0.65 + 1.0) x 0.15 = 0.743 um^2.
+
+We take the output stage of our inv_8 unchanged, 10 fingers of wn = 0.465 um and wp = 0.825 um. The input target does not limit the output stage of a buffer, but a larger output stage loads the first stage. Keeping the two output stages alike also lets what the study learns on inv_8 carry over to buf_8, including the 11-finger fallback of "When extraction takes the margin".
+
+| stage | cell | fingers | wn (um) | wp (um) | pull-down (uA) | pull-up (uA) | pull-up over pull-down |
+|---|---|---|---|---|---|---|---|
+| output | kit's | 8 | 0.65 | 1.0 (hvt) | 2369 | 1070 | 0.45 |
+| output | ours | 10 | 0.465 | 0.825 | 2418 | 1540 | 0.64 |
+| first | kit's | 3 | 0.65 | 1.0 (hvt) | 888 | 401 | 0.45 |
+| first | ours | 4 | 0.465 | 0.655 | 967 | 490 | 0.51 |
+
+The first stage was chosen from the candidates below. The stage ratio is the output stage's gate width, 12.90 um for ours and 13.20 um for the kit's, over the first stage's.
+
+| first stage | gate width (um) | gate area (um^2) | pull-down (uA) | pull-up (uA) | stage ratio |
+|---|---|---|---|---|---|
+| 3 x (0.465, 0.825) | 3.87 | 0.581 | 725 | 462 | 3.33 |
+| 4 x (0.42, 0.655) | 4.30 | 0.645 | 864 | 490 | 3.00 |
+| 4 x (0.465, 0.655) | 4.48 | 0.672 | 967 | 490 | 2.88 |
+| 4 x (0.465, 0.825) | 5.16 | 0.774 | 967 | 616 | 2.50 |
+| kit's, 3 x (0.65, 1.0) | 4.95 | 0.743 | 888 | 401 | 2.67 |
+
+Four fingers at wp = 0.825 um are over the area target. Four fingers at wn = 0.465 um and wp = 0.655 um stay inside it, and 0.655 um is the step at which four contacts fit on each pfet source strip. The stage ratio is then 2.88, against the kit's 2.67.
+
+Two stages give the least delay when their efforts are equal. At the middle point of the kit's load index, 0.05 pF, the output stage's effort is that load over its own gate capacitance. Our output stage has the gates of our inv_8, about 18.9 fF as measured above, and the kit's inv_8 has 17.65 fF, so the output-stage efforts are 2.65 for ours and 2.83 for the kit's. The first-stage ratios of 2.88 and 2.67 are close to these, so both cells are balanced near the middle load. Per micrometre of output-stage gate width, our first stage sinks 75.0 uA and sources 38.0 uA, against 67.3 and 30.4 uA in the kit's, so the internal node moves faster than the kit's on both edges.
+
+The cell has 2 first-stage columns and 5 output columns, about 1.04 + 0.43 x 7 = 4.05 um, which is 9 sites (4.14 um), or 10 with a site for the pins.
+
+| check | ours | kit's | result |
+|---|---|---|---|
+| pull-down, 10 x I(nfet_01v8_lvt, 0.465) against 8 x I(nfet_01v8, 0.65) (uA) | 2418 | 2369 | met, 2.1% over |
+| pull-up, 10 x I(pfet_01v8, 0.825) against 8 x I(pfet_01v8_hvt, 1.0) (uA) | 1540 | 1070 | met, 44% over |
+| first-stage gate area (um^2) | 0.672 | 0.743 | met, 91% of the kit's |
+| input capacitance at 9.76 fF/um^2, against the kit's Liberty (fF) | 6.6 | 7.01 | estimate |
+| width (sites) | 9 or 10 | at most 29 | met |
+
+The entry is the output stage of inv_8 (gate contacts at both ends, met1 strap) with a first stage of 4 fingers of wn = 0.465 um and wp = 0.655 um.
+
 ## Clock cells
 
 The clock cells (clkbuf_8, clkbuf_16, clkbuf_24 and clkinv_16) are sized for equal rise and fall times first and for delay second. The sizing study keeps a clock-cell candidate only if its rise_transition and fall_transition at the typical corner differ by no more than 10% of the larger of the two, at every load point of index_2, taken at the middle point of index_1. Among the candidates that pass, the one with the least delay at the middle load point is chosen, under the same drive, width and input-capacitance limits as the other cells. If no candidate passes, the cell is reported as a miss with its figures and goes on the pending list, rather than being chosen by delay alone.
 
 The same 10% test will run in CI on the committed Liberty tables of the typical corner (views/lib/widedrive__tt_025C_1v80.lib) once they exist, as one of the project's own checks under `make check`. The slow and fast corners are printed but not judged, because the study sizes at the typical corner only.
+
+A hand calculation cannot see transitions, so for clkbuf_16 and clkinv_16 it aims at equal pull-up and pull-down current in every stage. The study's 10% test then judges the extracted cells.
+
+### widedrive__clkbuf_16
+
+The kit's clkbuf_16 has a first stage of 4 fingers and an output stage of 16, each finger an nfet_01v8 of 0.42 um and a pfet_01v8_hvt of 1.0 um. Its output stage sinks 16 x 185.4 = 2966 uA and sources 16 x 133.7 = 2140 uA, and its first stage's gate area, 4 x 1.42 x 0.15 = 0.852 um^2, is the input target. Our output stage keeps the kit's 16 fingers in eight columns (Design review, finding R10).
+
+Sixteen fingers need 185.4 uA each to sink the kit's current, and the least nfet, wn = 0.42 um, gives 216.0 uA, so wn = 0.42 um and the pull-down is 17% over the kit's. The pull-up alone would need wp of about 0.71 um. For equal currents each pfet must carry 216.0 uA, which is wp = 1.17 um by interpolation. We take 1.165 um, the step at which seven contacts fit on each pfet source strip, and the ratio of pull-up to pull-down current is 0.99.
+
+| output stage, 16 fingers | pull-down (uA) | pull-up (uA) | pull-up over pull-down | gate area (um^2) |
+|---|---|---|---|---|
+| wn = 0.42, wp = 0.995 | 3457 | 2915 | 0.84 | 3.396 |
+| wn = 0.42, wp = 1.165 | 3457 | 3429 | 0.99 | 3.804 |
+| wn = 0.465, wp = 1.235 | 3869 | 3640 | 0.94 | 4.080 |
+| kit's, 0.42 and 1.0 (hvt) | 2966 | 2140 | 0.72 | 3.408 |
+
+A first-stage finger with equal currents is 0.42 + 1.165 = 1.585 um of gate, so the input target allows 0.852 / (0.15 x 1.585) = 3.58 of them. We take 3 fingers at the widths of the output stage, which sink 648 uA and source 643 uA, a ratio of 0.99.
+
+| first stage | gate width (um) | gate area (um^2) | pull-down (uA) | pull-up (uA) | pull-up over pull-down | stage ratio |
+|---|---|---|---|---|---|---|
+| 3 x (0.42, 1.165) | 4.755 | 0.713 | 648 | 643 | 0.99 | 5.33 |
+| 3 x (0.465, 1.235) | 5.10 | 0.765 | 725 | 683 | 0.94 | 4.97 |
+| 4 x (0.42, 0.995) | 5.66 | 0.849 | 864 | 729 | 0.84 | 4.48 |
+| kit's, 4 x (0.42, 1.0) | 5.68 | 0.852 | 741 | 535 | 0.72 | 4.00 |
+
+The stage ratio is 25.36 / 4.755 = 5.33, against the kit's 22.72 / 5.68 = 4.00. The higher ratio is what equal currents cost under the kit's input area, and it costs less than it seems because the kit's first stage is unequal. Per micrometre of output-stage gate width, our first stage sinks 25.6 uA and sources 25.4 uA, against 32.6 and 23.5 uA in the kit's. The slower edge of our internal node is therefore 8% faster than the kit's slower edge, and the faster one 22% slower. If the study wants a faster first stage, 4 fingers of 0.42 and 0.995 um fit the area at a ratio of 0.84.
+
+The cell has 2 first-stage columns, the second holding its lower finger only, and 8 output columns. That is about 1.04 + 0.43 x 10 + 0.06 = 5.40 um, which is 12 sites (5.52 um), or 13 with a site for the pins.
+
+| check | ours | kit's | result |
+|---|---|---|---|
+| pull-down, 16 x I(nfet_01v8_lvt, 0.42) against 16 x I(nfet_01v8, 0.42) (uA) | 3457 | 2966 | met, 17% over |
+| pull-up, 16 x I(pfet_01v8, 1.165) against 16 x I(pfet_01v8_hvt, 1.0) (uA) | 3429 | 2140 | met, 60% over |
+| output-stage fingers | 16 | 16 | met |
+| pull-up over pull-down, output and first stage | 0.99 and 0.99 | 0.72 and 0.72 | equal within 1% |
+| first-stage gate area (um^2) | 0.713 | 0.852 | met, 84% of the kit's |
+| input capacitance at 9.76 fF/um^2, against the kit's Liberty (fF) | 7.0 | 7.40 | estimate |
+| width (sites) | 12 or 13 | at most 29 | met |
+
+The entry is 16 output fingers of wn = 0.42 um and wp = 1.165 um (gate contacts at both ends, met1 strap) with a first stage of 3 fingers at the same widths.
+
+### widedrive__clkinv_16
+
+The kit's clkinv_16 has 16 nfet_01v8 of 0.42 um and 24 pfet_01v8_hvt of 1.0 um on one input. It sinks 2966 uA and sources 24 x 133.7 = 3210 uA, and its whole gate area, (16 x 0.42 + 24 x 1.0) x 0.15 = 4.608 um^2, is the input target.
+
+We use the finger of clkbuf_16, wn = 0.42 um and wp = 1.165 um, which sinks 216.0 uA and sources 214.3 uA. The pull-up sets the count at 3210 / 214.3 = 14.98 fingers, and the pull-down needs 13.73.
+
+| fingers | pull-down (uA) | over the kit's | pull-up (uA) | over the kit's | gate area (um^2) |
+|---|---|---|---|---|---|
+| 15 | 3241 | 1.093 | 3215 | 1.002 | 3.566 |
+| 16 | 3457 | 1.165 | 3429 | 1.068 | 3.804 |
+| 17 | 3673 | 1.238 | 3643 | 1.135 | 4.042 |
+
+Fifteen fingers leave 0.2% on the pull-up, which extraction will take, because every pfet source reaches VPWR through p-diffusion contacts. We choose 16 fingers in eight columns, with 6.8% on the pull-up and 17% on the pull-down in 83% of the kit's gate area. The ratio of pull-up to pull-down current is 0.99, against the kit's 1.08. If extraction takes the 6.8%, 17 fingers are next and still inside the area target.
+
+By area the margin is wide, but at 9.76 fF/um^2 the 16 fingers give about 37.1 fF against the kit's 37.75 fF, because the kit's clkinv_16 has the least capacitance per area of the four kit cells. The drive bench will decide whether the input target holds on the extracted cell.
+
+The cell has 8 columns, about 0.52 + 0.43 x 8 = 3.96 um, which is 9 sites (4.14 um), or 10 with a site for the pins.
+
+| check | ours | kit's | result |
+|---|---|---|---|
+| pull-down, 16 x I(nfet_01v8_lvt, 0.42) against 16 x I(nfet_01v8, 0.42) (uA) | 3457 | 2966 | met, 17% over |
+| pull-up, 16 x I(pfet_01v8, 1.165) against 24 x I(pfet_01v8_hvt, 1.0) (uA) | 3429 | 3210 | met, 6.8% over |
+| pull-up over pull-down | 0.99 | 1.08 | equal within 1% |
+| gate area (um^2) | 3.804 | 4.608 | met, 83% of the kit's |
+| input capacitance at 9.76 fF/um^2, against the kit's Liberty (fF) | 37.1 | 37.75 | estimate, 1.6% below |
+| width (sites) | 9 or 10 | at most 29 | met |
+
+The entry is 16 fingers of wn = 0.42 um and wp = 1.165 um, with gate contacts at both ends and a met1 strap.
