@@ -11,7 +11,7 @@ JOBS := $(shell nproc)
 BUILD := build/cmake
 WIDEDRIVE := $(BUILD)/widedrive
 CONFIG := signoff/widedrive.toml
-CELLS := widedrive__inv_8
+CELLS := widedrive__inv_8 widedrive__buf_8 widedrive__clkbuf_16 widedrive__clkinv_16
 TIMES := build/ci_time.tsv
 STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
 
@@ -67,9 +67,11 @@ check-py:
 extract: fresh
 	signoff extract $(CONFIG) $(CELLS)
 
-# design review R1: the output's two rows are joined across the VPWR rail
+# design review R1: the output's two rows are joined across the VPWR rail; the bounds
+# are argued in tests/checks/test_strap_resistance.py
 check-strap:
 	$(PY) tools/strap_resistance.py build/extracted/widedrive__inv_8.spice --net Y --rail VGND --max-ohm 300
+	$(PY) tools/strap_resistance.py build/extracted/widedrive__clkbuf_16.spice --net X --rail VGND --max-ohm 185
 
 signoff:
 	signoff run $(CONFIG)

@@ -1,5 +1,6 @@
 #include "build.hpp"
 
+#include "cells/buffer.hpp"
 #include "cells/inverter.hpp"
 #include "geometry/errors.hpp"
 #include "geometry/rules.hpp"
@@ -27,6 +28,11 @@ void write_text(const fs::path& path, const std::string& text)
 
 }  // namespace
 
+BuiltCell build_cell(const CellSizing& sizing, const RuleTable& rules)
+{
+    return sizing.is_buffer() ? build_buffer(sizing, rules) : build_inverter(sizing, rules);
+}
+
 std::vector<std::string> build_library(const BuildOptions& options)
 {
     const RuleTable rules = RuleTable::load(options.rules);
@@ -45,9 +51,7 @@ std::vector<std::string> build_library(const BuildOptions& options)
         if (!options.cells.empty() &&
             std::find(options.cells.begin(), options.cells.end(), s.name) == options.cells.end())
             continue;
-        if (s.cell->function != Function::inverter)
-            throw InputError(s.file, s.line, s.name + ": buffers are not generated yet");
-        built.push_back(build_inverter(s, rules));
+        built.push_back(build_cell(s, rules));
     }
 
     const std::string line = "Written by widedrive build from " + options.sizing + " and " + options.rules +

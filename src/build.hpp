@@ -1,6 +1,7 @@
 #pragma once
 
 #include "cells/built_cell.hpp"
+#include "geometry/rules.hpp"
 
 #include <string>
 #include <vector>
@@ -14,6 +15,9 @@ struct BuildOptions {
     std::string views = "views";       // and the text views below this one
     std::vector<std::string> cells;    // empty: every cell of the sizing file
 };
+
+// An inverter or a buffer, by the cell's function
+BuiltCell build_cell(const CellSizing& sizing, const RuleTable& rules);
 
 // Builds every requested cell in memory, then writes all views. Any input error is
 // thrown before the first file is written.

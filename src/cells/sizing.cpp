@@ -47,20 +47,24 @@ const toml::node& require(const toml::table& entry, const std::string& key, cons
     return *node;
 }
 
-Coord length(const toml::table& entry, const std::string& key, const CellSizing& s)
+Coord length(const toml::table& entry, const std::string& key, const std::string& prefix, const CellSizing& s)
 {
-    const toml::node& node = require(entry, key, s);
+    const toml::node* found = entry.get(key);
+    if (!found)
+        throw InputError(s.file, s.line_of(prefix.empty() ? "" : "first"),
+                         s.name + ": missing key '" + prefix + key + "'");
+    const toml::node& node = *found;
     double um;
     if (auto f = node.value_exact<double>())
         um = *f;
     else if (auto i = node.value_exact<std::int64_t>())
         um = static_cast<double>(*i);
     else
-        throw InputError(s.file, line_of(node), s.name + ": '" + key + "' must be a length in um");
+        throw InputError(s.file, line_of(node), s.name + ": '" + prefix + key + "' must be a length in um");
     try {
         return um_to_nm(um);
     } catch (const std::invalid_argument& e) {
-        throw InputError(s.file, line_of(node), s.name + ": '" + key + "': " + e.what());
+        throw InputError(s.file, line_of(node), s.name + ": '" + prefix + key + "': " + e.what());
     }
 }
 
@@ -76,6 +80,51 @@ std::string word(const toml::table& entry, const std::string& key, const CellSiz
         throw InputError(s.file, line_of(node), s.name + ": '" + key + "' must be one of " + list);
     }
     return *text;
+}
+
+void note_keys(const toml::table& entry, const std::set<std::string>& keys, const std::string& prefix, CellSizing& s)
+{
+    for (const auto& [k, v] : entry) {
+        std::string key(k.str());
+        if (!keys.count(key))
+            throw InputError(s.file, line_of(v), s.name + ": unknown key '" + prefix + key + "'");
+        s.key_lines[prefix + key] = line_of(v);
+    }
+}
+
+void read_stage(const toml::table& entry, const std::string& prefix, const CellSizing& s, int& fingers, Coord& wn,
+                Coord& wp)
+{
+    const toml::node* node = entry.get("fingers");
+    if (!node)
+        throw InputError(s.file, s.line_of(prefix.empty() ? "" : "first"),
+                         s.name + ": missing key '" + prefix + "fingers'");
+    auto count = node->value_exact<std::int64_t>();
+    if (!count || *count < 1)
+        throw InputError(s.file, line_of(*node),
+                         s.name + ": '" + prefix + "fingers' must be a whole number of at least 1");
+    fingers = static_cast<int>(*count);
+    wn = length(entry, "wn", prefix, s);
+    wp = length(entry, "wp", prefix, s);
+}
+
+// A buffer's first stage is its table `first`; an inverter has none.
+void read_first_stage(const toml::table& entry, CellSizing& s)
+{
+    const toml::node* node = entry.get("first");
+    if (!s.is_buffer()) {
+        if (node)
+            throw InputError(s.file, line_of(*node), s.name + ": an inverter has no first stage");
+        return;
+    }
+    if (!node)
+        throw InputError(s.file, s.line, s.name + ": a buffer needs its first stage, a table 'first'");
+    const toml::table* first = node->as_table();
+    if (!first)
+        throw InputError(s.file, line_of(*node), s.name + ": 'first' must be a table of fingers, wn and wp");
+    note_keys(*first, {"fingers", "wn", "wp"}, "first.", s);
+    read_stage(*first, "first.", s, s.first.fingers, s.first.wn, s.first.wp);
+    s.has_first = true;
 }
 
 }  // namespace
@@ -102,22 +151,12 @@ std::vector<CellSizing> parse_sizing(const std::string& text, const std::string&
         if (!s.cell)
             throw InputError(path, s.line, "unknown cell '" + s.name + "'");
 
-        static const std::set<std::string> keys{"fingers", "wn", "wp", "gate_contacts", "strap"};
-        for (const auto& [k, v] : *entry) {
-            if (!keys.count(std::string(k.str())))
-                throw InputError(path, line_of(v), s.name + ": unknown key '" + std::string(k.str()) + "'");
-            s.key_lines[std::string(k.str())] = line_of(v);
-        }
-
-        const toml::node& fingers = require(*entry, "fingers", s);
-        auto count = fingers.value_exact<std::int64_t>();
-        if (!count || *count < 2 || *count % 2)
-            throw InputError(path, line_of(fingers), s.name + ": 'fingers' must be an even whole number of at least 2");
-        s.fingers = static_cast<int>(*count);
-        s.wn = length(*entry, "wn", s);
-        s.wp = length(*entry, "wp", s);
+        static const std::set<std::string> keys{"fingers", "wn", "wp", "gate_contacts", "strap", "first"};
+        note_keys(*entry, keys, "", s);
+        read_stage(*entry, "", s, s.fingers, s.wn, s.wp);
         s.gate_contacts = word(*entry, "gate_contacts", s, {"lower", "both"});
         s.strap = word(*entry, "strap", s, {"met1"});
+        read_first_stage(*entry, s);
         result.push_back(s);
     }
     if (result.empty())

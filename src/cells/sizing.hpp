@@ -21,18 +21,31 @@ struct LibraryCell {
 const std::vector<LibraryCell>& library_cells();
 const LibraryCell* find_library_cell(const std::string& name);
 
+// Fingers and device widths of one stage
+struct StageSizing {
+    int fingers = 0;
+    Coord wn = 0;
+    Coord wp = 0;
+};
+
+// The output stage's keys sit at the top of a cell's entry, and a buffer's first stage
+// in its table `first`. Key lines of the first stage are kept as "first.KEY".
 struct CellSizing {
     std::string name;
     const LibraryCell* cell = nullptr;
     int fingers = 0;
     Coord wn = 0;
     Coord wp = 0;
+    bool has_first = false;
+    StageSizing first;
     std::string gate_contacts;  // "lower" or "both"
     std::string strap;          // "met1"
     std::string file;
     long line = 0;
     std::map<std::string, long> key_lines;
 
+    StageSizing output() const { return {fingers, wn, wp}; }
+    bool is_buffer() const { return cell->function == Function::buffer; }
     long line_of(const std::string& key) const
     {
         auto it = key_lines.find(key);

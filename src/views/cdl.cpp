@@ -8,20 +8,36 @@ namespace wd {
 
 // Written from the sizing alone, never from the layout, so that LVS compares two
 // descriptions made apart.
+namespace {
+
+void stage_devices(std::ostream& cdl, const std::string& prefix, const StageSizing& stage, const std::string& in,
+                   const std::string& out)
+{
+    const std::string length = nm_to_um(150);
+    for (int f = 0; f < stage.fingers; ++f) {
+        cdl << "XN" << prefix << f << " " << out << " " << in << " VGND VNB sky130_fd_pr__nfet_01v8_lvt w="
+            << nm_to_um(stage.wn) << " l=" << length << "\n";
+        cdl << "XP" << prefix << f << " " << out << " " << in << " VPWR VPB sky130_fd_pr__pfet_01v8 w="
+            << nm_to_um(stage.wp) << " l=" << length << "\n";
+    }
+}
+
+}  // namespace
+
+// Written from the sizing alone, never from the layout, so that LVS compares two
+// descriptions made apart.
 std::string cdl_view(const CellSizing& s, const std::string& generator_line)
 {
     std::ostringstream cdl;
-    const std::string ports = "A VGND VNB VPB VPWR Y";
-    const std::string out = "Y";
+    const std::string out = s.is_buffer() ? "X" : "Y";
     cdl << "* " << generator_line << "\n"
-        << ".SUBCKT " << s.name << " " << ports << "\n"
-        << "*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O\n";
-    const std::string length = nm_to_um(150);
-    for (int f = 0; f < s.fingers; ++f) {
-        cdl << "XN" << f << " " << out << " A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=" << nm_to_um(s.wn)
-            << " l=" << length << "\n";
-        cdl << "XP" << f << " " << out << " A VPWR VPB sky130_fd_pr__pfet_01v8 w=" << nm_to_um(s.wp)
-            << " l=" << length << "\n";
+        << ".SUBCKT " << s.name << " A VGND VNB VPB VPWR " << out << "\n"
+        << "*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I " << out << ":O\n";
+    if (s.has_first) {
+        stage_devices(cdl, "A", s.first, "A", "mid");
+        stage_devices(cdl, "", s.output(), "mid", out);
+    } else {
+        stage_devices(cdl, "", s.output(), "A", out);
     }
     cdl << ".ENDS " << s.name << "\n";
     return cdl.str();
@@ -30,17 +46,18 @@ std::string cdl_view(const CellSizing& s, const std::string& generator_line)
 std::string verilog_view(const CellSizing& s, const std::string& generator_line)
 {
     std::ostringstream v;
+    const std::string out = s.is_buffer() ? "X" : "Y";
     v << "// " << generator_line << "\n"
       << "`timescale 1ns / 1ps\n"
       << "`celldefine\n"
       << "module " << s.name << " (\n"
-      << "    Y,\n"
+      << "    " << out << ",\n"
       << "    A\n"
       << "`ifdef USE_POWER_PINS\n"
       << "    , VPWR, VGND, VPB, VNB\n"
       << "`endif\n"
       << ");\n"
-      << "    output Y;\n"
+      << "    output " << out << ";\n"
       << "    input A;\n"
       << "`ifdef USE_POWER_PINS\n"
       << "    inout VPWR;\n"
@@ -48,7 +65,7 @@ std::string verilog_view(const CellSizing& s, const std::string& generator_line)
       << "    inout VPB;\n"
       << "    inout VNB;\n"
       << "`endif\n\n"
-      << "    not (Y, A);\n"
+      << "    " << (s.is_buffer() ? "buf" : "not") << " (" << out << ", A);\n"
       << "endmodule\n"
       << "`endcelldefine\n";
     return v.str();

@@ -3,6 +3,7 @@
 #include "template/template.hpp"
 
 #include <map>
+#include <set>
 #include <sstream>
 
 namespace wd {
@@ -61,20 +62,24 @@ std::string lef_view(const BuiltCell& built, const std::string& generator_line)
         << "  SYMMETRY X Y ;\n"
         << "  SITE " << frame::site_name << " ;\n";
 
-    // Signal pins take every li1 and met1 shape of their net, except the upper gate
-    // bus, which reaches the input only through the poly fingers.
+    // Signal pins take every li1 and met1 shape of their net, except the input's upper
+    // gate bus, which reaches the input only through the poly fingers.
     std::map<std::string, std::map<std::string, std::vector<Rect>>> pin_shapes;
     std::map<std::string, std::vector<Rect>> obstructions;
-    bool first_a = true;
+    std::set<std::string> signals;
+    bool input_seen = false;
+    for (const auto& pin : built.pins)
+        if (pin.use == "SIGNAL")
+            signals.insert(pin.name);
     for (const auto& ns : built.wiring) {
         const char* l = lef_layer(ns.shape.layer);
         if (!l)
             continue;
-        bool signal = ns.net == "A" || ns.net == "Y";
-        if (ns.net == "A" && !first_a)
-            signal = false;
-        if (ns.net == "A")
-            first_a = false;
+        bool signal = signals.count(ns.net) > 0;
+        if (ns.net == "A") {
+            signal = !input_seen;
+            input_seen = true;
+        }
         if (signal)
             pin_shapes[ns.net][l].push_back(ns.shape.rect);
         else

@@ -1,4 +1,4 @@
-"""Tests of tools/strap_resistance.py on hand-written netlists and on extracted inv_8 cells."""
+"""Tests of tools/strap_resistance.py on hand-written netlists and on extracted inv_8 and clkbuf_16 cells."""
 
 import math
 import re
@@ -14,6 +14,8 @@ TOOL = ROOT / "tools" / "strap_resistance.py"
 CASES = ROOT / "tests" / "cases" / "strap_resistance"
 INV_8 = CASES / "inv_8.spice"
 CROSSING_CUT = CASES / "inv_8_crossing_cut.spice"
+CLKBUF_16 = CASES / "clkbuf_16.spice"
+CLKBUF_16_CUT = CASES / "clkbuf_16_crossing_cut.spice"
 KIT_INV_8 = ROOT / "tests" / "fixtures" / "strap_resistance" / "sky130_fd_sc_hd__inv_8.spice"
 
 # Project bound between the two nfet bands of an output. Magic's device-terminal resistors
@@ -22,6 +24,12 @@ KIT_INV_8 = ROOT / "tests" / "fixtures" / "strap_resistance" / "sky130_fd_sc_hd_
 # cut gives 416 ohm, so 300 ohm sits about 1.5 times above the good layout and 1.4 times
 # below the broken one.
 BOUND = 300.0
+
+# clkbuf_16 has eight drains in each band where inv_8 has five, and the terminal resistors
+# of each band are in parallel, so its bound is inv_8's scaled by 5/8 (187.5 ohm), taken
+# down to 185 ohm. The generated cell gives 148 ohm and the copy with the crossing cut
+# 220 ohm, 1.25 times below and 1.19 times above the bound.
+CLKBUF_16_BOUND = 185.0
 
 RESULT = re.compile(
     r"strap_resistance (\S+) (\S+) = (\S+) ohm \(bound (\S+) ohm, bands of (\d+) and (\d+) nfets\)")
@@ -68,6 +76,30 @@ def test_generated_inv_8_passes():
     assert found["ohm"] == pytest.approx(205.1, abs=0.1)
     assert found["bands"] == INV_8_BANDS
     assert completed.stderr == ""
+
+
+CLKBUF_16_BANDS = [["X1", "X5", "X10", "X12", "X15", "X20", "X24", "X26"],
+                   ["X2", "X8", "X14", "X16", "X17", "X22", "X23", "X28"]]
+
+
+def test_generated_clkbuf_16_passes():
+    assert CLKBUF_16.read_text().startswith("* widedrive__clkbuf_16 from `widedrive build`")
+    completed = run(CLKBUF_16, net="X", bound=CLKBUF_16_BOUND)
+    assert completed.returncode == 0, completed.stderr
+    found = result(completed)
+    assert found["cell"] == "widedrive__clkbuf_16"
+    assert found["ohm"] == pytest.approx(148.0, abs=0.1)
+    assert found["bands"] == CLKBUF_16_BANDS
+
+
+def test_clkbuf_16_cut_crossing_fails():
+    assert CLKBUF_16_CUT.read_text().startswith("* deliberate test case: widedrive__clkbuf_16")
+    completed = run(CLKBUF_16_CUT, net="X", bound=CLKBUF_16_BOUND)
+    assert completed.returncode == 1
+    found = result(completed)
+    assert found["ohm"] == pytest.approx(220.4, abs=0.1)
+    assert found["bands"] == CLKBUF_16_BANDS
+    assert f"not below {CLKBUF_16_BOUND:g} ohm" in completed.stderr
 
 
 def test_cut_crossing_fails():

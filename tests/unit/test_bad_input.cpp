@@ -162,9 +162,70 @@ TEST(BadInput, ThirtySitesRefused)
     EXPECT_EQ(widest.message, "(no error)");
 }
 
-TEST(BadInput, OffGridAndOddFingers)
+TEST(BadInput, OffGridAndZeroFingers)
 {
     EXPECT_EQ(build_with(replaced(good_entry, "wp = 0.80", "wp = 0.803")).line, 4);
-    EXPECT_EQ(build_with(replaced(good_entry, "fingers = 10", "fingers = 9")).line, 2);
+    expect_refused(build_with(replaced(good_entry, "fingers = 10", "fingers = 0")), "at least 1", 2);
+    EXPECT_EQ(build_with(replaced(good_entry, "fingers = 10", "fingers = 2.5")).line, 2);
     EXPECT_EQ(build_with(replaced(good_entry, "strap = \"met1\"", "strap = \"met3\"")).line, 6);
+    EXPECT_EQ(build_with(replaced(good_entry, "fingers = 10", "fingers = 9")).message, "(no error)");
+}
+
+// The pfet contacts' li1 keeps li.3 from the gate bus up to wp = 1.205 um.
+TEST(BadInput, PfetWidthUnderTheGateBus)
+{
+    EXPECT_EQ(build_with(replaced(good_entry, "wp = 0.80", "wp = 1.205")).message, "(no error)");
+    expect_refused(build_with(replaced(good_entry, "wp = 0.80", "wp = 1.21")), "keeps li.3 from the gate bus", 4);
+}
+
+namespace {
+
+const char* buffer_entry = R"([widedrive__buf_8]
+fingers = 10
+wn = 0.465
+wp = 0.825
+gate_contacts = "both"
+strap = "met1"
+
+[widedrive__buf_8.first]
+fingers = 4
+wn = 0.465
+wp = 0.655
+)";
+
+}  // namespace
+
+TEST(BadInput, BufferEntryBuilds)
+{
+    EXPECT_EQ(build_with(buffer_entry).message, "(no error)");
+}
+
+TEST(BadInput, BufferWithoutFirstStage)
+{
+    std::string text = buffer_entry;
+    text = text.substr(0, text.find("\n[widedrive__buf_8.first]"));
+    expect_refused(build_with(text), "needs its first stage", 1);
+}
+
+TEST(BadInput, BufferFirstStageWithoutFingers)
+{
+    expect_refused(build_with(replaced(buffer_entry, "fingers = 4", "fingers = 0")), "'first.fingers' must be", 9);
+    expect_refused(build_with(replaced(buffer_entry, "fingers = 4\n", "")), "missing key 'first.fingers'", 8);
+    expect_refused(build_with(replaced(buffer_entry, "wp = 0.655", "wp = 0.40")), "first.wp 0.400 um", 11);
+    expect_refused(build_with(replaced(buffer_entry, "wn = 0.465\nwp = 0.655", "wn = 0.465\nwp = 0.655\nratio = 3")),
+                   "unknown key 'first.ratio'", 12);
+}
+
+TEST(BadInput, InverterWithFirstStage)
+{
+    std::string text = replaced(buffer_entry, "[widedrive__buf_8]", "[widedrive__inv_8]");
+    text = replaced(text, "[widedrive__buf_8.first]", "[widedrive__inv_8.first]");
+    expect_refused(build_with(text), "an inverter has no first stage", 8);
+}
+
+// Two first-stage columns and 27 output columns need 30 sites; 26 output columns fit.
+TEST(BadInput, BufferOfThirtySitesRefused)
+{
+    expect_refused(build_with(replaced(buffer_entry, "fingers = 10", "fingers = 54")), "30 sites wide", 2);
+    EXPECT_EQ(build_with(replaced(buffer_entry, "fingers = 10", "fingers = 52")).message, "(no error)");
 }

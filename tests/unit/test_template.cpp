@@ -1,4 +1,4 @@
-#include "cells/inverter.hpp"
+#include "build.hpp"
 #include "cells/sizing.hpp"
 #include "devices/columns.hpp"
 #include "geometry/rules.hpp"
@@ -21,7 +21,7 @@ std::vector<BuiltCell> every_built_cell()
     auto rules = RuleTable::load(source_dir + "/tech/sky130.rules");
     std::vector<BuiltCell> cells;
     for (const auto& s : read_sizing(source_dir + "/cells/sizing.toml"))
-        cells.push_back(build_inverter(s, rules));
+        cells.push_back(build_cell(s, rules));
     return cells;
 }
 

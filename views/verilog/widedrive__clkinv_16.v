@@ -1,0 +1,22 @@
+// Written by widedrive build from cells/sizing.toml and tech/sky130.rules; do not edit.
+`timescale 1ns / 1ps
+`celldefine
+module widedrive__clkinv_16 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+
+    not (Y, A);
+endmodule
+`endcelldefine
