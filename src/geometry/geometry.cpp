@@ -40,28 +40,30 @@ bool Rect::operator<(const Rect& other) const
 }
 
 namespace layer {
+// magic_type: the Magic type of the layer's paint or labels, the mask-hints property for
+// layers that Magic grows itself, and empty where the type follows from the layers around
 const Layer nwell{"nwell", 64, 20, "nwell"};
-const Layer nwell_label{"nwell.label", 64, 5, ""};
-const Layer nwell_pin{"nwell.pin", 64, 16, ""};
-const Layer pwell_label{"pwell.label", 64, 59, ""};
-const Layer pwell_pin{"pwell.pin", 122, 16, ""};
-const Layer diff{"diff", 65, 20, "diff"};
-const Layer tap{"tap", 65, 44, "tap"};
-const Layer poly{"poly", 66, 20, "poly"};
-const Layer licon{"licon1", 66, 44, "licon"};
-const Layer npc{"npc", 95, 20, "npc"};
+const Layer nwell_label{"nwell.label", 64, 5, "nwell"};
+const Layer nwell_pin{"nwell.pin", 64, 16, "nwell"};
+const Layer pwell_label{"pwell.label", 64, 59, "pwell"};
+const Layer pwell_pin{"pwell.pin", 122, 16, "pwell"};
+const Layer diff{"diff", 65, 20, ""};
+const Layer tap{"tap", 65, 44, ""};
+const Layer poly{"poly", 66, 20, ""};
+const Layer licon{"licon1", 66, 44, ""};
+const Layer npc{"npc", 95, 20, "MASKHINTS_NPC"};
 const Layer li1{"li1", 67, 20, "locali"};
-const Layer li1_label{"li1.label", 67, 5, ""};
-const Layer li1_pin{"li1.pin", 67, 16, ""};
+const Layer li1_label{"li1.label", 67, 5, "locali"};
+const Layer li1_pin{"li1.pin", 67, 16, "locali"};
 const Layer mcon{"mcon", 67, 44, "viali"};
 const Layer met1{"met1", 68, 20, "metal1"};
-const Layer met1_label{"met1.label", 68, 5, ""};
-const Layer met1_pin{"met1.pin", 68, 16, ""};
-const Layer nsdm{"nsdm", 93, 44, "nsdm"};
-const Layer psdm{"psdm", 94, 20, "psdm"};
-const Layer lvtn{"lvtn", 125, 44, "lvtn"};
-const Layer hvtp{"hvtp", 78, 44, "hvtp"};
-const Layer areaid_standardc{"areaid.standardc", 81, 4, ""};
+const Layer met1_label{"met1.label", 68, 5, "metal1"};
+const Layer met1_pin{"met1.pin", 68, 16, "metal1"};
+const Layer nsdm{"nsdm", 93, 44, "MASKHINTS_NSDM"};
+const Layer psdm{"psdm", 94, 20, "MASKHINTS_PSDM"};
+const Layer lvtn{"lvtn", 125, 44, "MASKHINTS_LVTN"};
+const Layer hvtp{"hvtp", 78, 44, "MASKHINTS_HVTP"};
+const Layer areaid_standardc{"areaid.standardc", 81, 4, "MASKHINTS_STDCELL"};
 const Layer pr_boundary{"prBoundary", 235, 4, ""};
 
 const std::vector<Layer>& all()

@@ -130,4 +130,7 @@ private:
 // Writes every cell reachable from top, subcells first, with 1 nm database units
 void write_gds(const Cell& top, const std::string& path, const std::string& library = "widedrive");
 
+// The flattened cell as a Magic .mag file for sky130A, with the comment on its second line
+std::string mag_text(const Cell& top, const std::string& comment);
+
 }  // namespace wd
