@@ -65,6 +65,7 @@ std::vector<std::string> build_library(const BuildOptions& options)
         text(views / "cdl" / (name + ".cdl"), cdl_view(b.sizing, line));
         text(views / "lef" / (name + ".lef"), lef_view(b, line));
         text(views / "verilog" / (name + ".v"), verilog_view(b.sizing, line));
+        text(views / "mag" / (name + ".mag"), mag_text(*b.cell, line));
         fs::path gds = root / "build/gds" / (name + ".gds");
         fs::create_directories(gds.parent_path());
         write_gds(*b.cell, gds.string());

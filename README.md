@@ -8,7 +8,7 @@ The first cell is widedrive__inv_8. The other ten cells of the first release, th
 
 | command | what it does |
 |---|---|
-| `make` | builds the generator and writes the committed views (views/cdl, views/lef, views/verilog) and the GDS (build/gds) |
+| `make` | builds the generator and writes the committed views (views/cdl, views/lef, views/verilog, views/mag) and the GDS (build/gds) |
 | `make check` | the test command: unit tests, a fresh build into build/views and build/gds, the project's own checks, extraction, then `signoff run signoff/widedrive.toml` whole |
 | `make drive` | the drive bench: each of our cells beside the kit cell of the same name at tt, extracted and schematic, with a cross-check from waveforms; writes reports/drive.md and reports/drive.tsv, and is not part of `make check` |
 
