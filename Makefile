@@ -19,7 +19,7 @@ STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
 APT_PACKAGES := cmake g++ make libtomlplusplus-dev libgtest-dev python3-pytest python3-numpy
 TOOLS := signoff magic netgen klayout ngspice
 
-.PHONY: all deps generator views fresh unit check-py extract check-strap signoff pending check
+.PHONY: all deps generator views fresh unit check-py extract check-strap check-mag signoff pending check
 
 all: views
 
@@ -71,6 +71,10 @@ extract: fresh
 check-strap:
 	$(PY) tools/strap_resistance.py build/extracted/widedrive__inv_8.spice --net Y --rail VGND --max-ohm 300
 
+# each committed .mag against a fresh GDS, by XOR of the GDS that Magic writes from it
+check-mag: fresh
+	$(PYTHON_EXE) tools/check_mag.py $(CELLS)
+
 signoff:
 	signoff run $(CONFIG)
 
@@ -93,6 +97,7 @@ check: deps
 	$(call STAGE,check-py) $(MAKE) --no-print-directory check-py
 	$(call STAGE,extract) $(MAKE) --no-print-directory extract
 	$(call STAGE,check-strap) $(MAKE) --no-print-directory check-strap
+	$(call STAGE,check-mag) $(MAKE) --no-print-directory check-mag
 	$(call STAGE,signoff) $(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 	@$(PY) tools/ci_time_report.py $(TIMES) --print
