@@ -2,7 +2,7 @@
 
 widedrive is a library of double-height inverters, buffers and clock buffers for SKY130. A cell spans two 2.72 um sky130_fd_sc_hd rows and sits in an ordinary hd block beside the kit's cells, taps and fill. The output stage is folded across both rows and shares its p diffusion across the middle VPWR rail, which gives short gate fingers with a contact in each row and a short output strap. The cells are written by a C++17 generator from a sizing file, so every view of a cell comes from one source.
 
-The first cell is widedrive__inv_8. The other ten cells of the first release, the characterisation, the routed block and the TSPC bench are on the pending list, signoff/pending.
+The four central cells are built: widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16. The other seven cells of the first release, the characterisation, the routed block and the TSPC bench are on the pending list, signoff/pending.
 
 ## Commands
 
@@ -26,7 +26,7 @@ The project builds nothing that it signs off with. These come with the machine a
 |---|---|
 | src/ | the generator: geometry core, template, devices, cell builders, view writers |
 | tech/sky130.rules | the design rules that the generator draws to, by the kit's rule names, in nm |
-| cells/sizing.toml | the output stage of each cell |
+| cells/sizing.toml | the stages of each cell |
 | views/ | committed views, each naming the command that wrote it in its first line |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, own checks, test cases (tests/cases), files from elsewhere (tests/fixtures) and planted faults (tests/faults) |
@@ -47,7 +47,18 @@ Each cell entry of cells/sizing.toml gives the output stage:
 
 | key | meaning |
 |---|---|
-| fingers | gates of the output stage, half in each row (even) |
+| fingers | gates of the output stage, one in each row of a column; an odd count leaves the last column with its lower finger only |
 | wn, wp | nfet_01v8_lvt and pfet_01v8 width of each finger, in um |
 | gate_contacts | `lower` (the lower gate band only) or `both` |
 | strap | `met1`: an li1 output in each row with a met1 strap |
+
+A buffer's entry adds its first stage as the table `first`, with its own fingers, wn and wp, so that the stage ratio can be read from the file:
+
+```toml
+[widedrive__buf_8.first]
+fingers = 4
+wn = 0.465
+wp = 0.655
+```
+
+The first stage takes the leftmost columns on a diffusion of its own. The input A has one poly contact at the first stage's left source strip, and the first stage's drains run on li1 through both gate bands, where they meet the li1 bus of the output stage's gates. Inverters have no `first` table, and an entry that gives one is refused.
