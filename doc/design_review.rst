@@ -16,7 +16,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - high
      - The output halves in the two rows cannot be joined across the middle rail. VPWR is full width on met1 and li1, so a strap there shorts Y to VPWR. Without a strap the halves meet only through the pfet drain diffusion, about 320 ohm per strip at 197 ohm/sq, and LVS cannot see that.
      - The li1 under VPWR is cut where the output crosses, and the output runs on li1 under the met1 rail. The pfet sources reach met1 through mcons on their own li1 pieces.
-     - LVS of widedrive__inv_8 in ``signoff run signoff/widedrive.toml``, which cannot see this fault, and the project's own check ``tools/strap_resistance.py``, run by ``make check`` on build/extracted/widedrive__inv_8.spice. It takes the nfets of each row by the VGND rail they reach, joins each row's drains, and requires the resistance between the two rows to stay below 300 ohm. The bound is argued in tests/checks/test_strap_resistance.py: the layout gives 205 ohm, and the same layout with the li1 crossing cut gives 416 ohm. That cut layout is also the fault ``output_crossing_cut`` of the sign-off, which must make the check fail. The finding names clkbuf_16, which comes later, so inv_8 stands in for now and the run on clkbuf_16 is pending.
+     - LVS of every cell in ``signoff run signoff/widedrive.toml``, which cannot see this fault, and the project's own check ``tools/strap_resistance.py``, run by ``make check-strap`` (part of ``make check``) on the extracted widedrive__inv_8 and widedrive__clkbuf_16. It takes the nfets of each row by the VGND rail they reach, joins each row's drains, and requires the resistance between the two rows to stay below a bound: 300 ohm for inv_8 and 185 ohm for clkbuf_16. Both bounds are argued in tests/checks/test_strap_resistance.py. inv_8 gives 205 ohm and clkbuf_16 148 ohm, and the same layouts with the li1 crossing cut give 416 and 220 ohm. That cut is the fault ``output_crossing_cut`` of the sign-off, which must make the check fail.
    * - R2
      - high
      - CI cannot end within 60 minutes. Characterisation in decks of 49 instances costs at least 113 CPU-minutes, and TSPC bisections at 96 cycles, run once by make and again by signoff, cost about 140.
@@ -31,7 +31,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - high
      - lvtn bands that reach the top and bottom cell edges touch at one corner point when two of our cells sit diagonally, which breaks lvtn.1a and lvtn.2. No tap or fill cell draws lvtn to close the gap.
      - lvtn stops 0.19 um short of the outer rail centres (y = 0.19 to 1.015 and 4.425 to 5.25). nfet gates stay 0.18 um inside it, so wn is 0.42 to about 0.47 um.
-     - The generator unit test ``TemplateTest.LvtnBands`` (tests/unit/test_template.cpp), run on every built cell. The routed block's DRC comes with the block and is pending.
+     - The generator unit test ``TemplateTest.LvtnBands`` (tests/unit/test_template.cpp), run on every cell of the sizing file, buffers included. The routed block's DRC comes with the block and is pending.
    * - R5
      - medium
      - slope_ratio could never fail. With fmax found through the same buffer, each edge must finish within half a period, so the ratio stays at or below 0.15.
@@ -51,7 +51,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - medium
      - The widest cells cannot be placed. OpenROAD puts a tap every 13.8 um along a row pair, and 31-site and 32-site double-height cells failed detailed placement with DPL-0036. clkbuf_24 at the density of clkbuf_16 would need 32 sites.
      - The greatest cell width is 29 sites, in the template and in every sizing candidate.
-     - The generator unit test ``BadInput.ThirtySitesRefused`` (tests/unit/test_bad_input.cpp). The routed block with every cell comes later and is pending.
+     - The generator unit tests ``BadInput.ThirtySitesRefused`` and ``BadInput.BufferOfThirtySitesRefused`` (tests/unit/test_bad_input.cpp). The routed block with every cell comes later and is pending.
    * - R9
      - medium
      - The block cannot come first if its RTL names all eleven cells. Before the seven non-central cells exist it cannot link, so the routed check fails and the central cells cannot gate CI alone.
@@ -61,12 +61,32 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - medium
      - A 16-finger clkbuf_16 whose fingers each hold two nfet halves is a D23 pull-down. A true D16 would then have about 11 such fingers, and the fault "one of the 16 output fingers" has nothing to act on.
      - A finger is one gate in one row, two to a column. clkbuf_16 keeps 16 output fingers, as the kit's does. Dn means at least the current of the kit's cell of the same name, and D24 at least 1.5 times D16.
-     - doc/sizing_notes.md, which sets the drive of widedrive__inv_8 against sky130_fd_sc_hd__inv_8. The dropped-finger fault comes with clkbuf_16 and is pending.
+     - doc/sizing_notes.md, which sets the drive of each central cell against the kit's cell of the same name. The unit test ``Cells.ClkbufSixteenCdl`` (tests/unit/test_cells.cpp) holds clkbuf_16 to 16 output fingers, and the fault ``clkbuf_16_dropped_finger`` of the sign-off, a layout with 15 of them, must fail LVS.
    * - R11
      - low
      - The specification's least nfet width of 0.36 um cannot be simulated with nfet_01v8_lvt, whose model has no bin below 0.42 um.
      - 0.42 um is the least width. The deviation from the specification's 0.36 um is recorded in this row and in the widedrive architecture, section "Template".
      - The generator unit test ``BadInput.LvtWidthBelowBin``, which must refuse 0.41 um.
+
+Review of the next three steps
+------------------------------
+
+A second review read the plan for the other central cells, the characterisation and the sizing loop. Its findings R12 to R15 come with the characteriser and the sizing study and are added here when those are built. R16 came with the buffer builder.
+
+.. list-table:: Findings of the review of the next three steps
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16
+     - medium
+     - Splitting the inverter builder into shared stage code moves the lines that the output_crossing_cut patch edits, so the patch stops applying and the fault counts as not caught. A dropped-finger patch that asks for 15 fingers is refused by the generator, and one that skips a column drops two fingers.
+     - The patches moved with the code in the same commit. Odd finger counts are built, and the last column of an odd stage holds its lower finger only. The dropped-finger patch lays out 15 output fingers where the sizing file says 16.
+     - The faults check of ``signoff run signoff/widedrive.toml`` in CI, where every patch must apply and its fault must be caught. The unit tests ``Cells.OddCountsMatchTheCdl`` and ``Cells.OddColumnKeepsPolyToDiffusion`` (tests/unit/test_cells.cpp) compare device counts and widths of odd-count layouts with their CDL and hold the lower-only column to poly.4. tests/checks/test_odd_fingers.py builds clkinv_16 with 15 fingers and buf_8 with 9 and 3, and runs signoff's drc and lvs on them.
 
 Cases on the TSPC bench and the sizing study
 --------------------------------------------

@@ -43,7 +43,7 @@ GateStrap first_gate_strap(const Drawing& d, const Stage& first, bool upper, Coo
     }
     const Coord x = first.cols.strip(0);
     strap.x0 = x - half - d.rules["licon.8"];
-    strap.contacts = {x};
+    strap.contacts.assign(1, x);
     strap.bus_x0 = std::min(x - half - d.rules["li.5"], input_x - half);
     strap.bus_x1 = std::max(x + half + d.rules["li.5"], input_x + half);
     if (strap.bus_x0 < d.rules["li.3"] / 2 || strap.bus_x1 + d.rules["li.3"] > first.cols.strip(1) - half)

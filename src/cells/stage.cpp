@@ -85,12 +85,14 @@ void Stage::check(const CellSizing& s, const StageSizing& size, const std::strin
                              ", the least nfet_01v8_lvt width that its model bins cover");
     Coord wn_max = (frame::lvtn_hi - frame::lvtn_lo) - 2 * rules["lvtn.4b"];
     if (size.wn > wn_max)
-        throw InputError(s.file, wn_line, wn + " is over " + um(wn_max) + ", which is what the lvtn band holds with lvtn.4b");
+        throw InputError(s.file, wn_line,
+                         wn + " is over " + um(wn_max) + ", which is what the lvtn band holds with lvtn.4b");
     if (size.wp < least_device_width)
         throw InputError(s.file, wp_line, wp + " is below the least width " + um(least_device_width));
     Coord wp_max = frame::row_height - frame::nwell_lo - rules["difftap.8"];
     if (size.wp > wp_max)
-        throw InputError(s.file, wp_line, wp + " is over " + um(wp_max) + ", which is what the n-well holds with difftap.8");
+        throw InputError(s.file, wp_line,
+                         wp + " is over " + um(wp_max) + ", which is what the n-well holds with difftap.8");
 
     // The gate contact row keeps licon.14 from both diffusions, and the lowest pfet
     // contact's li1 keeps li.3 from the gate bus.
@@ -175,7 +177,9 @@ int fit_sites(const CellSizing& s, Coord least_width, const std::function<bool(C
             if (place(shift, sites))
                 return sites;
     }
-    std::string fingers = std::to_string(s.fingers) + (s.has_first ? " output-stage and " + std::to_string(s.first.fingers) + " first-stage" : "");
+    std::string fingers = std::to_string(s.fingers);
+    if (s.has_first)
+        fingers += " output-stage and " + std::to_string(s.first.fingers) + " first-stage";
     throw InputError(s.file, s.line_of("fingers"),
                      s.name + ": " + fingers + " fingers make the cell " + std::to_string(sites) +
                          " sites wide, over the greatest width of " + std::to_string(frame::greatest_sites) + " sites");
@@ -410,7 +414,8 @@ void draw_rails(Drawing& d, const std::vector<const Stage*>& stages)
         bool on_source = false;
         for (Coord x : sources)
             on_source = on_source || (x - half >= a && x + half <= b);
-        if (b - a < rules["li.1"] || (!on_source && (b - a) * (frame::vpwr_li1_hi - frame::vpwr_li1_lo) < rules["li.6"]))
+        const Coord area = (b - a) * (frame::vpwr_li1_hi - frame::vpwr_li1_lo);
+        if (b - a < rules["li.1"] || (!on_source && area < rules["li.6"]))
             continue;
         d.paint.put(layer::li1, {a, frame::vpwr_li1_lo, b, frame::vpwr_li1_hi}, "VPWR");
         Coord lo = std::max(a, mcon_space / 2), hi = std::min(b, w - mcon_space / 2);
