@@ -16,10 +16,7 @@ SCRIPT = ROOT / "tools" / "mag_to_gds.tcl"
 # Every layer that either file holds is compared, none is left out. Shapes are compared
 # by XOR with no tolerance: the drawn layers, the implants, npc, lvtn, hvtp, nwell,
 # areaid.standardc, prBoundary (Magic writes it from FIXED_BBOX) and the pin shapes.
-# Texts are compared by layer, name and place. Magic writes a port label's text at the
-# centre of its rectangle, so the label that keeps a whole rail as a pin adds a second
-# text at the rail's centre. Such an extra text passes only on the same pin shape as a
-# text of ours with the same name.
+# Texts are compared by layer, name and place, both ways.
 NAMES = {
     (64, 20): "nwell", (64, 5): "nwell.label", (64, 16): "nwell.pin", (64, 59): "pwell.label",
     (122, 16): "pwell.pin", (65, 20): "diff", (65, 44): "tap", (66, 20): "poly", (66, 44): "licon1",
@@ -27,9 +24,6 @@ NAMES = {
     (68, 20): "met1", (68, 5): "met1.label", (68, 16): "met1.pin", (93, 44): "nsdm", (94, 20): "psdm",
     (125, 44): "lvtn", (78, 44): "hvtp", (81, 4): "areaid.standardc", (235, 4): "prBoundary",
 }
-
-# pin shapes of each text layer, where the kit does not use datatype 16 of the same layer
-PIN_OF_TEXT = {(64, 59): (122, 16)}
 
 # What Magic may print while it reads a good view and writes its GDS. Magic 8.3 prints the
 # mask-hint line for every MASKHINTS property, the kit's own cells included.
@@ -150,19 +144,13 @@ def compare_shapes(key, ours, magic, dbu):
     raise Failure(f"layer {layer_name(key)}: {whole} only in {side} at {place}, {size}")
 
 
-def on_same_pin(pins, first, second):
-    return any(polygon.inside(db.Point(*first)) and polygon.inside(db.Point(*second)) for polygon in pins.each())
-
-
-def compare_texts(key, ours, magic, pins, dbu):
+def compare_texts(key, ours, magic, dbu):
     for name, x, y in ours:
         if (name, x, y) not in magic:
             raise Failure(f"layer {layer_name(key)}: text {name} at ({um(x, dbu)}, {um(y, dbu)}) um "
                           f"is not in Magic's GDS")
     for name, x, y in magic:
-        if (name, x, y) in ours:
-            continue
-        if not any(other == name and on_same_pin(pins, (x, y), (ox, oy)) for other, ox, oy in ours):
+        if (name, x, y) not in ours:
             raise Failure(f"layer {layer_name(key)}: text {name} at ({um(x, dbu)}, {um(y, dbu)}) um "
                           f"is only in Magic's GDS")
 
@@ -178,9 +166,7 @@ def compare(ours_path, magic_path, cell):
     for key in keys:
         compare_shapes(key, ours.get(key, empty)[0], magic.get(key, empty)[0], dbu)
     for key in keys:
-        pin_key = PIN_OF_TEXT.get(key, (key[0], 16))
-        pins = magic.get(pin_key, empty)[0]
-        compare_texts(key, ours.get(key, empty)[1], magic.get(key, empty)[1], pins, dbu)
+        compare_texts(key, ours.get(key, empty)[1], magic.get(key, empty)[1], dbu)
     return len(keys)
 
 

@@ -47,9 +47,11 @@ void draw(Cell& cell, int sites)
     cell.add(layer::met1_pin, vgnd_met1);
     cell.add(layer::met1_pin, mirror(vgnd_met1));
     cell.add(layer::met1_pin, {0, vpwr_met1_lo, w, vpwr_met1_hi});
-    cell.add_label(layer::met1_label, "VGND", {track_x0, 0});
-    cell.add_label(layer::met1_label, "VGND", {track_x0, height});
-    cell.add_label(layer::met1_label, "VPWR", {track_x0, row_height});
+    // Rail texts sit at the centre of their pins, where Magic puts the text of a port
+    // label, so that the .mag view writes them as they are here.
+    cell.add_label(layer::met1_label, "VGND", {w / 2, 0});
+    cell.add_label(layer::met1_label, "VGND", {w / 2, height});
+    cell.add_label(layer::met1_label, "VPWR", {w / 2, row_height});
 
     const Coord half = 85;
     cell.add(layer::nwell_pin, {track_x0 - half, row_height - half, track_x0 + half, row_height + half});

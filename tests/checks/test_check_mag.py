@@ -155,20 +155,28 @@ def test_magic_that_crashes_fails(fresh_gds, tmp_path):
     assert "FAIL, Magic exited with status -11" in verdict(completed)
 
 
+# Our VGND text of the lower rail moved 5 nm right in a copy of the GDS
 def test_text_moved_by_5_nm_fails(fresh_gds, tmp_path):
-    text = VIEW.read_text()
-    label = "rlabel metal1 s 46 0 46 0 0 VGND\n"
-    assert label in text
-    folder = view_folder(tmp_path, text.replace(label, "rlabel metal1 s 47 0 47 0 0 VGND\n"))
-    completed = run(folder, fresh_gds, tmp_path / "run")
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    move_text = (
+        "import sys, klayout.db as db\n"
+        "layout = db.Layout(); layout.read(sys.argv[1])\n"
+        "top = layout.cell(sys.argv[3])\n"
+        "for shape in top.shapes(layout.layer(68, 5)).each():\n"
+        "    if shape.text.y == 0:\n"
+        "        shape.text = shape.text.moved(5, 0)\n"
+        "layout.write(sys.argv[2])\n")
+    subprocess.run([KLAYOUT_PYTHON, "-c", move_text, str(fresh_gds / f"{CELL}.gds"), str(gds / f"{CELL}.gds"), CELL],
+                   check=True, timeout=60)
+    completed = run(VIEW.parent, gds, tmp_path / "run")
     assert completed.returncode == 1
-    assert verdict(completed) == (f"check_mag {CELL}: FAIL, layer 68/5 (met1.label): text VGND at (0.230, 0.000) um "
+    assert verdict(completed) == (f"check_mag {CELL}: FAIL, layer 68/5 (met1.label): text VGND at (1.385, 0.000) um "
                                   "is not in Magic's GDS")
 
 
-# Magic's extra text at a rail's centre passes because it is on the same pin as ours; one
-# off that pin does not.
-def test_text_off_its_pin_fails(fresh_gds, tmp_path):
+# A text in the view that our GDS lacks
+def test_extra_text_fails(fresh_gds, tmp_path):
     text = VIEW.read_text().replace("<< properties >>\n", "rlabel metal1 s 46 300 46 300 0 VGND\n<< properties >>\n")
     completed = run(view_folder(tmp_path, text), fresh_gds, tmp_path / "run")
     assert completed.returncode == 1

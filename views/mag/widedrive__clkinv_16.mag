@@ -817,12 +817,6 @@ rlabel locali s 397 221 431 255 0 A
 port 1 nsew
 rlabel locali s 305 357 339 391 0 Y
 port 6 nsew
-rlabel metal1 s 46 0 46 0 0 VGND
-port 2 nsew
-rlabel metal1 s 46 1088 46 1088 0 VGND
-port 2 nsew
-rlabel metal1 s 46 544 46 544 0 VPWR
-port 5 nsew
 << properties >>
 string FIXED_BBOX 0 0 828 1088
 string MASKHINTS_LVTN 0 38 828 203 0 885 828 1050

@@ -1,9 +1,9 @@
-<!-- Written by benches/drive/drive.py report from one `make drive` run (commit 7c7faa2, 2026-12-20 10:38 UTC, ngspice-45, 8 cores); do not edit. -->
+<!-- Written by benches/drive/drive.py report from one `make drive` run (commit 060a059 with uncommitted changes, 2026-12-20 11:24 UTC, ngspice-45, 8 cores); do not edit. -->
 # Drive of the cells beside the kit's
 
-This run: commit 7c7faa2, 2026-12-20 10:38 UTC, ngspice-45, 8 cores.
+This run: commit 060a059 with uncommitted changes, 2026-12-20 11:24 UTC, ngspice-45, 8 cores.
 
-Each of our cells is simulated beside the kit cell of the same name, both as the rc netlist that `signoff extract` writes and as its schematic (views/cdl for ours, the kit's sky130_fd_sc_hd.spice for the kit's). The corner is tt of sky130.lib.spice at 25 C and 1.8 V. The input is a straight ramp whose 20% to 80% time is the middle transition of the kit cell's first cell_rise table in the tt Liberty, so that its rail-to-rail time is the transition over 0.6. Every load of that table's index_2 is a capacitor on an instance of its own, with its own input source and VPWR source (which also feeds VPB). One transient gives a rising and then a falling input ramp, and each edge has a window of 16 ns from the start of its ramp.
+Each of our cells is simulated beside the kit cell of the same name, both as the rc netlist that `signoff extract` writes and as its schematic (views/cdl for ours, the kit's sky130_fd_sc_hd.spice for the kit's). The corner is tt of sky130.lib.spice at 25 C and 1.8 V. The input is a straight ramp whose 20% to 80% time is the middle transition of the kit cell's first cell_rise table in the tt Liberty, so that its rail-to-rail time is the transition over 0.6. Every load of that table's index_2 is a capacitor on an instance of its own, with its own input source and VPWR source (which also feeds VPB). One transient gives a rising and then a falling input ramp, and each edge has a window of 16 ns for widedrive__inv_8, 77 ns for widedrive__buf_8, 16 ns for widedrive__clkbuf_16, 16 ns for widedrive__clkinv_16 from the start of its ramp.
 
 Delays are taken at 50% of the supply and output transitions from 20% to 80%. The input capacitance is the charge that the input source delivers over an edge's window, divided by the supply. The energy of an output edge (E rise, E fall) is what the VPWR source delivers over that window, less the leakage (the supply current averaged over the last tenth of the window, times the window), and on the rising output less C_load Vdd², which goes into the load. It can be negative on the falling output, where charge that the input drives into the pfet gates flows back into VPWR. The wiring cost at a load is the extracted delay over the schematic delay, less one, on the worse of the two edges, and a cell's wiring cost is the largest over the loads. The area is the LEF SIZE.
 
@@ -11,6 +11,12 @@ Delays are taken at 50% of the supply and output transitions from 20% to 80%. Th
 |---|---:|---|---|
 | widedrive__inv_8 | 15.01 | +225.1% at 0.0005 pF (fall) | +269.6% at 0.0005 pF (fall) |
 | sky130_fd_sc_hd__inv_8 | 11.26 | +81.7% at 0.0005 pF (fall) | +81.7% at 0.0005 pF (fall) |
+| widedrive__buf_8 | 22.52 | +38.1% at 0.0005 pF (rise) | not in that run |
+| sky130_fd_sc_hd__buf_8 | 15.01 | +29.5% at 0.0005 pF (rise) | not in that run |
+| widedrive__clkbuf_16 | 30.03 | +24.1% at 0.0005 pF (rise) | not in that run |
+| sky130_fd_sc_hd__clkbuf_16 | 25.02 | +29.7% at 0.4019 pF (rise) | not in that run |
+| widedrive__clkinv_16 | 22.52 | +121.4% at 0.0005 pF (fall) | not in that run |
+| sky130_fd_sc_hd__clkinv_16 | 30.03 | +63.2% at 0.0005 pF (fall) | not in that run |
 
 ## This run
 
@@ -46,6 +52,105 @@ Wiring cost of widedrive__inv_8 against sky130_fd_sc_hd__inv_8, load by load, ea
 | 0.08124 | +13.6% fall | +13.6% fall | no |
 | 0.29 | +14.8% rise | +15.0% fall | yes |
 | 1.035 | +15.5% rise | +17.2% fall | yes |
+
+### widedrive__buf_8 beside sky130_fd_sc_hd__buf_8
+
+Input transition 223.6 ps. Each entry gives the extracted netlist's figure and then the schematic's.
+
+| load (pF) | cell | tplh (ps) | tphl (ps) | rise (ps) | fall (ps) | Cin rise (fF) | Cin fall (fF) | E rise (fJ) | E fall (fJ) | wiring cost |
+|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0.0005 | ours | 93.8 / 67.9 | 157.2 / 127.8 | 22.7 / 13.9 | 21.6 / 13.3 | 6.83 / 5.60 | 6.83 / 5.60 | 46.6 / 35.0 | 67.5 / 50.5 | +38.1% rise |
+|  | kit | 128.4 / 99.1 | 193.3 / 162.3 | 24.7 / 15.8 | 24.4 / 15.5 | 7.34 / 6.17 | 7.34 / 6.17 | 40.7 / 29.9 | 64.6 / 49.2 | +29.5% rise |
+| 0.002321 | ours | 96.5 / 71.1 | 159.6 / 130.7 | 24.7 / 16.6 | 23.1 / 15.3 | 6.83 / 5.60 | 6.83 / 5.60 | 46.5 / 34.7 | 67.1 / 49.8 | +35.6% rise |
+|  | kit | 131.8 / 102.5 | 196.0 / 165.2 | 27.4 / 17.8 | 25.8 / 17.1 | 7.34 / 6.17 | 7.34 / 6.17 | 40.8 / 30.0 | 64.7 / 49.4 | +28.5% rise |
+| 0.01077 | ours | 106.5 / 81.4 | 168.9 / 140.3 | 32.8 / 23.9 | 29.3 / 21.4 | 6.83 / 5.60 | 6.83 / 5.60 | 46.4 / 34.5 | 66.3 / 48.6 | +30.8% rise |
+|  | kit | 144.8 / 113.9 | 206.0 / 174.8 | 39.6 / 27.1 | 31.5 / 22.3 | 7.34 / 6.17 | 7.34 / 6.17 | 41.4 / 30.7 | 65.4 / 50.0 | +27.2% rise |
+| 0.05 | ours | 140.5 / 110.7 | 197.5 / 166.3 | 72.7 / 56.3 | 52.1 / 40.5 | 6.83 / 5.60 | 6.83 / 5.60 | 47.3 / 35.0 | 67.5 / 49.7 | +26.9% rise |
+|  | kit | 192.2 / 152.8 | 235.9 / 200.0 | 99.0 / 74.5 | 56.7 / 40.8 | 7.34 / 6.17 | 7.34 / 6.17 | 43.4 / 32.6 | 67.8 / 52.7 | +25.8% rise |
+| 0.2321 | ours | 280.1 / 230.6 | 286.0 / 243.3 | 277.3 / 231.3 | 155.8 / 126.9 | 6.83 / 5.60 | 6.83 / 5.60 | 49.8 / 37.3 | 70.4 / 52.5 | +21.5% rise |
+|  | kit | 391.4 / 321.9 | 332.2 / 278.2 | 387.3 / 311.8 | 174.0 / 130.3 | 7.34 / 6.17 | 7.34 / 6.17 | 46.1 / 35.6 | 70.4 / 55.6 | +21.6% rise |
+| 1.077 | ours | 920.7 / 782.8 | 659.1 / 574.1 | 1242.1 / 1054.6 | 670.7 / 561.3 | 6.83 / 5.60 | 6.83 / 5.60 | 51.3 / 38.9 | 71.8 / 53.9 | +17.6% rise |
+|  | kit | 1305.1 / 1100.2 | 740.9 / 617.9 | 1735.5 / 1419.7 | 744.5 / 574.6 | 7.34 / 6.17 | 7.34 / 6.17 | 47.4 / 37.5 | 71.4 / 56.7 | +19.9% fall |
+| 5 | ours | 3891.5 / 3343.9 | 2385.3 / 2107.7 | 5721.6 / 4877.1 | 3079.4 / 2588.5 | 6.83 / 5.60 | 6.83 / 5.60 | 51.7 / 39.4 | 72.2 / 54.3 | +16.4% rise |
+|  | kit | 5542.1 / 4708.8 | 2631.8 / 2192.6 | 7993.7 / 6562.6 | 3408.5 / 2645.8 | 7.34 / 6.17 | 7.34 / 6.17 | 47.7 / 37.9 | 71.6 / 57.0 | +20.0% fall |
+
+Wiring cost of widedrive__buf_8 against sky130_fd_sc_hd__buf_8, load by load, each on its worse edge. Ours is no larger at 3 of 7 loads.
+
+| load (pF) | ours | kit | ours no larger |
+|---:|---:|---:|---|
+| 0.0005 | +38.1% rise | +29.5% rise | no |
+| 0.002321 | +35.6% rise | +28.5% rise | no |
+| 0.01077 | +30.8% rise | +27.2% rise | no |
+| 0.05 | +26.9% rise | +25.8% rise | no |
+| 0.2321 | +21.5% rise | +21.6% rise | yes |
+| 1.077 | +17.6% rise | +19.9% fall | yes |
+| 5 | +16.4% rise | +20.0% fall | yes |
+
+### widedrive__clkbuf_16 beside sky130_fd_sc_hd__clkbuf_16
+
+Input transition 122.5 ps. Each entry gives the extracted netlist's figure and then the schematic's.
+
+| load (pF) | cell | tplh (ps) | tphl (ps) | rise (ps) | fall (ps) | Cin rise (fF) | Cin fall (fF) | E rise (fJ) | E fall (fJ) | wiring cost |
+|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0.0005 | ours | 124.7 / 100.5 | 141.1 / 116.1 | 22.9 / 14.8 | 20.3 / 11.9 | 6.59 / 5.76 | 6.59 / 5.76 | 92.7 / 76.3 | 98.5 / 73.9 | +24.1% rise |
+|  | kit | 133.0 / 104.2 | 169.3 / 134.3 | 27.2 / 15.2 | 30.2 / 14.8 | 8.17 / 6.83 | 8.17 / 6.83 | 76.6 / 57.7 | 98.4 / 69.7 | +27.7% rise |
+| 0.001905 | ours | 126.0 / 102.0 | 142.4 / 117.5 | 23.8 / 15.5 | 21.4 / 12.7 | 6.59 / 5.76 | 6.59 / 5.76 | 92.5 / 75.9 | 98.2 / 73.2 | +23.6% rise |
+|  | kit | 134.8 / 105.8 | 170.8 / 135.9 | 28.3 / 15.9 | 31.1 / 15.6 | 8.17 / 6.83 | 8.17 / 6.83 | 76.8 / 57.8 | 98.5 / 70.0 | +27.4% rise |
+| 0.007262 | ours | 130.5 / 106.6 | 146.8 / 122.0 | 27.2 / 19.1 | 24.5 / 15.9 | 6.59 / 5.75 | 6.59 / 5.76 | 91.9 / 75.0 | 97.7 / 72.3 | +22.4% rise |
+|  | kit | 140.8 / 111.0 | 176.1 / 141.0 | 33.1 / 19.2 | 34.3 / 18.5 | 8.17 / 6.83 | 8.17 / 6.84 | 77.3 / 58.5 | 99.0 / 70.6 | +26.9% rise |
+| 0.02767 | ours | 144.0 / 119.0 | 160.4 / 134.6 | 38.4 / 28.2 | 35.0 / 25.5 | 6.59 / 5.75 | 6.59 / 5.76 | 91.5 / 73.9 | 98.0 / 72.3 | +21.0% rise |
+|  | kit | 159.0 / 125.0 | 191.6 / 154.3 | 50.5 / 31.4 | 45.0 / 27.8 | 8.17 / 6.83 | 8.17 / 6.84 | 79.1 / 59.9 | 101.4 / 73.0 | +27.2% rise |
+| 0.1055 | ours | 179.9 / 148.7 | 195.7 / 165.0 | 75.9 / 57.9 | 67.1 / 51.9 | 6.59 / 5.75 | 6.59 / 5.76 | 93.1 / 74.8 | 101.9 / 76.2 | +20.9% rise |
+|  | kit | 212.2 / 164.7 | 232.0 / 187.3 | 116.5 / 78.8 | 84.1 / 58.1 | 8.17 / 6.83 | 8.17 / 6.83 | 83.0 / 63.1 | 106.7 / 78.2 | +28.9% rise |
+| 0.4019 | ours | 286.3 / 238.2 | 294.2 / 250.9 | 223.1 / 181.3 | 187.4 / 153.2 | 6.59 / 5.75 | 6.59 / 5.76 | 96.3 / 77.9 | 107.2 / 82.0 | +20.2% rise |
+|  | kit | 392.3 / 302.4 | 349.6 / 286.1 | 375.5 / 271.3 | 237.6 / 178.0 | 8.17 / 6.83 | 8.17 / 6.84 | 86.7 / 66.8 | 111.0 / 82.6 | +29.7% rise |
+| 1.532 | ours | 673.0 / 570.3 | 640.6 / 560.5 | 808.5 / 672.0 | 669.0 / 560.2 | 6.59 / 5.75 | 6.59 / 5.76 | 98.1 / 80.1 | 110.0 / 85.1 | +18.0% rise |
+|  | kit | 1066.5 / 822.5 | 770.7 / 648.9 | 1369.2 / 1011.9 | 842.9 / 654.4 | 8.17 / 6.83 | 8.17 / 6.84 | 88.2 / 68.5 | 112.7 / 84.4 | +29.7% rise |
+
+Wiring cost of widedrive__clkbuf_16 against sky130_fd_sc_hd__clkbuf_16, load by load, each on its worse edge. Ours is no larger at 7 of 7 loads.
+
+| load (pF) | ours | kit | ours no larger |
+|---:|---:|---:|---|
+| 0.0005 | +24.1% rise | +27.7% rise | yes |
+| 0.001905 | +23.6% rise | +27.4% rise | yes |
+| 0.007262 | +22.4% rise | +26.9% rise | yes |
+| 0.02767 | +21.0% rise | +27.2% rise | yes |
+| 0.1055 | +20.9% rise | +28.9% rise | yes |
+| 0.4019 | +20.2% rise | +29.7% rise | yes |
+| 1.532 | +18.0% rise | +29.7% rise | yes |
+
+### widedrive__clkinv_16 beside sky130_fd_sc_hd__clkinv_16
+
+Input transition 122.5 ps. Each entry gives the extracted netlist's figure and then the schematic's.
+
+| load (pF) | cell | tplh (ps) | tphl (ps) | rise (ps) | fall (ps) | Cin rise (fF) | Cin fall (fF) | E rise (fJ) | E fall (fJ) | wiring cost |
+|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0.0005 | ours | 34.5 / 21.3 | 22.0 / 10.0 | 27.0 / 18.8 | 21.4 / 14.5 | 34.80 / 30.70 | 34.75 / 30.73 | 101.9 / 90.7 | -32.3 / -37.6 | +121.4% fall |
+|  | kit | 50.2 / 36.3 | 38.9 / 23.9 | 28.9 / 20.7 | 27.2 / 17.7 | 43.68 / 35.99 | 43.68 / 35.96 | 113.1 / 93.0 | -45.3 / -53.6 | +63.2% fall |
+| 0.002046 | ours | 36.2 / 23.3 | 23.7 / 11.9 | 28.3 / 20.8 | 22.6 / 15.9 | 34.78 / 30.65 | 34.75 / 30.69 | 101.6 / 90.2 | -32.5 / -38.2 | +98.4% fall |
+|  | kit | 51.9 / 38.4 | 40.6 / 25.9 | 29.7 / 22.2 | 28.2 / 18.8 | 43.69 / 35.94 | 43.68 / 35.93 | 113.1 / 93.0 | -45.2 / -53.4 | +56.8% fall |
+| 0.008373 | ours | 42.4 / 30.4 | 29.6 / 18.8 | 33.1 / 26.2 | 26.7 / 20.9 | 34.79 / 30.71 | 34.78 / 30.74 | 100.7 / 88.7 | -33.4 / -40.2 | +58.0% fall |
+|  | kit | 58.2 / 45.8 | 46.7 / 32.9 | 33.4 / 26.4 | 32.1 / 23.7 | 43.71 / 35.99 | 43.71 / 36.00 | 113.3 / 93.2 | -44.6 / -53.1 | +41.9% fall |
+| 0.03427 | ours | 61.7 / 50.5 | 48.2 / 38.3 | 47.5 / 41.3 | 40.0 / 34.6 | 34.78 / 30.70 | 34.76 / 30.69 | 99.1 / 86.0 | -33.2 / -41.6 | +26.0% fall |
+|  | kit | 76.9 / 65.3 | 65.8 / 53.2 | 45.7 / 38.0 | 44.6 / 36.9 | 43.72 / 35.93 | 43.68 / 35.94 | 114.4 / 94.1 | -42.1 / -51.1 | +23.7% fall |
+| 0.1402 | ours | 108.4 / 95.8 | 94.7 / 84.2 | 89.4 / 76.2 | 76.7 / 66.4 | 34.78 / 30.69 | 34.77 / 30.71 | 98.9 / 84.0 | -29.0 / -38.3 | +13.1% rise |
+|  | kit | 121.9 / 107.6 | 113.4 / 100.2 | 90.5 / 72.1 | 86.4 / 71.3 | 43.70 / 35.96 | 43.70 / 35.97 | 118.3 / 96.9 | -34.9 / -44.3 | +13.3% rise |
+| 0.5738 | ours | 256.4 / 223.3 | 228.5 / 205.0 | 306.4 / 253.1 | 252.6 / 210.3 | 34.78 / 30.69 | 34.77 / 30.71 | 101.5 / 85.7 | -23.7 / -32.6 | +14.8% rise |
+|  | kit | 280.7 / 241.1 | 272.2 / 240.5 | 324.3 / 255.4 | 302.2 / 246.5 | 43.71 / 35.95 | 43.69 / 35.97 | 123.4 / 101.3 | -27.8 / -36.2 | +16.4% rise |
+| 2.348 | ours | 862.2 / 744.5 | 770.4 / 690.6 | 1228.8 / 1025.1 | 1015.1 / 852.6 | 34.78 / 30.70 | 34.77 / 30.71 | 103.1 / 87.5 | -21.3 / -29.8 | +15.8% rise |
+|  | kit | 929.0 / 785.5 | 920.3 / 810.1 | 1291.1 / 1030.8 | 1201.1 / 996.8 | 43.70 / 35.95 | 43.70 / 35.97 | 125.8 / 103.7 | -24.9 / -32.5 | +18.3% rise |
+
+Wiring cost of widedrive__clkinv_16 against sky130_fd_sc_hd__clkinv_16, load by load, each on its worse edge. Ours is no larger at 3 of 7 loads.
+
+| load (pF) | ours | kit | ours no larger |
+|---:|---:|---:|---|
+| 0.0005 | +121.4% fall | +63.2% fall | no |
+| 0.002046 | +98.4% fall | +56.8% fall | no |
+| 0.008373 | +58.0% fall | +41.9% fall | no |
+| 0.03427 | +26.0% fall | +23.7% fall | no |
+| 0.1402 | +13.1% rise | +13.3% rise | yes |
+| 0.5738 | +14.8% rise | +16.4% rise | yes |
+| 2.348 | +15.8% rise | +18.3% rise | yes |
 
 ### Cross-check
 
