@@ -46,6 +46,18 @@ def view_folder(tmp_path, text):
     return folder
 
 
+def edited_gds(fresh_gds, tmp_path, edit):
+    """A copy of the fresh GDS folder after KLayout runs the given lines on the top cell."""
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    script = ("import sys, klayout.db as db\n"
+              "layout = db.Layout(); layout.read(sys.argv[1])\n"
+              "top = layout.cell(sys.argv[3])\n" + edit + "layout.write(sys.argv[2])\n")
+    subprocess.run([KLAYOUT_PYTHON, "-c", script, str(fresh_gds / f"{CELL}.gds"), str(gds / f"{CELL}.gds"), CELL],
+                   check=True, timeout=60)
+    return gds
+
+
 def moved(text, section, number, dx):
     """The view with the given rectangle of a section moved right by dx units of 5 nm."""
     lines = text.splitlines(keepends=True)
@@ -114,16 +126,7 @@ def test_view_of_another_technology_fails(fresh_gds, tmp_path):
 
 
 def test_layer_missing_from_view_fails(fresh_gds, tmp_path):
-    gds = tmp_path / "gds"
-    gds.mkdir()
-    add_box = (
-        "import sys, klayout.db as db\n"
-        "layout = db.Layout(); layout.read(sys.argv[1])\n"
-        "top = layout.cell(sys.argv[3])\n"
-        "top.shapes(layout.layer(78, 44)).insert(db.Box(0, 1305, 2760, 4135))\n"
-        "layout.write(sys.argv[2])\n")
-    subprocess.run([KLAYOUT_PYTHON, "-c", add_box, str(fresh_gds / f"{CELL}.gds"), str(gds / f"{CELL}.gds"), CELL],
-                   check=True, timeout=60)
+    gds = edited_gds(fresh_gds, tmp_path, "top.shapes(layout.layer(78, 44)).insert(db.Box(0, 1305, 2760, 4135))\n")
     completed = run(VIEW.parent, gds, tmp_path / "run")
     assert completed.returncode == 1
     assert verdict(completed) == (f"check_mag {CELL}: FAIL, layer 78/44 (hvtp): the layer is only in our GDS "
@@ -157,18 +160,10 @@ def test_magic_that_crashes_fails(fresh_gds, tmp_path):
 
 # Our VGND text of the lower rail moved 5 nm right in a copy of the GDS
 def test_text_moved_by_5_nm_fails(fresh_gds, tmp_path):
-    gds = tmp_path / "gds"
-    gds.mkdir()
-    move_text = (
-        "import sys, klayout.db as db\n"
-        "layout = db.Layout(); layout.read(sys.argv[1])\n"
-        "top = layout.cell(sys.argv[3])\n"
+    gds = edited_gds(fresh_gds, tmp_path, (
         "for shape in top.shapes(layout.layer(68, 5)).each():\n"
         "    if shape.text.y == 0:\n"
-        "        shape.text = shape.text.moved(5, 0)\n"
-        "layout.write(sys.argv[2])\n")
-    subprocess.run([KLAYOUT_PYTHON, "-c", move_text, str(fresh_gds / f"{CELL}.gds"), str(gds / f"{CELL}.gds"), CELL],
-                   check=True, timeout=60)
+        "        shape.text = shape.text.moved(5, 0)\n"))
     completed = run(VIEW.parent, gds, tmp_path / "run")
     assert completed.returncode == 1
     assert verdict(completed) == (f"check_mag {CELL}: FAIL, layer 68/5 (met1.label): text VGND at (1.385, 0.000) um "
