@@ -251,3 +251,19 @@ The cell has 8 columns, about 0.52 + 0.43 x 8 = 3.96 um, which is 9 sites (4.14 
 | width (sites) | 9 | at most 29 | met |
 
 The entry is 16 fingers of wn = 0.42 um and wp = 1.165 um, with gate contacts at both ends and a met1 strap.
+
+## The new cells after extraction
+
+The drive bench measured the three new cells beside the kit's cells of the same name, both extracted with rc (reports/drive.md, run at commit 4419fbb). Every figure below is from the extracted netlists at tt, at the middle load of the kit cell's index_2 and the middle input transition of its index_1.
+
+| cell | load (pF) | tplh ours, kit's (ps) | tphl ours, kit's (ps) | rise ours, kit's (ps) | fall ours, kit's (ps) | input capacitance ours, kit's (fF) |
+|---|---|---|---|---|---|---|
+| buf_8 | 0.05 | 140.4, 192.2 | 197.5, 235.9 | 72.7, 99.0 | 52.0, 56.7 | 6.83, 7.34 |
+| clkbuf_16 | 0.1055 | 179.8, 212.2 | 195.7, 232.0 | 75.8, 116.5 | 67.1, 84.1 | 6.59, 8.17 |
+| clkinv_16 | 0.1402 | 108.3, 121.9 | 94.7, 113.4 | 89.3, 90.5 | 76.7, 86.4 | 34.78, 43.70 |
+
+Each cell is faster than the kit's on both edges and has the smaller input capacitance. The estimate above for clkinv_16, 37.1 fF against 37.75 fF, compared our extracted figure with the kit's Liberty. On the same bench the kit's extracted clkinv_16 has 43.70 fF, so ours is 20% below it.
+
+The equal currents of the clock cells do not give equal transitions. The rise is the slower edge at every load, by 11.5% of the rise at 0.1055 pF and 15.9% at 0.4019 pF for clkbuf_16, and by 14.1% at 0.1402 pF and 17.5% at 0.5738 pF for clkinv_16. The pfet sources of a column reach VPWR through p-diffusion contacts of 585 ohm each, against 185 ohm for an n-diffusion contact, so the pull-up loses more of its current to extraction. The next step for the sizing study is a wider pfet or a narrower pull-down, within the 10% rule of the section "Clock cells".
+
+The wiring cost of clkbuf_16 is no larger than the kit's at every load. buf_8 and clkinv_16 have a larger wiring cost than the kit's at the four lightest loads, for the reason given for inv_8 in "Figures before and after". Both misses are on the pending list.
