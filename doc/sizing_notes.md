@@ -264,6 +264,6 @@ The drive bench measured the three new cells beside the kit's cells of the same 
 
 Each cell is faster than the kit's on both edges and has the smaller input capacitance. The estimate above for clkinv_16, 37.1 fF against 37.75 fF, compared our extracted figure with the kit's Liberty. On the same bench the kit's extracted clkinv_16 has 43.70 fF, so ours is 20% below it.
 
-The equal currents of the clock cells do not give equal transitions. The rise is the slower edge at every load, by 11.5% of the rise at 0.1055 pF and 15.9% at 0.4019 pF for clkbuf_16, and by 14.1% at 0.1402 pF and 17.5% at 0.5738 pF for clkinv_16. The pfet sources of a column reach VPWR through p-diffusion contacts of 585 ohm each, against 185 ohm for an n-diffusion contact, so the pull-up loses more of its current to extraction. The next step for the sizing study is a wider pfet or a narrower pull-down, within the 10% rule of the section "Clock cells".
+The equal currents of the clock cells do not give equal transitions. The rise is the slower edge at every load, by 11.5% of the rise at 0.1055 pF and 15.9% at 0.4019 pF for clkbuf_16, and by 14.1% at 0.1402 pF and 17.5% at 0.5738 pF for clkinv_16. The pfet sources of a column reach VPWR through p-diffusion contacts of 585 ohm each, against 185 ohm for an n-diffusion contact, so the pull-up loses more of its current to extraction. The widths leave little room to balance them. wn is already at its least, 0.42 um, and wp can grow only from 1.165 to 1.205 um, where the lowest pfet contact's li1 still keeps li.3 from the gate bus. The sizing study will therefore have to lower the resistance of the pfet sources as well to meet the 10% rule of the section "Clock cells".
 
 The wiring cost of clkbuf_16 is no larger than the kit's at every load. buf_8 and clkinv_16 have a larger wiring cost than the kit's at the four lightest loads, for the reason given for inv_8 in "Figures before and after". Both misses are on the pending list.
