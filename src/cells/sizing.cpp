@@ -39,21 +39,20 @@ namespace {
 
 long line_of(const toml::node& node) { return static_cast<long>(node.source().begin.line); }
 
-const toml::node& require(const toml::table& entry, const std::string& key, const CellSizing& s)
+// A missing key is reported at the line of its table, the entry's or its first stage's.
+const toml::node& require(const toml::table& entry, const std::string& key, const std::string& prefix,
+                          const CellSizing& s)
 {
     const toml::node* node = entry.get(key);
     if (!node)
-        throw InputError(s.file, s.line, s.name + ": missing key '" + key + "'");
+        throw InputError(s.file, prefix.empty() ? s.line : s.line_of("first"),
+                         s.name + ": missing key '" + prefix + key + "'");
     return *node;
 }
 
 Coord length(const toml::table& entry, const std::string& key, const std::string& prefix, const CellSizing& s)
 {
-    const toml::node* found = entry.get(key);
-    if (!found)
-        throw InputError(s.file, s.line_of(prefix.empty() ? "" : "first"),
-                         s.name + ": missing key '" + prefix + key + "'");
-    const toml::node& node = *found;
+    const toml::node& node = require(entry, key, prefix, s);
     double um;
     if (auto f = node.value_exact<double>())
         um = *f;
@@ -71,7 +70,7 @@ Coord length(const toml::table& entry, const std::string& key, const std::string
 std::string word(const toml::table& entry, const std::string& key, const CellSizing& s,
                  const std::set<std::string>& allowed)
 {
-    const toml::node& node = require(entry, key, s);
+    const toml::node& node = require(entry, key, "", s);
     auto text = node.value_exact<std::string>();
     if (!text || !allowed.count(*text)) {
         std::string list;
@@ -95,13 +94,10 @@ void note_keys(const toml::table& entry, const std::set<std::string>& keys, cons
 void read_stage(const toml::table& entry, const std::string& prefix, const CellSizing& s, int& fingers, Coord& wn,
                 Coord& wp)
 {
-    const toml::node* node = entry.get("fingers");
-    if (!node)
-        throw InputError(s.file, s.line_of(prefix.empty() ? "" : "first"),
-                         s.name + ": missing key '" + prefix + "fingers'");
-    auto count = node->value_exact<std::int64_t>();
+    const toml::node& node = require(entry, "fingers", prefix, s);
+    auto count = node.value_exact<std::int64_t>();
     if (!count || *count < 1)
-        throw InputError(s.file, line_of(*node),
+        throw InputError(s.file, line_of(node),
                          s.name + ": '" + prefix + "fingers' must be a whole number of at least 1");
     fingers = static_cast<int>(*count);
     wn = length(entry, "wn", prefix, s);
