@@ -12,7 +12,14 @@ The four central cells are built: widedrive__inv_8, widedrive__buf_8, widedrive_
 | `make check` | the test command: unit tests, a fresh build into build/views and build/gds, the project's own checks, extraction, then `signoff run signoff/widedrive.toml` whole |
 | `make drive` | the drive bench: each of our cells beside the kit cell of the same name at tt, extracted and schematic, with a cross-check from waveforms; writes reports/drive.md and reports/drive.tsv, and is not part of `make check` |
 
-Both commands start with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
+Each command starts with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
+
+The project's own checks run inside `make check`, each also as a target of its own:
+
+| target | what it checks |
+|---|---|
+| `make check-strap` | the extracted resistance between the output's two rows across the VPWR rail, in widedrive__inv_8 (below 300 ohm) and widedrive__clkbuf_16 (below 185 ohm), with tools/strap_resistance.py |
+| `make check-mag` | each views/mag/CELL.mag against build/gds/CELL.gds: Magic writes GDS from the view and KLayout compares every layer by XOR, with tools/check_mag.py |
 
 ## Tools the machine must have
 
