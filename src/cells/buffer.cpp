@@ -57,7 +57,7 @@ GateStrap middle_gate_strap(const Drawing& d, const Stage& first, const Stage& o
 {
     GateStrap strap = output_gate_strap(d, output, upper, middle);
     const Coord half = d.rules["licon.1"] / 2;
-    if (upper ? first.cols.upper_strip(1) : true)
+    if (!upper || first.cols.upper_strip(1))
         strap.bus_x0 = first.cols.strip(1) - half;
     return strap;
 }
