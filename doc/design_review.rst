@@ -16,7 +16,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - high
      - The output halves in the two rows cannot be joined across the middle rail. VPWR is full width on met1 and li1, so a strap there shorts Y to VPWR. Without a strap the halves meet only through the pfet drain diffusion, about 320 ohm per strip at 197 ohm/sq, and LVS cannot see that.
      - The li1 under VPWR is cut where the output crosses, and the output runs on li1 under the met1 rail. The pfet sources reach met1 through mcons on their own li1 pieces.
-     - LVS of every cell in ``signoff run signoff/widedrive.toml``, which cannot see this fault, and the project's own check ``tools/strap_resistance.py``, run by ``make check-strap`` (part of ``make check``) on the extracted widedrive__inv_8 and widedrive__clkbuf_16. It takes the nfets of each row by the VGND rail they reach, joins each row's drains, and requires the resistance between the two rows to stay below a bound: 300 ohm for inv_8 and 185 ohm for clkbuf_16. Both bounds are argued in tests/checks/test_strap_resistance.py. inv_8 gives 205 ohm and clkbuf_16 148 ohm, and the same layouts with the li1 crossing cut give 416 and 220 ohm. That cut is the fault ``output_crossing_cut`` of the sign-off, which must make the check fail.
+     - LVS of every cell in ``signoff run signoff/widedrive.toml``, which cannot see this fault, and the project's own check ``tools/strap_resistance.py``, run by ``make check-strap`` (part of ``make check``) on the extracted widedrive__inv_8 and widedrive__clkbuf_16. It takes the nfets of each row by the VGND rail they reach, joins each row's drains, and requires the resistance between the two rows to stay below a bound: 300 ohm for inv_8 and 185 ohm for clkbuf_16. Both bounds are argued in tests/checks/test_strap_resistance.py. inv_8 gives 205 ohm and clkbuf_16 148 ohm, and the same layouts with the li1 crossing cut give 416 and 220 ohm, on the netlists that ``signoff extract`` wrote and that are kept as test cases in tests/cases/strap_resistance. That cut is the fault ``output_crossing_cut`` of the sign-off, which must make the check fail.
    * - R2
      - high
      - CI cannot end within 60 minutes. Characterisation in decks of 49 instances costs at least 113 CPU-minutes, and TSPC bisections at 96 cycles, run once by make and again by signoff, cost about 140.

@@ -66,20 +66,20 @@ std::string lef_view(const BuiltCell& built, const std::string& generator_line)
     // gate bus, which reaches the input only through the poly fingers.
     std::map<std::string, std::map<std::string, std::vector<Rect>>> pin_shapes;
     std::map<std::string, std::vector<Rect>> obstructions;
-    std::set<std::string> signals;
-    bool input_seen = false;
-    for (const auto& pin : built.pins)
+    std::set<std::string> signals, inputs, inputs_seen;
+    for (const auto& pin : built.pins) {
         if (pin.use == "SIGNAL")
             signals.insert(pin.name);
+        if (pin.direction == "INPUT")
+            inputs.insert(pin.name);
+    }
     for (const auto& ns : built.wiring) {
         const char* l = lef_layer(ns.shape.layer);
         if (!l)
             continue;
         bool signal = signals.count(ns.net) > 0;
-        if (ns.net == "A") {
-            signal = !input_seen;
-            input_seen = true;
-        }
+        if (inputs.count(ns.net))
+            signal = inputs_seen.insert(ns.net).second;
         if (signal)
             pin_shapes[ns.net][l].push_back(ns.shape.rect);
         else

@@ -165,7 +165,7 @@ Four fingers at wp = 0.825 um are over the area target. Four fingers at wn = 0.4
 
 Two stages give the least delay when their efforts are equal. At the middle point of the kit's load index, 0.05 pF, the output stage's effort is that load over its own gate capacitance. Our output stage has the gates of our inv_8, about 18.9 fF as measured above, and the kit's inv_8 has 17.65 fF, so the output-stage efforts are 2.65 for ours and 2.83 for the kit's. The first-stage ratios of 2.88 and 2.67 are close to these, so both cells are balanced near the middle load. Per micrometre of output-stage gate width, our first stage sinks 75.0 uA and sources 38.0 uA, against 67.3 and 30.4 uA in the kit's, so the internal node moves faster than the kit's on both edges.
 
-The cell has 2 first-stage columns and 5 output columns, about 1.04 + 0.43 x 7 = 4.05 um, which is 9 sites (4.14 um). The generator builds it in 9 sites, 22.52 um^2.
+The cell has 2 first-stage columns and 5 output columns, about 1.04 + 0.43 x 7 = 4.05 um, which is 9 sites (4.14 um). The generator builds it in 9 sites, 22.52 um^2 (reports/drive.md, run at commit 4419fbb).
 
 | check | ours | kit's | result |
 |---|---|---|---|
@@ -209,7 +209,7 @@ A first-stage finger with equal currents is 0.42 + 1.165 = 1.585 um of gate, so 
 
 The stage ratio is 25.36 / 4.755 = 5.33, against the kit's 22.72 / 5.68 = 4.00. The higher ratio is what equal currents cost under the kit's input area, and it costs less than it seems because the kit's first stage is unequal. Per micrometre of output-stage gate width, our first stage sinks 25.6 uA and sources 25.4 uA, against 32.6 and 23.5 uA in the kit's. The slower edge of our internal node is therefore 8% faster than the kit's slower edge, and the faster one 22% slower. If the study wants a faster first stage, 4 fingers of 0.42 and 0.995 um fit the area at a ratio of 0.84.
 
-The cell has 2 first-stage columns, the second holding its lower finger only, and 8 output columns. That is about 1.04 + 0.43 x 10 + 0.06 = 5.40 um, which is 12 sites (5.52 um). The generator builds it in 12 sites, 30.03 um^2.
+The cell has 2 first-stage columns, the second holding its lower finger only, and 8 output columns. That is about 1.04 + 0.43 x 10 + 0.06 = 5.40 um, which is 12 sites (5.52 um). The generator builds it in 12 sites, 30.03 um^2 (reports/drive.md, run at commit 4419fbb).
 
 | check | ours | kit's | result |
 |---|---|---|---|
@@ -239,7 +239,7 @@ Fifteen fingers leave 0.2% on the pull-up, which extraction will take, because e
 
 By area the margin is wide, but at 9.76 fF/um^2 the 16 fingers give about 37.1 fF against the kit's 37.75 fF, because the kit's clkinv_16 has the least capacitance per area of the four kit cells. The drive bench will decide whether the input target holds on the extracted cell.
 
-The cell has 8 columns, about 0.52 + 0.43 x 8 = 3.96 um, which is 9 sites (4.14 um). The generator builds it in 9 sites, 22.52 um^2.
+The cell has 8 columns, about 0.52 + 0.43 x 8 = 3.96 um, which is 9 sites (4.14 um). The generator builds it in 9 sites, 22.52 um^2 (reports/drive.md, run at commit 4419fbb).
 
 | check | ours | kit's | result |
 |---|---|---|---|
