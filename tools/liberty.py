@@ -1,5 +1,6 @@
 """A small reader of Liberty files, enough for the project's checks of its own tables."""
 
+import math
 import re
 
 
@@ -32,10 +33,20 @@ class Group:
     def number(self, key):
         if key not in self.simple:
             raise LibertyError(f"line {self.line}: {self.kind} ({self.name()}) has no {key}")
-        try:
-            return float(self.simple[key])
-        except ValueError:
+        value = finite(self.simple[key])
+        if value is None:
             raise LibertyError(f"line {self.line}: {key} of {self.kind} ({self.name()}) is not a number: {self.simple[key]!r}")
+        return value
+
+
+# We refuse nan and inf, which float() takes. A failed measurement can leave them in a table,
+# and every comparison with nan is false, so a check would pass it.
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
 
 
 TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.S)
@@ -117,7 +128,7 @@ def read(path):
     try:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise LibertyError(f"{path}: {error}")
     try:
         return parse(text)
@@ -130,10 +141,10 @@ def numbers(args, what):
     for arg in args:
         for field in arg.split(","):
             field = field.strip()
-            try:
-                values.append(float(field))
-            except ValueError:
+            value = finite(field)
+            if value is None:
                 raise LibertyError(f"{what}: {field!r} is not a number")
+            values.append(value)
     return values
 
 
