@@ -77,6 +77,12 @@ check-strap:
 check-mag: fresh
 	$(PYTHON_EXE) tools/check_mag.py $(CELLS)
 
+# second review C3: the clock cells' rise and fall transitions at tt within 10%, on the committed
+# Liberty (doc/sizing_notes.md, "Clock cells"). A miss passes only with its row in signoff/pending.
+.PHONY: check-balance
+check-balance:
+	$(PY) tools/clock_balance.py views/lib/widedrive__tt_025C_1v80.lib widedrive__clkbuf_16 widedrive__clkinv_16
+
 signoff:
 	signoff run $(CONFIG)
 
