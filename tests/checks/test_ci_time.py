@@ -52,3 +52,108 @@ def test_report_refuses_garbled_and_missing_tables(tmp_path):
     empty = tmp_path / "empty.tsv"
     empty.write_text("")
     assert run(REPORT, empty, "--print").returncode == 2
+    not_a_number = tmp_path / "nan.tsv"
+    not_a_number.write_text("generator\t60.0\t300.0\t0\nsignoff\tnan\t600.0\t0\n")
+    result = run(REPORT, not_a_number, "--print")
+    assert result.returncode == 2 and "nan.tsv:2" in result.stderr
+
+
+# budget on 2 cores
+
+def stage_lines(*stages):
+    return "".join(f"{name}\t{wall}\t{cpu}\t0\n" for name, wall, cpu in stages)
+
+
+def printed(tmp_path, stages, *options):
+    table = tmp_path / "times.tsv"
+    table.write_text(stage_lines(*stages))
+    result = run(REPORT, table, "--print", *options)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_budget_counts_parallel_cpu_over_two_and_single_core_wall(tmp_path):
+    stages = [("generator", 60.0, 300.0), ("check-py", 600.0, 590.0), ("extract", 120.0, 30.0)]
+    text = printed(tmp_path, stages, "--single-core", "check-py")
+    assert "| generator | 1.00 | 5.00 | 0 | parallel | 2.50 |" in text
+    assert "| check-py | 10.00 | 9.83 | 0 | single-core | 10.00 |" in text
+    assert "| extract | 2.00 | 0.50 | 0 | parallel | 0.25 |" in text
+    assert "| all | 13.00 | 15.33 | | | 12.75 |" in text
+    assert "The stages sum to 12.75 minutes on 2 cores, within the 60 minutes." in text
+
+    text = printed(tmp_path, stages)
+    assert "| check-py | 10.00 | 9.83 | 0 | parallel | 4.92 |" in text
+    assert "The stages sum to 7.67 minutes on 2 cores" in text
+
+
+def test_budget_at_60_minutes_is_within_and_just_past_is_over(tmp_path):
+    # the single-core stage's CPU, if it were also counted, would take the first sum over
+    within = [("signoff", 1000.0, 7000.0), ("unit", 100.0, 100.0)]
+    text = printed(tmp_path, within, "--single-core", "unit")
+    assert "The stages sum to 60.00 minutes on 2 cores, within the 60 minutes." in text
+
+    past = [("signoff", 1000.0, 7000.0), ("unit", 100.6, 100.0)]
+    text = printed(tmp_path, past, "--single-core", "unit")
+    assert "The stages sum to 60.01 minutes on 2 cores, over the 60 minutes." in text
+
+
+def test_wall_of_the_run_is_judged_too(tmp_path):
+    text = printed(tmp_path, [("signoff", 3600.6, 3600.0)])
+    assert "This run took 60.01 wall minutes" in text and text.rstrip().endswith("over the 60 minutes.")
+
+
+def test_single_core_stage_must_be_in_the_table(tmp_path):
+    table = tmp_path / "times.tsv"
+    table.write_text(stage_lines(("generator", 60.0, 300.0)))
+    result = run(REPORT, table, "--print", "--single-core", "generator,untit")
+    assert result.returncode == 2 and "single-core stage untit is not in" in result.stderr
+
+
+# characterisation
+
+def test_characterisation_is_listed_and_not_added_to_the_sums(tmp_path):
+    table = tmp_path / "times.tsv"
+    table.write_text(stage_lines(("lib", 120.0, 900.0)))
+    times = tmp_path / "characterise.tsv"
+    times.write_text("widedrive__inv_8\ttt_025C_1v80\t420.0\t60.0\n"
+                     "widedrive__inv_8\tss_100C_1v60\t480.0\t66.0\n")
+    out = tmp_path / "ci_time.md"
+    assert run(REPORT, table, "--out", out, "--characterise", times).returncode == 0
+    text = out.read_text()
+    assert "| widedrive__inv_8 | tt_025C_1v80 | 7.00 | 1.00 |" in text
+    assert "| widedrive__inv_8 | ss_100C_1v60 | 8.00 | 1.10 |" in text
+    assert "| all | | 15.00 | 2.10 |" in text
+    assert "The stages sum to 7.50 minutes on 2 cores" in text
+
+
+GARBLED = {
+    "three_fields": "widedrive__inv_8\ttt_025C_1v80\t420.0\n",
+    "word": "widedrive__inv_8\ttt_025C_1v80\tlots\t60.0\n",
+    "negative": "widedrive__inv_8\ttt_025C_1v80\t420.0\t-1.0\n",
+    "nan": "widedrive__inv_8\ttt_025C_1v80\tnan\t60.0\n",
+    "no_corner": "widedrive__inv_8\t\t420.0\t60.0\n",
+    "spaces": "widedrive__inv_8 tt_025C_1v80 420.0 60.0\n",
+    "twice": "widedrive__inv_8\ttt_025C_1v80\t420.0\t60.0\nwidedrive__inv_8\ttt_025C_1v80\t421.0\t60.0\n",
+}
+
+
+def test_report_refuses_garbled_characterisation(tmp_path):
+    table = tmp_path / "times.tsv"
+    table.write_text(stage_lines(("lib", 120.0, 900.0)))
+    for name, text in GARBLED.items():
+        times = tmp_path / f"{name}.tsv"
+        times.write_text(text)
+        result = run(REPORT, table, "--print", "--characterise", times)
+        line = text.count("\n")
+        assert result.returncode == 2 and f"{name}.tsv:{line}:" in result.stderr, name
+
+
+def test_report_refuses_empty_and_missing_characterisation(tmp_path):
+    table = tmp_path / "times.tsv"
+    table.write_text(stage_lines(("lib", 120.0, 900.0)))
+    empty = tmp_path / "empty.tsv"
+    empty.write_text("")
+    result = run(REPORT, table, "--print", "--characterise", empty)
+    assert result.returncode == 2 and "characterisation table is empty" in result.stderr
+    result = run(REPORT, table, "--print", "--characterise", tmp_path / "absent.tsv")
+    assert result.returncode == 2 and "cannot read the characterisation table" in result.stderr
