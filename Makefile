@@ -13,13 +13,15 @@ WIDEDRIVE := $(BUILD)/widedrive
 CONFIG := signoff/widedrive.toml
 CELLS := widedrive__inv_8 widedrive__buf_8 widedrive__clkbuf_16 widedrive__clkinv_16
 TIMES := build/ci_time.tsv
+# the stages that run on one core, for the time a 2-core machine would take
+TIME_REPORT := --characterise build/characterise/times.tsv --single-core check-py,check-strap,check-mag,check-balance
 STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
 
 # Debian packages the project needs; the EDA tools come with the machine
 APT_PACKAGES := cmake g++ make libtomlplusplus-dev libgtest-dev python3-pytest python3-numpy
 TOOLS := signoff magic netgen klayout ngspice
 
-.PHONY: all deps generator views fresh unit check-py extract check-strap check-mag signoff pending check
+.PHONY: all deps generator views fresh unit check-py extract lib characterise check-strap check-mag signoff pending check
 
 all: views
 
@@ -67,6 +69,15 @@ check-py:
 extract: fresh
 	signoff extract $(CONFIG) $(CELLS)
 
+# committed Liberty, views/lib, from the netlists of `signoff extract`
+lib: extract
+	$(WIDEDRIVE) characterise --jobs $(JOBS)
+
+# the same into build/lib, which the rebuilt check holds the committed files to; it takes
+# the netlists that `make extract` left
+characterise:
+	$(WIDEDRIVE) characterise --out build/lib --jobs $(JOBS)
+
 # design review R1: the output's two rows are joined across the VPWR rail; the bounds
 # are argued in tests/checks/test_strap_resistance.py
 check-strap:
@@ -104,8 +115,10 @@ check: deps
 	$(call STAGE,unit) $(MAKE) --no-print-directory unit
 	$(call STAGE,check-py) $(MAKE) --no-print-directory check-py
 	$(call STAGE,extract) $(MAKE) --no-print-directory extract
+	$(call STAGE,characterise) $(MAKE) --no-print-directory characterise
 	$(call STAGE,check-strap) $(MAKE) --no-print-directory check-strap
 	$(call STAGE,check-mag) $(MAKE) --no-print-directory check-mag
+	$(call STAGE,check-balance) $(MAKE) --no-print-directory check-balance
 	$(call STAGE,signoff) $(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
-	@$(PY) tools/ci_time_report.py $(TIMES) --print
+	@$(PY) tools/ci_time_report.py $(TIMES) --print $(TIME_REPORT)

@@ -10,6 +10,8 @@
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
+#include <optional>
 
 namespace wd {
 
@@ -54,8 +56,25 @@ std::vector<std::string> build_library(const BuildOptions& options)
         built.push_back(build_cell(s, rules));
     }
 
+    // delays of the Verilog models from the committed Liberty; a cell that is not
+    // characterised yet gets none, which signoff's liberty check reports
+    std::optional<LibertyGroup> liberty;
+    if (fs::exists(options.liberty))
+        liberty = read_liberty(options.liberty);
+    else
+        std::cerr << "widedrive: no " << options.liberty << ", so the Verilog views have no specify block\n";
+    std::vector<std::optional<SpecifyDelays>> delays;
+    for (const auto& b : built) {
+        delays.push_back(liberty ? specify_delays(*liberty, options.liberty, b.sizing.name) : std::nullopt);
+        if (liberty && !delays.back())
+            std::cerr << "widedrive: " << options.liberty << " has no cell " << b.sizing.name
+                      << ", so its Verilog view has no specify block\n";
+    }
+
     const std::string line = "Written by widedrive build from " + options.sizing + " and " + options.rules +
                              "; do not edit.";
+    const std::string timed_line = "Written by widedrive build from " + options.sizing + " and " + options.liberty +
+                                   "; do not edit.";
     const fs::path root(options.root), views(options.views);
     std::vector<std::string> written;
     auto text = [&](const fs::path& path, const std::string& content) {
@@ -64,11 +83,12 @@ std::vector<std::string> build_library(const BuildOptions& options)
     };
 
     text(views / "lef/widedrive_site.lef", site_lef_view(line));
-    for (const auto& b : built) {
+    for (std::size_t k = 0; k < built.size(); ++k) {
+        const BuiltCell& b = built[k];
         const std::string& name = b.sizing.name;
         text(views / "cdl" / (name + ".cdl"), cdl_view(b.sizing, line));
         text(views / "lef" / (name + ".lef"), lef_view(b, line));
-        text(views / "verilog" / (name + ".v"), verilog_view(b.sizing, line));
+        text(views / "verilog" / (name + ".v"), verilog_view(b.sizing, delays[k] ? timed_line : line, delays[k]));
         text(views / "mag" / (name + ".mag"), mag_text(*b.cell, line));
         fs::path gds = root / "build/gds" / (name + ".gds");
         fs::create_directories(gds.parent_path());

@@ -13,6 +13,7 @@ struct BuildOptions {
     std::string rules = "tech/sky130.rules";
     std::string root = ".";            // build/gds goes below this folder
     std::string views = "views";       // and the text views below this one
+    std::string liberty = "views/lib/widedrive__tt_025C_1v80.lib";  // the Verilog's delays
     std::vector<std::string> cells;    // empty: every cell of the sizing file
 };
 

@@ -6,8 +6,6 @@
 
 namespace wd {
 
-// Written from the sizing alone, never from the layout, so that LVS compares two
-// descriptions made apart.
 namespace {
 
 void stage_devices(std::ostream& cdl, const std::string& prefix, const StageSizing& stage, const std::string& in,
@@ -41,34 +39,6 @@ std::string cdl_view(const CellSizing& s, const std::string& generator_line)
     }
     cdl << ".ENDS " << s.name << "\n";
     return cdl.str();
-}
-
-std::string verilog_view(const CellSizing& s, const std::string& generator_line)
-{
-    std::ostringstream v;
-    const std::string out = s.is_buffer() ? "X" : "Y";
-    v << "// " << generator_line << "\n"
-      << "`timescale 1ns / 1ps\n"
-      << "`celldefine\n"
-      << "module " << s.name << " (\n"
-      << "    " << out << ",\n"
-      << "    A\n"
-      << "`ifdef USE_POWER_PINS\n"
-      << "    , VPWR, VGND, VPB, VNB\n"
-      << "`endif\n"
-      << ");\n"
-      << "    output " << out << ";\n"
-      << "    input A;\n"
-      << "`ifdef USE_POWER_PINS\n"
-      << "    inout VPWR;\n"
-      << "    inout VGND;\n"
-      << "    inout VPB;\n"
-      << "    inout VNB;\n"
-      << "`endif\n\n"
-      << "    " << (s.is_buffer() ? "buf" : "not") << " (" << out << ", A);\n"
-      << "endmodule\n"
-      << "`endcelldefine\n";
-    return v.str();
 }
 
 }  // namespace wd

@@ -166,6 +166,6 @@ TEST(Cells, BufferPinsAndFunction)
     for (const auto& pin : built.pins)
         names.push_back(pin.name);
     EXPECT_EQ(names, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "X"}));
-    EXPECT_NE(verilog_view(s, "test").find("buf (X, A);"), std::string::npos);
+    EXPECT_NE(verilog_view(s, "test", std::nullopt).find("buf (X, A);"), std::string::npos);
     EXPECT_NE(lef_view(built, "test").find("PIN X\n"), std::string::npos);
 }

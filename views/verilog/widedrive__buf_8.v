@@ -1,4 +1,4 @@
-// Written by widedrive build from cells/sizing.toml and tech/sky130.rules; do not edit.
+// Written by widedrive build from cells/sizing.toml and views/lib/widedrive__tt_025C_1v80.lib; do not edit.
 `timescale 1ns / 1ps
 `celldefine
 module widedrive__buf_8 (
@@ -18,5 +18,10 @@ module widedrive__buf_8 (
 `endif
 
     buf (X, A);
+
+    specify
+        // tt_025C_1v80 cell_rise and cell_fall at input transition 0.223607 ns and load 0.05 pF
+        (A => X) = (0.1404, 0.1975);
+    endspecify
 endmodule
 `endcelldefine

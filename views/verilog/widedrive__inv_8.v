@@ -1,4 +1,4 @@
-// Written by widedrive build from cells/sizing.toml and tech/sky130.rules; do not edit.
+// Written by widedrive build from cells/sizing.toml and views/lib/widedrive__tt_025C_1v80.lib; do not edit.
 `timescale 1ns / 1ps
 `celldefine
 module widedrive__inv_8 (
@@ -18,5 +18,10 @@ module widedrive__inv_8 (
 `endif
 
     not (Y, A);
+
+    specify
+        // tt_025C_1v80 cell_rise and cell_fall at input transition 0.122474 ns and load 0.0227538 pF
+        (A => Y) = (0.0740, 0.0443);
+    endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,62 @@
+#include "kit.hpp"
+
+#include <cmath>
+
+namespace wd {
+
+std::string kit_cell_name(const std::string& cell)
+{
+    const std::string prefix = "widedrive__";
+    if (cell.compare(0, prefix.size(), prefix) != 0)
+        throw std::invalid_argument("cell " + cell + " does not start with " + prefix);
+    return "sky130_fd_sc_hd__" + cell.substr(prefix.size());
+}
+
+std::string kit_liberty_path(const std::string& pdk_root, const std::string& corner)
+{
+    return pdk_root + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner + ".lib";
+}
+
+std::map<std::string, KitTables> kit_tables_of(const LibertyGroup& library, const std::string& source,
+                                               const std::vector<std::string>& kit_cells)
+{
+    std::map<std::string, KitTables> tables;
+    for (const auto& name : kit_cells) {
+        const LibertyGroup* cell = library.find("cell", name);
+        if (!cell)
+            throw LibertyError(source + ": the kit has no cell " + name + " to take a grid from");
+        const LibertyGroup* timing = nullptr;
+        for (const auto* pin : cell->children("pin"))
+            for (const auto* t : pin->children("timing")) {
+                if (timing)
+                    throw LibertyError(source + ": " + name + " has more than one timing arc");
+                timing = t;
+            }
+        if (!timing)
+            throw LibertyError(source + ": " + name + " has no timing arc");
+        KitTables k;
+        k.cell_rise = read_table(timing->child("cell_rise"), source);
+        k.cell_fall = read_table(timing->child("cell_fall"), source);
+        k.rise_transition = read_table(timing->child("rise_transition"), source);
+        k.fall_transition = read_table(timing->child("fall_transition"), source);
+        // the kit prints the same grid with different rounding from table to table
+        for (const auto* t : {&k.cell_fall, &k.rise_transition, &k.fall_transition}) {
+            bool same = t->index_1.size() == k.cell_rise.index_1.size() && t->index_2.size() == k.cell_rise.index_2.size();
+            for (std::size_t i = 0; same && i < t->index_1.size(); ++i)
+                same = std::abs(t->index_1[i] / k.cell_rise.index_1[i] - 1) < 1e-5;
+            for (std::size_t j = 0; same && j < t->index_2.size(); ++j)
+                same = std::abs(t->index_2[j] / k.cell_rise.index_2[j] - 1) < 1e-5;
+            if (!same)
+                throw LibertyError(source + ": the tables of " + name + " have different grids");
+        }
+        tables.emplace(name, std::move(k));
+    }
+    return tables;
+}
+
+std::map<std::string, KitTables> read_kit_tables(const std::string& path, const std::vector<std::string>& kit_cells)
+{
+    return kit_tables_of(read_liberty(path), path, kit_cells);
+}
+
+}  // namespace wd

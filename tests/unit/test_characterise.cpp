@@ -1,0 +1,395 @@
+#include "characterise/characterise.hpp"
+#include "characterise/config.hpp"
+#include "characterise/deck.hpp"
+#include "characterise/kit.hpp"
+#include "characterise/liberty_writer.hpp"
+#include "characterise/maxcap.hpp"
+#include "characterise/measure.hpp"
+#include "geometry/errors.hpp"
+#include "liberty/liberty.hpp"
+#include "views/views.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <set>
+
+using namespace wd;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string source_dir = WD_SOURCE_DIR;
+const std::string cases = source_dir + "/tests/cases/characterise";
+
+std::string pdk_root()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    return root ? root : "";
+}
+
+// The message of the MeasureError that parsing `output` throws
+std::string measure_error(const std::string& output, const std::vector<std::string>& names)
+{
+    try {
+        parse_measurements(output, names);
+    } catch (const MeasureError& e) {
+        return e.what();
+    }
+    return "(no error)";
+}
+
+LibertyTable table(std::vector<double> index_1, std::vector<double> index_2, double base)
+{
+    LibertyTable t{std::move(index_1), std::move(index_2), {}};
+    for (std::size_t i = 0; i < t.index_1.size(); ++i) {
+        t.values.emplace_back();
+        for (std::size_t j = 0; j < t.index_2.size(); ++j)
+            t.values.back().push_back(base + 0.01 * i + 0.001 * j);
+    }
+    return t;
+}
+
+void expect_same_values(const LibertyTable& read, const LibertyTable& written)
+{
+    ASSERT_EQ(read.values.size(), written.values.size());
+    for (std::size_t i = 0; i < read.values.size(); ++i) {
+        ASSERT_EQ(read.values[i].size(), written.values[i].size());
+        for (std::size_t j = 0; j < read.values[i].size(); ++j)
+            EXPECT_NEAR(read.values[i][j], written.values[i][j], 1e-10);
+    }
+}
+
+CellTiming made_up_cell()
+{
+    CellTiming c;
+    c.cell = "widedrive__inv_8";
+    c.inverting = true;
+    c.area = 15.0144;
+    const std::vector<double> slews{0.01, 0.1, 1.5}, loads{0.0005, 0.02, 1.0};
+    c.cell_rise = table(slews, loads, 0.1);
+    c.cell_fall = table(slews, loads, 0.2);
+    c.rise_transition = table(slews, loads, 0.3);
+    c.fall_transition = table(slews, loads, 0.4);
+    c.rise_power = table(slews, loads, 0.05);
+    c.fall_power = table(slews, loads, 0.06);
+    c.rise_capacitance = 0.0071;
+    c.fall_capacitance = 0.0069;
+    c.leakage_low = 0.05;
+    c.leakage_high = 3.1;
+    c.max_capacitance = 1.26;
+    return c;
+}
+
+Corner typical()
+{
+    Corner c;
+    c.name = "tt_025C_1v80";
+    c.process = "tt";
+    c.vdd = 1.8;
+    c.temp = 25;
+    c.lib = "views/lib/widedrive__tt_025C_1v80.lib";
+    return c;
+}
+
+}  // namespace
+
+// measurements
+
+TEST(Measurements, ReadsEveryName)
+{
+    const auto values = parse_measurements("ngspice chatter\ndr_0_1 = 1.5e-11\nm_dr_0_1 = 7\nlk_0 = -2e-12\n",
+                                           {"dr_0_1", "lk_0"});
+    EXPECT_DOUBLE_EQ(values.at("dr_0_1"), 1.5e-11);
+    EXPECT_DOUBLE_EQ(values.at("lk_0"), -2e-12);
+}
+
+TEST(Measurements, MissingNameStops)
+{
+    EXPECT_EQ(measure_error("dr_0_1 = 1e-11\n", {"dr_0_1", "df_0_1"}), "df_0_1: missing from the output");
+}
+
+TEST(Measurements, FailedValueStops)
+{
+    EXPECT_EQ(measure_error("dr_0_1 = failed\n", {"dr_0_1"}), "dr_0_1: the measurement failed");
+    // ngspice's own echo of a measurement that did not exist
+    EXPECT_EQ(measure_error("dr_0_1 = \n", {"dr_0_1"}), "dr_0_1: the measurement failed");
+}
+
+TEST(Measurements, GarbledLineStops)
+{
+    for (const char* line : {"dr_0_1 = 1.0e-1x0\n", "dr_0_1 == 1e-11\n", "dr_0_1  =  1e-11\n", "dr_0_1 = 1e-11 ps\n",
+                             "dr_0_1 = nan\n", "dr_0_1\n"}) {
+        const std::string message = measure_error(line, {"dr_0_1"});
+        EXPECT_EQ(message.rfind("dr_0_1: garbled line", 0), 0u) << line << " gave " << message;
+    }
+}
+
+TEST(Measurements, NamePrintedTwiceStops)
+{
+    EXPECT_EQ(measure_error("dr_0_1 = 1e-11\ndr_0_1 = 2e-11\n", {"dr_0_1"}), "dr_0_1: printed twice");
+}
+
+TEST(Measurements, ErrorLinesOfNgspice)
+{
+    EXPECT_EQ(first_error_line("fine\n  Error: no such vector x\nError: later\n"), "  Error: no such vector x");
+    EXPECT_EQ(first_error_line("Warning: only a warning\n"), "");
+}
+
+// max_capacitance
+
+TEST(MaxCapacitance, CrossingBetweenBracketingLoads)
+{
+    const std::vector<LoadPoint> rising{{1.0, 1.2}, {1.1, 1.4}, {1.2, 1.6}};
+    auto load = bracketed_crossing(rising, 1.5, 1.16);
+    ASSERT_TRUE(load);
+    EXPECT_NEAR(*load, 1.15, 1e-12);
+
+    // the same points in the other order
+    const std::vector<LoadPoint> reversed{{1.2, 1.6}, {1.1, 1.4}, {1.0, 1.2}};
+    load = bracketed_crossing(reversed, 1.5, 1.16);
+    ASSERT_TRUE(load);
+    EXPECT_NEAR(*load, 1.15, 1e-12);
+}
+
+TEST(MaxCapacitance, LoadsTooFarApartAreNotTaken)
+{
+    EXPECT_TRUE(bracketed_crossing({{1.0, 1.4}, {1.159, 1.6}}, 1.5, 1.16));
+    EXPECT_FALSE(bracketed_crossing({{1.0, 1.4}, {1.161, 1.6}}, 1.5, 1.16));
+    // no bracket at all
+    EXPECT_FALSE(bracketed_crossing({{1.0, 1.0}, {1.1, 1.1}}, 1.5, 1.16));
+    EXPECT_FALSE(bracketed_crossing({{1.0, 1.6}, {1.1, 1.7}}, 1.5, 1.16));
+}
+
+TEST(MaxCapacitance, EstimateBeyondThePoints)
+{
+    // on the line through the two heaviest loads
+    EXPECT_NEAR(estimate_crossing({{0.5, 0.5}, {1.0, 1.0}, {0.1, 0.2}}, 1.5), 1.5, 1e-12);
+    // and through the two lightest when every transition is above the target
+    EXPECT_NEAR(estimate_crossing({{2.0, 2.0}, {3.0, 3.0}}, 1.5), 1.5, 1e-12);
+    // a flat end doubles the heaviest load
+    EXPECT_NEAR(estimate_crossing({{0.5, 1.0}, {1.0, 1.0}}, 1.5), 2.0, 1e-12);
+    EXPECT_THROW(estimate_crossing({{1.0, 1.0}}, 1.5), std::invalid_argument);
+}
+
+// configuration and kit
+
+TEST(SignoffLibrary, ReadsTheProjectsCellsAndCorners)
+{
+    const SignoffLibrary library = read_signoff_library(source_dir + "/signoff/widedrive.toml");
+    ASSERT_EQ(library.cells.size(), 4u);
+    EXPECT_EQ(library.cells.front(), "widedrive__inv_8");
+    ASSERT_EQ(library.corners.size(), 3u);
+    const Corner& ss = library.corners[1];
+    EXPECT_EQ(ss.name, "ss_100C_1v60");
+    EXPECT_EQ(ss.process, "ss");
+    EXPECT_DOUBLE_EQ(ss.vdd, 1.6);
+    EXPECT_DOUBLE_EQ(ss.temp, 100);
+    EXPECT_EQ(ss.res, "high");
+    EXPECT_EQ(ss.lib, "views/lib/widedrive__ss_100C_1v60.lib");
+
+    const std::string header = model_header(ss, "/pdk");
+    EXPECT_NE(header.find("/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice"), std::string::npos);
+    EXPECT_NE(header.find("rescap/res_high__cap_high.spice"), std::string::npos);
+    EXPECT_NE(header.find(".temp 100"), std::string::npos);
+    EXPECT_NE(model_header(library.corners[0], "/pdk").find("rescap/res_typical__cap_typical.spice"),
+              std::string::npos);
+}
+
+TEST(SignoffLibrary, CornerWithoutLibertyRefused)
+{
+    const fs::path dir = fs::temp_directory_path() / "widedrive_characterise_config";
+    fs::create_directories(dir / "signoff");
+    std::ofstream(dir / "signoff/bad.toml") << "[library]\ncells = [\"widedrive__inv_8\"]\n"
+                                               "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 25\n";
+    try {
+        read_signoff_library((dir / "signoff/bad.toml").string());
+        FAIL() << "no error";
+    } catch (const InputError& e) {
+        EXPECT_NE(std::string(e.what()).find("corner tt: names no Liberty file"), std::string::npos) << e.what();
+    }
+
+    std::ofstream(dir / "signoff/bad.toml") << "[library]\ncells = [\"widedrive__inv_8\"]\n"
+                                               "[[corner]]\nname = \"ss\"\nprocess = \"ss\"\nvdd = 1.6\ntemp = 100\n"
+                                               "res = \"high\"\nlib = [\"x.lib\"]\n";
+    EXPECT_THROW(read_signoff_library((dir / "signoff/bad.toml").string()), InputError);
+}
+
+TEST(KitGrid, TakenFromTheKitCellOfTheSameName)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    EXPECT_EQ(kit_cell_name("widedrive__clkbuf_16"), "sky130_fd_sc_hd__clkbuf_16");
+    const auto kit = read_kit_tables(kit_liberty_path(pdk_root(), "tt_025C_1v80"), {"sky130_fd_sc_hd__inv_8"});
+    const LibertyTable& grid = kit.at("sky130_fd_sc_hd__inv_8").cell_rise;
+    ASSERT_EQ(grid.index_1.size(), 7u);
+    ASSERT_EQ(grid.index_2.size(), 7u);
+    EXPECT_DOUBLE_EQ(grid.index_1.back(), 1.5);
+    EXPECT_DOUBLE_EQ(grid.index_2.front(), 0.0005);
+    EXPECT_DOUBLE_EQ(grid.index_2.back(), 1.03547);
+
+    // every one of the 49 points in exactly one transient of seven
+    const auto sweeps = grid_sweeps(kit.at("sky130_fd_sc_hd__inv_8"), 1);
+    ASSERT_EQ(sweeps.size(), 7u);
+    std::set<std::pair<int, int>> seen;
+    for (const auto& s : sweeps) {
+        ASSERT_EQ(s.points.size(), 7u);
+        for (const auto& p : s.points)
+            seen.insert({p.row, p.column});
+    }
+    EXPECT_EQ(seen.size(), 49u);
+}
+
+TEST(KitGrid, MissingKitCellRefused)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    EXPECT_THROW(read_kit_tables(kit_liberty_path(pdk_root(), "tt_025C_1v80"), {"sky130_fd_sc_hd__inv_24"}),
+                 LibertyError);
+}
+
+// Liberty
+
+TEST(Liberty, WrittenTablesReadBack)
+{
+    const CellTiming cell = made_up_cell();
+    const std::string text = liberty_text(typical(), {cell}, "test");
+    const LibertyGroup library = parse_liberty(text, "test.lib");
+    EXPECT_EQ(library.name(), "widedrive__tt_025C_1v80");
+    EXPECT_DOUBLE_EQ(library.child("operating_conditions").number("voltage"), 1.8);
+    EXPECT_DOUBLE_EQ(library.number("nom_temperature"), 25);
+
+    const LibertyGroup& c = library.child("cell", "widedrive__inv_8");
+    EXPECT_DOUBLE_EQ(c.number("area"), 15.0144);
+    EXPECT_DOUBLE_EQ(c.number("cell_leakage_power"), (0.05 + 3.1) / 2);
+    EXPECT_DOUBLE_EQ(c.child("pin", "A").number("rise_capacitance"), 0.0071);
+    const LibertyGroup& y = c.child("pin", "Y");
+    EXPECT_EQ(y.simple.at("function"), "(!A)");
+    EXPECT_DOUBLE_EQ(y.number("max_capacitance"), 1.26);
+    const LibertyGroup& timing = y.child("timing");
+    EXPECT_EQ(timing.simple.at("timing_sense"), "negative_unate");
+    // each table under its own name, so that a swapped edge shows
+    expect_same_values(read_table(timing.child("cell_rise"), "test"), cell.cell_rise);
+    expect_same_values(read_table(timing.child("cell_fall"), "test"), cell.cell_fall);
+    expect_same_values(read_table(timing.child("rise_transition"), "test"), cell.rise_transition);
+    expect_same_values(read_table(timing.child("fall_transition"), "test"), cell.fall_transition);
+    const LibertyGroup& power = y.child("internal_power");
+    expect_same_values(read_table(power.child("rise_power"), "test"), cell.rise_power);
+    expect_same_values(read_table(power.child("fall_power"), "test"), cell.fall_power);
+}
+
+TEST(Liberty, GarbledFilesRefused)
+{
+    EXPECT_THROW(parse_liberty("library (x) { cell (a) { area : 1; }", "t"), LibertyError);
+    EXPECT_THROW(parse_liberty("library (x) { area : ; }", "t"), LibertyError);
+    EXPECT_THROW(parse_liberty("library (x) { } library (y) { }", "t"), LibertyError);
+    const LibertyGroup bad_number = parse_liberty(
+        "library (x) { t () { index_1(\"1, 2\"); index_2(\"1\"); values(\"1\", \"x\"); } }", "t");
+    EXPECT_THROW(read_table(bad_number.child("t"), "t"), LibertyError);
+    const LibertyGroup short_row = parse_liberty(
+        "library (x) { t () { index_1(\"1, 2\"); index_2(\"1, 2\"); values(\"1, 2\", \"3\"); } }", "t");
+    EXPECT_THROW(read_table(short_row.child("t"), "t"), LibertyError);
+}
+
+TEST(Liberty, SpecifyDelaysAtTheMiddlePoint)
+{
+    CellTiming cell = made_up_cell();
+    cell.cell_rise.values[1][1] = 0.07404;
+    cell.cell_fall.values[1][1] = 0.04426;
+    const LibertyGroup library = parse_liberty(liberty_text(typical(), {cell}, "test"), "test.lib");
+
+    const auto delays = specify_delays(library, "test.lib", "widedrive__inv_8");
+    ASSERT_TRUE(delays);
+    EXPECT_EQ(delays->corner, "tt_025C_1v80");
+    EXPECT_DOUBLE_EQ(delays->slew, 0.1);
+    EXPECT_DOUBLE_EQ(delays->load, 0.02);
+    EXPECT_FALSE(specify_delays(library, "test.lib", "widedrive__buf_8"));
+
+    CellSizing sizing;
+    sizing.name = "widedrive__inv_8";
+    sizing.cell = find_library_cell(sizing.name);
+    const std::string v = verilog_view(sizing, "test", delays);
+    EXPECT_NE(v.find("// tt_025C_1v80 cell_rise and cell_fall at input transition 0.1 ns and load 0.02 pF"),
+              std::string::npos)
+        << v;
+    EXPECT_NE(v.find("(A => Y) = (0.0740, 0.0443);"), std::string::npos) << v;
+}
+
+// decks
+
+TEST(Deck, OneThreadAndEveryMeasurementEchoed)
+{
+    DeckPlan plan;
+    plan.cell = parse_cell_ports(".subckt widedrive__buf_8 A VGND VNB VPB VPWR X\n.ends\n", "t", "widedrive__buf_8",
+                                 false);
+    plan.netlist = "/x/widedrive__buf_8.spice";
+    plan.header = "* models\n";
+    plan.vdd = 1.8;
+    Sweep sweep;
+    sweep.slews = {1e-11, 2e-11};
+    sweep.loads = {1e-15, 2e-15};
+    sweep.points = {{0, 0}, {0, 1}};
+    sweep.settle = 1e-9;
+    sweep.step_max = 1e-12;
+    plan.sweeps = {sweep, sweep};
+
+    const std::string deck = characterisation_deck(plan);
+    EXPECT_NE(deck.find(".option num_threads=1"), std::string::npos);
+    EXPECT_NE(deck.find("set num_threads=1"), std::string::npos);
+    const auto names = measurement_names(plan);
+    EXPECT_EQ(names.size(), 2u + 2 * 2 * 11);
+    for (const auto& name : names)
+        EXPECT_NE(deck.find("echo \"" + name + " = $&m_" + name + "\""), std::string::npos) << name;
+    // the buffer's output rises on the input's rising edge
+    EXPECT_NE(deck.find("meas tran m_dr_0_0 trig v(a_0) val=0.9 rise=1 targ v(y_0) val=0.9 rise=1"),
+              std::string::npos);
+
+    EXPECT_THROW(parse_cell_ports(".subckt widedrive__buf_8 A VGND VNB VPB VPWR Y\n", "t", "widedrive__buf_8", false),
+                 InputError);
+}
+
+// a whole run with a stand-in for ngspice that spoils one measurement
+
+class SpoiledRun : public ::testing::TestWithParam<std::string> {};
+
+TEST_P(SpoiledRun, StopsNamingCellCornerAndPoint)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    const fs::path dir = fs::temp_directory_path() / ("widedrive_spoiled_" + GetParam());
+    fs::remove_all(dir);
+
+    // the measurement at the grid's middle point
+    const auto kit = read_kit_tables(kit_liberty_path(pdk_root(), "tt_025C_1v80"), {"sky130_fd_sc_hd__inv_8"});
+    const auto sweeps = grid_sweeps(kit.at("sky130_fd_sc_hd__inv_8"), 1);
+    std::string name;
+    for (int s = 0; s < static_cast<int>(sweeps.size()); ++s)
+        for (int l = 0; l < static_cast<int>(sweeps[s].points.size()); ++l)
+            if (sweeps[s].points[l].row == 3 && sweeps[s].points[l].column == 3)
+                name = SweepNames::transition_rise(s, l);
+    ASSERT_FALSE(name.empty());
+    setenv("FAKE_FAULT", (name + ":" + GetParam()).c_str(), 1);
+
+    CharacteriseOptions options;
+    options.config = cases + "/library.toml";
+    options.netlists = cases;
+    options.lef = source_dir + "/views/lef";
+    options.work = (dir / "work").string();
+    options.out = (dir / "lib").string();
+    options.pdk_root = pdk_root();
+    options.ngspice = cases + "/fake_ngspice.py";
+    std::string message = "(no error)";
+    try {
+        characterise(options);
+    } catch (const std::exception& e) {
+        message = e.what();
+    }
+    unsetenv("FAKE_FAULT");
+
+    EXPECT_NE(message.find("widedrive__inv_8 at tt_025C_1v80, input transition 0.122474 ns and load 0.0227538 pF: " +
+                           name),
+              std::string::npos)
+        << message;
+    EXPECT_FALSE(fs::exists(dir / "lib")) << "a Liberty file was written";
+}
+
+INSTANTIATE_TEST_SUITE_P(Characterise, SpoiledRun, ::testing::Values("missing", "failed", "garbled"));
