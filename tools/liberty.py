@@ -40,12 +40,14 @@ class Group:
 
 
 # We refuse nan and inf, which float() takes. A failed measurement can leave them in a table,
-# and every comparison with nan is false, so a check would pass it.
+# and every comparison with nan is false, so a check would pass it. float() also reads 1_0 as 10.
+PLAIN_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
+
 def finite(text):
-    try:
-        value = float(text)
-    except ValueError:
+    if not PLAIN_NUMBER.fullmatch(text):
         return None
+    value = float(text)
     return value if math.isfinite(value) else None
 
 
@@ -90,6 +92,10 @@ def parse(text):
         token, _ = take()
         if token == ":":
             value, _ = take()
+            if value in ("(", ")", "{", "}", ";", ":", ","):
+                raise LibertyError(f"line {line}: {name} has no value")
+            if name in parent.simple:
+                raise LibertyError(f"line {line}: {name} is set twice in {parent.kind} ({parent.name()})")
             parent.simple[name] = unquote(value)
             if position < len(stream) and stream[position][0] == ";":
                 take(";")

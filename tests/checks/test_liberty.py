@@ -43,7 +43,7 @@ def test_table_is_read(tmp_path):
     assert rise.at(1, 1) == 0.06
 
 
-@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN"])
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN", "1e999", "1_0"])
 def test_non_finite_table_value_is_refused(tmp_path, value):
     with pytest.raises(liberty.LibertyError, match="is not a number"):
         table(tmp_path, value=value)
@@ -53,6 +53,16 @@ def test_non_finite_attribute_is_refused(tmp_path):
     cell, _ = table(tmp_path, area="nan")
     with pytest.raises(liberty.LibertyError, match="area of cell"):
         cell.number("area")
+
+
+def test_repeated_attribute_is_refused(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="line 4: area is set twice in cell"):
+        table(tmp_path, area="3.75;\n        area : 4")
+
+
+def test_attribute_without_value_is_refused(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="line 3: area has no value"):
+        table(tmp_path, area="")
 
 
 def test_file_that_is_not_text_is_refused(tmp_path):
