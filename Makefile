@@ -19,7 +19,7 @@ STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
 APT_PACKAGES := cmake g++ make libtomlplusplus-dev libgtest-dev python3-pytest python3-numpy
 TOOLS := signoff magic netgen klayout ngspice
 
-.PHONY: all deps generator views fresh unit check-py extract check-strap check-mag signoff pending check
+.PHONY: all deps generator views fresh unit check-py extract check-strap check-mag check-lib signoff pending check
 
 all: views
 
@@ -82,6 +82,11 @@ check-mag: fresh
 .PHONY: check-balance
 check-balance:
 	$(PY) tools/clock_balance.py views/lib/widedrive__tt_025C_1v80.lib widedrive__clkbuf_16 widedrive__clkinv_16
+
+# internal power by edge and max_capacitance against our own deck, and each specify delay
+# against its tt Liberty entry. It reads build/extracted, which `make extract` writes.
+check-lib:
+	$(PY) tools/lib_crosscheck.py
 
 signoff:
 	signoff run $(CONFIG)
