@@ -21,7 +21,7 @@ STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
 APT_PACKAGES := cmake g++ make libtomlplusplus-dev libgtest-dev python3-pytest python3-numpy
 TOOLS := signoff magic netgen klayout ngspice
 
-.PHONY: all deps generator views fresh unit check-py extract lib characterise check-strap check-mag signoff pending check
+.PHONY: all deps generator views fresh unit check-py extract lib characterise check-strap check-mag check-lib signoff pending check
 
 all: views
 
@@ -94,6 +94,11 @@ check-mag: fresh
 check-balance:
 	$(PY) tools/clock_balance.py views/lib/widedrive__tt_025C_1v80.lib widedrive__clkbuf_16 widedrive__clkinv_16
 
+# internal power by edge and max_capacitance against our own deck, and each specify delay
+# against its tt Liberty entry. It reads build/extracted, which `make extract` writes.
+check-lib:
+	$(PY) tools/lib_crosscheck.py
+
 signoff:
 	signoff run $(CONFIG)
 
@@ -119,6 +124,7 @@ check: deps
 	$(call STAGE,check-strap) $(MAKE) --no-print-directory check-strap
 	$(call STAGE,check-mag) $(MAKE) --no-print-directory check-mag
 	$(call STAGE,check-balance) $(MAKE) --no-print-directory check-balance
+	$(call STAGE,check-lib) $(MAKE) --no-print-directory check-lib
 	$(call STAGE,signoff) $(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 	@$(PY) tools/ci_time_report.py $(TIMES) --print $(TIME_REPORT)
