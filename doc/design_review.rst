@@ -21,7 +21,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - high
      - CI cannot end within 60 minutes. Characterisation in decks of 49 instances costs at least 113 CPU-minutes, and TSPC bisections at 96 cycles, run once by make and again by signoff, cost about 140.
      - Characterisation runs seven transients of seven instances per cell and corner. The benches run only inside signoff, with 48 cycles. The budget is counted in CPU-minutes and restated from the first CI run. Case C4 below cuts the benches further.
-     - reports/ci_time.md, written by tools/ci_time_report.py from the stage times of a run of ``bash .ci/run`` in a fresh clone, with CPU and wall minutes per stage and the core count. It covers the stages built so far. Characterisation, the block and the benches add their rows when they are built.
+     - reports/ci_time.md, written by tools/ci_time_report.py from the stage times of a run of ``bash .ci/run`` in a fresh clone, with CPU and wall minutes per stage and the core count. It covers the stages built so far, characterisation among them, with its time per cell and corner. The block and the benches add their rows when they are built.
    * - R3
      - high
      - The glitch measured while shifting at half of fmax rides on the ringing of the supply loop (near 1 GHz, Q above 100, 40 ns decay). One buffer gave 125, 301 and 954 mV at 1.5, 1.2 and 1.1 GHz against a bound of 180 mV, and sources tied to the outer ground drove a 539 mV common-mode ring.
@@ -71,7 +71,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
 Review of the next three steps
 ------------------------------
 
-A second review read the plan for the other central cells, the characterisation and the sizing loop. Its findings R12 to R15 come with the characteriser and the sizing study and are added here when those are built. R16 came with the buffer builder.
+A second review read the plan for the other central cells, the characterisation and the sizing loop. R12 to R14 came with the characteriser and R16 with the buffer builder. R15 comes with the sizing study and is added here when that is built.
 
 .. list-table:: Findings of the review of the next three steps
    :header-rows: 1
@@ -82,6 +82,21 @@ A second review read the plan for the other central cells, the characterisation 
      - Failing case
      - Fix
      - Covered by
+   * - R12
+     - high
+     - max_capacitance at the last point of the kit's load grid claims far more than the cell can drive at ss. The extracted inv_8 gives a 3.67 ns rise at 2.23 pF with a 5 ns input, and reaches the 1.5 ns max_transition at about 0.40 pF.
+     - max_capacitance at each corner is the load at which the slower output transition, at the largest input transition of the grid, reaches 1.5 ns. The characteriser searches for it with trial loads at most 16% apart and interpolates between the two that bracket it (doc/characterisation.md). In the committed views/lib, widedrive__inv_8 gets 0.377 pF at ss.
+     - ``make check-lib`` (tools/lib_crosscheck.py), part of ``make check``: a deck of its own at that load and the largest input transition must give a transition within 2% of 1.5 ns, and more than 1.5 ns at 5% more load, for every cell at every corner. Its tests in tests/checks/test_lib_crosscheck.py hold cases just inside and just past both limits.
+   * - R13
+     - high
+     - Once the Verilog delays and the Liberty come from extraction and characterisation, a fault copy that runs the whole build extracts and characterises again. ``signoff extract`` matches LVS first, so a copy with an LVS fault stops in its build and the fault counts as not caught. Each copy also costs about 12 CPU-minutes.
+     - The build of a fault copy, ``make fresh``, is layout only: GDS, CDL, LEF, .mag, and Verilog written from the committed Liberty. Characterisation is the target ``make characterise``, which ``make check`` runs once, after extraction.
+     - The faults check of ``signoff run signoff/widedrive.toml`` in CI, where both LVS faults of clkbuf_16 must be caught by lvs.
+   * - R14
+     - medium
+     - CI time was to be judged on the machine that ran it. This one has 8 cores, but a later one may have 2, where the plan's 115 CPU-minutes alone take 57.5 minutes.
+     - The report adds the CPU minutes over two of the stages that run in parallel to the wall minutes of the stages that run on one core, and that sum must stay under 60.
+     - reports/ci_time.md, written by tools/ci_time_report.py from a run of ``bash .ci/run`` in a fresh clone. Its tests in tests/checks/test_ci_time.py include a sum just past 60.
    * - R16
      - medium
      - Splitting the inverter builder into shared stage code moves the lines that the output_crossing_cut patch edits, so the patch stops applying and the fault counts as not caught. A dropped-finger patch that asks for 15 fingers is refused by the generator, and one that skips a column drops two fingers.
@@ -91,7 +106,7 @@ A second review read the plan for the other central cells, the characterisation 
 Cases on the TSPC bench and the sizing study
 --------------------------------------------
 
-Four further cases were raised against the TSPC bench and the sizing study. Neither is built yet, so each rule below is part of the description that the build will follow, and each case stays on the pending list until its test runs.
+Four further cases were raised against the TSPC bench and the sizing study. Neither is built yet, so each rule below is part of the description that the build will follow, and each case stays on the pending list until its test runs. The Liberty half of C3 runs in CI already.
 
 .. list-table:: Cases C1 to C4
    :header-rows: 1
@@ -111,8 +126,8 @@ Four further cases were raised against the TSPC bench and the sizing study. Neit
      - Cd is 2.25 pF in total, putting f0 at 750 MHz, and must be at least 4 Cs. The bench exits non-zero if f0 lies outside 700 to 800 MHz. The same deck gives 124 mV on the first edge and no growth over 5 edges or 48 cycles, against a bound of 111 mV from that Cd. L, R, the 500 MHz run and the limits are kept. Given in doc/tspc_bench.md, section "Choice of Cd".
    * - C3
      - The sizing study chooses clock cells by least delay alone, so a clock buffer with unequal rise and fall transitions can win.
-     - not built yet
-     - A clock-cell candidate must have rise_transition and fall_transition within 10% of each other at every load point of the typical corner, and the least delay is chosen among those that pass. CI applies the same test to the Liberty tables once they exist. Given in doc/sizing_notes.md, section "Clock cells".
+     - check built; both clock cells miss it and are on the pending list
+     - A clock-cell candidate must have rise_transition and fall_transition within 10% of each other at every load point of the typical corner, and the least delay is chosen among those that pass. CI applies the same test to the committed tt Liberty at the middle input transition with ``make check-balance`` (tools/clock_balance.py). Given in doc/sizing_notes.md, section "Clock cells".
    * - C4
      - The fmax searches overrun the CPU budget. Each is 13 steps of 48 cycles, 624 cycles or 312 to 562 s, so four buffers at three corners take 62 to 112 CPU-minutes against 20 budgeted.
      - not built yet

@@ -257,13 +257,13 @@ bool take_round(Job& job, const std::string& cell, const Corner& corner, const P
             t.cell_fall.values[i][j] = m.at(SweepNames::delay_fall(s, l)) / ns;
             t.rise_transition.values[i][j] = rise_transition;
             t.fall_transition.values[i][j] = fall_transition;
-            // energy drawn from VPWR; on the rising edge the charge that the load took is not
-            // the cell's, and it is measured rather than taken as C vdd, since a heavy load's
-            // last 1% is a large share of the cell's own energy
+            // energy drawn from VPWR less that of the charge which the load took on the rising
+            // edge, both integrated over the same time points, so that the error of a heavy
+            // load's large charge cancels
             const double rise = -vdd * m.at(SweepNames::charge_rise(s, l));
             const double fall = -vdd * m.at(SweepNames::charge_fall(s, l));
-            const double swing = high - m.at(SweepNames::start_rise(s, l));
-            t.rise_power.values[i][j] = (rise - sweep.loads[l] * swing * vdd - leak * window) / pf;
+            const double load = vdd * m.at(SweepNames::load_charge_rise(s, l));
+            t.rise_power.values[i][j] = (rise - load - leak * window) / pf;
             t.fall_power.values[i][j] = (fall - leak * window) / pf;
             if (i == last)
                 job.points.push_back({grid.index_2[j], std::max(rise_transition, fall_transition)});

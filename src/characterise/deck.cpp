@@ -45,7 +45,7 @@ std::string SweepNames::transition_rise(int s, int l) { return indexed("tr", s, 
 std::string SweepNames::transition_fall(int s, int l) { return indexed("tf", s, l); }
 std::string SweepNames::charge_rise(int s, int l) { return indexed("er", s, l); }
 std::string SweepNames::charge_fall(int s, int l) { return indexed("ef", s, l); }
-std::string SweepNames::start_rise(int s, int l) { return indexed("ur", s, l); }
+std::string SweepNames::load_charge_rise(int s, int l) { return indexed("lr", s, l); }
 std::string SweepNames::settled_rise(int s, int l) { return indexed("vr", s, l); }
 std::string SweepNames::settled_fall(int s, int l) { return indexed("vf", s, l); }
 std::string SweepNames::input_charge_rise(int s, int l) { return indexed("qr", s, l); }
@@ -102,7 +102,7 @@ std::vector<std::string> measurement_names(const DeckPlan& plan)
             for (const auto& name :
                  {SweepNames::delay_rise(s, l), SweepNames::delay_fall(s, l), SweepNames::transition_rise(s, l),
                   SweepNames::transition_fall(s, l), SweepNames::charge_rise(s, l), SweepNames::charge_fall(s, l),
-                  SweepNames::start_rise(s, l), SweepNames::settled_rise(s, l), SweepNames::settled_fall(s, l),
+                  SweepNames::load_charge_rise(s, l), SweepNames::settled_rise(s, l), SweepNames::settled_fall(s, l),
                   SweepNames::input_charge_rise(s, l), SweepNames::input_charge_fall(s, l)})
                 names.push_back(name);
     }
@@ -145,7 +145,8 @@ std::string characterisation_deck(const DeckPlan& plan)
       << ".option num_threads=1 klu\n"
       << ".include " << plan.netlist << "\n\n";
 
-    // instances: VPWR and VPB share a source of their own, so that its current is the cell's
+    // instances: VPWR and VPB share a source of their own, so that its current is the cell's,
+    // and the load's current passes a source of its own
     const Sweep& first = plan.sweeps.front();
     for (std::size_t k = 0; k < count; ++k) {
         const std::string n = std::to_string(k);
@@ -165,7 +166,8 @@ std::string characterisation_deck(const DeckPlan& plan)
                 throw std::invalid_argument(c.cell + ": unknown port " + port);
         }
         d << " " << c.cell << "\n"
-          << "c_" << n << " y_" << n << " 0 " << num(first.loads[k]) << "\n";
+          << "vl_" << n << " y_" << n << " o_" << n << " 0\n"
+          << "c_" << n << " o_" << n << " 0 " << num(first.loads[k]) << "\n";
     }
 
     d << "\n.control\n"
@@ -214,7 +216,7 @@ std::string characterisation_deck(const DeckPlan& plan)
             const std::string dr = SweepNames::delay_rise(s, l), df = SweepNames::delay_fall(s, l);
             const std::string tr = SweepNames::transition_rise(s, l), tf = SweepNames::transition_fall(s, l);
             const std::string er = SweepNames::charge_rise(s, l), ef = SweepNames::charge_fall(s, l);
-            const std::string ur = SweepNames::start_rise(s, l);
+            const std::string lr = SweepNames::load_charge_rise(s, l);
             const std::string vr = SweepNames::settled_rise(s, l), vf = SweepNames::settled_fall(s, l);
             const std::string qr = SweepNames::input_charge_rise(s, l), qf = SweepNames::input_charge_fall(s, l);
             const char* in_for_rise = c.inverting ? "fall" : "rise";
@@ -229,14 +231,14 @@ std::string characterisation_deck(const DeckPlan& plan)
               << " fall=1\n"
               << "meas tran m_" << er << " integ " << supply << " from=" << rise_from << " to=" << rise_to << "\n"
               << "meas tran m_" << ef << " integ " << supply << " from=" << fall_from << " to=" << fall_to << "\n"
-              << "meas tran m_" << ur << " find " << y << " at=" << rise_from << "\n"
+              << "meas tran m_" << lr << " integ i(vl_" << k << ") from=" << rise_from << " to=" << rise_to << "\n"
               << "meas tran m_" << vr << " find " << y << " at=" << rise_read << "\n"
               << "meas tran m_" << vf << " find " << y << " at=" << fall_read << "\n"
               << "meas tran m_" << qr << " integ " << input << " from=" << num(t.start) << " to=" << num(t.second)
               << "\n"
               << "meas tran m_" << qf << " integ " << input << " from=" << num(t.second) << " to=" << num(t.end)
               << "\n";
-            for (const auto& name : {dr, df, tr, tf, er, ef, ur, vr, vf, qr, qf})
+            for (const auto& name : {dr, df, tr, tf, er, ef, lr, vr, vf, qr, qf})
                 echo(name);
         }
         d << "destroy all\n";

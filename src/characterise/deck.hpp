@@ -61,7 +61,7 @@ struct SweepNames {
     static std::string transition_fall(int sweep, int load);
     static std::string charge_rise(int sweep, int load);    // from VPWR, over the output's rising edge
     static std::string charge_fall(int sweep, int load);
-    static std::string start_rise(int sweep, int load);     // output at the start of its rising edge's window
+    static std::string load_charge_rise(int sweep, int load);  // into the load over the output's rising edge
     static std::string settled_rise(int sweep, int load);   // output at the end of its rising edge's window
     static std::string settled_fall(int sweep, int load);
     static std::string input_charge_rise(int sweep, int load);  // into A while A rises

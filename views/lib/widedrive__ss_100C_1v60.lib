@@ -84,13 +84,13 @@ library ("widedrive__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0185742500;
+            capacitance : 0.0185742187;
             direction : "input";
-            fall_capacitance : 0.0185736875;
+            fall_capacitance : 0.0185737500;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0185748125;
+            rise_capacitance : 0.0185746875;
         }
         pin ("Y") {
             direction : "output";
@@ -99,25 +99,25 @@ library ("widedrive__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
-                    values("-0.0091611438, -0.0087645038, -0.0077055758, -0.0064796802, -0.0058111892, -0.0054597676, -0.0053351962", \
-                        "-0.0110214667, -0.0106799467, -0.0095682987, -0.0075690431, -0.0062215921, -0.0057729385, -0.0055564631", \
-                        "-0.0121442179, -0.0119864823, -0.0113386583, -0.0094187063, -0.0070953833, -0.0060626657, -0.0057793903", \
-                        "-0.0106962671, -0.0107946831, -0.0109506562, -0.0105139362, -0.0084116198, -0.0064833146, -0.0059863271", \
-                        "-0.0013647200, -0.0018687056, -0.0034280053, -0.0062680693, -0.0078245173, -0.0067271400, -0.0057743926", \
-                        "0.0314534775, 0.0304118775, 0.0268440375, 0.0178704387, 0.0053437027, -0.0019797130, -0.0036246058", \
-                        "0.1308063871, 0.1292220671, 0.1234244671, 0.1060606271, 0.0705143871, 0.0316673471, 0.0103855263");
+                    values("-0.0091610158, -0.0087643598, -0.0077054958, -0.0064796482, -0.0058112052, -0.0054597676, -0.0053364762", \
+                        "-0.0110214667, -0.0106799467, -0.0095682987, -0.0075690431, -0.0062216881, -0.0057700585, -0.0055586391", \
+                        "-0.0121441859, -0.0119864823, -0.0113386583, -0.0094187063, -0.0070954473, -0.0060626657, -0.0057796463", \
+                        "-0.0106963471, -0.0107947631, -0.0109506722, -0.0105139362, -0.0084116198, -0.0064833146, -0.0059866791", \
+                        "-0.0013647824, -0.0018687696, -0.0034280053, -0.0062680853, -0.0078245173, -0.0067271400, -0.0057746326", \
+                        "0.0314536375, 0.0304118775, 0.0268440375, 0.0178704387, 0.0053437027, -0.0019797130, -0.0036246058", \
+                        "0.1308060671, 0.1292215871, 0.1234244671, 0.1060606271, 0.0705143871, 0.0316675071, 0.0103855423");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
-                    values("0.0405002191, 0.0409356393, 0.0420930039, 0.0434430969, 0.0441047852, 0.0440919909, 0.0431565480", \
-                        "0.0395903921, 0.0398326921, 0.0406675249, 0.0423738558, 0.0435957537, 0.0441909638, 0.0433643211", \
-                        "0.0397311930, 0.0397863648, 0.0400499977, 0.0411047366, 0.0428665497, 0.0419039239, 0.0434116817", \
-                        "0.0424219438, 0.0422984839, 0.0419560467, 0.0415610251, 0.0421333147, 0.0429029295, 0.0433617793", \
-                        "0.0528719213, 0.0524723014, 0.0512277862, 0.0485662047, 0.0453218403, 0.0438914517, 0.0442688057", \
-                        "0.0864669204, 0.0856482604, 0.0828850133, 0.0760791131, 0.0650630687, 0.0534408983, 0.0427665016", \
-                        "0.1860966300, 0.1848285301, 0.1802372831, 0.1668241819, 0.1404513376, 0.1043510343, 0.0693305706");
+                    values("0.0405000258, 0.0409350322, 0.0420934962, 0.0434673278, 0.0441281388, 0.0440631924, 0.0439750598", \
+                        "0.0395907125, 0.0398328373, 0.0406695893, 0.0423907809, 0.0437263119, 0.0443173655, 0.0443268329", \
+                        "0.0397347517, 0.0397856937, 0.0400487017, 0.0411088617, 0.0429096727, 0.0443247263, 0.0443901937", \
+                        "0.0424218465, 0.0422981809, 0.0419549118, 0.0415581118, 0.0421962042, 0.0435821254, 0.0441003929", \
+                        "0.0528719680, 0.0524724144, 0.0512220107, 0.0485644107, 0.0453239307, 0.0440810520, 0.0447993194", \
+                        "0.0864664647, 0.0856473655, 0.0828843575, 0.0760849987, 0.0650587587, 0.0534968950, 0.0478410262", \
+                        "0.1860979295, 0.1848326911, 0.1802321471, 0.1668284671, 0.1404518271, 0.1043494271, 0.0713047583");
                 }
             }
             max_capacitance : 0.3772695669;
@@ -129,10 +129,10 @@ library ("widedrive__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
-                    values("0.0174794000, 0.0188077000, 0.0237722000, 0.0417266000, 0.1111240000, 0.3915120000, 1.5303700000", \
-                        "0.0236128000, 0.0249611000, 0.0299057000, 0.0481681000, 0.1180630000, 0.3986740000, 1.5374700000", \
+                    values("0.0174785000, 0.0188069000, 0.0237714000, 0.0417244000, 0.1111240000, 0.3915120000, 1.5303700000", \
+                        "0.0236128000, 0.0249611000, 0.0299057000, 0.0481681000, 0.1180630000, 0.3986800000, 1.5374700000", \
                         "0.0336531000, 0.0360722000, 0.0443828000, 0.0673224000, 0.1376210000, 0.4183590000, 1.5565500000", \
-                        "0.0468543000, 0.0508499000, 0.0646459000, 0.1037470000, 0.1934840000, 0.4744480000, 1.6128100000", \
+                        "0.0468543000, 0.0508499000, 0.0646459000, 0.1037470000, 0.1934840000, 0.4744480000, 1.6128000000", \
                         "0.0609943000, 0.0675543000, 0.0903164000, 0.1553890000, 0.3077300000, 0.6335410000, 1.7700100000", \
                         "0.0656680000, 0.0762122000, 0.1132020000, 0.2198510000, 0.4737470000, 1.0117100000, 2.2190700000", \
                         "0.0300320000, 0.0457676000, 0.1024380000, 0.2732330000, 0.6899000000, 1.5891300000, 3.4253700000");
@@ -142,8 +142,8 @@ library ("widedrive__ss_100C_1v60") {
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
                     values("0.0203983000, 0.0222408000, 0.0291694000, 0.0542509000, 0.1512060000, 0.5427010000, 2.1308900000", \
                         "0.0274010000, 0.0290901000, 0.0356938000, 0.0608979000, 0.1583830000, 0.5495760000, 2.1379500000", \
-                        "0.0411755000, 0.0441460000, 0.0541260000, 0.0812305000, 0.1788600000, 0.5698600000, 2.1586500000", \
-                        "0.0591679000, 0.0642464000, 0.0816830000, 0.1293860000, 0.2378830000, 0.6295040000, 2.2165600000", \
+                        "0.0411748000, 0.0441460000, 0.0541260000, 0.0812305000, 0.1788600000, 0.5698600000, 2.1586500000", \
+                        "0.0591679000, 0.0642464000, 0.0816830000, 0.1293860000, 0.2378840000, 0.6295040000, 2.2165600000", \
                         "0.0849724000, 0.0926702000, 0.1200510000, 0.2006290000, 0.3851770000, 0.7973260000, 2.3799100000", \
                         "0.1267780000, 0.1380240000, 0.1784280000, 0.3017430000, 0.6135360000, 1.2563700000, 2.8546600000", \
                         "0.2022930000, 0.2178860000, 0.2756130000, 0.4574140000, 0.9387400000, 2.0448100000, 4.2030800000");
@@ -151,13 +151,13 @@ library ("widedrive__ss_100C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
-                    values("0.0089943100, 0.0104196000, 0.0162143000, 0.0399016000, 0.1360840000, 0.5266200000, 2.1157900000", \
+                    values("0.0089943400, 0.0104195000, 0.0162142000, 0.0399017000, 0.1360850000, 0.5266200000, 2.1157900000", \
                         "0.0103399000, 0.0114470000, 0.0164810000, 0.0398903000, 0.1360860000, 0.5264400000, 2.1153800000", \
                         "0.0190548000, 0.0206868000, 0.0263331000, 0.0444771000, 0.1360820000, 0.5265370000, 2.1125600000", \
                         "0.0358543000, 0.0384543000, 0.0477089000, 0.0739662000, 0.1491090000, 0.5265100000, 2.1109100000", \
                         "0.0724848000, 0.0766756000, 0.0915163000, 0.1329300000, 0.2349600000, 0.5474640000, 2.1148600000", \
                         "0.1567870000, 0.1634350000, 0.1866550000, 0.2545920000, 0.4147460000, 0.7811860000, 2.1352300000", \
-                        "0.3713720000, 0.3795970000, 0.4122960000, 0.5177530000, 0.7758220000, 1.3498000000, 2.6636200000");
+                        "0.3713720000, 0.3795970000, 0.4122970000, 0.5177530000, 0.7758220000, 1.3498000000, 2.6636200000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
@@ -165,7 +165,7 @@ library ("widedrive__ss_100C_1v60") {
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
                     values("0.0139144000, 0.0160600000, 0.0248240000, 0.0604043000, 0.2044660000, 0.7887870000, 3.1610400000", \
                         "0.0148925000, 0.0166636000, 0.0248296000, 0.0603878000, 0.2044670000, 0.7889250000, 3.1608700000", \
-                        "0.0275898000, 0.0296199000, 0.0358909000, 0.0631491000, 0.2044840000, 0.7889860000, 3.1621900000", \
+                        "0.0275904000, 0.0296199000, 0.0358909000, 0.0631491000, 0.2044840000, 0.7889860000, 3.1621900000", \
                         "0.0499760000, 0.0535193000, 0.0656342000, 0.0980020000, 0.2111260000, 0.7889360000, 3.1627300000", \
                         "0.0910903000, 0.0970475000, 0.1184530000, 0.1768710000, 0.3025790000, 0.7942070000, 3.1626300000", \
                         "0.1799080000, 0.1883750000, 0.2199100000, 0.3180350000, 0.5444970000, 1.0005300000, 3.1613800000", \
@@ -209,9 +209,9 @@ library ("widedrive__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0067152812;
+            capacitance : 0.0067153437;
             direction : "input";
-            fall_capacitance : 0.0067150000;
+            fall_capacitance : 0.0067151250;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -224,25 +224,25 @@ library ("widedrive__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023207900, 0.0107722000, 0.0500000000, 0.2320790000, 1.0772200000, 5.0000000000");
-                    values("0.0506744537, 0.0508190937, 0.0516704537, 0.0542169718, 0.0561872451, 0.0566914569, 0.0569824081", \
-                        "0.0503643794, 0.0505098194, 0.0513194194, 0.0538660976, 0.0558138742, 0.0563540227, 0.0568632138", \
-                        "0.0499207740, 0.0500660122, 0.0508098522, 0.0531570522, 0.0552629089, 0.0559523373, 0.0564618485", \
-                        "0.0499510379, 0.0499828779, 0.0503800311, 0.0521918711, 0.0547255346, 0.0558700030, 0.0574742341", \
-                        "0.0539275639, 0.0536770039, 0.0532122039, 0.0538194039, 0.0562122674, 0.0579330496, 0.0645721670", \
-                        "0.0680916699, 0.0674742299, 0.0656439899, 0.0640036583, 0.0651358183, 0.0670588522, 0.0818462895", \
-                        "0.1095923636, 0.1086057974, 0.1051545974, 0.0992745974, 0.0972955574, 0.0985451574, 0.1039215547");
+                    values("0.0506744537, 0.0508192537, 0.0516704537, 0.0542166518, 0.0561872451, 0.0566914569, 0.0569824081", \
+                        "0.0503643794, 0.0505098194, 0.0513194194, 0.0538660976, 0.0558135542, 0.0563540227, 0.0568632138", \
+                        "0.0499206140, 0.0500660122, 0.0508098522, 0.0531570522, 0.0552629089, 0.0559521773, 0.0564618485", \
+                        "0.0499508779, 0.0499827179, 0.0503800311, 0.0521918711, 0.0547255346, 0.0558700030, 0.0574742341", \
+                        "0.0539277239, 0.0536773239, 0.0532123639, 0.0538197239, 0.0562122674, 0.0579330496, 0.0645721670", \
+                        "0.0680943899, 0.0674763099, 0.0656455899, 0.0640049383, 0.0651372583, 0.0670601322, 0.0818462895", \
+                        "0.1095997236, 0.1086115574, 0.1051582774, 0.0992782774, 0.0972989174, 0.0985494774, 0.1039215547");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023207900, 0.0107722000, 0.0500000000, 0.2320790000, 1.0772200000, 5.0000000000");
-                    values("0.0368354166, 0.0370468448, 0.0379821645, 0.0401223837, 0.0414006330, 0.0421000557, 0.0401907932", \
-                        "0.0365527023, 0.0367658905, 0.0376610503, 0.0397972694, 0.0410947489, 0.0415237415, 0.0397744790", \
-                        "0.0360633369, 0.0362384033, 0.0369666831, 0.0388571840, 0.0405146635, 0.0411868561, 0.0391495936", \
-                        "0.0360532808, 0.0361080690, 0.0364339820, 0.0377432030, 0.0396465692, 0.0404311262, 0.0390030993", \
-                        "0.0386899668, 0.0386031551, 0.0384616748, 0.0388817758, 0.0405019420, 0.0417103774, 0.0404040721", \
-                        "0.0504086328, 0.0500727010, 0.0492112208, 0.0482130702, 0.0486038930, 0.0499145799, 0.0479522746", \
-                        "0.0905619665, 0.0897420286, 0.0873451883, 0.0837808093, 0.0811972321, 0.0812508052, -0.0182795001");
+                    values("0.0368340249, 0.0370433337, 0.0379560537, 0.0400952118, 0.0413530051, 0.0416464969, 0.0417776081", \
+                        "0.0365521202, 0.0367588274, 0.0376605394, 0.0397896176, 0.0410652342, 0.0415181827, 0.0413612938", \
+                        "0.0360634204, 0.0362368282, 0.0369677722, 0.0388466522, 0.0404275489, 0.0407172973, 0.0408164085", \
+                        "0.0360534555, 0.0361084619, 0.0364286711, 0.0377448311, 0.0396618546, 0.0405068030, 0.0405739141", \
+                        "0.0386912711, 0.0386034519, 0.0384614839, 0.0388814839, 0.0405012274, 0.0417072896, 0.0419588870", \
+                        "0.0504089211, 0.0500775099, 0.0492148699, 0.0482114983, 0.0486031783, 0.0499114922, 0.0507710895", \
+                        "0.0905651876, 0.0897360694, 0.0873333174, 0.0837819574, 0.0811965174, 0.0812477174, 0.0800753147");
                 }
             }
             max_capacitance : 1.0374782327;
@@ -254,47 +254,47 @@ library ("widedrive__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023207900, 0.0107722000, 0.0500000000, 0.2320790000, 1.0772200000, 5.0000000000");
-                    values("0.1093550000, 0.1124780000, 0.1245840000, 0.1634120000, 0.2946100000, 0.8673390000, 3.5268600000", \
+                    values("0.1093550000, 0.1124780000, 0.1245840000, 0.1634110000, 0.2946100000, 0.8673390000, 3.5268600000", \
                         "0.1159110000, 0.1190300000, 0.1311190000, 0.1699500000, 0.3011080000, 0.8741110000, 3.5335000000", \
                         "0.1359810000, 0.1390940000, 0.1511310000, 0.1898740000, 0.3211790000, 0.8944590000, 3.5511300000", \
                         "0.1938300000, 0.1969500000, 0.2089720000, 0.2477790000, 0.3794840000, 0.9530580000, 3.6005400000", \
-                        "0.2991140000, 0.3030160000, 0.3179420000, 0.3632760000, 0.5008990000, 1.0747500000, 3.7488900000", \
-                        "0.4537170000, 0.4587670000, 0.4782350000, 0.5370500000, 0.6905220000, 1.2672700000, 3.9855500000", \
-                        "0.7000050000, 0.7063490000, 0.7314010000, 0.8092520000, 1.0013500000, 1.5913800000, 4.2932600000");
+                        "0.2991040000, 0.3030050000, 0.3179320000, 0.3632670000, 0.5008990000, 1.0747500000, 3.7488900000", \
+                        "0.4537030000, 0.4587520000, 0.4782200000, 0.5370490000, 0.6905220000, 1.2672700000, 3.9855500000", \
+                        "0.6999980000, 0.7063420000, 0.7313940000, 0.8092450000, 1.0013400000, 1.5913800000, 4.2932600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023207900, 0.0107722000, 0.0500000000, 0.2320790000, 1.0772200000, 5.0000000000");
-                    values("0.0743830000, 0.0774556000, 0.0894645000, 0.1319720000, 0.3059750000, 1.1052100000, 4.8156900000", \
-                        "0.0809831000, 0.0840538000, 0.0960509000, 0.1385490000, 0.3125220000, 1.1121100000, 4.8229900000", \
-                        "0.1004250000, 0.1034690000, 0.1153460000, 0.1576880000, 0.3319320000, 1.1315900000, 4.8433200000", \
+                    values("0.0743829000, 0.0774554000, 0.0894644000, 0.1319710000, 0.3059750000, 1.1052100000, 4.8156900000", \
+                        "0.0809835000, 0.0840541000, 0.0960512000, 0.1385490000, 0.3125220000, 1.1121100000, 4.8229900000", \
+                        "0.1004250000, 0.1034700000, 0.1153460000, 0.1576890000, 0.3319320000, 1.1315900000, 4.8433300000", \
                         "0.1447710000, 0.1481090000, 0.1608090000, 0.2041220000, 0.3785440000, 1.1784300000, 4.8935600000", \
-                        "0.2095210000, 0.2139120000, 0.2300060000, 0.2782520000, 0.4542980000, 1.2541900000, 4.9685100000", \
-                        "0.2907730000, 0.2965700000, 0.3187220000, 0.3814280000, 0.5644700000, 1.3650400000, 5.0737100000", \
-                        "0.3594250000, 0.3666790000, 0.3960300000, 0.4868520000, 0.7053690000, 1.5196200000, 5.2357100000");
+                        "0.2095210000, 0.2139120000, 0.2300060000, 0.2782520000, 0.4542980000, 1.2541900000, 4.9685200000", \
+                        "0.2907730000, 0.2965700000, 0.3187220000, 0.3814280000, 0.5644700000, 1.3650400000, 5.0737200000", \
+                        "0.3594250000, 0.3666790000, 0.3960300000, 0.4868520000, 0.7053690000, 1.5196200000, 5.2356700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023207900, 0.0107722000, 0.0500000000, 0.2320790000, 1.0772200000, 5.0000000000");
-                    values("0.0245966000, 0.0267764000, 0.0358051000, 0.0717763000, 0.2358200000, 1.0294600000, 4.7328000000", \
+                    values("0.0245965000, 0.0267765000, 0.0358051000, 0.0717763000, 0.2358200000, 1.0294600000, 4.7328000000", \
                         "0.0246127000, 0.0267931000, 0.0357998000, 0.0717684000, 0.2358330000, 1.0294700000, 4.7324100000", \
                         "0.0246222000, 0.0267434000, 0.0358328000, 0.0718232000, 0.2358700000, 1.0294500000, 4.7360100000", \
                         "0.0261318000, 0.0282285000, 0.0370690000, 0.0725343000, 0.2359670000, 1.0294700000, 4.7349100000", \
-                        "0.0390144000, 0.0413562000, 0.0506496000, 0.0849923000, 0.2414630000, 1.0295100000, 4.7360600000", \
-                        "0.0621569000, 0.0649064000, 0.0760875000, 0.1140580000, 0.2586820000, 1.0335100000, 4.7425100000", \
-                        "0.1004300000, 0.1037140000, 0.1172100000, 0.1640700000, 0.3060790000, 1.0448300000, 4.7485400000");
+                        "0.0390152000, 0.0413573000, 0.0506506000, 0.0849935000, 0.2414630000, 1.0295100000, 4.7360600000", \
+                        "0.0621581000, 0.0649093000, 0.0760903000, 0.1140580000, 0.2586820000, 1.0335100000, 4.7425100000", \
+                        "0.1004310000, 0.1037140000, 0.1172110000, 0.1640710000, 0.3060800000, 1.0448300000, 4.7485400000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023207900, 0.0107722000, 0.0500000000, 0.2320790000, 1.0772200000, 5.0000000000");
-                    values("0.0231043000, 0.0257055000, 0.0369065000, 0.0893495000, 0.3441610000, 1.5371700000, 7.0815000000", \
-                        "0.0232165000, 0.0256335000, 0.0369026000, 0.0893553000, 0.3441640000, 1.5371800000, 7.0814100000", \
+                    values("0.0231042000, 0.0257055000, 0.0369065000, 0.0893495000, 0.3441610000, 1.5371700000, 7.0815000000", \
+                        "0.0232165000, 0.0256336000, 0.0369026000, 0.0893553000, 0.3441640000, 1.5371800000, 7.0814100000", \
                         "0.0232020000, 0.0256194000, 0.0370058000, 0.0893981000, 0.3441670000, 1.5371700000, 7.0807500000", \
                         "0.0280195000, 0.0303667000, 0.0409100000, 0.0911545000, 0.3442000000, 1.5371800000, 7.0777500000", \
-                        "0.0404865000, 0.0430821000, 0.0535598000, 0.0993577000, 0.3460900000, 1.5371900000, 7.0807100000", \
+                        "0.0404877000, 0.0430832000, 0.0535598000, 0.0993577000, 0.3460900000, 1.5371900000, 7.0807100000", \
                         "0.0615341000, 0.0652918000, 0.0795892000, 0.1242510000, 0.3533370000, 1.5390200000, 7.0818700000", \
-                        "0.0999558000, 0.1051480000, 0.1256050000, 0.1852800000, 0.3908410000, 1.5537600000, 7.0802000000");
+                        "0.0999558000, 0.1051520000, 0.1256050000, 0.1852800000, 0.3908410000, 1.5537600000, 7.0802000000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -334,9 +334,9 @@ library ("widedrive__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0064918125;
+            capacitance : 0.0064919375;
             direction : "input";
-            fall_capacitance : 0.0064912500;
+            fall_capacitance : 0.0064915000;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -349,25 +349,25 @@ library ("widedrive__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0021823400, 0.0095252200, 0.0415746000, 0.1814600000, 0.7920140000, 3.4568900000");
-                    values("0.0758113260, 0.0758535660, 0.0762202860, 0.0786801098, 0.0841871144, 0.0876337523, 0.0887222459", \
-                        "0.0757429854, 0.0757810654, 0.0761657054, 0.0785536891, 0.0840480537, 0.0874857316, 0.0888444653", \
-                        "0.0755545349, 0.0755513187, 0.0759317987, 0.0782290787, 0.0835570433, 0.0871926412, 0.0886657748", \
-                        "0.0753295850, 0.0753375850, 0.0755629896, 0.0771516296, 0.0818180296, 0.0863209875, 0.0902083612", \
-                        "0.0795825148, 0.0793388933, 0.0786840133, 0.0784212933, 0.0811508933, 0.0862037127, 0.0909357263", \
-                        "0.0969761545, 0.0962699145, 0.0939057545, 0.0899011339, 0.0886916939, 0.0921917589, 0.1003405075", \
-                        "0.1465365058, 0.1453808258, 0.1410945858, 0.1305032258, 0.1210942658, 0.1198102658, 0.1277434944");
+                    values("0.0758138860, 0.0758554860, 0.0762222060, 0.0786815498, 0.0841871144, 0.0876337523, 0.0887212859", \
+                        "0.0757401054, 0.0757788254, 0.0761649054, 0.0785536891, 0.0840480537, 0.0874857316, 0.0888395053", \
+                        "0.0755526149, 0.0755513187, 0.0759317987, 0.0782290787, 0.0835570433, 0.0871926412, 0.0886656148", \
+                        "0.0753239850, 0.0753319850, 0.0755554696, 0.0771493896, 0.0818167496, 0.0863209875, 0.0902083612", \
+                        "0.0795831548, 0.0793398533, 0.0786849733, 0.0784220933, 0.0811524933, 0.0862037127, 0.0909357263", \
+                        "0.0969788745, 0.0962726345, 0.0939084745, 0.0899020939, 0.0886924939, 0.0921915989, 0.1003405075", \
+                        "0.1465438658, 0.1453885058, 0.1410997058, 0.1305078658, 0.1210984258, 0.1198152258, 0.1277422144");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0021823400, 0.0095252200, 0.0415746000, 0.1814600000, 0.7920140000, 3.4568900000");
-                    values("0.0731074897, 0.0730630684, 0.0730826512, 0.0743329009, 0.0771222114, 0.0790442278, 0.0745982761", \
-                        "0.0729247011, 0.0728833532, 0.0729022037, 0.0741109350, 0.0769697107, 0.0788357271, 0.0742297755", \
-                        "0.0724139146, 0.0724855393, 0.0725106581, 0.0735008594, 0.0762947003, 0.0781463167, 0.0734603650", \
-                        "0.0725025487, 0.0724348107, 0.0722986566, 0.0727211200, 0.0749835266, 0.0773263430, 0.0725763914", \
-                        "0.0773877985, 0.0770916390, 0.0762281603, 0.0750059837, 0.0753883903, 0.0774591482, 0.0719891965", \
-                        "0.0930779182, 0.0924225002, 0.0902926215, 0.0863885442, 0.0832173509, 0.0834278345, 0.0820376577", \
-                        "0.1404144295, 0.1392786914, 0.1352008127, 0.1260919161, 0.1163591228, 0.1111309813, 0.1757248046");
+                    values("0.0731059052, 0.0730619980, 0.0730727660, 0.0743089098, 0.0770808744, 0.0790262323, 0.0794752059", \
+                        "0.0729234718, 0.0728827774, 0.0728972254, 0.0741036091, 0.0769587737, 0.0787377316, 0.0791547053", \
+                        "0.0724171221, 0.0724900227, 0.0725146787, 0.0734975587, 0.0762917633, 0.0781603212, 0.0784812948", \
+                        "0.0725063610, 0.0724347210, 0.0722914696, 0.0727183496, 0.0749773896, 0.0771803475, 0.0781093212", \
+                        "0.0773918844, 0.0770952933, 0.0762270533, 0.0750075333, 0.0753886533, 0.0774731527, 0.0785781263", \
+                        "0.0930812281, 0.0924254665, 0.0902953545, 0.0863502539, 0.0832176139, 0.0834258389, 0.0848825875", \
+                        "0.1404163858, 0.1392830498, 0.1352024258, 0.1261081858, 0.1163625858, 0.1111449858, 0.1102017344");
                 }
             }
             max_capacitance : 2.1979045781;
@@ -379,47 +379,47 @@ library ("widedrive__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0021823400, 0.0095252200, 0.0415746000, 0.1814600000, 0.7920140000, 3.4568900000");
-                    values("0.1350170000, 0.1371170000, 0.1453130000, 0.1728180000, 0.2540870000, 0.5502870000, 1.8289300000", \
-                        "0.1422730000, 0.1443760000, 0.1525760000, 0.1799780000, 0.2612650000, 0.5576170000, 1.8350400000", \
-                        "0.1631930000, 0.1653770000, 0.1735940000, 0.2007120000, 0.2819700000, 0.5786430000, 1.8532900000", \
-                        "0.2228450000, 0.2249270000, 0.2330860000, 0.2599920000, 0.3411110000, 0.6382110000, 1.9078200000", \
-                        "0.3469430000, 0.3494490000, 0.3591850000, 0.3902870000, 0.4768870000, 0.7754250000, 2.0203000000", \
-                        "0.5194740000, 0.5227330000, 0.5354840000, 0.5766220000, 0.6821200000, 0.9894780000, 2.2760800000", \
-                        "0.7291930000, 0.7333130000, 0.7494700000, 0.8033330000, 0.9447750000, 1.2848000000, 2.5678800000");
+                    values("0.1350170000, 0.1371160000, 0.1453130000, 0.1728170000, 0.2540870000, 0.5502870000, 1.8289300000", \
+                        "0.1422670000, 0.1443710000, 0.1525750000, 0.1799780000, 0.2612650000, 0.5576170000, 1.8350300000", \
+                        "0.1631900000, 0.1653770000, 0.1735940000, 0.2007120000, 0.2819700000, 0.5786430000, 1.8532800000", \
+                        "0.2228350000, 0.2249180000, 0.2330720000, 0.2599860000, 0.3411080000, 0.6382110000, 1.9078200000", \
+                        "0.3469390000, 0.3494460000, 0.3591830000, 0.3902850000, 0.4768840000, 0.7754250000, 2.0203000000", \
+                        "0.5194710000, 0.5227300000, 0.5354810000, 0.5766180000, 0.6821170000, 0.9894780000, 2.2760800000", \
+                        "0.7291660000, 0.7332870000, 0.7494500000, 0.8033170000, 0.9447610000, 1.2847900000, 2.5678800000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0021823400, 0.0095252200, 0.0415746000, 0.1814600000, 0.7920140000, 3.4568900000");
-                    values("0.1321060000, 0.1344030000, 0.1431890000, 0.1706100000, 0.2469040000, 0.5113720000, 1.6463100000", \
-                        "0.1385770000, 0.1408730000, 0.1496540000, 0.1770790000, 0.2534280000, 0.5182830000, 1.6531200000", \
-                        "0.1576360000, 0.1599340000, 0.1687050000, 0.1961140000, 0.2724570000, 0.5373750000, 1.6723000000", \
-                        "0.2131870000, 0.2154810000, 0.2242060000, 0.2514830000, 0.3277780000, 0.5928710000, 1.7282400000", \
-                        "0.3258100000, 0.3286280000, 0.3395020000, 0.3727110000, 0.4561330000, 0.7230930000, 1.8572100000", \
-                        "0.4978730000, 0.5013060000, 0.5148820000, 0.5587360000, 0.6638790000, 0.9423520000, 2.0811800000", \
-                        "0.7620330000, 0.7661480000, 0.7827590000, 0.8395650000, 0.9852590000, 1.3056700000, 2.4586000000");
+                    values("0.1321020000, 0.1343980000, 0.1431850000, 0.1706040000, 0.2469040000, 0.5113720000, 1.6463100000", \
+                        "0.1385760000, 0.1408720000, 0.1496540000, 0.1770790000, 0.2534280000, 0.5182800000, 1.6531200000", \
+                        "0.1576360000, 0.1599340000, 0.1687050000, 0.1961140000, 0.2724570000, 0.5373740000, 1.6723000000", \
+                        "0.2131870000, 0.2154810000, 0.2242060000, 0.2514830000, 0.3277780000, 0.5928710000, 1.7282300000", \
+                        "0.3258100000, 0.3286280000, 0.3395020000, 0.3727110000, 0.4561330000, 0.7230930000, 1.8572000000", \
+                        "0.4979040000, 0.5013370000, 0.5149130000, 0.5587360000, 0.6638790000, 0.9423520000, 2.0811800000", \
+                        "0.7620290000, 0.7661440000, 0.7827560000, 0.8395620000, 0.9852560000, 1.3056700000, 2.4585700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0021823400, 0.0095252200, 0.0415746000, 0.1814600000, 0.7920140000, 3.4568900000");
-                    values("0.0285374000, 0.0300645000, 0.0363056000, 0.0588367000, 0.1466960000, 0.5475020000, 2.3337200000", \
-                        "0.0285417000, 0.0300225000, 0.0362784000, 0.0588426000, 0.1466970000, 0.5474680000, 2.3345400000", \
-                        "0.0285214000, 0.0300329000, 0.0362803000, 0.0588305000, 0.1467310000, 0.5475060000, 2.3383600000", \
-                        "0.0286818000, 0.0303023000, 0.0365573000, 0.0591818000, 0.1468890000, 0.5474730000, 2.3332000000", \
-                        "0.0406638000, 0.0423345000, 0.0488409000, 0.0712026000, 0.1546170000, 0.5482040000, 2.3416600000", \
-                        "0.0666716000, 0.0686070000, 0.0763235000, 0.1030270000, 0.1832620000, 0.5570040000, 2.3383100000", \
-                        "0.1124410000, 0.1144700000, 0.1232900000, 0.1560170000, 0.2492900000, 0.5873580000, 2.3467300000");
+                    values("0.0285381000, 0.0300654000, 0.0363061000, 0.0588367000, 0.1466960000, 0.5475020000, 2.3337200000", \
+                        "0.0285430000, 0.0300233000, 0.0362784000, 0.0588426000, 0.1466970000, 0.5474680000, 2.3345400000", \
+                        "0.0285230000, 0.0300329000, 0.0362803000, 0.0588305000, 0.1467310000, 0.5475060000, 2.3383600000", \
+                        "0.0286844000, 0.0303038000, 0.0365570000, 0.0591819000, 0.1468890000, 0.5474730000, 2.3332000000", \
+                        "0.0406643000, 0.0423347000, 0.0488411000, 0.0712030000, 0.1546180000, 0.5482040000, 2.3416600000", \
+                        "0.0666721000, 0.0686073000, 0.0763239000, 0.1030280000, 0.1832620000, 0.5570040000, 2.3383100000", \
+                        "0.1124450000, 0.1144740000, 0.1232920000, 0.1560180000, 0.2492920000, 0.5873590000, 2.3467300000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0021823400, 0.0095252200, 0.0415746000, 0.1814600000, 0.7920140000, 3.4568900000");
-                    values("0.0342994000, 0.0357044000, 0.0415433000, 0.0626100000, 0.1452670000, 0.5240270000, 2.2251000000", \
-                        "0.0342277000, 0.0356487000, 0.0414292000, 0.0626392000, 0.1452620000, 0.5240390000, 2.2251100000", \
-                        "0.0343007000, 0.0357222000, 0.0415074000, 0.0626238000, 0.1452640000, 0.5240680000, 2.2254600000", \
-                        "0.0346937000, 0.0362157000, 0.0419929000, 0.0631271000, 0.1454830000, 0.5240880000, 2.2273300000", \
-                        "0.0494660000, 0.0512127000, 0.0577929000, 0.0788612000, 0.1549820000, 0.5252820000, 2.2319000000", \
-                        "0.0744113000, 0.0765755000, 0.0851832000, 0.1130340000, 0.1871130000, 0.5353630000, 2.2307300000", \
-                        "0.1206100000, 0.1227150000, 0.1333520000, 0.1705500000, 0.2612720000, 0.5762560000, 2.2435900000");
+                    values("0.0342994000, 0.0357043000, 0.0415431000, 0.0626097000, 0.1452670000, 0.5240270000, 2.2251000000", \
+                        "0.0342277000, 0.0356488000, 0.0414291000, 0.0626392000, 0.1452620000, 0.5240390000, 2.2251100000", \
+                        "0.0343007000, 0.0357222000, 0.0415075000, 0.0626238000, 0.1452640000, 0.5240680000, 2.2254600000", \
+                        "0.0346961000, 0.0362165000, 0.0419929000, 0.0631271000, 0.1454830000, 0.5240880000, 2.2273300000", \
+                        "0.0494660000, 0.0512127000, 0.0577930000, 0.0788612000, 0.1549820000, 0.5252820000, 2.2319000000", \
+                        "0.0744066000, 0.0765724000, 0.0851811000, 0.1130340000, 0.1871130000, 0.5353630000, 2.2307400000", \
+                        "0.1206110000, 0.1227160000, 0.1333530000, 0.1705510000, 0.2612730000, 0.5762560000, 2.2435900000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -459,9 +459,9 @@ library ("widedrive__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0342530000;
+            capacitance : 0.0342530625;
             direction : "input";
-            fall_capacitance : 0.0342514375;
+            fall_capacitance : 0.0342515625;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -474,25 +474,25 @@ library ("widedrive__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("-0.0226760012, -0.0220510412, -0.0199057612, -0.0166034893, -0.0147141986, -0.0142147063, -0.0137797835", \
-                        "-0.0263480879, -0.0259013679, -0.0240301679, -0.0194557360, -0.0157706532, -0.0144217269, -0.0141498541", \
-                        "-0.0281924336, -0.0280031217, -0.0271224817, -0.0236128817, -0.0179406149, -0.0149764246, -0.0144457358", \
-                        "-0.0255311494, -0.0256698694, -0.0259681626, -0.0254707226, -0.0211304026, -0.0162669323, -0.0147556515", \
-                        "-0.0093472240, -0.0099674917, -0.0123754757, -0.0174284997, -0.0203948997, -0.0173389056, -0.0152699289", \
-                        "0.0478025219, 0.0464418819, 0.0410157960, 0.0252113160, 0.0024218280, -0.0101831402, -0.0122946833", \
-                        "0.2212064780, 0.2191712780, 0.2104512780, 0.1802032780, 0.1135867980, 0.0446317580, 0.0104203270");
+                    values("-0.0226761612, -0.0220510412, -0.0199057612, -0.0166039693, -0.0147142786, -0.0142147063, -0.0137797835", \
+                        "-0.0263480879, -0.0259013679, -0.0240301679, -0.0194562160, -0.0157705572, -0.0144217749, -0.0141498541", \
+                        "-0.0281924336, -0.0280029617, -0.0271224817, -0.0236128817, -0.0179409349, -0.0149764726, -0.0144461838", \
+                        "-0.0255311494, -0.0256698694, -0.0259681626, -0.0254707226, -0.0211304026, -0.0162670923, -0.0147556515", \
+                        "-0.0093472720, -0.0099677157, -0.0123754757, -0.0174284997, -0.0203948997, -0.0173389056, -0.0152699289", \
+                        "0.0478023619, 0.0464417219, 0.0410146760, 0.0252113160, 0.0024218280, -0.0101831242, -0.0122946833", \
+                        "0.2212048780, 0.2191696780, 0.2104512780, 0.1802032780, 0.1135864780, 0.0446314380, 0.0104203270");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("0.0749368113, 0.0755568381, 0.0774852654, 0.0799786143, 0.0811316268, 0.0811799126, 0.0763259234", \
-                        "0.0737067963, 0.0740290695, 0.0753408280, 0.0783558059, 0.0803535886, 0.0808516789, 0.0769038389", \
-                        "0.0743310902, 0.0743955961, 0.0747702370, 0.0765418535, 0.0795021134, 0.0787843764, 0.0764859624", \
-                        "0.0793645343, 0.0791770085, 0.0785499961, 0.0777353695, 0.0787848600, 0.0800098148, 0.0752966126", \
-                        "0.0981507477, 0.0975732582, 0.0955197391, 0.0904668725, 0.0842904640, 0.0820422260, 0.0766744854", \
-                        "0.1574255656, 0.1564066798, 0.1523233947, 0.1401122881, 0.1184558797, 0.0972016312, 0.0742211820", \
-                        "0.3318672817, 0.3303858359, 0.3240331168, 0.3019148102, 0.2510920017, 0.1800734629, 0.1019729031");
+                    values("0.0749315684, 0.0755387668, 0.0774772788, 0.0800640307, 0.0811886174, 0.0811468137, 0.0801909525", \
+                        "0.0737120993, 0.0740413041, 0.0753415121, 0.0783751440, 0.0807402108, 0.0805662411, 0.0815025459", \
+                        "0.0743345216, 0.0743956463, 0.0747690383, 0.0765546383, 0.0796414651, 0.0812370954, 0.0814374002", \
+                        "0.0793647962, 0.0791771386, 0.0785545574, 0.0777295974, 0.0788286374, 0.0808498677, 0.0810181725", \
+                        "0.0981507568, 0.0975673403, 0.0955113403, 0.0904665403, 0.0842865403, 0.0823127744, 0.0832970791", \
+                        "0.1574327219, 0.1564130499, 0.1523002760, 0.1401117960, 0.1184583560, 0.0973058518, 0.0881834607", \
+                        "0.3318665548, 0.3303804780, 0.3240527180, 0.3019319180, 0.2510960780, 0.1800656780, 0.1243512870");
                 }
             }
             max_capacitance : 0.8018779689;
@@ -504,8 +504,8 @@ library ("widedrive__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("0.0201750000, 0.0213358000, 0.0263365000, 0.0464250000, 0.1328360000, 0.5290230000, 2.3647100000", \
-                        "0.0260000000, 0.0271142000, 0.0319604000, 0.0523789000, 0.1395910000, 0.5350620000, 2.3718200000", \
+                    values("0.0201748000, 0.0213356000, 0.0263362000, 0.0464207000, 0.1328360000, 0.5290230000, 2.3647100000", \
+                        "0.0260000000, 0.0271142000, 0.0319604000, 0.0523787000, 0.1395870000, 0.5350620000, 2.3718200000", \
                         "0.0376904000, 0.0395814000, 0.0471476000, 0.0711843000, 0.1589270000, 0.5559790000, 2.3915100000", \
                         "0.0543886000, 0.0574472000, 0.0698239000, 0.1103080000, 0.2146120000, 0.6122730000, 2.4452600000", \
                         "0.0782364000, 0.0830646000, 0.1029770000, 0.1690210000, 0.3423400000, 0.7717670000, 2.6031000000", \
@@ -515,8 +515,8 @@ library ("widedrive__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("0.0172337000, 0.0182327000, 0.0225426000, 0.0400753000, 0.1166920000, 0.4685770000, 2.0948700000", \
-                        "0.0242544000, 0.0252968000, 0.0295307000, 0.0470735000, 0.1240670000, 0.4758090000, 2.1020900000", \
+                    values("0.0172336000, 0.0182326000, 0.0225425000, 0.0400753000, 0.1166920000, 0.4685770000, 2.0948700000", \
+                        "0.0242544000, 0.0252968000, 0.0295307000, 0.0470735000, 0.1240660000, 0.4758090000, 2.1020900000", \
                         "0.0348900000, 0.0368934000, 0.0447131000, 0.0680208000, 0.1450030000, 0.4966090000, 2.1228000000", \
                         "0.0477854000, 0.0511439000, 0.0645698000, 0.1064700000, 0.2046740000, 0.5564140000, 2.1824700000", \
                         "0.0619555000, 0.0670257000, 0.0879769000, 0.1579970000, 0.3336280000, 0.7250130000, 2.3478400000", \
@@ -526,22 +526,22 @@ library ("widedrive__ss_100C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("0.0101611000, 0.0113394000, 0.0168725000, 0.0429289000, 0.1629480000, 0.7173310000, 3.2920200000", \
-                        "0.0108675000, 0.0118633000, 0.0169243000, 0.0428920000, 0.1629450000, 0.7174660000, 3.2931100000", \
+                    values("0.0101611000, 0.0113394000, 0.0168724000, 0.0429287000, 0.1629480000, 0.7173310000, 3.2920200000", \
+                        "0.0108675000, 0.0118633000, 0.0169243000, 0.0428919000, 0.1629450000, 0.7174660000, 3.2931100000", \
                         "0.0198789000, 0.0212441000, 0.0264394000, 0.0464290000, 0.1629360000, 0.7174770000, 3.2949600000", \
                         "0.0367071000, 0.0388188000, 0.0475960000, 0.0756387000, 0.1713460000, 0.7174240000, 3.2901900000", \
                         "0.0727063000, 0.0761199000, 0.0894386000, 0.1340940000, 0.2548040000, 0.7234510000, 3.2876600000", \
                         "0.1561970000, 0.1609630000, 0.1821540000, 0.2514440000, 0.4411630000, 0.9150200000, 3.2855800000", \
-                        "0.3730670000, 0.3789460000, 0.4044780000, 0.5075390000, 0.8036420000, 1.5382500000, 3.5901300000");
+                        "0.3730670000, 0.3789480000, 0.4044780000, 0.5075390000, 0.8036420000, 1.5382500000, 3.5901300000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("0.0094884600, 0.0106383000, 0.0160455000, 0.0413671000, 0.1564540000, 0.6852710000, 3.1351500000", \
+                    values("0.0094884700, 0.0106382000, 0.0160455000, 0.0413671000, 0.1564540000, 0.6852710000, 3.1351500000", \
                         "0.0121733000, 0.0129259000, 0.0171177000, 0.0414299000, 0.1564840000, 0.6854270000, 3.1316300000", \
-                        "0.0242273000, 0.0254534000, 0.0304566000, 0.0478124000, 0.1564040000, 0.6853340000, 3.1379300000", \
-                        "0.0458002000, 0.0480243000, 0.0569915000, 0.0837425000, 0.1693840000, 0.6853990000, 3.1401800000", \
+                        "0.0242273000, 0.0254561000, 0.0304566000, 0.0478124000, 0.1564040000, 0.6853340000, 3.1379300000", \
+                        "0.0458002000, 0.0480243000, 0.0569924000, 0.0837425000, 0.1693840000, 0.6853990000, 3.1401800000", \
                         "0.0875094000, 0.0912077000, 0.1064200000, 0.1551160000, 0.2695960000, 0.6968030000, 3.1328200000", \
                         "0.1797370000, 0.1850290000, 0.2082710000, 0.2888930000, 0.4955110000, 0.9297680000, 3.1387200000", \
                         "0.4134110000, 0.4202850000, 0.4493750000, 0.5678960000, 0.9151370000, 1.6769400000, 3.5349600000");

@@ -2,14 +2,15 @@
 
 widedrive is a library of double-height inverters, buffers and clock buffers for SKY130. A cell spans two 2.72 um sky130_fd_sc_hd rows and sits in an ordinary hd block beside the kit's cells, taps and fill. The output stage is folded across both rows and shares its p diffusion across the middle VPWR rail, which gives short gate fingers with a contact in each row and a short output strap. The cells are written by a C++17 generator from a sizing file, so every view of a cell comes from one source.
 
-The four central cells are built: widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16. The other seven cells of the first release, the characterisation, the routed block and the TSPC bench are on the pending list, signoff/pending.
+The four central cells are built and characterised: widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16. Their NLDM Liberty at three corners is in views/lib, and each Verilog model carries path delays from the typical tables. The other seven cells of the first release, the routed block and the TSPC bench are on the pending list, signoff/pending.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds the generator and writes the committed views (views/cdl, views/lef, views/verilog, views/mag) and the GDS (build/gds) |
-| `make check` | the test command: unit tests, a fresh build into build/views and build/gds, the project's own checks, extraction, then `signoff run signoff/widedrive.toml` whole |
+| `make lib` | extracts the cells and characterises them into the committed Liberty, views/lib; run `make` afterwards so that the Verilog delays follow |
+| `make check` | the test command: unit tests, a fresh build into build/views and build/gds, extraction, characterisation into build/lib, the project's own checks, then `signoff run signoff/widedrive.toml` whole |
 | `make drive` | the drive bench: each of our cells beside the kit cell of the same name at tt, extracted and schematic, with a cross-check from waveforms; writes reports/drive.md and reports/drive.tsv, and is not part of `make check` |
 
 Each command starts with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
@@ -20,6 +21,8 @@ The project's own checks run inside `make check`, each also as a target of its o
 |---|---|
 | `make check-strap` | the extracted resistance between the output's two rows across the VPWR rail, in widedrive__inv_8 (below 300 ohm) and widedrive__clkbuf_16 (below 185 ohm), with tools/strap_resistance.py |
 | `make check-mag` | each views/mag/CELL.mag against build/gds/CELL.gds: Magic writes GDS from the view and KLayout compares every layer by XOR, with tools/check_mag.py |
+| `make check-balance` | the clock cells' rise_transition against fall_transition in the committed tt Liberty, at every load of the middle input transition, within 10% of the larger (doc/sizing_notes.md, "Clock cells"), with tools/clock_balance.py; a miss passes only as its row in signoff/pending with the worst figure |
+| `make check-lib` | what signoff does not simulate again, against a deck of its own (tools/lib_crosscheck.py): rise_power and fall_power each at the middle grid point at tt within 5%, max_capacitance at every corner (the slowest transition within 2% of 1.5 ns there and above it at 5% more load), and each Verilog delay against the table entry that it names |
 
 ## Tools the machine must have
 
@@ -39,7 +42,7 @@ The project builds nothing that it signs off with. These come with the machine a
 | tests/ | unit tests, own checks, test cases (tests/cases), files from elsewhere (tests/fixtures) and planted faults (tests/faults) |
 | tools/ | the project's own checks and report tools |
 | benches/ | SPICE decks for sizing and the TSPC bench |
-| doc/ | design review table, sizing notes, TSPC bench description |
+| doc/ | design review table, sizing notes, characterisation, TSPC bench description |
 | reports/ | short reports, each naming the run that made it |
 
 ## Generator
@@ -69,3 +72,13 @@ wp = 0.655
 ```
 
 The first stage takes the leftmost columns on a diffusion of its own. The input A has one poly contact at the first stage's left source strip, and the first stage's drains run on li1 through both gate bands, where they meet the li1 bus of the output stage's gates. Inverters have no `first` table, and an entry that gives one is refused.
+
+## Characterisation
+
+```
+build/cmake/widedrive characterise [--config signoff/widedrive.toml] [--netlists build/extracted] [--lef views/lef] [--work build/characterise] [--out DIR] [--jobs N] [--finer N]
+```
+
+It characterises every cell of the signoff configuration at each of its corners, on the rc-extracted netlists that `signoff extract` writes, and writes each corner's Liberty file to the path that the configuration gives (or into `--out`). The grid of each cell is the kit's own for the cell of the same name at that corner. One ngspice process runs one cell at one corner, and up to `--jobs` run at once. A missing, failed or unreadable measurement stops the run with the cell, corner and grid point, and no Liberty file is written. doc/characterisation.md describes the decks and what each figure means.
+
+`widedrive build` takes the Verilog delays from views/lib/widedrive__tt_025C_1v80.lib (`--liberty` names another file). A cell that the file lacks gets a Verilog view without a specify block and a note on stderr, and signoff's liberty check then fails on it.
