@@ -61,7 +61,8 @@ double cell_area(const std::string& lef_path)
 }  // namespace
 
 // Points of like speed share a transient, so that the fastest of them sets a time step
-// that the others do not waste.
+// that the others do not waste. A transient costs its longest window over its smallest
+// step, and sorting by window times step keeps both close within one.
 std::vector<Sweep> grid_sweeps(const KitTables& kit, double finer)
 {
     struct Timing {
@@ -80,7 +81,7 @@ std::vector<Sweep> grid_sweeps(const KitTables& kit, double finer)
             timings.push_back({{i, j}, settle, ramp + settle, fastest / 10});
         }
     std::stable_sort(timings.begin(), timings.end(),
-                     [](const Timing& a, const Timing& b) { return a.window < b.window; });
+                     [](const Timing& a, const Timing& b) { return a.window * a.step < b.window * b.step; });
 
     std::vector<Sweep> sweeps;
     const std::size_t size = grid.index_2.size();

@@ -8,8 +8,8 @@
 
 namespace wd {
 
-// The 49 points of a kit cell's grid, sorted by how long their outputs take to settle
-// and cut into transients of one row's length each. `finer` divides the time step.
+// The 49 points of a kit cell's grid, sorted by their window times their time step and
+// cut into transients of one row's length each. `finer` divides the time step.
 std::vector<Sweep> grid_sweeps(const KitTables& kit, double finer);
 
 struct CharacteriseOptions {

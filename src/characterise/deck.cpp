@@ -234,10 +234,10 @@ std::string characterisation_deck(const DeckPlan& plan)
               << "meas tran m_" << lr << " integ i(vl_" << k << ") from=" << rise_from << " to=" << rise_to << "\n"
               << "meas tran m_" << vr << " find " << y << " at=" << rise_read << "\n"
               << "meas tran m_" << vf << " find " << y << " at=" << fall_read << "\n"
-              << "meas tran m_" << qr << " integ " << input << " from=" << num(t.start) << " to=" << num(t.second)
-              << "\n"
-              << "meas tran m_" << qf << " integ " << input << " from=" << num(t.second) << " to=" << num(t.end)
-              << "\n";
+              << "meas tran m_" << qr << " integ " << input << " from=" << num(t.start)
+              << " to=" << num(t.start + t.ramp) << "\n"
+              << "meas tran m_" << qf << " integ " << input << " from=" << num(t.second)
+              << " to=" << num(t.second + t.ramp) << "\n";
             for (const auto& name : {dr, df, tr, tf, er, ef, lr, vr, vf, qr, qf})
                 echo(name);
         }

@@ -64,7 +64,7 @@ struct SweepNames {
     static std::string load_charge_rise(int sweep, int load);  // into the load over the output's rising edge
     static std::string settled_rise(int sweep, int load);   // output at the end of its rising edge's window
     static std::string settled_fall(int sweep, int load);
-    static std::string input_charge_rise(int sweep, int load);  // into A while A rises
+    static std::string input_charge_rise(int sweep, int load);  // into A during its rising ramp
     static std::string input_charge_fall(int sweep, int load);
     static std::string leakage(bool input_high);            // watts from every source, instance 0
 };

@@ -20,7 +20,7 @@ Delays are taken at 50% of the supply, transitions from 20% to 80%, and the inpu
 
 One ngspice process runs one cell at one corner, with one thread, and loads the models once. The deck holds seven instances of the cell. Each instance has its own input source, its own VPWR source, which also feeds VPB, and its own load capacitor behind a 0 V source, so that every current of one instance can be read apart from the others. VGND and VNB are ground.
 
-Every grid point gets one rising and one falling input edge. The 49 points are sorted by how long their outputs take to settle, and each run of seven becomes one transient. Points of like speed then share a transient, and the fastest of them sets its time step, which is a tenth of the fastest output transition in the transient. A transient of one input transition and seven loads would run for the heavy load's settling time at the light load's time step. The settling time and the time step are estimated from the kit cell's own tables, which is safe because each window is checked: an output that ends a window more than 1% away from its rail stops the run.
+Every grid point gets one rising and one falling input edge. The time step that a point needs is a tenth of its faster output transition, and its window is its input ramp and the time its output takes to settle. The 49 points are sorted by the product of the two, and each run of seven becomes one transient, so that points of like speed share a transient. The transient runs for its longest window at its smallest step. A transient of one input transition and seven loads would run for the heavy load's settling time at the light load's time step. The settling time and the time step are estimated from the kit cell's own tables, which is safe because each window is checked: an output that ends a window more than 1% away from its rail stops the run.
 
 Two more transients at the largest input transition hold the trial loads for max_capacitance (below). The leakage comes from two operating points before the transients.
 
@@ -34,7 +34,7 @@ Every measurement is echoed as `name = value`, and the characteriser reads them 
 | rise_transition, fall_transition | the output's 20% to 80% time |
 | rise_power | energy drawn from VPWR over the output's rising edge, less the energy of the charge that the load took (VPWR times the load's charge) and less leakage over the window |
 | fall_power | energy drawn from VPWR over the output's falling edge, less leakage |
-| rise_capacitance, fall_capacitance | the input's charge over the swing while A rises or falls, at the middle input transition and the lightest load; capacitance is their mean |
+| rise_capacitance, fall_capacitance | the input's charge over the swing during A's rising or falling ramp, at the middle input transition and the lightest load; capacitance is their mean. Over a whole window the two would be equal, since A returns to where it started |
 | leakage_power | the power of every source of one instance at the operating point with A low and with A high; cell_leakage_power is their mean |
 | max_capacitance | the load at which the slower of the two output transitions reaches the library's max_transition of 1.5 ns, at the largest input transition (design review R12) |
 

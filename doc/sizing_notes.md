@@ -181,7 +181,7 @@ The entry is the output stage of inv_8 (gate contacts at both ends, met1 strap) 
 
 The clock cells (clkbuf_8, clkbuf_16, clkbuf_24 and clkinv_16) are sized for equal rise and fall times first and for delay second. The sizing study keeps a clock-cell candidate only if its rise_transition and fall_transition at the typical corner differ by no more than 10% of the larger of the two, at every load point of index_2, taken at the middle point of index_1. Among the candidates that pass, the one with the least delay at the middle load point is chosen, under the same drive, width and input-capacitance limits as the other cells. If no candidate passes, the cell is reported as a miss with its figures and goes on the pending list, rather than being chosen by delay alone.
 
-The same 10% test runs in CI on the committed Liberty tables of the typical corner (views/lib/widedrive__tt_025C_1v80.lib), as `make check-balance` under `make check`. The slow and fast corners are not judged, because the study sizes at the typical corner only. In the first Liberty both clock cells miss it, with the rise the slower edge: clkbuf_16 by 17.2% at 1.532 pF and clkinv_16 by 20.9% at 0.0005 pF, so both are listed misses on the pending list until the sizing study.
+The same 10% test runs in CI on the committed Liberty tables of the typical corner (views/lib/widedrive__tt_025C_1v80.lib), as `make check-balance` under `make check`. The slow and fast corners are not judged, because the study sizes at the typical corner only. In the first Liberty both clock cells miss it, with the rise the slower edge: clkbuf_16 by 17.2% at 1.532 pF and clkinv_16 by 20.8% at 0.0005 pF, so both are listed misses on the pending list until the sizing study.
 
 A hand calculation cannot see transitions, so for clkbuf_16 and clkinv_16 it aims at equal pull-up and pull-down current in every stage. The study's 10% test then judges the extracted cells.
 
