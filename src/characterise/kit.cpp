@@ -25,20 +25,12 @@ std::map<std::string, KitTables> kit_tables_of(const LibertyGroup& library, cons
         const LibertyGroup* cell = library.find("cell", name);
         if (!cell)
             throw LibertyError(source + ": the kit has no cell " + name + " to take a grid from");
-        const LibertyGroup* timing = nullptr;
-        for (const auto* pin : cell->children("pin"))
-            for (const auto* t : pin->children("timing")) {
-                if (timing)
-                    throw LibertyError(source + ": " + name + " has more than one timing arc");
-                timing = t;
-            }
-        if (!timing)
-            throw LibertyError(source + ": " + name + " has no timing arc");
+        const LibertyGroup& timing = only_timing_arc(*cell, source);
         KitTables k;
-        k.cell_rise = read_table(timing->child("cell_rise"), source);
-        k.cell_fall = read_table(timing->child("cell_fall"), source);
-        k.rise_transition = read_table(timing->child("rise_transition"), source);
-        k.fall_transition = read_table(timing->child("fall_transition"), source);
+        k.cell_rise = read_table(timing.child("cell_rise"), source);
+        k.cell_fall = read_table(timing.child("cell_fall"), source);
+        k.rise_transition = read_table(timing.child("rise_transition"), source);
+        k.fall_transition = read_table(timing.child("fall_transition"), source);
         // the kit prints the same grid with different rounding from table to table
         for (const auto* t : {&k.cell_fall, &k.rise_transition, &k.fall_transition}) {
             bool same = t->index_1.size() == k.cell_rise.index_1.size() && t->index_2.size() == k.cell_rise.index_2.size();

@@ -238,6 +238,20 @@ LibertyGroup read_liberty(const std::string& path)
     return parse_liberty(read_input(path, "Liberty file"), path);
 }
 
+const LibertyGroup& only_timing_arc(const LibertyGroup& cell, const std::string& source)
+{
+    const LibertyGroup* timing = nullptr;
+    for (const auto* pin : cell.children("pin"))
+        for (const auto* t : pin->children("timing")) {
+            if (timing)
+                throw LibertyError(source + ": " + cell.name() + " has more than one timing arc");
+            timing = t;
+        }
+    if (!timing)
+        throw LibertyError(source + ": " + cell.name() + " has no timing arc");
+    return *timing;
+}
+
 LibertyTable read_table(const LibertyGroup& group, const std::string& source)
 {
     const std::string what = source + ": " + where(group);

@@ -40,6 +40,9 @@ public:
 LibertyGroup parse_liberty(const std::string& text, const std::string& source);
 LibertyGroup read_liberty(const std::string& path);
 
+// The timing group of a cell that has exactly one arc, such as an inverter or a buffer
+const LibertyGroup& only_timing_arc(const LibertyGroup& cell, const std::string& source);
+
 // A two-index table (index_1, index_2, values)
 LibertyTable read_table(const LibertyGroup& group, const std::string& source);
 

@@ -27,17 +27,9 @@ std::optional<SpecifyDelays> specify_delays(const LibertyGroup& library, const s
     if (corner.compare(0, prefix.size(), prefix) == 0)
         corner.erase(0, prefix.size());
 
-    const LibertyGroup* timing = nullptr;
-    for (const auto* pin : group->children("pin"))
-        for (const auto* t : pin->children("timing")) {
-            if (timing)
-                throw LibertyError(source + ": " + cell + " has more than one timing arc");
-            timing = t;
-        }
-    if (!timing)
-        throw LibertyError(source + ": " + cell + " has no timing arc");
-    const LibertyTable rise = read_table(timing->child("cell_rise"), source);
-    const LibertyTable fall = read_table(timing->child("cell_fall"), source);
+    const LibertyGroup& timing = only_timing_arc(*group, source);
+    const LibertyTable rise = read_table(timing.child("cell_rise"), source);
+    const LibertyTable fall = read_table(timing.child("cell_fall"), source);
     if (rise.index_1 != fall.index_1 || rise.index_2 != fall.index_2)
         throw LibertyError(source + ": " + cell + ": cell_rise and cell_fall have different grids");
 

@@ -1,3 +1,4 @@
+#include "build.hpp"
 #include "characterise/characterise.hpp"
 #include "characterise/config.hpp"
 #include "characterise/deck.hpp"
@@ -15,6 +16,7 @@
 #include <filesystem>
 #include <fstream>
 #include <set>
+#include <sstream>
 
 using namespace wd;
 namespace fs = std::filesystem;
@@ -393,3 +395,48 @@ TEST_P(SpoiledRun, StopsNamingCellCornerAndPoint)
 }
 
 INSTANTIATE_TEST_SUITE_P(Characterise, SpoiledRun, ::testing::Values("missing", "failed", "garbled"));
+
+// the Verilog delays of `widedrive build`
+
+namespace {
+
+// Builds widedrive__inv_8 with the given Liberty file and returns its Verilog view
+std::string built_verilog(const std::string& liberty, const std::string& name)
+{
+    const fs::path dir = fs::temp_directory_path() / ("widedrive_specify_" + name);
+    fs::remove_all(dir);
+    BuildOptions options;
+    options.sizing = source_dir + "/cells/sizing.toml";
+    options.rules = source_dir + "/tech/sky130.rules";
+    options.root = (dir / "out").string();
+    options.views = (dir / "out/views").string();
+    options.liberty = liberty;
+    options.cells = {"widedrive__inv_8"};
+    build_library(options);
+    std::ifstream in(dir / "out/views/verilog/widedrive__inv_8.v");
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+}  // namespace
+
+TEST(BuildDelays, TakenFromTheCommittedLiberty)
+{
+    const std::string v = built_verilog(source_dir + "/views/lib/widedrive__tt_025C_1v80.lib", "committed");
+    EXPECT_NE(v.find("specify"), std::string::npos) << v;
+    EXPECT_NE(v.find("views/lib/widedrive__tt_025C_1v80.lib"), std::string::npos) << "first line: " << v;
+}
+
+TEST(BuildDelays, NoLibertyGivesNoSpecify)
+{
+    const std::string v = built_verilog(source_dir + "/views/lib/none.lib", "missing");
+    EXPECT_EQ(v.find("specify"), std::string::npos) << v;
+}
+
+TEST(BuildDelays, GarbledLibertyStopsTheBuild)
+{
+    const fs::path bad = fs::temp_directory_path() / "widedrive_garbled.lib";
+    std::ofstream(bad) << "library (widedrive__tt_025C_1v80) { cell (widedrive__inv_8) { area : 1; }\n";
+    EXPECT_THROW(built_verilog(bad.string(), "garbled"), LibertyError);
+}
