@@ -143,7 +143,6 @@ struct Job {
     CellTiming timing;
     std::vector<LoadPoint> points;  // slowest transition (ns) against load (pF) at the largest input transition
     double cpu = 0, wall = 0;
-    bool done = false;
 };
 
 class RunError : public std::runtime_error {
@@ -367,7 +366,6 @@ std::vector<std::string> characterise(const CharacteriseOptions& options)
             const Corner& corner = library.corners[job.corner];
             const std::string& cell = library.cells[job.cell];
             if (take_round(job, cell, corner, result)) {
-                job.done = true;
                 std::cout << "characterise: " << cell << " at " << corner.name << ": max_capacitance "
                           << fmt(job.timing.max_capacitance) << " pF, " << fmt(job.cpu) << " s CPU" << std::endl;
                 continue;
