@@ -69,9 +69,11 @@ check-py:
 extract: fresh
 	signoff extract $(CONFIG) $(CELLS)
 
-# committed Liberty, views/lib, from the netlists of `signoff extract`
+# committed Liberty, views/lib, from the netlists of `signoff extract`, and the Verilog
+# views again, whose delays come from it
 lib: extract
 	$(WIDEDRIVE) characterise --jobs $(JOBS)
+	$(WIDEDRIVE) build
 
 # the same into build/lib, which the rebuilt check holds the committed files to; it takes
 # the netlists that `make extract` left

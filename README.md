@@ -9,7 +9,7 @@ The four central cells are built and characterised: widedrive__inv_8, widedrive_
 | command | what it does |
 |---|---|
 | `make` | builds the generator and writes the committed views (views/cdl, views/lef, views/verilog, views/mag) and the GDS (build/gds) |
-| `make lib` | extracts the cells and characterises them into the committed Liberty, views/lib; run `make` afterwards so that the Verilog delays follow |
+| `make lib` | extracts the cells, characterises them into the committed Liberty (views/lib), and writes the views again so that the Verilog delays follow |
 | `make check` | the test command: unit tests, a fresh build into build/views and build/gds, extraction, characterisation into build/lib, the project's own checks, then `signoff run signoff/widedrive.toml` whole |
 | `make drive` | the drive bench: each of our cells beside the kit cell of the same name at tt, extracted and schematic, with a cross-check from waveforms; writes reports/drive.md and reports/drive.tsv, and is not part of `make check` |
 
