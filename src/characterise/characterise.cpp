@@ -200,6 +200,10 @@ bool take_round(Job& job, const std::string& cell, const Corner& corner, const P
     text << in.rdbuf();
     const std::string output = text.str();
 
+    // ngspice exits 0 after a failed measurement, so a non-zero exit is a crash and is named
+    // as one before its missing measurements are
+    if (result.exit_code != 0)
+        fail(job, cell, corner.name, "the run", "ngspice exited with " + std::to_string(result.exit_code));
     std::map<std::string, double> m;
     try {
         m = parse_measurements(output, measurement_names(job.plan));
@@ -208,8 +212,6 @@ bool take_round(Job& job, const std::string& cell, const Corner& corner, const P
     }
     if (const std::string error = first_error_line(output); !error.empty())
         fail(job, cell, corner.name, "the run", "ngspice reported '" + error + "'");
-    if (result.exit_code != 0)
-        fail(job, cell, corner.name, "the run", "ngspice exited with " + std::to_string(result.exit_code));
 
     const double vdd = corner.vdd;
     const auto& grid = job.kit->cell_rise;

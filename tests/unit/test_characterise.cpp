@@ -352,6 +352,32 @@ TEST(Deck, OneThreadAndEveryMeasurementEchoed)
 
 // a whole run with a stand-in for ngspice that spoils one measurement
 
+namespace {
+
+// The error of a characterise run of widedrive__inv_8 at tt with the stand-in, which
+// reads FAKE_FAULT; the variable is cleared afterwards
+std::string fake_run(const fs::path& dir)
+{
+    CharacteriseOptions options;
+    options.config = cases + "/library.toml";
+    options.netlists = cases;
+    options.lef = source_dir + "/views/lef";
+    options.work = (dir / "work").string();
+    options.out = (dir / "lib").string();
+    options.pdk_root = pdk_root();
+    options.ngspice = cases + "/fake_ngspice.py";
+    std::string message = "(no error)";
+    try {
+        characterise(options);
+    } catch (const std::exception& e) {
+        message = e.what();
+    }
+    unsetenv("FAKE_FAULT");
+    return message;
+}
+
+}  // namespace
+
 class SpoiledRun : public ::testing::TestWithParam<std::string> {};
 
 TEST_P(SpoiledRun, StopsNamingCellCornerAndPoint)
@@ -371,21 +397,7 @@ TEST_P(SpoiledRun, StopsNamingCellCornerAndPoint)
     ASSERT_FALSE(name.empty());
     setenv("FAKE_FAULT", (name + ":" + GetParam()).c_str(), 1);
 
-    CharacteriseOptions options;
-    options.config = cases + "/library.toml";
-    options.netlists = cases;
-    options.lef = source_dir + "/views/lef";
-    options.work = (dir / "work").string();
-    options.out = (dir / "lib").string();
-    options.pdk_root = pdk_root();
-    options.ngspice = cases + "/fake_ngspice.py";
-    std::string message = "(no error)";
-    try {
-        characterise(options);
-    } catch (const std::exception& e) {
-        message = e.what();
-    }
-    unsetenv("FAKE_FAULT");
+    const std::string message = fake_run(dir);
 
     EXPECT_NE(message.find("widedrive__inv_8 at tt_025C_1v80, input transition 0.122474 ns and load 0.0227538 pF: " +
                            name),
@@ -395,6 +407,18 @@ TEST_P(SpoiledRun, StopsNamingCellCornerAndPoint)
 }
 
 INSTANTIATE_TEST_SUITE_P(Characterise, SpoiledRun, ::testing::Values("missing", "failed", "garbled"));
+
+TEST(Characterise, CrashOfNgspiceStopsTheRun)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    const fs::path dir = fs::temp_directory_path() / "widedrive_crashed";
+    fs::remove_all(dir);
+    setenv("FAKE_FAULT", ":crash", 1);
+    const std::string message = fake_run(dir);
+    EXPECT_NE(message.find("widedrive__inv_8 at tt_025C_1v80, the run: ngspice exited with 3"), std::string::npos)
+        << message;
+    EXPECT_FALSE(fs::exists(dir / "lib")) << "a Liberty file was written";
+}
 
 // the Verilog delays of `widedrive build`
 

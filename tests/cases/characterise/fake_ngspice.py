@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Stands in for ngspice in the characteriser's unit tests. It prints every measurement that
 # the deck echoes, each as 1e-10, and spoils one as FAKE_FAULT says: NAME:missing,
-# NAME:failed or NAME:garbled.
+# NAME:failed or NAME:garbled. FAKE_FAULT=:crash prints them all and exits with 3.
 import os
 import re
 import sys
@@ -17,3 +17,5 @@ for name in re.findall(r'^echo "(\w+) = \$&m_\w+"$', deck, re.M):
         print(f"{name} = 1.0e-1x0")
     else:
         print(f"{name} = 1e-10")
+if kind == "crash":
+    sys.exit(3)
