@@ -22,7 +22,7 @@ The project's own checks run inside `make check`, each also as a target of its o
 | `make check-strap` | the extracted resistance between the output's two rows across the VPWR rail, in widedrive__inv_8 (below 300 ohm) and widedrive__clkbuf_16 (below 185 ohm), with tools/strap_resistance.py |
 | `make check-mag` | each views/mag/CELL.mag against build/gds/CELL.gds: Magic writes GDS from the view and KLayout compares every layer by XOR, with tools/check_mag.py |
 | `make check-balance` | the clock cells' rise_transition against fall_transition in the committed tt Liberty, at every load of the middle input transition, within 10% of the larger (doc/sizing_notes.md, "Clock cells"), with tools/clock_balance.py; a miss passes only as its row in signoff/pending with the worst figure |
-| `make check-lib` | what signoff does not simulate again, against a deck of its own (tools/lib_crosscheck.py): rise_power and fall_power each at the middle grid point at tt within 5%, max_capacitance at every corner (the slowest transition within 2% of 1.5 ns there and above it at 5% more load), and each Verilog delay against the table entry that it names |
+| `make check-lib` | what signoff does not simulate again, against a deck of its own (tools/lib_crosscheck.py; figures in reports/lib_crosscheck.md): rise_power and fall_power each at the middle grid point at tt within 5%, max_capacitance at every corner (the slowest transition within 2% of 1.5 ns there and above it at 5% more load), and each Verilog delay against the table entry that it names |
 
 ## Tools the machine must have
 
