@@ -84,11 +84,12 @@ BuiltCell build_buffer(const CellSizing& s, const RuleTable& rules)
     };
     BuiltCell built = start_cell(s, fit_sites(s, output.cols.right_extent(rules), place));
     Drawing d(built, rules);
-    draw_devices(d, first);
-    draw_devices(d, output);
+    const GateStrap first_upper = first_gate_strap(d, first, true, input_x);
+    draw_devices(d, first, first_upper.x1 > first_upper.x0);
+    draw_devices(d, output, s.gate_contacts == "both");
 
     draw_gate_band(d, false, {first_gate_strap(d, first, false, input_x), middle_gate_strap(d, first, output, false)});
-    std::vector<GateStrap> upper{first_gate_strap(d, first, true, input_x)};
+    std::vector<GateStrap> upper{first_upper};
     if (s.gate_contacts == "both")
         upper.push_back(middle_gate_strap(d, first, output, true));
     draw_gate_band(d, true, upper);
@@ -96,7 +97,7 @@ BuiltCell build_buffer(const CellSizing& s, const RuleTable& rules)
 
     draw_sources(d, first);
     draw_sources(d, output);
-    draw_first_drains(d, first, middle);
+    draw_first_drains(d, first, middle, s.gate_contacts == "both");
     draw_output_drains(d, output, "X");
     draw_output_pin(d, output_strip, output_x, "X");
     draw_rails(d, {&first, &output});

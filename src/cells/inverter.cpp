@@ -24,7 +24,7 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
     };
     BuiltCell built = start_cell(s, fit_sites(s, stage.cols.right_extent(rules), place));
     Drawing d(built, rules);
-    draw_devices(d, stage);
+    draw_devices(d, stage, s.gate_contacts == "both");
 
     // gate bands; the lower bus reaches the input pin
     const Coord half = rules["licon.1"] / 2;

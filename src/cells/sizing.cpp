@@ -91,17 +91,26 @@ void note_keys(const toml::table& entry, const std::set<std::string>& keys, cons
     }
 }
 
-void read_stage(const toml::table& entry, const std::string& prefix, const CellSizing& s, int& fingers, Coord& wn,
-                Coord& wp)
+void read_stage(const toml::table& entry, const std::string& prefix, const CellSizing& s, StageSizing& stage)
 {
     const toml::node& node = require(entry, "fingers", prefix, s);
     auto count = node.value_exact<std::int64_t>();
     if (!count || *count < 1)
         throw InputError(s.file, line_of(node),
                          s.name + ": '" + prefix + "fingers' must be a whole number of at least 1");
-    fingers = static_cast<int>(*count);
-    wn = length(entry, "wn", prefix, s);
-    wp = length(entry, "wp", prefix, s);
+    stage.fingers = static_cast<int>(*count);
+
+    stage.nfets = stage.fingers;
+    if (const toml::node* nfets = entry.get("nfets")) {
+        auto value = nfets->value_exact<std::int64_t>();
+        if (!value || *value < 1 || *value > stage.fingers)
+            throw InputError(s.file, line_of(*nfets),
+                             s.name + ": '" + prefix + "nfets' must be a whole number from 1 to " + prefix +
+                                 "fingers (" + std::to_string(stage.fingers) + ")");
+        stage.nfets = static_cast<int>(*value);
+    }
+    stage.wn = length(entry, "wn", prefix, s);
+    stage.wp = length(entry, "wp", prefix, s);
 }
 
 // A buffer's first stage is its table `first`; an inverter has none.
@@ -118,8 +127,8 @@ void read_first_stage(const toml::table& entry, CellSizing& s)
     const toml::table* first = node->as_table();
     if (!first)
         throw InputError(s.file, line_of(*node), s.name + ": 'first' must be a table of fingers, wn and wp");
-    note_keys(*first, {"fingers", "wn", "wp"}, "first.", s);
-    read_stage(*first, "first.", s, s.first.fingers, s.first.wn, s.first.wp);
+    note_keys(*first, {"fingers", "nfets", "wn", "wp"}, "first.", s);
+    read_stage(*first, "first.", s, s.first);
     s.has_first = true;
 }
 
@@ -147,9 +156,14 @@ std::vector<CellSizing> parse_sizing(const std::string& text, const std::string&
         if (!s.cell)
             throw InputError(path, s.line, "unknown cell '" + s.name + "'");
 
-        static const std::set<std::string> keys{"fingers", "wn", "wp", "gate_contacts", "strap", "first"};
+        static const std::set<std::string> keys{"fingers", "nfets", "wn", "wp", "gate_contacts", "strap", "first"};
         note_keys(*entry, keys, "", s);
-        read_stage(*entry, "", s, s.fingers, s.wn, s.wp);
+        StageSizing output;
+        read_stage(*entry, "", s, output);
+        s.fingers = output.fingers;
+        s.nfets = output.nfets;
+        s.wn = output.wn;
+        s.wp = output.wp;
         s.gate_contacts = word(*entry, "gate_contacts", s, {"lower", "both"});
         s.strap = word(*entry, "strap", s, {"met1"});
         read_first_stage(*entry, s);

@@ -21,9 +21,10 @@ struct LibraryCell {
 const std::vector<LibraryCell>& library_cells();
 const LibraryCell* find_library_cell(const std::string& name);
 
-// Fingers and device widths of one stage
+// Fingers and device widths of one stage. Fingers from nfets up have a pfet only.
 struct StageSizing {
     int fingers = 0;
+    int nfets = 0;
     Coord wn = 0;
     Coord wp = 0;
 };
@@ -34,6 +35,7 @@ struct CellSizing {
     std::string name;
     const LibraryCell* cell = nullptr;
     int fingers = 0;
+    int nfets = 0;
     Coord wn = 0;
     Coord wp = 0;
     bool has_first = false;
@@ -44,7 +46,7 @@ struct CellSizing {
     long line = 0;
     std::map<std::string, long> key_lines;
 
-    StageSizing output() const { return {fingers, wn, wp}; }
+    StageSizing output() const { return {fingers, nfets, wn, wp}; }
     bool is_buffer() const { return cell->function == Function::buffer; }
     long line_of(const std::string& key) const
     {

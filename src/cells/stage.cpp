@@ -20,9 +20,7 @@ void draw_strip_contacts(Drawing& d, const Stage& stage, int i)
     const Coord half = d.rules["licon.1"] / 2;
     const Coord x = stage.cols.strip(i);
     const Rect nfet{x - half, stage.nfet_contact_lo, x + half, stage.nfet_contact_hi};
-    d.paint.put(layer::licon, nfet);
-    if (stage.cols.upper_strip(i))
-        d.paint.put(layer::licon, frame::mirror(nfet));
+    d.paint.in_rows(stage.nfet_strip(i, false), stage.nfet_strip(i, true), layer::licon, nfet);
     for (const auto& c : stage.pfet_cuts[i])
         d.paint.put(layer::licon, c);
 }
@@ -48,6 +46,14 @@ void Painter::rows(bool upper, const Layer& layer, const Rect& r, const std::str
         both(layer, r, net);
     else
         put(layer, r, net);
+}
+
+void Painter::in_rows(bool lower, bool upper, const Layer& layer, const Rect& r, const std::string& net)
+{
+    if (lower)
+        put(layer, r, net);
+    if (upper)
+        put(layer, frame::mirror(r), net);
 }
 
 Bands Bands::plan(const RuleTable& rules)
@@ -106,6 +112,14 @@ void Stage::check(const CellSizing& s, const StageSizing& size, const std::strin
     if (size.wp > li_max)
         throw InputError(s.file, wp_line,
                          wp + " is over " + um(li_max) + ", where the pfet contacts' li1 keeps li.3 from the gate bus");
+
+    // The poly of a finger without an nfet starts at the gate strap, poly.4 clear of
+    // the nfet diffusion below it.
+    if (size.nfets < size.fingers && bands.contact_lo - rules["licon.8a"] - ndiff_hi < rules["poly.4"])
+        throw InputError(s.file, wn_line,
+                         wn + " leaves the poly of a finger without an nfet closer than poly.4 to the nfet diffusion");
+    if (size.nfets < 1 || size.nfets > size.fingers)
+        throw std::logic_error("nfets outside 1 to fingers");
 }
 
 Stage Stage::plan(const StageSizing& size, const Columns& cols, const RuleTable& rules)
@@ -137,6 +151,11 @@ void Stage::move_to(Coord first_strip, const RuleTable& rules)
             throw std::logic_error("no pfet contact fits");
         pfet_cuts.push_back(cuts);
     }
+}
+
+Coord Stage::ndiff_x1(bool upper, const RuleTable& rules) const
+{
+    return cols.strip(nfet_columns(upper)) + cols.contact / 2 + rules["licon.5a"];
 }
 
 std::vector<Coord> Stage::strips(bool drains) const
@@ -215,30 +234,40 @@ Coord output_pin_slack(const Columns& cols, const RuleTable& rules)
     return cols.pitch - rules["li.3"] - rules["licon.1"];
 }
 
-void draw_devices(Drawing& d, const Stage& stage)
+void draw_devices(Drawing& d, const Stage& stage, bool upper_strap)
 {
     const auto& c = stage.cols;
     const auto& rules = d.rules;
     const Coord x0 = c.diff_x0(rules), x1 = c.diff_x1(rules), upper_x1 = c.upper_diff_x1(rules);
     const Coord pdiff_hi = frame::mirror_y(stage.pdiff_lo);
 
-    // diffusion; a lower-only last column has its nfet and the lower half of the pfet
-    d.paint.put(layer::diff, {x0, stage.ndiff_lo, x1, stage.ndiff_hi});
-    if (c.full_columns() > 0) {
-        d.paint.put(layer::diff, frame::mirror({x0, stage.ndiff_lo, upper_x1, stage.ndiff_hi}));
+    // diffusion; the n diffusion of each band ends at the strip right of its last nfet,
+    // and a lower-only last column has the lower half of the pfet
+    d.paint.put(layer::diff, {x0, stage.ndiff_lo, stage.ndiff_x1(false, rules), stage.ndiff_hi});
+    if (stage.nfet_columns(true) > 0)
+        d.paint.put(layer::diff, frame::mirror({x0, stage.ndiff_lo, stage.ndiff_x1(true, rules), stage.ndiff_hi}));
+    if (c.full_columns() > 0)
         d.paint.put(layer::diff, {x0, stage.pdiff_lo, upper_x1, pdiff_hi});
-    }
     if (c.lower_only_last) {
         Coord from = c.full_columns() > 0 ? c.strip(c.full_columns()) : x0;
         d.paint.put(layer::diff, {from, stage.pdiff_lo, x1, frame::row_height});
     }
 
-    // poly fingers, through both rows where the column has both
+    // poly fingers, through both rows where the column has both. A finger without an
+    // nfet starts at the gate strap of its band, or poly.8 past the pfet where the band
+    // has no strap.
     const Coord gate_half = c.gate_length / 2;
-    const Coord poly_lo = stage.ndiff_lo - rules["poly.8"];
+    const Coord below_nfet = stage.ndiff_lo - rules["poly.8"];
+    const Coord at_strap = d.bands.contact_lo - rules["licon.8a"];
+    const Coord past_pfet = stage.pdiff_lo - rules["poly.8"];
     for (int i = 0; i < c.count; ++i) {
-        Coord top = c.upper_gate(i) ? frame::mirror_y(poly_lo) : frame::row_height + rules["poly.8"];
-        d.paint.put(layer::poly, {c.gate(i) - gate_half, poly_lo, c.gate(i) + gate_half, top});
+        Coord bottom = stage.nfet_gate(i, false) ? below_nfet : at_strap;
+        Coord top = frame::row_height + rules["poly.8"];
+        if (c.upper_gate(i) && stage.nfet_gate(i, true))
+            top = frame::mirror_y(below_nfet);
+        else if (c.upper_gate(i))
+            top = frame::mirror_y(upper_strap ? at_strap : past_pfet);
+        d.paint.put(layer::poly, {c.gate(i) - gate_half, bottom, c.gate(i) + gate_half, top});
     }
 }
 
@@ -291,12 +320,12 @@ void draw_sources(Drawing& d, const Stage& stage)
     const Coord m1_side = rules["m1.4"], m1_end = rules["m1.5"];
     for (int i = 0; i < stage.cols.strips(); i += 2) {
         const Coord x = stage.cols.strip(i);
-        const bool upper = stage.cols.upper_strip(i);
+        const bool lower = stage.nfet_strip(i, false), upper = stage.nfet_strip(i, true);
         draw_strip_contacts(d, stage, i);
         const Coord top = stage.nfet_contact_hi;
-        d.paint.rows(upper, layer::li1, {x - half, 0, x + half, top + li_end}, "VGND");
-        d.paint.rows(upper, layer::mcon, {x - half, stage.nfet_contact_lo, x + half, top});
-        d.paint.rows(upper, layer::met1, {x - half - m1_side, 0, x + half + m1_side, top + m1_end}, "VGND");
+        d.paint.in_rows(lower, upper, layer::li1, {x - half, 0, x + half, top + li_end}, "VGND");
+        d.paint.in_rows(lower, upper, layer::mcon, {x - half, stage.nfet_contact_lo, x + half, top});
+        d.paint.in_rows(lower, upper, layer::met1, {x - half - m1_side, 0, x + half + m1_side, top + m1_end}, "VGND");
 
         const auto& cuts = stage.pfet_cuts[i];
         Coord lo = std::min(cuts.front().y0 - li_end, frame::vpwr_li1_lo);
@@ -315,6 +344,7 @@ void draw_output_drains(Drawing& d, const Stage& stage, const std::string& net)
     for (int i = 1; i < stage.cols.strips(); i += 2) {
         const Coord x = stage.cols.strip(i);
         const bool upper = stage.cols.upper_strip(i);
+        const bool lower_nfet = stage.nfet_strip(i, false), upper_nfet = stage.nfet_strip(i, true);
         draw_strip_contacts(d, stage, i);
         lower.push_back(x);
         if (upper)
@@ -325,15 +355,18 @@ void draw_output_drains(Drawing& d, const Stage& stage, const std::string& net)
         const Rect nfet_li{x - half, stage.nfet_contact_lo - li_end, x + half, stage.nfet_contact_hi + li_end};
         if (nfet_li.width() * nfet_li.height() < rules["li.6"])
             throw std::logic_error("nfet drain li1 under li.6");
-        d.paint.rows(upper, layer::li1, nfet_li, net);
-        d.paint.rows(upper, layer::mcon, {x - half, stage.nfet_contact_lo, x + half, stage.nfet_contact_hi});
+        d.paint.in_rows(lower_nfet, upper_nfet, layer::li1, nfet_li, net);
+        d.paint.in_rows(lower_nfet, upper_nfet, layer::mcon,
+                        {x - half, stage.nfet_contact_lo, x + half, stage.nfet_contact_hi});
         const Coord top = upper ? frame::mirror_y(b.drain_li_lo) : stage.pfet_cuts[i].back().y1 + li_end;
         d.paint.put(layer::li1, {x - half, b.drain_li_lo, x + half, top}, net);
         d.paint.rows(upper, layer::mcon, {x - half, b.strap_lo + m1_side, x + half, b.strap_hi - m1_side});
+
+        // A drain without an nfet in a row needs no jumper, as the strap covers its mcon.
         const Rect jumper{x - half - m1_side, stage.nfet_contact_lo - m1_end, x + half + m1_side, b.strap_hi};
         if (jumper.y0 - frame::vgnd_met1_half < rules["m1.2"])
             throw std::logic_error("output jumper too close to VGND");
-        d.paint.rows(upper, layer::met1, jumper, net);
+        d.paint.in_rows(lower_nfet, upper_nfet, layer::met1, jumper, net);
     }
 
     // met1 output strap across the drains of each row
@@ -348,14 +381,19 @@ void draw_output_drains(Drawing& d, const Stage& stage, const std::string& net)
                     net);
 }
 
-void draw_first_drains(Drawing& d, const Stage& stage, const std::string& net)
+void draw_first_drains(Drawing& d, const Stage& stage, const std::string& net, bool upper_bus)
 {
     const Coord half = d.rules["licon.1"] / 2, li_end = d.rules["li.5"];
+    const Coord at_nfet = stage.nfet_contact_lo - li_end;
     for (int i = 1; i < stage.cols.strips(); i += 2) {
         const Coord x = stage.cols.strip(i);
         draw_strip_contacts(d, stage, i);
-        const Coord lo = stage.nfet_contact_lo - li_end;
-        const Coord hi = stage.cols.upper_strip(i) ? frame::mirror_y(lo) : stage.pfet_cuts[i].back().y1 + li_end;
+        const Coord lo = stage.nfet_strip(i, false) ? at_nfet : d.bands.bus_lo;
+        Coord hi = stage.pfet_cuts[i].back().y1 + li_end;
+        if (stage.nfet_strip(i, true))
+            hi = frame::mirror_y(at_nfet);
+        else if (stage.cols.upper_strip(i) && upper_bus)
+            hi = frame::mirror_y(d.bands.bus_lo);
         d.paint.put(layer::li1, {x - half, lo, x + half, hi}, net);
     }
 }

@@ -4,6 +4,7 @@
 #include "devices/columns.hpp"
 #include "geometry/rules.hpp"
 
+#include <algorithm>
 #include <functional>
 #include <string>
 #include <vector>
@@ -18,6 +19,8 @@ struct Painter {
     void both(const Layer& layer, const Rect& r, const std::string& net = "");
     // Lower row only, or both rows
     void rows(bool upper, const Layer& layer, const Rect& r, const std::string& net = "");
+    // Either row, each where asked
+    void in_rows(bool lower, bool upper, const Layer& layer, const Rect& r, const std::string& net = "");
 };
 
 // Heights shared by every stage of a cell: the poly contact row and li1 bus of the
@@ -49,6 +52,17 @@ struct Stage {
     static Stage plan(const StageSizing& size, const Columns& cols, const RuleTable& rules);
     void move_to(Coord first_strip, const RuleTable& rules);
     std::vector<Coord> strips(bool drains) const;
+
+    // Column c holds finger 2c in the lower row and 2c + 1 in the upper one, and the
+    // fingers from size.nfets up have no nfet, so the nfets of a band fill its leftmost
+    // columns, never more than the band has.
+    int nfet_columns(bool upper) const
+    {
+        return upper ? std::min(size.nfets / 2, cols.full_columns()) : std::min((size.nfets + 1) / 2, cols.count);
+    }
+    bool nfet_gate(int column, bool upper) const { return column < nfet_columns(upper); }
+    bool nfet_strip(int i, bool upper) const { return nfet_columns(upper) > 0 && i <= nfet_columns(upper); }
+    Coord ndiff_x1(bool upper, const RuleTable& rules) const;
 };
 
 // Poly strap in one gate band, its poly contacts and its li1 bus
@@ -85,14 +99,17 @@ bool pin_on_strip(const Columns& cols, int parity, Coord slack, Coord centre, Co
 Coord input_pin_slack(const Columns& cols, const RuleTable& rules);
 Coord output_pin_slack(const Columns& cols, const RuleTable& rules);
 
-void draw_devices(Drawing& d, const Stage& stage);
+// Diffusion and poly; upper_strap tells whether a poly strap joins the fingers in the
+// upper gate band
+void draw_devices(Drawing& d, const Stage& stage, bool upper_strap);
 GateStrap output_gate_strap(const Drawing& d, const Stage& stage, bool upper, const std::string& net);
 void draw_gate_band(Drawing& d, bool upper, const std::vector<GateStrap>& straps);
 void draw_sources(Drawing& d, const Stage& stage);
 // Output drains with met1 jumpers to the strap, and the li1 that crosses the VPWR rail
 void draw_output_drains(Drawing& d, const Stage& stage, const std::string& net);
-// Drains of a first stage: li1 strips that cross the gate bands and the VPWR rail
-void draw_first_drains(Drawing& d, const Stage& stage, const std::string& net);
+// Drains of a first stage: li1 strips that cross the gate bands and the VPWR rail. A
+// drain without an nfet in a band starts its li1 at the band's bus, where it has one.
+void draw_first_drains(Drawing& d, const Stage& stage, const std::string& net, bool upper_bus);
 void draw_input_pin(Drawing& d, Coord x, const std::string& net);
 void draw_output_pin(Drawing& d, Coord strip, Coord x, const std::string& net);
 // VPWR li1 rail in pieces between the drain strips, and the rail mcons

@@ -13,8 +13,9 @@ void stage_devices(std::ostream& cdl, const std::string& prefix, const StageSizi
 {
     const std::string length = nm_to_um(150);
     for (int f = 0; f < stage.fingers; ++f) {
-        cdl << "XN" << prefix << f << " " << out << " " << in << " VGND VNB sky130_fd_pr__nfet_01v8_lvt w="
-            << nm_to_um(stage.wn) << " l=" << length << "\n";
+        if (f < stage.nfets)
+            cdl << "XN" << prefix << f << " " << out << " " << in << " VGND VNB sky130_fd_pr__nfet_01v8_lvt w="
+                << nm_to_um(stage.wn) << " l=" << length << "\n";
         cdl << "XP" << prefix << f << " " << out << " " << in << " VPWR VPB sky130_fd_pr__pfet_01v8 w="
             << nm_to_um(stage.wp) << " l=" << length << "\n";
     }

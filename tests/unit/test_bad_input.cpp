@@ -229,3 +229,46 @@ TEST(BadInput, BufferOfThirtySitesRefused)
     expect_refused(build_with(replaced(buffer_entry, "fingers = 10", "fingers = 54")), "30 sites wide", 2);
     EXPECT_EQ(build_with(replaced(buffer_entry, "fingers = 10", "fingers = 52")).message, "(no error)");
 }
+
+// nfets runs from 1 to fingers, in the output stage and in a first stage
+TEST(BadInput, NfetsOutsideOneToFingers)
+{
+    auto output = [](const std::string& value) {
+        return build_with(replaced(good_entry, "fingers = 10\n", "fingers = 10\nnfets = " + value + "\n"));
+    };
+    expect_refused(output("0"), "'nfets' must be a whole number from 1 to fingers (10)", 3);
+    expect_refused(output("11"), "'nfets' must be a whole number from 1 to fingers (10)", 3);
+    expect_refused(output("9.5"), "'nfets' must be", 3);
+    expect_refused(output("\"8\""), "'nfets' must be", 3);
+    EXPECT_EQ(output("10").message, "(no error)");
+    EXPECT_EQ(output("1").message, "(no error)");
+
+    auto first = [](const std::string& value) {
+        return build_with(replaced(buffer_entry, "fingers = 4\n", "fingers = 4\nnfets = " + value + "\n"));
+    };
+    expect_refused(first("0"), "'first.nfets' must be a whole number from 1 to first.fingers (4)", 10);
+    expect_refused(first("5"), "'first.nfets' must be a whole number from 1 to first.fingers (4)", 10);
+    expect_refused(first("2.5"), "'first.nfets' must be", 10);
+    expect_refused(first("\"2\""), "'first.nfets' must be", 10);
+    EXPECT_EQ(first("4").message, "(no error)");
+    EXPECT_EQ(first("1").message, "(no error)");
+}
+
+// With wn = 0.465 um the strap poly sits 0.16 um above the nfet diffusion, where a
+// finger without an nfet starts its poly.
+TEST(BadInput, PolyOfFingerWithoutNfetNearTheDiffusion)
+{
+    auto with_poly4 = [](const std::string& value) {
+        fs::path rules = fs::temp_directory_path() / ("widedrive_poly4_" + value + ".rules");
+        std::ifstream in(source_dir + "/tech/sky130.rules");
+        std::ofstream out(rules);
+        std::string line;
+        while (std::getline(in, line))
+            out << (line.rfind("poly.4", 0) == 0 ? "poly.4 " + value : line) << "\n";
+        return rules.string();
+    };
+    const std::string fewer = replaced(good_entry, "fingers = 10\n", "fingers = 10\nnfets = 8\n");
+    expect_refused(build_with(fewer, with_poly4("161")), "closer than poly.4", 4);
+    EXPECT_EQ(build_with(fewer, with_poly4("160")).message, "(no error)");
+    EXPECT_EQ(build_with(good_entry, with_poly4("161")).message, "(no error)");
+}

@@ -98,10 +98,104 @@ void expect_layout_matches_cdl(const CellSizing& s)
 
 CellSizing with_fingers(CellSizing s, int output, int first = 0)
 {
-    s.fingers = output;
+    s.fingers = s.nfets = output;
     if (first)
-        s.first.fingers = first;
+        s.first.fingers = s.first.nfets = first;
     return s;
+}
+
+CellSizing with_nfets(CellSizing s, int fingers, int nfets)
+{
+    s.fingers = fingers;
+    s.nfets = nfets;
+    return s;
+}
+
+CellSizing with_first_nfets(CellSizing s, int fingers, int nfets)
+{
+    s.first.fingers = fingers;
+    s.first.nfets = nfets;
+    return s;
+}
+
+// A column of the layout, left to right, with the nfets that its poly crosses
+struct Column {
+    Coord x = 0;
+    bool lower_nfet = false, upper_nfet = false;
+};
+
+std::vector<Column> layout_columns(const Cell& cell)
+{
+    std::vector<Column> columns;
+    auto diffs = cell.shapes_on(layer::diff);
+    for (const auto& poly : cell.shapes_on(layer::poly)) {
+        Column column{(poly.x0 + poly.x1) / 2};
+        bool pfet = false;
+        for (const auto& diff : diffs) {
+            Coord y0 = std::max(poly.y0, diff.y0), y1 = std::min(poly.y1, diff.y1);
+            if (std::min(poly.x1, diff.x1) <= std::max(poly.x0, diff.x0) || y1 <= y0)
+                continue;
+            if (y0 >= frame::nwell_lo && y1 <= frame::nwell_hi)
+                pfet = true;
+            else if (y1 <= frame::nwell_lo)
+                column.lower_nfet = true;
+            else
+                column.upper_nfet = true;
+        }
+        if (pfet)
+            columns.push_back(column);
+    }
+    std::sort(columns.begin(), columns.end(), [](const Column& a, const Column& b) { return a.x < b.x; });
+    return columns;
+}
+
+// Columns of a stage as the sizing gives them: finger 2c in the lower row of column c
+// and 2c + 1 in the upper row, the fingers from nfets up without an nfet
+std::vector<Column> sized_columns(const StageSizing& stage)
+{
+    std::vector<Column> columns;
+    for (int c = 0; 2 * c < stage.fingers; ++c)
+        columns.push_back({0, 2 * c < stage.nfets, 2 * c + 1 < stage.nfets});
+    return columns;
+}
+
+void expect_nfets_where_sized(const CellSizing& s)
+{
+    BuiltCell built = build_cell(s, rules());
+    std::vector<Column> expected;
+    if (s.has_first)
+        expected = sized_columns(s.first);
+    for (const auto& c : sized_columns(s.output()))
+        expected.push_back(c);
+    std::vector<Column> drawn = layout_columns(*built.cell);
+    ASSERT_EQ(drawn.size(), expected.size()) << s.name;
+    for (size_t c = 0; c < drawn.size(); ++c) {
+        EXPECT_EQ(drawn[c].lower_nfet, expected[c].lower_nfet) << s.name << " column " << c;
+        EXPECT_EQ(drawn[c].upper_nfet, expected[c].upper_nfet) << s.name << " column " << c;
+    }
+}
+
+// Layout and CDL against the counts and widths of the sizing
+void expect_devices_as_sized(const CellSizing& s)
+{
+    int nfets = s.nfets, fingers = s.fingers;
+    Coord nfet_width = s.nfets * s.wn, pfet_width = s.fingers * s.wp;
+    if (s.has_first) {
+        nfets += s.first.nfets;
+        fingers += s.first.fingers;
+        nfet_width += s.first.nfets * s.first.wn;
+        pfet_width += s.first.fingers * s.first.wp;
+    }
+    Devices listed = cdl_devices(cdl_view(s, "test"));
+    EXPECT_EQ(listed.nfets, nfets) << s.name;
+    EXPECT_EQ(listed.pfets, fingers) << s.name;
+    EXPECT_EQ(listed.nfet_width, nfet_width) << s.name;
+    EXPECT_EQ(listed.pfet_width, pfet_width) << s.name;
+
+    Devices drawn = layout_devices(*build_cell(s, rules()).cell);
+    EXPECT_EQ(drawn.nfets, nfets) << s.name;
+    EXPECT_EQ(drawn.nfet_width, nfet_width) << s.name;
+    EXPECT_EQ(drawn.pfet_width, pfet_width) << s.name;
 }
 
 }  // namespace
@@ -168,4 +262,103 @@ TEST(Cells, BufferPinsAndFunction)
     EXPECT_EQ(names, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "X"}));
     EXPECT_NE(verilog_view(s, "test", std::nullopt).find("buf (X, A);"), std::string::npos);
     EXPECT_NE(lef_view(built, "test").find("PIN X\n"), std::string::npos);
+}
+
+TEST(Cells, NfetsDefaultToFingers)
+{
+    for (const auto& s : read_sizing(source_dir + "/cells/sizing.toml")) {
+        EXPECT_EQ(s.nfets, s.fingers) << s.name;
+        if (s.has_first) {
+            EXPECT_EQ(s.first.nfets, s.first.fingers) << s.name;
+        }
+    }
+}
+
+// Fewer nfets than fingers: the CDL lists nfets nfets and fingers pfets, and the layout
+// draws the nfets in the leftmost fingers of each stage.
+TEST(Cells, FewerNfetsMatchTheCdl)
+{
+    const std::vector<CellSizing> cells{
+        with_first_nfets(with_nfets(committed("widedrive__clkbuf_16"), 16, 14), 3, 2),
+        with_nfets(committed("widedrive__clkinv_16"), 20, 16),
+        with_nfets(committed("widedrive__clkinv_16"), 16, 15),
+        with_nfets(committed("widedrive__clkinv_16"), 15, 13),
+        with_nfets(committed("widedrive__inv_8"), 10, 1),
+        with_first_nfets(with_nfets(committed("widedrive__buf_8"), 13, 9), 6, 1),
+        with_first_nfets(committed("widedrive__buf_8"), 5, 3),
+        with_first_nfets(committed("widedrive__buf_8"), 2, 1),
+    };
+    for (const auto& s : cells) {
+        expect_devices_as_sized(s);
+        expect_layout_matches_cdl(s);
+        expect_nfets_where_sized(s);
+    }
+}
+
+// The poly of a finger without an nfet keeps poly.4 from the n diffusion that ends
+// beside it, corners included.
+TEST(Cells, FingersWithoutNfetKeepPolyToDiffusion)
+{
+    const Coord spacing = rules()["poly.4"];
+    for (const auto& s : {with_first_nfets(with_nfets(committed("widedrive__clkbuf_16"), 16, 14), 3, 2),
+                          with_nfets(committed("widedrive__clkinv_16"), 15, 12),
+                          with_first_nfets(with_nfets(committed("widedrive__buf_8"), 13, 9), 6, 1)}) {
+        BuiltCell built = build_cell(s, rules());
+        for (const auto& poly : built.cell->shapes_on(layer::poly))
+            for (const auto& diff : built.cell->shapes_on(layer::diff)) {
+                Coord dx = std::max<Coord>({0, diff.x0 - poly.x1, poly.x0 - diff.x1});
+                Coord dy = std::max<Coord>({0, diff.y0 - poly.y1, poly.y0 - diff.y1});
+                bool overlap = dx == 0 && dy == 0 && std::min(poly.x1, diff.x1) > std::max(poly.x0, diff.x0) &&
+                               std::min(poly.y1, diff.y1) > std::max(poly.y0, diff.y0);
+                if (!overlap) {
+                    EXPECT_GE(dx * dx + dy * dy, spacing * spacing)
+                        << s.name << ": poly at x " << poly.x0 << ", diffusion at x " << diff.x0;
+                }
+            }
+    }
+}
+
+TEST(Cells, NfetsSitLeftInEachStage)
+{
+    expect_nfets_where_sized(committed("widedrive__clkbuf_16"));
+    std::vector<Column> columns =
+        layout_columns(*build_cell(with_nfets(committed("widedrive__clkinv_16"), 16, 15), rules()).cell);
+    ASSERT_EQ(columns.size(), 8u);
+    EXPECT_TRUE(columns[7].lower_nfet);
+    EXPECT_FALSE(columns[7].upper_nfet);
+    EXPECT_TRUE(columns[6].upper_nfet);
+}
+
+// Sources and drains right of a band's last nfet get no VGND tab and no output jumper.
+TEST(Cells, NoNfetWiringWithoutNfet)
+{
+    auto count = [](const BuiltCell& built, const std::string& net, Coord width) {
+        int n = 0;
+        for (const auto& w : built.wiring)
+            if (w.net == net && w.shape.layer == layer::met1 && w.shape.rect.width() == width)
+                ++n;
+        return n;
+    };
+    const Coord tab = rules()["ct.1"] + 2 * rules()["m1.4"];
+
+    // 16 fingers and 14 nfets: strips 0 to 7 in both rows keep their nfet wiring, strip 8
+    // none
+    CellSizing s = with_nfets(committed("widedrive__clkinv_16"), 16, 14);
+    BuiltCell built = build_cell(s, rules());
+    EXPECT_EQ(count(built, "VGND", tab), 2 * 4);
+    EXPECT_EQ(count(built, "Y", tab), 2 * 4);
+
+    // 15 nfets: the lower row's strip 8 keeps its VGND tab
+    built = build_cell(with_nfets(s, 16, 15), rules());
+    EXPECT_EQ(count(built, "VGND", tab), 5 + 4);
+    EXPECT_EQ(count(built, "Y", tab), 2 * 4);
+
+    // 9 nfets of 16: the lower row's strips 0 to 5, the upper row's 0 to 4
+    built = build_cell(with_nfets(s, 16, 9), rules());
+    EXPECT_EQ(count(built, "VGND", tab), 3 + 3);
+    EXPECT_EQ(count(built, "Y", tab), 3 + 2);
+
+    built = build_cell(committed("widedrive__clkinv_16"), rules());
+    EXPECT_EQ(count(built, "VGND", tab), 2 * 5);
+    EXPECT_EQ(count(built, "Y", tab), 2 * 4);
 }

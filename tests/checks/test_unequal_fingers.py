@@ -1,0 +1,49 @@
+"""Fewer nfets than fingers through the generator and signoff's drc and lvs."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+WIDEDRIVE = ROOT / "build" / "cmake" / "widedrive"
+CASES = ROOT / "tests" / "cases" / "unequal_fingers"
+
+# cell: output stage (fingers, nfets), first stage (fingers, nfets) or None
+SIZED = {
+    "widedrive__clkbuf_16": ((16, 14), (3, 2)),
+    "widedrive__clkinv_16": ((20, 16), None),
+    "widedrive__inv_16": ((16, 15), None),
+    "widedrive__buf_16": ((13, 9), (6, 1)),
+    "widedrive__clkbuf_8": ((8, 5), (5, 3)),
+}
+
+
+def devices(cdl, kind, stage):
+    pattern = re.compile(rf"^X{kind}{stage}\d+ ", re.M)
+    return len(pattern.findall(cdl))
+
+
+def test_unequal_counts_pass_drc_and_lvs(tmp_path):
+    assert WIDEDRIVE.exists(), f"{WIDEDRIVE} is not built; run make generator"
+    built = subprocess.run(
+        [str(WIDEDRIVE), "build", "--sizing", str(CASES / "sizing.toml"), "--rules", str(ROOT / "tech" / "sky130.rules"),
+         "--root", ".", "--views", "views"],
+        cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert built.returncode == 0, built.stderr
+
+    for cell, (output, first) in SIZED.items():
+        cdl = (tmp_path / "views" / "cdl" / f"{cell}.cdl").read_text()
+        assert (devices(cdl, "P", ""), devices(cdl, "N", "")) == output, cell
+        if first:
+            assert (devices(cdl, "P", "A"), devices(cdl, "N", "A")) == first, cell
+
+    shutil.copy(CASES / "unequal.toml", tmp_path / "unequal.toml")
+    signed = subprocess.run(["signoff", "run", "unequal.toml", "--only", "drc,lvs"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=600)
+    out = signed.stdout
+    assert signed.returncode == 0, out + signed.stderr
+    cells = len(SIZED)
+    assert re.search(rf"^PASS\s+lvs\s+{2 * cells} of {2 * cells} items passed", out, re.M), out
+    assert re.search(rf"^PASS\s+drc\s+{cells} of {cells} items passed", out, re.M), out
+    assert out.strip().splitlines()[-1].startswith("SIGNOFF PARTIAL unequal")
