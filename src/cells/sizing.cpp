@@ -67,10 +67,9 @@ Coord length(const toml::table& entry, const std::string& key, const std::string
     }
 }
 
-std::string word(const toml::table& entry, const std::string& key, const CellSizing& s,
-                 const std::set<std::string>& allowed)
+std::string word_of(const toml::node& node, const std::string& key, const CellSizing& s,
+                    const std::set<std::string>& allowed)
 {
-    const toml::node& node = require(entry, key, "", s);
     auto text = node.value_exact<std::string>();
     if (!text || !allowed.count(*text)) {
         std::string list;
@@ -79,6 +78,12 @@ std::string word(const toml::table& entry, const std::string& key, const CellSiz
         throw InputError(s.file, line_of(node), s.name + ": '" + key + "' must be one of " + list);
     }
     return *text;
+}
+
+std::string word(const toml::table& entry, const std::string& key, const CellSizing& s,
+                 const std::set<std::string>& allowed)
+{
+    return word_of(require(entry, key, "", s), key, s, allowed);
 }
 
 void note_keys(const toml::table& entry, const std::set<std::string>& keys, const std::string& prefix, CellSizing& s)
@@ -156,7 +161,8 @@ std::vector<CellSizing> parse_sizing(const std::string& text, const std::string&
         if (!s.cell)
             throw InputError(path, s.line, "unknown cell '" + s.name + "'");
 
-        static const std::set<std::string> keys{"fingers", "nfets", "wn", "wp", "gate_contacts", "strap", "first"};
+        static const std::set<std::string> keys{"fingers", "nfets", "wn", "wp",
+                                                "gate_contacts", "strap", "source_tabs", "first"};
         note_keys(*entry, keys, "", s);
         StageSizing output;
         read_stage(*entry, "", s, output);
@@ -166,6 +172,8 @@ std::vector<CellSizing> parse_sizing(const std::string& text, const std::string&
         s.wp = output.wp;
         s.gate_contacts = word(*entry, "gate_contacts", s, {"lower", "both"});
         s.strap = word(*entry, "strap", s, {"met1"});
+        if (const toml::node* tabs = entry->get("source_tabs"))
+            s.source_tabs = word_of(*tabs, "source_tabs", s, {"none", "met1"});
         read_first_stage(*entry, s);
         result.push_back(s);
     }

@@ -42,6 +42,7 @@ struct CellSizing {
     StageSizing first;
     std::string gate_contacts;  // "lower" or "both"
     std::string strap;          // "met1"
+    std::string source_tabs = "none";  // "none" or "met1", on the pfet sources
     std::string file;
     long line = 0;
     std::map<std::string, long> key_lines;

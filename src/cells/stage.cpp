@@ -14,6 +14,30 @@ std::string um(Coord nm) { return nm_to_um(nm) + " um"; }
 
 Rect at_row(bool upper, const Rect& r) { return upper ? frame::mirror(r) : r; }
 
+// met1 tab from the VPWR rail along a pfet source strip's li1 toward each gate band,
+// m1.2 clear of the output strap, with mcons stacked in the li1 below the rail mcons.
+// Where no mcon fits there, the rail mcons alone tie the strip and no tab is drawn.
+void draw_source_tabs(Drawing& d, Coord x, Coord li_lo, Coord li_hi, bool upper)
+{
+    const auto& rules = d.rules;
+    const Coord half = rules["ct.1"] / 2, m1_side = rules["m1.4"], m1_end = rules["m1.5"];
+    const Coord floor = d.bands.strap_hi + rules["m1.2"];
+    const Coord ceiling = frame::vpwr_li1_lo - rules["ct.2"];
+    for (bool row : {false, true}) {
+        if (row && !upper)
+            continue;
+        const Coord li_bottom = row ? frame::mirror_y(li_hi) : li_lo;
+        auto cuts = contact_column(x, std::max(floor + m1_end, li_bottom), ceiling, rules["ct.1"], rules["ct.2"]);
+        if (cuts.empty())
+            continue;
+        for (const auto& cut : cuts)
+            d.paint.put(layer::mcon, at_row(row, cut));
+        const Coord tab_lo = std::min(std::max(floor, li_bottom), cuts.front().y0 - m1_end);
+        const Rect tab{x - half - m1_side, tab_lo, x + half + m1_side, frame::row_height};
+        d.paint.put(layer::met1, at_row(row, tab), "VPWR");
+    }
+}
+
 // nfet contact and pfet contact column of one strip
 void draw_strip_contacts(Drawing& d, const Stage& stage, int i)
 {
@@ -331,6 +355,8 @@ void draw_sources(Drawing& d, const Stage& stage)
         Coord lo = std::min(cuts.front().y0 - li_end, frame::vpwr_li1_lo);
         Coord hi = std::max(cuts.back().y1 + li_end, frame::vpwr_li1_hi);
         d.paint.put(layer::li1, {x - half, lo, x + half, hi}, "VPWR");
+        if (d.built.sizing.source_tabs == "met1")
+            draw_source_tabs(d, x, lo, hi, stage.cols.upper_strip(i));
     }
 }
 

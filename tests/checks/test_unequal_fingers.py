@@ -1,4 +1,4 @@
-"""Fewer nfets than fingers through the generator and signoff's drc and lvs."""
+"""Fewer nfets than fingers, and met1 source tabs, through the generator and signoff's drc and lvs."""
 
 import re
 import shutil
@@ -16,12 +16,29 @@ SIZED = {
     "widedrive__inv_16": ((16, 15), None),
     "widedrive__buf_16": ((13, 9), (6, 1)),
     "widedrive__clkbuf_8": ((8, 5), (5, 3)),
+    "widedrive__buf_8": ((10, 10), (4, 4)),
+    "widedrive__clkbuf_24": ((16, 14), (3, 2)),
+    "widedrive__inv_4": ((15, 15), None),
 }
+TABBED = {"widedrive__buf_8", "widedrive__clkbuf_24", "widedrive__inv_4"}
 
 
 def devices(cdl, kind, stage):
     pattern = re.compile(rf"^X{kind}{stage}\d+ ", re.M)
     return len(pattern.findall(cdl))
+
+
+# met1 obstructions that reach the VPWR rail's centre line, which only a source tab does
+def tabs_in_lef(lef):
+    obstructions = lef[lef.index("  OBS\n"):]
+    met1 = obstructions[obstructions.index("LAYER met1 ;"):]
+    tabs = 0
+    for line in met1.splitlines()[1:]:
+        if "LAYER" in line or line.strip() == "END":
+            break
+        _, x0, y0, x1, y1, _ = line.split()
+        tabs += "2.720" in (y0, y1)
+    return tabs
 
 
 def test_unequal_counts_pass_drc_and_lvs(tmp_path):
@@ -37,6 +54,8 @@ def test_unequal_counts_pass_drc_and_lvs(tmp_path):
         assert (devices(cdl, "P", ""), devices(cdl, "N", "")) == output, cell
         if first:
             assert (devices(cdl, "P", "A"), devices(cdl, "N", "A")) == first, cell
+        lef = (tmp_path / "views" / "lef" / f"{cell}.lef").read_text()
+        assert (tabs_in_lef(lef) > 0) == (cell in TABBED), cell
 
     shutil.copy(CASES / "unequal.toml", tmp_path / "unequal.toml")
     signed = subprocess.run(["signoff", "run", "unequal.toml", "--only", "drc,lvs"], cwd=tmp_path,

@@ -272,3 +272,14 @@ TEST(BadInput, PolyOfFingerWithoutNfetNearTheDiffusion)
     EXPECT_EQ(build_with(fewer, with_poly4("160")).message, "(no error)");
     EXPECT_EQ(build_with(good_entry, with_poly4("161")).message, "(no error)");
 }
+
+TEST(BadInput, SourceTabs)
+{
+    auto with = [](const std::string& value) {
+        return build_with(std::string(good_entry) + "source_tabs = " + value + "\n");
+    };
+    EXPECT_EQ(with("\"met1\"").message, "(no error)");
+    EXPECT_EQ(with("\"none\"").message, "(no error)");
+    expect_refused(with("\"met2\""), "'source_tabs' must be one of met1, none", 7);
+    expect_refused(with("1"), "'source_tabs' must be one of", 7);
+}

@@ -362,3 +362,128 @@ TEST(Cells, NoNfetWiringWithoutNfet)
     EXPECT_EQ(count(built, "VGND", tab), 2 * 5);
     EXPECT_EQ(count(built, "Y", tab), 2 * 4);
 }
+
+namespace {
+
+CellSizing with_tabs(CellSizing s)
+{
+    s.source_tabs = "met1";
+    return s;
+}
+
+// met1 of the VPWR net other than the rail: the source tabs
+std::vector<Rect> source_tabs(const BuiltCell& built)
+{
+    std::vector<Rect> tabs;
+    for (const auto& w : built.wiring)
+        if (w.net == "VPWR" && w.shape.layer == layer::met1)
+            tabs.push_back(w.shape.rect);
+    return tabs;
+}
+
+Coord squared_gap(const Rect& a, const Rect& b)
+{
+    Coord dx = std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1});
+    Coord dy = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
+    return dx * dx + dy * dy;
+}
+
+bool meets(const Rect& a, const Rect& b)
+{
+    return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+}
+
+}  // namespace
+
+// Every source tab keeps m1.2 from the output strap, the jumpers and the VGND met1, and
+// meets only the VPWR rail and the tab of the other row.
+TEST(Cells, SourceTabsKeepMetalSpacing)
+{
+    const Coord spacing = rules()["m1.2"];
+    const Rect rail{0, frame::vpwr_met1_lo, frame::width_nm(frame::greatest_sites), frame::vpwr_met1_hi};
+    for (const auto& s : {with_tabs(committed("widedrive__clkbuf_16")), with_tabs(committed("widedrive__inv_8")),
+                          with_tabs(with_first_nfets(with_nfets(committed("widedrive__clkbuf_16"), 16, 14), 3, 2)),
+                          with_tabs(with_nfets(committed("widedrive__clkinv_16"), 15, 12)),
+                          with_tabs(committed("widedrive__buf_8"))}) {
+        BuiltCell built = build_cell(s, rules());
+        auto tabs = source_tabs(built);
+        ASSERT_FALSE(tabs.empty()) << s.name;
+        for (const auto& tab : tabs)
+            for (const auto& other : built.cell->shapes_on(layer::met1)) {
+                if (other == tab)
+                    continue;
+                bool vpwr = rail.contains(other) ||
+                            std::find(tabs.begin(), tabs.end(), other) != tabs.end();
+                if (vpwr)
+                    continue;
+                EXPECT_FALSE(meets(tab, other)) << s.name << ": tab at x " << tab.x0 << " meets met1 at y " << other.y0;
+                EXPECT_GE(squared_gap(tab, other), spacing * spacing)
+                    << s.name << ": tab at x " << tab.x0 << ", met1 at x " << other.x0 << " y " << other.y0;
+            }
+    }
+}
+
+// A tab's mcons lie inside its source strip's li1 and inside the tab with m1.4 at the
+// sides and m1.5 at its end, and keep ct.2 from every other mcon.
+TEST(Cells, SourceTabMcons)
+{
+    const auto r = rules();
+    const Coord spacing = r["ct.2"], side = r["m1.4"], end = r["m1.5"];
+    BuiltCell built = build_cell(with_tabs(committed("widedrive__clkbuf_16")), r);
+    auto mcons = built.cell->shapes_on(layer::mcon);
+    for (size_t i = 0; i < mcons.size(); ++i)
+        for (size_t j = i + 1; j < mcons.size(); ++j)
+            EXPECT_GE(squared_gap(mcons[i], mcons[j]), spacing * spacing)
+                << "mcons at " << mcons[i].x0 << "," << mcons[i].y0 << " and " << mcons[j].x0 << "," << mcons[j].y0;
+
+    std::vector<Rect> vpwr_li;
+    for (const auto& w : built.wiring)
+        if (w.net == "VPWR" && w.shape.layer == layer::li1)
+            vpwr_li.push_back(w.shape.rect);
+    int on_tabs = 0;
+    for (const auto& tab : source_tabs(built)) {
+        const bool upper = tab.y0 >= frame::row_height;
+        for (const auto& m : mcons) {
+            if (!tab.contains(m))
+                continue;
+            ++on_tabs;
+            EXPECT_GE(m.x0 - tab.x0, side);
+            EXPECT_GE(tab.x1 - m.x1, side);
+            EXPECT_GE(upper ? tab.y1 - m.y1 : m.y0 - tab.y0, end);
+            bool on_li = false;
+            for (const auto& li : vpwr_li)
+                on_li = on_li || li.contains(m);
+            EXPECT_TRUE(on_li) << "mcon at " << m.x0 << "," << m.y0;
+        }
+    }
+    // the output stage's 5 source strips and the first stage's strip 0 in both rows, the
+    // first stage's strip 2 in the lower row only, with two mcons on each tab
+    EXPECT_EQ(on_tabs, 2 * (2 * 6 + 1));
+}
+
+// Tabs change no device, and the CDL is the same.
+TEST(Cells, SourceTabsKeepTheDevices)
+{
+    for (const auto& s : {committed("widedrive__clkbuf_16"), committed("widedrive__buf_8"),
+                          with_nfets(committed("widedrive__clkinv_16"), 15, 12)}) {
+        Devices plain = layout_devices(*build_cell(s, rules()).cell);
+        Devices tabbed = layout_devices(*build_cell(with_tabs(s), rules()).cell);
+        EXPECT_EQ(plain.nfets, tabbed.nfets) << s.name;
+        EXPECT_EQ(plain.pfets, tabbed.pfets) << s.name;
+        EXPECT_EQ(plain.nfet_width, tabbed.nfet_width) << s.name;
+        EXPECT_EQ(plain.pfet_width, tabbed.pfet_width) << s.name;
+        EXPECT_EQ(cdl_view(s, "test"), cdl_view(with_tabs(s), "test")) << s.name;
+        expect_layout_matches_cdl(with_tabs(s));
+    }
+}
+
+// Where the source li1 leaves no room for an mcon below the rail mcons, the strip keeps
+// the rail mcons alone and gets no tab.
+TEST(Cells, NoTabWithoutRoomForAnMcon)
+{
+    CellSizing s = with_tabs(committed("widedrive__inv_8"));
+    s.wp = 420;
+    EXPECT_TRUE(source_tabs(build_cell(s, rules())).empty());
+    s.wp = 500;
+    EXPECT_EQ(source_tabs(build_cell(s, rules())).size(), 2u * 3);
+}

@@ -62,3 +62,41 @@ fingers = 5
 nfets = 3
 wn = 0.42
 wp = 1.165
+
+# met1 tabs on the pfet sources: buf_8 as committed, clkbuf_16's stages above under
+# another name, and an odd count whose last source strip is in the lower row only
+[widedrive__buf_8]
+fingers = 10
+wn = 0.465
+wp = 0.825
+gate_contacts = "both"
+strap = "met1"
+source_tabs = "met1"
+
+[widedrive__buf_8.first]
+fingers = 4
+wn = 0.465
+wp = 0.655
+
+[widedrive__clkbuf_24]
+fingers = 16
+nfets = 14
+wn = 0.42
+wp = 1.165
+gate_contacts = "both"
+strap = "met1"
+source_tabs = "met1"
+
+[widedrive__clkbuf_24.first]
+fingers = 3
+nfets = 2
+wn = 0.42
+wp = 1.165
+
+[widedrive__inv_4]
+fingers = 15
+wn = 0.42
+wp = 1.165
+gate_contacts = "both"
+strap = "met1"
+source_tabs = "met1"

@@ -1,11 +1,11 @@
-# LVS of the cells that tests/checks/test_unequal_fingers.py builds with fewer nfets
-# than fingers
+# DRC and LVS of the cells that tests/checks/test_unequal_fingers.py builds with fewer
+# nfets than fingers or with met1 source tabs
 kind = "cells"
 kit = "sky130"
 
 [library]
 cells = ["widedrive__clkbuf_16", "widedrive__clkinv_16", "widedrive__inv_16", "widedrive__buf_16",
-         "widedrive__clkbuf_8"]
+         "widedrive__clkbuf_8", "widedrive__buf_8", "widedrive__clkbuf_24", "widedrive__inv_4"]
 layout = "build/gds/{cell}.gds"
 schematic = "views/cdl/{cell}.cdl"
 lef = ["views/lef/{cell}.lef", "views/lef/widedrive_site.lef"]
