@@ -15,9 +15,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import crosscheck as second
 import report
+from spice import (
+    CORNER, DELAY_LEVEL, FATAL, IDLE_FRACTION, MAX_STEP_PS, PROGRAM, STEP_PS, TIMEOUT_S, BenchError, port_nodes,
+    run_ngspice, spice_folder, subckt)
 
-PROGRAM = "benches/drive/drive.py"
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
 CELL_LIST = BENCH / "cells.toml"
@@ -38,7 +41,6 @@ OUR_LEF = "views/lef/{cell}.lef"
 BUILT_VIEWS = "build/{view}"
 
 KIT = "sky130A"
-CORNER = "tt"
 MODELS = "libs.tech/combined/sky130.lib.spice"
 LIBERTY = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_SCHEMATIC = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -48,28 +50,12 @@ SIDES = ("ours", "kit")
 KINDS = ("extracted", "schematic")
 EDGES = ("inrise", "infall")
 QUANTITIES = ("delay", "slew", "qin", "qdd", "idd", "yend")
-SUPPLY_PINS = ("VPWR", "VPB")
-GROUND_PINS = ("VGND", "VNB")
-
-# simulation
-DELAY_LEVEL = 0.5
 LEAD_NS = 1.0
-IDLE_FRACTION = 0.1
 
 # An edge's window is ten of the kit's slowest transitions at the middle input transition, plus
 # the ramp, in whole ns. At its end the output must be within 0.1% of Vdd of its rail.
 SETTLE_FACTOR = 10
 SETTLED = 1e-3
-
-# With a 5 ps step limit the delays of inv_8 stay within 0.1% of those with 1 ps.
-STEP_PS = 1
-MAX_STEP_PS = 5
-TIMEOUT_S = 900
-SPICE_INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-
-
-class BenchError(Exception):
-    pass
 
 
 # cell list
@@ -313,51 +299,6 @@ def stimulus_for(tables, models):
 
 # netlists
 
-def subckt(path, cell):
-    try:
-        lines = Path(path).read_text(encoding="utf-8").splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: cannot read the netlist ({error})")
-    opening = re.compile(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", re.IGNORECASE)
-    closing = re.compile(r"\s*\.ends\b", re.IGNORECASE)
-    for start, line in enumerate(lines):
-        if opening.match(line):
-            break
-    else:
-        raise BenchError(f"{path}: no .subckt {cell}")
-
-    ports = line.split()[2:]
-    end = start + 1
-    while end < len(lines) and lines[end].lstrip().startswith("+"):
-        ports += lines[end].lstrip()[1:].split()
-        end += 1
-    while end < len(lines) and not closing.match(lines[end]):
-        end += 1
-    if end == len(lines):
-        raise BenchError(f"{path}: .subckt {cell} is never closed by .ends")
-    return ports, "\n".join(lines[start:end + 1]) + "\n"
-
-
-def port_nodes(ports, pair, input_node, output_node, supply_node, where):
-    nodes = []
-    for port in ports:
-        name = port.upper()
-        if name == pair.input.upper():
-            nodes.append(input_node)
-        elif name == pair.output.upper():
-            nodes.append(output_node)
-        elif name in SUPPLY_PINS:
-            nodes.append(supply_node)
-        elif name in GROUND_PINS:
-            nodes.append("0")
-        else:
-            raise BenchError(f"{where}: port {port} is neither pin {pair.input}, pin {pair.output} nor a supply")
-    for pin in (pair.input, pair.output):
-        if pin.upper() not in (port.upper() for port in ports):
-            raise BenchError(f"{where}: no port {pin}")
-    return nodes
-
-
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -447,16 +388,6 @@ LEADING_NAME = re.compile(r"\s*([A-Za-z_]\w*)")
 VALUE_LINE = re.compile(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})((?:\s+(?:targ|trig|from|to|at)=\s*{NUMBER})*)\s*")
 MEASURE_NAME = re.compile(rf"({'|'.join(QUANTITIES)})_({'|'.join(EDGES)})_(\d+)")
 FAILED = re.compile(r"error:\s*measure\s+(\S+)|\bmeas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!", re.IGNORECASE)
-FATAL = re.compile(
-    r"^\s*(?:error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-    r"no such command|unable to open|could not find a valid modelname|is not a valid .* line|"
-    r"^\s*undefined parameter|too (?:few|many) parameters for subcircuit", re.IGNORECASE)
-
-
-def check_output(text, where):
-    for number, line in enumerate(text.splitlines(), start=1):
-        if FATAL.search(line):
-            raise BenchError(f"{where}: ngspice error on output line {number}: {line.strip()}")
 
 
 def read_measurements(text, cell, kind, loads_pf):
@@ -535,33 +466,6 @@ def instance_figures(values, load_pf, stimulus, inverting, where):
 
 # runs
 
-def spice_folder(name):
-    folder = RUNS / name
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.iterdir():
-        if stale.is_file():
-            stale.unlink()
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    return folder
-
-
-def run_ngspice(folder, deck, where):
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    try:
-        completed = subprocess.run(
-            ["ngspice", "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{where}: ngspice did not finish within {TIMEOUT_S} s")
-    text = completed.stdout.decode("utf-8", errors="replace")
-    (folder / "ngspice.log").write_text(text)
-    if completed.returncode != 0:
-        raise BenchError(f"{where}: ngspice exited with {completed.returncode}; see {folder / 'ngspice.log'}")
-    return text
-
-
 @dataclass
 class Job:
     pair: Pair
@@ -578,10 +482,10 @@ class Job:
 def simulate_job(job):
     where = f"{job.cell}, {job.kind} netlist"
     ports, text = subckt(job.source, job.cell)
-    folder = spice_folder(f"{job.cell}.{job.kind}")
+    folder = spice_folder(RUNS / f"{job.cell}.{job.kind}")
     (folder / "netlist.spice").write_text(f"* {job.cell} from {job.source}\n" + text)
     (folder / "bench.sp").write_text(bench_deck(job.cell, job.kind, ports, job.pair, job.stimulus))
-    output = run_ngspice(folder, "bench.sp", where)
+    output, _ = run_ngspice(folder, "bench.sp", where)
     values = read_measurements(output, job.cell, job.kind, job.stimulus.loads_pf)
     rows = []
     for index, load in enumerate(job.stimulus.loads_pf):
@@ -731,14 +635,12 @@ def simulate(cell_list):
 
 
 def crosscheck(cell_list):
-    import crosscheck as second
-
     pairs = read_cell_list(cell_list)
     kit = kit_root()
     pair = pairs[0]
     stimulus = stimulus_for(kit_tables(kit / LIBERTY, pair.kit), kit / MODELS)
     bench = report.read_table(FIGURES)
-    result = second.run(pair, stimulus, bench, EXTRACTED / f"{pair.cell}.spice", "crosscheck")
+    result = second.run(pair, stimulus, bench, EXTRACTED / f"{pair.cell}.spice", RUNS / "crosscheck")
     report.write_crosscheck(CROSSCHECK, f"{PROGRAM} crosscheck", bench.run, result)
     print(report.crosscheck_text(result))
     if not all(row["agrees"] for row in result["rows"]):
@@ -795,7 +697,5 @@ def main(argv=None):
     return 0
 
 
-# Run as the module drive, which crosscheck.py imports, so that both share one BenchError.
 if __name__ == "__main__":
-    import drive
-    sys.exit(drive.main())
+    sys.exit(main())

@@ -337,6 +337,12 @@ def synthetic_waves(load_pf):
     return {"time": time, "v(a)": vin, "v(y)": vout, "i(vin)": input_current, "i(vsupply)": supply_current}
 
 
+def test_crosscheck_imports_nothing_of_the_bench():
+    command = "import sys, crosscheck; sys.exit('drive' in sys.modules)"
+    completed = subprocess.run([sys.executable, "-c", command], cwd=BENCH, capture_output=True, text=True, timeout=60)
+    assert completed.returncode == 0, completed.stderr
+
+
 def test_crosscheck_measures_synthetic_waves():
     figures = crosscheck.measure(synthetic_waves(0.1), stimulus(), 0.1)
     assert figures["tphl_ps"] == pytest.approx(100.0, rel=1e-3)
