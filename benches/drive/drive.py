@@ -49,7 +49,7 @@ KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 SIDES = ("ours", "kit")
 KINDS = ("extracted", "schematic")
 EDGES = ("inrise", "infall")
-QUANTITIES = ("delay", "slew", "qin", "qdd", "idd", "yend")
+QUANTITIES = ("delay", "slew", "qin", "qramp", "qdd", "idd", "yend")
 LEAD_NS = 1.0
 
 # An edge's window is ten of the kit's slowest transitions at the middle input transition, plus
@@ -328,11 +328,11 @@ def output_rises(edge, inverting):
     return (edge == "inrise") != inverting
 
 
-def bench_deck(cell, kind, ports, pair, stimulus):
+def bench_deck(cell, kind, ports, pair, stimulus, writer=f"{PROGRAM} simulate"):
     vdd = stimulus.vdd
     where = f"{cell}, {kind} netlist"
     lines = [
-        f"* written by {PROGRAM} simulate: {cell}, {kind} netlist, {len(stimulus.loads_pf)} loads, "
+        f"* written by {writer}: {cell}, {kind} netlist, {len(stimulus.loads_pf)} loads, "
         f"{CORNER} {stimulus.temperature:g} C {vdd:g} V",
         f".lib \"{stimulus.models}\" {CORNER}",
         ".include \"netlist.spice\"",
@@ -373,6 +373,7 @@ def bench_deck(cell, kind, ports, pair, stimulus):
                 f"meas tran {name['slew']} trig v(out{index}) val={first:g} {out}=1 td={start:.6f}n "
                 f"targ v(out{index}) val={second:g} {out}=1 td={start:.6f}n",
                 f"meas tran {name['qin']} integ i(vin{index}) from={start:.6f}n to={stop:.6f}n",
+                f"meas tran {name['qramp']} integ i(vin{index}) from={start:.6f}n to={start + ramp:.6f}n",
                 f"meas tran {name['qdd']} integ i(vdd{index}) from={start:.6f}n to={stop:.6f}n",
                 f"meas tran {name['idd']} avg i(vdd{index}) from={idle:.6f}n to={stop:.6f}n",
                 f"meas tran {name['yend']} find v(out{index}) at={stop:.6f}n",
@@ -455,12 +456,18 @@ def instance_figures(values, load_pf, stimulus, inverting, where):
         supply = -vdd * values[f"qdd_{edge}"]
         leakage = -vdd * values[f"idd_{edge}"] * window
         load_energy = load_pf * 1e-12 * vdd ** 2 if rises else 0.0
-        charge = -values[f"qin_{edge}"] if edge == "inrise" else values[f"qin_{edge}"]
+        # ngspice counts a source's current into its positive node, so the charge that lifts A is negative.
+        sign = -1 if edge == "inrise" else 1
+        charge, ramp_charge = sign * values[f"qin_{edge}"], sign * values[f"qramp_{edge}"]
+        if not ramp_charge > 0:
+            raise BenchError(f"{where}: the input takes a charge of {ramp_charge:g} C over its {edge[2:]} ramp")
 
         figures["tplh_ps" if rises else "tphl_ps"] = delay * 1e12
         figures[f"{output}_ps"] = slew * 1e12
         figures[f"energy_{output}_fj"] = (supply - leakage - load_energy) * 1e15
-        figures["cin_rise_ff" if edge == "inrise" else "cin_fall_ff"] = charge / vdd * 1e15
+        into = "rise" if edge == "inrise" else "fall"
+        figures[f"cin_{into}_ff"] = charge / vdd * 1e15
+        figures[f"cin_ramp_{into}_ff"] = ramp_charge / vdd * 1e15
     return figures
 
 

@@ -41,9 +41,10 @@ def test_two_loads_are_read():
     values = read("two_loads.out")
     assert len(values) == 2
     assert all(len(load) == len(drive.QUANTITIES) * len(drive.EDGES) for load in values)
-    assert values[0]["delay_inrise"] == pytest.approx(1.915268e-11)
-    assert values[1]["delay_infall"] == pytest.approx(4.631598e-11)
-    assert values[1]["qdd_infall"] == pytest.approx(-3.29728e-14)
+    assert values[0]["delay_inrise"] == pytest.approx(1.774468e-11)
+    assert values[1]["delay_infall"] == pytest.approx(4.377639e-11)
+    assert values[1]["qdd_infall"] == pytest.approx(-3.30660e-14)
+    assert values[0]["qramp_inrise"] == pytest.approx(-3.37130e-14)
     assert values[0]["yend_infall"] == pytest.approx(1.8)
 
 
@@ -75,6 +76,17 @@ def test_garbled_variants_stop(line):
         drive.read_measurements(text, "widedrive__inv_8", "schematic", TWO_LOADS)
 
 
+@pytest.mark.parametrize("fault, says", [
+    ("", "ngspice printed no value for measurement qramp_infall_0"),
+    ("qramp_infall_0      =  3.34079e-14 from=  1.70000e-08 to=", "garbled value of measurement qramp_infall_0"),
+    ("qramp_infall_0      =  3.34#79e-14 from=  1.70000e-08 to=  1.72041e-08", "garbled value"),
+])
+def test_faulty_ramp_charge_stops(fault, says):
+    text = re.sub(r"(?m)^qramp_infall_0 .*$", fault, (CASES / "two_loads.out").read_text())
+    with pytest.raises(drive.BenchError, match=rf"extracted netlist, load 0.0005 pF: {says}"):
+        drive.read_measurements(text, "widedrive__inv_8", "extracted", TWO_LOADS)
+
+
 def test_repeated_unknown_and_error_lines_stop():
     text = (CASES / "two_loads.out").read_text()
     with pytest.raises(drive.BenchError, match="load 0.0005 pF: measurement idd_inrise_0 is printed twice"):
@@ -96,24 +108,34 @@ def test_inverting_edges_and_energy():
     values = read("two_loads.out")[1]
     figures = drive.instance_figures(values, TWO_LOADS[1], stimulus(), True, "inv")
     vdd, window = 1.8, 16e-9
-    assert figures["tphl_ps"] == pytest.approx(21.21883)
-    assert figures["tplh_ps"] == pytest.approx(46.31598)
-    assert figures["fall_ps"] == pytest.approx(23.54569)
-    assert figures["rise_ps"] == pytest.approx(33.78418)
-    assert figures["cin_rise_ff"] == pytest.approx(3.40032e-14 / vdd * 1e15)
-    assert figures["cin_fall_ff"] == pytest.approx(3.39938e-14 / vdd * 1e15)
-    fall = -vdd * 6.54548e-15 - vdd * 1.669876e-09 * window
-    rise = vdd * 3.29728e-14 - vdd * 2.784395e-11 * window - TWO_LOADS[1] * 1e-12 * vdd ** 2
+    assert figures["tphl_ps"] == pytest.approx(19.87536)
+    assert figures["tplh_ps"] == pytest.approx(43.77639)
+    assert figures["fall_ps"] == pytest.approx(22.46116)
+    assert figures["rise_ps"] == pytest.approx(32.02602)
+    assert figures["cin_rise_ff"] == pytest.approx(3.40168e-14 / vdd * 1e15)
+    assert figures["cin_fall_ff"] == pytest.approx(3.40041e-14 / vdd * 1e15)
+    assert figures["cin_ramp_rise_ff"] == pytest.approx(3.37169e-14 / vdd * 1e15)
+    assert figures["cin_ramp_fall_ff"] == pytest.approx(3.33933e-14 / vdd * 1e15)
+    fall = -vdd * 7.54706e-15 - vdd * 1.692837e-09 * window
+    rise = vdd * 3.30660e-14 - vdd * 2.785542e-11 * window - TWO_LOADS[1] * 1e-12 * vdd ** 2
     assert figures["energy_fall_fj"] == pytest.approx(fall * 1e15)
     assert figures["energy_rise_fj"] == pytest.approx(rise * 1e15)
 
 
 def test_non_inverting_takes_the_rise_on_the_rising_input():
     values = {f"{quantity}_{edge}": 1e-11 for quantity in drive.QUANTITIES for edge in drive.EDGES}
-    values.update(delay_inrise=3e-11, delay_infall=2e-11, yend_inrise=1.8, yend_infall=0.0)
+    values.update(delay_inrise=3e-11, delay_infall=2e-11, yend_inrise=1.8, yend_infall=0.0,
+                  qramp_inrise=-1e-14, qramp_infall=1e-14)
     figures = drive.instance_figures(values, 0.01, stimulus(), False, "buf")
     assert figures["tplh_ps"] == pytest.approx(30.0)
     assert figures["tphl_ps"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("edge, value", [("inrise", 1e-15), ("infall", -1e-15), ("infall", 0.0)])
+def test_ramp_charge_of_the_wrong_sign_stops(edge, value):
+    values = dict(read("two_loads.out")[0], **{f"qramp_{edge}": value})
+    with pytest.raises(drive.BenchError, match=f"inv: the input takes a charge of .* over its {edge[2:]} ramp"):
+        drive.instance_figures(values, TWO_LOADS[0], stimulus(), True, "inv")
 
 
 def test_unsettled_output_and_delay_out_of_window_stop():
@@ -300,6 +322,8 @@ def test_bench_deck_has_one_instance_and_every_measurement_per_load():
     assert len(names) == len(set(names)) == len(TWO_LOADS) * len(drive.QUANTITIES) * len(drive.EDGES)
     assert "targ v(out0) val=0.9 fall=1 td=1.000000n" in deck
     assert "targ v(out0) val=0.9 rise=1 td=17.000000n" in deck
+    assert "meas tran qramp_inrise_1 integ i(vin1) from=1.000000n to=1.100000n" in deck
+    assert "meas tran qramp_infall_0 integ i(vin0) from=17.000000n to=17.100000n" in deck
 
 
 def test_non_inverting_deck_flips_the_output_edges():
