@@ -530,10 +530,11 @@ def command_output(command, what):
     return completed.stdout
 
 
-def run_identity():
+def run_identity(outputs=(REPORT, REPORT_TABLE)):
+    """Commit, date, ngspice version and cores of a run; changes to its own outputs do not count."""
     commit = command_output(["git", "rev-parse", "--short", "HEAD"], "the run's commit").strip()
-    outputs = [f":(exclude){path.relative_to(ROOT)}" for path in (REPORT, REPORT_TABLE)]
-    if command_output(["git", "status", "--porcelain", "--", ".", *outputs], "the run's commit").strip():
+    excluded = [f":(exclude){path.relative_to(ROOT)}" for path in outputs]
+    if command_output(["git", "status", "--porcelain", "--", ".", *excluded], "the run's commit").strip():
         commit += " with uncommitted changes"
     version = re.search(r"ngspice-(\d\S*)", command_output(["ngspice", "--version"], "its version"))
     if not version:
@@ -544,7 +545,8 @@ def run_identity():
 
 # areas and views
 
-def lef_area(path, cell):
+def lef_size(path, cell):
+    """Width and height of MACRO cell's SIZE, in um."""
     try:
         text = Path(path).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
@@ -556,7 +558,12 @@ def lef_area(path, cell):
     size = re.search(rf"^\s*SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;", macro.group(1), re.MULTILINE)
     if not size:
         raise BenchError(f"{path}: MACRO {cell} has no SIZE")
-    return float(size.group(1)) * float(size.group(2))
+    return float(size.group(1)), float(size.group(2))
+
+
+def lef_area(path, cell):
+    width, height = lef_size(path, cell)
+    return width * height
 
 
 def check_built_views(pair):

@@ -29,7 +29,11 @@ class BenchError(Exception):
 
 
 class ChildFailed(BenchError):
-    """A child process that exited with an error or ran out of time."""
+    """A child process that exited with an error or ran out of time, with the CPU seconds it took."""
+
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 # netlists
@@ -120,12 +124,13 @@ def run_child(command, folder, log, where, timeout=TIMEOUT_S, environment=None):
     finally:
         timer.cancel()
     child.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
 
     if expired.is_set():
-        raise ChildFailed(f"{where}: {Path(command[0]).name} did not finish within {timeout:g} s; see {log}")
+        raise ChildFailed(f"{where}: {Path(command[0]).name} did not finish within {timeout:g} s; see {log}", cpu)
     if child.returncode != 0:
-        raise ChildFailed(f"{where}: {Path(command[0]).name} exited with {child.returncode}; see {log}")
-    return usage.ru_utime + usage.ru_stime
+        raise ChildFailed(f"{where}: {Path(command[0]).name} exited with {child.returncode}; see {log}", cpu)
+    return cpu
 
 
 def run_ngspice(folder, deck, where, timeout=TIMEOUT_S):
