@@ -1,4 +1,4 @@
-"""Netlists, run folders and child processes of the drive bench and its cross-check."""
+"""Netlists, run folders and child processes of the drive bench, its cross-check and the sizing study."""
 
 import os
 import re
