@@ -473,7 +473,7 @@ def saturation(trial, pair, stimulus):
 
 # parallel steps
 
-class Skipped(Exception):
+class NotStarted(Exception):
     pass
 
 
@@ -484,7 +484,7 @@ def run_pool(tasks, jobs):
 
     def guard(task):
         if stop.is_set():
-            raise Skipped()
+            raise NotStarted()
         try:
             return task()
         except BenchError:
@@ -498,7 +498,7 @@ def run_pool(tasks, jobs):
         for future in concurrent.futures.as_completed(futures):
             try:
                 results[futures[future]] = future.result()
-            except Skipped:
+            except NotStarted:
                 pass
             except BenchError as error:
                 failures.append((futures[future], str(error)))
