@@ -14,14 +14,14 @@ CONFIG := signoff/widedrive.toml
 CELLS := widedrive__inv_8 widedrive__buf_8 widedrive__clkbuf_16 widedrive__clkinv_16
 TIMES := build/ci_time.tsv
 # the stages that run on one core, for the time a 2-core machine would take
-TIME_REPORT := --characterise build/characterise/times.tsv --single-core check-py,check-strap,check-mag,check-balance
+TIME_REPORT := --characterise build/characterise/times.tsv --single-core check-py,check-strap,check-mag,check-balance,check-sizing
 STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
 
 # Debian packages the project needs; the EDA tools come with the machine
 APT_PACKAGES := cmake g++ make libtomlplusplus-dev libgtest-dev python3-pytest python3-numpy
 TOOLS := signoff magic netgen klayout ngspice
 
-.PHONY: all deps generator views fresh unit check-py extract lib characterise check-strap check-mag check-lib signoff pending check
+.PHONY: all deps generator views fresh unit check-py extract lib characterise check-strap check-mag check-lib check-sizing signoff pending check
 
 all: views
 
@@ -101,8 +101,20 @@ check-balance:
 check-lib:
 	$(PY) tools/lib_crosscheck.py
 
+# design review R15: the study's figures of each chosen cell against the committed tt
+# Liberty, and its chosen entries against cells/sizing.toml
+check-sizing:
+	$(PY) tools/sizing_liberty.py reports/sizing.tsv reports/sizing_candidates.tsv \
+	  views/lib/widedrive__tt_025C_1v80.lib cells/sizing.toml
+
 signoff:
 	signoff run $(CONFIG)
+
+# sizing study: reports/sizing.md and the chosen entries in cells/sizing.toml; not part of check
+.PHONY: size
+size: generator
+	$(PY) benches/sizing/size.py run --jobs $(JOBS)
+	$(PY) benches/sizing/size.py report
 
 # drive bench, reports/drive.md: our cells beside the kit's at tt; not part of check
 .PHONY: drive
@@ -127,6 +139,7 @@ check: deps
 	$(call STAGE,check-mag) $(MAKE) --no-print-directory check-mag
 	$(call STAGE,check-balance) $(MAKE) --no-print-directory check-balance
 	$(call STAGE,check-lib) $(MAKE) --no-print-directory check-lib
+	$(call STAGE,check-sizing) $(MAKE) --no-print-directory check-sizing
 	$(call STAGE,signoff) $(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 	@$(PY) tools/ci_time_report.py $(TIMES) --print $(TIME_REPORT)

@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import importlib.util
 import math
 import os
 import re
@@ -22,6 +21,9 @@ sys.path.insert(0, str(ROOT / "benches" / "drive"))
 import drive  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError, ChildFailed  # noqa: E402
+
+import selection as select  # noqa: E402
+import sizing_report  # noqa: E402
 
 PROGRAM = "benches/sizing/size.py"
 CANDIDATE_LIST = BENCH / "candidates.toml"
@@ -885,18 +887,6 @@ def read_cost(path):
 
 # report
 
-def sizing_module(name):
-    """benches/sizing/NAME.py. It is loaded from its path, because `import select` gives Python's own module."""
-    path = BENCH / f"{name}.py"
-    if not path.is_file():
-        raise BenchError(f"{path} does not exist")
-    spec = importlib.util.spec_from_file_location(f"sizing_{name}", path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
 def check_complete(cells, candidates, study):
     """The tables must hold exactly the list's candidates with their entries, and both kit cells of each cell."""
     listed = {(candidate.cell, candidate.name): candidate.entry for candidate in candidates}
@@ -914,15 +904,6 @@ def check_complete(cells, candidates, study):
         raise BenchError(f"{CANDIDATES} holds {extra[0][0]} candidate {extra[0][1]}, which the list does not")
 
 
-def report_verdict(result, choice):
-    if result.error:
-        return "failed", result.error
-    if result.candidate == choice.chosen.candidate:
-        return "chosen", ""
-    reasons = choice.verdicts[result.candidate]
-    return ("refused", "; ".join(reasons)) if reasons else ("kept", "")
-
-
 def render(list_path):
     cells, candidates = read_candidate_list(list_path)
     identity, study, _ = read_study(FIGURES, CANDIDATES)
@@ -931,8 +912,6 @@ def render(list_path):
         raise BenchError(f"{COST} is of the run {cost_run}, and {CANDIDATES} of {identity}")
     check_complete(cells, candidates, study)
 
-    select = sizing_module("select")
-    sizing_report = sizing_module("sizing_report")
     rules = [select.Rule(cell.name, cell.kit, cell.nearest, cell.clock, cell.output_fingers) for cell in cells]
     results = {cell.name: [select.Result(**fields) for owner, fields in study if owner == cell.name]
                for cell in cells}
@@ -944,7 +923,7 @@ def render(list_path):
         choice = choices[rule.cell] = select.choose(rule, trials, kit)
         for result in own:
             verdicts[(rule.cell, result.candidate)] = (
-                ("reference", "") if result.candidate in REFERENCES else report_verdict(result, choice))
+                ("reference", "") if result.candidate in REFERENCES else select.verdict(choice, result))
 
     writer = f"{PROGRAM} report"
     cost["total"] = total

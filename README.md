@@ -58,11 +58,13 @@ Each cell entry of cells/sizing.toml gives the output stage:
 | key | meaning |
 |---|---|
 | fingers | gates of the output stage, one in each row of a column; an odd count leaves the last column with its lower finger only |
+| nfets | fingers that carry an nfet, from 1 to fingers (default: all); the fingers without one are the rightmost |
 | wn, wp | nfet_01v8_lvt and pfet_01v8 width of each finger, in um |
 | gate_contacts | `lower` (the lower gate band only) or `both` |
 | strap | `met1`: an li1 output in each row with a met1 strap |
+| source_tabs | `none` (default) or `met1`: a met1 tab with stacked mcons over each pfet source strip, from the VPWR rail toward each gate band |
 
-A buffer's entry adds its first stage as the table `first`, with its own fingers, wn and wp, so that the stage ratio can be read from the file:
+A buffer's entry adds its first stage as the table `first`, with its own fingers, nfets, wn and wp, so that the stage ratio can be read from the file:
 
 ```toml
 [widedrive__buf_8.first]
