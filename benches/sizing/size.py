@@ -816,8 +816,11 @@ def read_candidate_rows(path):
         sites = parse_whole(row["sites"], path, line, "sites", optional=True)
         if failed != (values["pull_down_ua"] is None) or failed != (values["pull_up_ua"] is None):
             raise TableError(f"{path}:{line}: the saturation currents must be given exactly where the cell ran")
-        ran = not failed and row["candidate"] not in REFERENCES
-        if (sites is None, values["area_um2"] is None) != (not ran, not ran):
+        # A kit cell's area comes from the kit's LEF when the report is written.
+        reference = row["candidate"] in REFERENCES
+        ran = not failed and not reference
+        if (sites is None) != (not ran) or (values["area_um2"] is None and ran) or (
+                values["area_um2"] is not None and not ran and not reference):
             raise TableError(f"{path}:{line}: sites and area must be given exactly for the candidates that ran")
         verdicts[key] = (verdict, reason)
         study.append((row["cell"], {
@@ -915,6 +918,9 @@ def render(list_path):
     rules = [select.Rule(cell.name, cell.kit, cell.nearest, cell.clock, cell.output_fingers) for cell in cells]
     results = {cell.name: [select.Result(**fields) for owner, fields in study if owner == cell.name]
                for cell in cells}
+    kit_lef = drive.kit_root() / drive.KIT_LEF
+    for result in (result for own in results.values() for result in own if result.candidate in REFERENCES):
+        result.area_um2 = drive.lef_area(kit_lef, result.cell)
     choices, verdicts = {}, {}
     for rule in rules:
         own = results[rule.cell]
