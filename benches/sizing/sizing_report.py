@@ -228,11 +228,10 @@ def check_cost(cost, rules):
 
 def cost_table(cost, rules):
     check_cost(cost, rules)
-    lines = ["| cell | candidates | transients per candidate | CPU (min) |", "|---|---:|---:|---:|"]
+    lines = ["| cell | candidates | transients, kit cells included | CPU (min) |", "|---|---:|---:|---:|"]
     for name, label in [(rule.cell, rule.cell) for rule in rules] + [(TOTAL, "all")]:
         entry = cost[name]
-        lines.append(f"| {label} | {entry['candidates']} | {entry['transients'] / entry['candidates']:.1f} "
-                     f"| {entry['cpu_s'] / 60:.1f} |")
+        lines.append(f"| {label} | {entry['candidates']} | {entry['transients']} | {entry['cpu_s'] / 60:.1f} |")
     return "\n".join(lines)
 
 
@@ -293,8 +292,10 @@ def markdown(run, rules, results, choices, cost):
         lines += cell_section(rule, results[rule.cell], choices[rule.cell])
     lines += [
         "## Cost", "",
-        "The figures are those that the runner counted for each cell's candidates. The total is the whole run's, "
-        "with the kit cells and the nearest cells.", "",
+        "Each candidate that builds runs two transients, one on its extracted netlist and one on its schematic, "
+        "and one DC deck for its saturation currents. The kit cell and the nearest cell of each cell run the same, "
+        "once each, and are counted in that cell's row. The CPU time is that of every process the study started, "
+        "builds and extractions included.", "",
         cost_table(cost, rules), ""]
     return "\n".join(lines).rstrip("\n") + "\n"
 

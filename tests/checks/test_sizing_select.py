@@ -326,7 +326,7 @@ def test_the_report_names_every_candidate_and_its_verdict():
     assert "| n14 | 16 | 14 | 0.42 | 1.165 | 3 x (0.42, 1.165), 2 nfets | both | met1 | met1 |" in text
     assert "The cell misses the 10% rule." in text and "12.0% apart at 0.01 pF" in text
     assert "| sky130_fd_sc_hd__inv_16 | nearest |" in text
-    assert "| all | 5 | 3.6 | 15.0 |" in text
+    assert "| all | 5 | 18 | 15.0 |" in text
 
 
 def test_the_report_states_the_aims_that_are_missed():

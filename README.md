@@ -11,6 +11,7 @@ The four central cells are built and characterised: widedrive__inv_8, widedrive_
 | `make` | builds the generator and writes the committed views (views/cdl, views/lef, views/verilog, views/mag) and the GDS (build/gds) |
 | `make lib` | extracts the cells, characterises them into the committed Liberty (views/lib), and writes the views again so that the Verilog delays follow |
 | `make check` | the test command: unit tests, a fresh build into build/views and build/gds, extraction, characterisation into build/lib, the project's own checks, then `signoff run signoff/widedrive.toml` whole |
+| `make size` | the sizing study: builds, extracts and simulates every candidate of benches/sizing/candidates.toml beside the kit's cells at tt, chooses one for each cell, and writes reports/sizing.md, its tables and cells/sizing.toml; not part of `make check` |
 | `make drive` | the drive bench: each of our cells beside the kit cell of the same name at tt, extracted and schematic, with a cross-check from waveforms; writes reports/drive.md and reports/drive.tsv, and is not part of `make check` |
 
 Each command starts with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
@@ -23,6 +24,7 @@ The project's own checks run inside `make check`, each also as a target of its o
 | `make check-mag` | each views/mag/CELL.mag against build/gds/CELL.gds: Magic writes GDS from the view and KLayout compares every layer by XOR, with tools/check_mag.py |
 | `make check-balance` | the clock cells' rise_transition against fall_transition in the committed tt Liberty, at every load of the middle input transition, within 10% of the larger (doc/sizing_notes.md, "Clock cells"), with tools/clock_balance.py; a miss passes only as its row in signoff/pending with the worst figure |
 | `make check-lib` | what signoff does not simulate again, against a deck of its own (tools/lib_crosscheck.py; figures in reports/lib_crosscheck.md): rise_power and fall_power each at the middle grid point at tt within 5%, max_capacitance at every corner (the slowest transition within 2% of 1.5 ns there and above it at 5% more load), and each Verilog delay against the table entry that it names |
+| `make check-sizing` | the sizing study's figures of each chosen cell at the middle grid point against the committed tt Liberty, one by one (delays and transitions within 2%, input capacitance and energy per edge within 10%), and its chosen entries against cells/sizing.toml, with tools/sizing_liberty.py |
 
 ## Tools the machine must have
 

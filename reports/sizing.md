@@ -1,7 +1,7 @@
-<!-- Written by benches/sizing/size.py report from one sizing study run (commit ab412c0, 2026-12-20 16:47 UTC, ngspice-45, 8 cores); do not edit. -->
+<!-- Written by benches/sizing/size.py report from one sizing study run (commit a4d8fe5, 2026-12-20 16:59 UTC, ngspice-45, 8 cores); do not edit. -->
 # Sizing of the cells against the kit's
 
-This run: commit ab412c0, 2026-12-20 16:47 UTC, ngspice-45, 8 cores.
+This run: commit a4d8fe5, 2026-12-20 16:59 UTC, ngspice-45, 8 cores.
 
 Each cell is sized by a short list of candidates (benches/sizing/candidates.toml). The generator builds every candidate, `signoff extract` extracts it with rc, and the drive bench's deck (benches/drive) simulates it at tt beside the kit cell of the same name, which is extracted and simulated the same way. The input is a ramp at the middle transition of the kit cell's index_1 in the tt Liberty, and the cell drives every load of its index_2. Every cell is simulated again as its schematic, from views/cdl for ours and from the kit's SPICE for the kit's. The nearest cell that the specification names is simulated at the stimulus of the cell being sized.
 
@@ -23,7 +23,7 @@ Among the kept candidates, the least mean of tplh and tphl at the middle load wi
 | widedrive__inv_8 | sky130_fd_sc_hd__inv_8 | 8 | 4 | lower_contacts | 58.8 |
 | widedrive__buf_8 | sky130_fd_sc_hd__buf_8 | 8 | 8 | lower_contacts | 168.3 |
 | widedrive__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | 9 | 5 | n14_first4 | 139.9 |
-| widedrive__clkinv_16 | sky130_fd_sc_hd__clkinv_16 | 9 | 0 | f21 (unbalanced) | 53.7 |
+| widedrive__clkinv_16 | sky130_fd_sc_hd__clkinv_16 | 13 | 0 | f20_n14 (unbalanced) | 55.4 |
 
 ## widedrive__inv_8
 
@@ -134,7 +134,7 @@ Its rise and fall transitions are at most 5.8% apart at 1.53169 pF (rise 807.3 p
 
 ## widedrive__clkinv_16
 
-The kit cell is sky130_fd_sc_hd__clkinv_16. The input transition is 122.5 ps and the middle load 0.0342661 pF. The figures are those of the extracted netlist at the middle load, and the wiring cost and the balance are the worst over the loads. 0 of 9 candidates are kept.
+The kit cell is sky130_fd_sc_hd__clkinv_16. The input transition is 122.5 ps and the middle load 0.0342661 pF. The figures are those of the extracted netlist at the middle load, and the wiring cost and the balance are the worst over the loads. 0 of 13 candidates are kept.
 
 | candidate | fingers | nfets | wn (um) | wp (um) | first stage | gate contacts | strap | source tabs | sites | area (um²) | pull-down (uA) | pull-up (uA) | tplh (ps) | tphl (ps) | rise (ps) | fall (ps) | Cin (fF) | E rise (fJ) | E fall (fJ) | wiring cost | balance, schematic | balance, extracted | verdict | reason |
 |---|---|---|---|---|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|---|---|
@@ -143,16 +143,20 @@ The kit cell is sky130_fd_sc_hd__clkinv_16. The input transition is 122.5 ps and
 | f18 | 18 | 16 | 0.42 | 1.165 | - | both | met1 | none | 10 | 25.02 | 3457 | 3858 | 59.3 | 49.9 | 46.0 | 40.5 | 37.86 | 109.1 | -36.1 | +115.1% fall | 23.8% rise | 18.7% rise | refused | rise and fall transitions 18.7% apart at 0.0005 pF (rise 27.5 ps, fall 22.4 ps) |
 | f19 | 19 | 16 | 0.42 | 1.165 | - | both | met1 | none | 11 | 27.53 | 3457 | 4072 | 58.0 | 50.6 | 45.0 | 40.3 | 39.44 | 113.8 | -39.1 | +112.2% fall | 23.6% rise | 18.8% rise | refused | rise and fall transitions 18.8% apart at 0.0005 pF (rise 27.1 ps, fall 22.0 ps) |
 | f20 | 20 | 16 | 0.42 | 1.165 | - | both | met1 | none | 11 | 27.53 | 3457 | 4286 | 56.2 | 50.6 | 44.3 | 40.4 | 40.87 | 118.2 | -42.1 | +100.9% fall | 25.0% rise | 16.7% rise | refused | rise and fall transitions 16.7% apart at 0.0005 pF (rise 26.8 ps, fall 22.4 ps) |
-| f21 | 21 | 16 | 0.42 | 1.165 | - | both | met1 | none | 12 | 30.03 | 3457 | 4501 | 55.7 | 51.7 | 43.6 | 40.4 | 42.47 | 123.4 | -43.7 | +103.0% fall | 25.9% rise | 16.0% rise | chosen | rise and fall transitions 16.0% apart at 0.00204614 pF (rise 28.1 ps, fall 23.6 ps) |
+| f21 | 21 | 16 | 0.42 | 1.165 | - | both | met1 | none | 12 | 30.03 | 3457 | 4501 | 55.7 | 51.7 | 43.6 | 40.4 | 42.47 | 123.4 | -43.7 | +103.0% fall | 25.9% rise | 16.0% rise | refused | rise and fall transitions 16.0% apart at 0.00204614 pF (rise 28.1 ps, fall 23.6 ps) |
 | f22 | 22 | 16 | 0.42 | 1.165 | - | both | met1 | none | 12 | 30.03 | 3457 | 4715 | 54.4 | 52.1 | 43.3 | 40.9 | 43.92 | 128.1 | -45.1 | +97.0% fall | 24.8% rise | 14.4% rise | refused | input capacitance 43.92 fF over the kit's 43.72 fF; rise and fall transitions 14.4% apart at 0.00204614 pF (rise 28.3 ps, fall 24.2 ps) |
 | f18_n15 | 18 | 15 | 0.42 | 1.165 | - | both | met1 | none | 10 | 25.02 | 3241 | 3858 | 59.0 | 51.9 | 46.0 | 41.6 | 37.23 | 108.0 | -36.2 | +109.3% fall | 23.9% rise | 17.1% rise | refused | rise and fall transitions 17.1% apart at 0.0005 pF (rise 27.6 ps, fall 22.9 ps) |
 | f20_tabs | 20 | 16 | 0.42 | 1.165 | - | both | met1 | met1 | 11 | 27.53 | 3457 | 4286 | 56.0 | 50.8 | 44.1 | 40.5 | 40.97 | 118.6 | -41.7 | +102.6% fall | 25.0% rise | 16.0% rise | refused | rise and fall transitions 16.0% apart at 0.0005 pF (rise 27.0 ps, fall 22.6 ps) |
+| f20_n14 | 20 | 14 | 0.42 | 1.165 | - | both | met1 | none | 11 | 27.53 | 3025 | 4286 | 55.7 | 55.1 | 44.4 | 42.9 | 39.61 | 116.0 | -42.4 | +91.4% fall | 23.1% rise | 13.8% fall | chosen | rise and fall transitions 13.8% apart at 2.34834 pF (rise 996.7 ps, fall 1156.4 ps) |
+| f21_n14 | 21 | 14 | 0.42 | 1.165 | - | both | met1 | none | 12 | 30.03 | 3025 | 4501 | 55.2 | 56.3 | 43.6 | 43.1 | 41.22 | 121.2 | -44.0 | +94.3% fall | 22.0% rise | 17.7% fall | refused | rise and fall transitions 17.7% apart at 2.34834 pF (rise 951.7 ps, fall 1156.3 ps) |
+| f22_n14 | 22 | 14 | 0.42 | 1.165 | - | both | met1 | none | 12 | 30.03 | 3025 | 4715 | 53.8 | 56.7 | 43.5 | 43.5 | 42.67 | 125.9 | -45.4 | +89.7% fall | 23.5% fall | 20.9% fall | refused | rise and fall transitions 20.9% apart at 2.34834 pF (rise 914.3 ps, fall 1155.9 ps) |
+| f22_n15 | 22 | 15 | 0.42 | 1.165 | - | both | met1 | none | 12 | 30.03 | 3241 | 4715 | 54.1 | 54.2 | 43.4 | 42.2 | 43.30 | 127.0 | -45.2 | +92.0% fall | 22.5% rise | 15.3% fall | refused | rise and fall transitions 15.3% apart at 2.34834 pF (rise 914.3 ps, fall 1079.4 ps) |
 
-The chosen candidate is f21, here beside the kit cell and the nearest cell that the specification names.
+The chosen candidate is f20_n14, here beside the kit cell and the nearest cell that the specification names.
 
 | cell | candidate | tplh (ps) | tphl (ps) | rise (ps) | fall (ps) | Cin (fF) | E rise (fJ) | E fall (fJ) | area (um²) |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| widedrive__clkinv_16 | f21 | 55.7 | 51.7 | 43.6 | 40.4 | 42.47 | 123.4 | -43.7 | 30.03 |
+| widedrive__clkinv_16 | f20_n14 | 55.7 | 55.1 | 44.4 | 42.9 | 39.61 | 116.0 | -42.4 | 27.53 |
 | sky130_fd_sc_hd__clkinv_16 | kit | 76.9 | 65.8 | 45.7 | 44.6 | 43.72 | 114.4 | -42.1 | 30.03 |
 | sky130_fd_sc_hd__clkinv_16 | nearest | 76.9 | 65.8 | 45.7 | 44.6 | 43.72 | 114.4 | -42.1 | 30.03 |
 
@@ -161,22 +165,22 @@ Its ratios to the kit cell against the project's aims:
 | figure | ours | kit's | ours over the kit's | aim | met |
 |---|---:|---:|---:|---|---|
 | delay, worse edge (ps) | 55.7 | 76.9 | 0.72 | at most 0.8 | yes |
-| output transition, worse edge (ps) | 43.6 | 45.7 | 0.95 | at most 0.7 | no |
-| input capacitance (fF) | 42.47 | 43.72 | 0.97 | at most 1 | yes |
-| energy, rise and fall (fJ) | 79.6 | 72.3 | 1.10 | at most 1 | no |
-| area (um²) | 30.03 | 30.03 | 1.00 | at most 1.25 | yes |
+| output transition, worse edge (ps) | 44.4 | 45.7 | 0.97 | at most 0.7 | no |
+| input capacitance (fF) | 39.61 | 43.72 | 0.91 | at most 1 | yes |
+| energy, rise and fall (fJ) | 73.6 | 72.3 | 1.02 | at most 1 | no |
+| area (um²) | 27.53 | 30.03 | 0.92 | at most 1.25 | yes |
 
-f21 misses the aims for output transition and energy.
-No candidate of widedrive__clkinv_16 keeps its rise and fall transitions within 10% of the larger at every load. The best-balanced of those that meet the other tests, f21, is chosen, with the transitions 16.0% apart at 0.00204614 pF (rise 28.1 ps, fall 23.6 ps). The cell misses the 10% rule.
+f20_n14 misses the aims for output transition and energy.
+No candidate of widedrive__clkinv_16 keeps its rise and fall transitions within 10% of the larger at every load. The best-balanced of those that meet the other tests, f20_n14, is chosen, with the transitions 13.8% apart at 2.34834 pF (rise 996.7 ps, fall 1156.4 ps). The cell misses the 10% rule.
 
 ## Cost
 
-The figures are those that the runner counted for each cell's candidates. The total is the whole run's, with the kit cells and the nearest cells.
+Each candidate that builds runs two transients, one on its extracted netlist and one on its schematic, and one DC deck for its saturation currents. The kit cell and the nearest cell of each cell run the same, once each, and are counted in that cell's row. The CPU time is that of every process the study started, builds and extractions included.
 
-| cell | candidates | transients per candidate | CPU (min) |
+| cell | candidates | transients, kit cells included | CPU (min) |
 |---|---:|---:|---:|
-| widedrive__inv_8 | 8 | 2.5 | 6.9 |
-| widedrive__buf_8 | 8 | 2.5 | 30.3 |
-| widedrive__clkbuf_16 | 9 | 2.2 | 11.3 |
-| widedrive__clkinv_16 | 9 | 2.2 | 8.6 |
-| all | 34 | 2.4 | 57.1 |
+| widedrive__inv_8 | 8 | 20 | 6.0 |
+| widedrive__buf_8 | 8 | 20 | 30.0 |
+| widedrive__clkbuf_16 | 9 | 20 | 12.1 |
+| widedrive__clkinv_16 | 13 | 28 | 12.7 |
+| all | 38 | 88 | 60.8 |
