@@ -16,7 +16,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - high
      - The output halves in the two rows cannot be joined across the middle rail. VPWR is full width on met1 and li1, so a strap there shorts Y to VPWR. Without a strap the halves meet only through the pfet drain diffusion, about 320 ohm per strip at 197 ohm/sq, and LVS cannot see that.
      - The li1 under VPWR is cut where the output crosses, and the output runs on li1 under the met1 rail. The pfet sources reach met1 through mcons on their own li1 pieces.
-     - LVS of every cell in ``signoff run signoff/widedrive.toml``, which cannot see this fault, and the project's own check ``tools/strap_resistance.py``, run by ``make check-strap`` (part of ``make check``) on the extracted widedrive__inv_8 and widedrive__clkbuf_16. It takes the nfets of each row by the VGND rail they reach, joins each row's drains, and requires the resistance between the two rows to stay below a bound: 300 ohm for inv_8 and 185 ohm for clkbuf_16. Both bounds are argued in tests/checks/test_strap_resistance.py. inv_8 gives 205 ohm and clkbuf_16 148 ohm, and the same layouts with the li1 crossing cut give 416 and 220 ohm, on the netlists that ``signoff extract`` wrote and that are kept as test cases in tests/cases/strap_resistance. That cut is the fault ``output_crossing_cut`` of the sign-off, which must make the check fail.
+     - LVS of every cell in ``signoff run signoff/widedrive.toml``, which cannot see this fault, and the project's own check ``tools/strap_resistance.py``, run by ``make check-strap`` (part of ``make check``) on the extracted widedrive__inv_8 and widedrive__clkbuf_16. It takes the nfets of each row by the VGND rail they reach, joins each row's drains, and requires the resistance between the two rows to stay below a bound: 300 ohm for inv_8 and 185 ohm for clkbuf_16. Both bounds are argued in tests/checks/test_strap_resistance.py. The first layouts gave 205 ohm (inv_8) and 148 ohm (clkbuf_16), and the same layouts with the li1 crossing cut 416 and 220 ohm, on the netlists that ``signoff extract`` wrote and that are kept as test cases in tests/cases/strap_resistance. The cells as the sizing study chose them give 205 and 150 ohm. That cut is the fault ``output_crossing_cut`` of the sign-off, which must make the check fail.
    * - R2
      - high
      - CI cannot end within 60 minutes. Characterisation in decks of 49 instances costs at least 113 CPU-minutes, and TSPC bisections at 96 cycles, run once by make and again by signoff, cost about 140.
@@ -71,7 +71,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
 Review of the next three steps
 ------------------------------
 
-A second review read the plan for the other central cells, the characterisation and the sizing loop. R12 to R14 came with the characteriser and R16 with the buffer builder. R15 comes with the sizing study and is added here when that is built.
+A second review read the plan for the other central cells, the characterisation and the sizing loop. R12 to R14 came with the characteriser, R15 with the sizing study and R16 with the buffer builder.
 
 .. list-table:: Findings of the review of the next three steps
    :header-rows: 1
@@ -97,16 +97,41 @@ A second review read the plan for the other central cells, the characterisation 
      - CI time was to be judged on the machine that ran it. This one has 8 cores, but a later one may have 2, where the plan's 115 CPU-minutes alone take 57.5 minutes.
      - The report adds the CPU minutes over two of the stages that run in parallel to the wall minutes of the stages that run on one core, and that sum must stay under 60.
      - reports/ci_time.md, written by tools/ci_time_report.py from a run of ``bash .ci/run`` in a fresh clone. Its tests in tests/checks/test_ci_time.py include a sum just past 60.
+   * - R15
+     - medium
+     - The sizing study's figure, the mean of the rise and fall delays, can never agree with one Liberty table (the kit's inv_8 gives 94.3 ps rise and 50.0 ps fall at the middle point), and against the mean of both tables it cannot see a swapped edge.
+     - The study's cell_rise, cell_fall, rise_transition and fall_transition of each chosen cell are compared one by one with the tt Liberty at the middle grid point, within 2%. Its input capacitance over the input ramp and its energy per edge are compared with rise_capacitance, fall_capacitance, rise_power and fall_power within 10%.
+     - ``make check-sizing`` (tools/sizing_liberty.py), part of ``make check``, on reports/sizing.tsv of the study run at commit a4d8fe5 against the committed views/lib/widedrive__tt_025C_1v80.lib. It also fails where cells/sizing.toml differs from the chosen candidate. In that run the 16 timing comparisons agree within 0.56% and the 16 of capacitance and energy within 0.1%. tests/checks/test_sizing_liberty.py holds each figure just inside and just past its limit, a swapped pair of edges, and missing and garbled tables.
    * - R16
      - medium
      - Splitting the inverter builder into shared stage code moves the lines that the output_crossing_cut patch edits, so the patch stops applying and the fault counts as not caught. A dropped-finger patch that asks for 15 fingers is refused by the generator, and one that skips a column drops two fingers.
      - The patches moved with the code in the same commit. Odd finger counts are built, and the last column of an odd stage holds its lower finger only. The dropped-finger patch lays out 15 output fingers where the sizing file says 16.
      - The faults check of ``signoff run signoff/widedrive.toml`` in CI, where every patch must apply and its fault must be caught. The unit tests ``Cells.OddCountsMatchTheCdl`` and ``Cells.OddColumnKeepsPolyToDiffusion`` (tests/unit/test_cells.cpp) compare device counts and widths of odd-count layouts with their CDL and hold the lower-only column to poly.4. tests/checks/test_odd_fingers.py builds clkinv_16 with 15 fingers and buf_8 with 9 and 3, and runs signoff's drc and lvs on them.
 
+Review of the sizing loop, the TSPC bench and the routed block
+---------------------------------------------------------------
+
+A third review read the plan for the sizing loop, the TSPC bench and the routed block, with probes on the extracted clkbuf_16. R19 came with the sizing study. R17, R18, R20 and R21 concern the bench and the block, and are added here when those are built.
+
+.. list-table:: Findings of the review of the sizing loop, the TSPC bench and the routed block
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R19
+     - medium
+     - The clock cells' imbalance is in the devices, not in the p-diffusion contacts, so contact and mcon choices cannot bring a candidate within 10%. A clkbuf_16 with 14 nfets under 16 pfets balances, but a rule of exactly 16 output fingers would refuse it.
+     - The study leads with the ratio of n to p devices. A finger is one gate, and a finger whose nfet is left out is still a finger (the sizing key ``nfets``). The report shows the balance of the schematic beside that of the extracted cell.
+     - The selection test ``test_a_finger_without_its_nfet_still_counts`` (tests/checks/test_sizing_select.py) keeps a 16-finger clkbuf_16 with 14 nfets. The generator tests ``Cells.FewerNfetsMatchTheCdl`` and ``Cells.FingersWithoutNfetKeepPolyToDiffusion`` (tests/unit/test_cells.cpp) and tests/checks/test_unequal_fingers.py, which runs signoff's drc and lvs on eight cells with fewer nfets than fingers. reports/sizing.md from the run at commit a4d8fe5: clkbuf_16 with 14 nfets is 5.8% apart after extraction, and clkinv_16 misses at 13.8% with every n to p ratio tried (doc/sizing_notes.md, "Sizing study").
+
 Cases on the TSPC bench and the sizing study
 --------------------------------------------
 
-Four further cases were raised against the TSPC bench and the sizing study. Neither is built yet, so each rule below is part of the description that the build will follow, and each case stays on the pending list until its test runs. The Liberty half of C3 runs in CI already.
+Four further cases were raised against the TSPC bench and the sizing study. The bench is not built yet, so the rules of C1, C2 and C4 are part of the description that its build will follow, and each stays on the pending list until its test runs. C3 is built.
 
 .. list-table:: Cases C1 to C4
    :header-rows: 1
@@ -126,8 +151,8 @@ Four further cases were raised against the TSPC bench and the sizing study. Neit
      - Cd is 2.25 pF in total, putting f0 at 750 MHz, and must be at least 4 Cs. The bench exits non-zero if f0 lies outside 700 to 800 MHz. The same deck gives 124 mV on the first edge and no growth over 5 edges or 48 cycles, against a bound of 111 mV from that Cd. L, R, the 500 MHz run and the limits are kept. Given in doc/tspc_bench.md, section "Choice of Cd".
    * - C3
      - The sizing study chooses clock cells by least delay alone, so a clock buffer with unequal rise and fall transitions can win.
-     - check built; both clock cells miss it and are on the pending list
-     - A clock-cell candidate must have rise_transition and fall_transition within 10% of each other at every load point of the typical corner, and the least delay is chosen among those that pass. CI applies the same test to the committed tt Liberty at the middle input transition with ``make check-balance`` (tools/clock_balance.py). Given in doc/sizing_notes.md, section "Clock cells".
+     - built; clkbuf_16 passes at 5.6%, and clkinv_16 misses at 13.8% and is on the pending list
+     - A clock-cell candidate must have rise_transition and fall_transition within 10% of each other at every load point of the typical corner, and the least delay is chosen among those that pass. The sizing study applies it (benches/sizing/selection.py, with cases just inside and just past 10% on either edge in tests/checks/test_sizing_select.py), and CI applies the same test to the committed tt Liberty at the middle input transition with ``make check-balance`` (tools/clock_balance.py). Given in doc/sizing_notes.md, section "Clock cells".
    * - C4
      - The fmax searches overrun the CPU budget. Each is 13 steps of 48 cycles, 624 cycles or 312 to 562 s, so four buffers at three corners take 62 to 112 CPU-minutes against 20 budgeted.
      - not built yet

@@ -74,7 +74,7 @@ def test_project_list_holds_every_cell():
         "widedrive__inv_8", "widedrive__buf_8", "widedrive__clkbuf_16", "widedrive__clkinv_16"]
     counts = {cell.name: sum(candidate.cell == cell.name for candidate in candidates) for cell in cells}
     assert counts == {"widedrive__inv_8": 8, "widedrive__buf_8": 8, "widedrive__clkbuf_16": 9,
-                      "widedrive__clkinv_16": 9}
+                      "widedrive__clkinv_16": 13}
 
 
 def test_sizing_file_leaves_defaults_out():

@@ -17,13 +17,18 @@ const std::string source_dir = WD_SOURCE_DIR;
 
 RuleTable rules() { return RuleTable::load(source_dir + "/tech/sky130.rules"); }
 
-CellSizing committed(const std::string& name)
+CellSizing sized_in(const std::string& file, const std::string& name)
 {
-    for (const auto& s : read_sizing(source_dir + "/cells/sizing.toml"))
+    for (const auto& s : read_sizing(source_dir + file))
         if (s.name == name)
             return s;
-    throw std::runtime_error(name + " is not in the sizing file");
+    throw std::runtime_error(name + " is not in " + file);
 }
+
+CellSizing committed(const std::string& name) { return sized_in("/cells/sizing.toml", name); }
+
+// the hand-sized entries, whose counts the layout tests below are written for
+CellSizing base(const std::string& name) { return sized_in("/tests/cases/unit_cells/sizing.toml", name); }
 
 struct Devices {
     int nfets = 0, pfets = 0;
@@ -207,16 +212,17 @@ TEST(Cells, ClkbufSixteenCdl)
     std::string cdl = cdl_view(s, "test");
     EXPECT_NE(cdl.find(".SUBCKT widedrive__clkbuf_16 A VGND VNB VPB VPWR X\n"), std::string::npos);
 
+    // a finger without its nfet is still one of the 16
     Devices output = cdl_devices(cdl, "mid");
-    EXPECT_EQ(output.nfets, 16);
+    EXPECT_EQ(output.nfets, s.nfets);
     EXPECT_EQ(output.pfets, 16);
-    EXPECT_EQ(output.nfet_width, 16 * s.wn);
+    EXPECT_EQ(output.nfet_width, s.nfets * s.wn);
     EXPECT_EQ(output.pfet_width, 16 * s.wp);
 
     Devices first = cdl_devices(cdl, "A");
-    EXPECT_EQ(first.nfets, s.first.fingers);
+    EXPECT_EQ(first.nfets, s.first.nfets);
     EXPECT_EQ(first.pfets, s.first.fingers);
-    EXPECT_EQ(first.nfet_width, s.first.fingers * s.first.wn);
+    EXPECT_EQ(first.nfet_width, s.first.nfets * s.first.wn);
     EXPECT_EQ(first.pfet_width, s.first.fingers * s.first.wp);
 }
 
@@ -224,11 +230,11 @@ TEST(Cells, ClkbufSixteenCdl)
 // and the layout still holds what the CDL lists.
 TEST(Cells, OddCountsMatchTheCdl)
 {
-    expect_layout_matches_cdl(with_fingers(committed("widedrive__inv_8"), 15));
-    expect_layout_matches_cdl(with_fingers(committed("widedrive__inv_8"), 1));
-    expect_layout_matches_cdl(with_fingers(committed("widedrive__clkbuf_16"), 15));
-    expect_layout_matches_cdl(with_fingers(committed("widedrive__buf_8"), 9, 1));
-    expect_layout_matches_cdl(with_fingers(committed("widedrive__buf_8"), 10, 5));
+    expect_layout_matches_cdl(with_fingers(base("widedrive__inv_8"), 15));
+    expect_layout_matches_cdl(with_fingers(base("widedrive__inv_8"), 1));
+    expect_layout_matches_cdl(with_fingers(base("widedrive__clkbuf_16"), 15));
+    expect_layout_matches_cdl(with_fingers(base("widedrive__buf_8"), 9, 1));
+    expect_layout_matches_cdl(with_fingers(base("widedrive__buf_8"), 10, 5));
 }
 
 TEST(Cells, EveryCommittedCellMatchesItsCdl)
@@ -240,7 +246,7 @@ TEST(Cells, EveryCommittedCellMatchesItsCdl)
 // The odd column keeps poly.4 from the upper diffusion beside it.
 TEST(Cells, OddColumnKeepsPolyToDiffusion)
 {
-    BuiltCell built = build_cell(with_fingers(committed("widedrive__inv_8"), 15), rules());
+    BuiltCell built = build_cell(with_fingers(base("widedrive__inv_8"), 15), rules());
     const Coord spacing = rules()["poly.4"];
     for (const auto& poly : built.cell->shapes_on(layer::poly))
         for (const auto& diff : built.cell->shapes_on(layer::diff)) {
@@ -254,7 +260,7 @@ TEST(Cells, OddColumnKeepsPolyToDiffusion)
 
 TEST(Cells, BufferPinsAndFunction)
 {
-    CellSizing s = committed("widedrive__buf_8");
+    CellSizing s = base("widedrive__buf_8");
     BuiltCell built = build_cell(s, rules());
     std::vector<std::string> names;
     for (const auto& pin : built.pins)
@@ -266,7 +272,7 @@ TEST(Cells, BufferPinsAndFunction)
 
 TEST(Cells, NfetsDefaultToFingers)
 {
-    for (const auto& s : read_sizing(source_dir + "/cells/sizing.toml")) {
+    for (const auto& s : read_sizing(source_dir + "/tests/cases/unit_cells/sizing.toml")) {
         EXPECT_EQ(s.nfets, s.fingers) << s.name;
         if (s.has_first) {
             EXPECT_EQ(s.first.nfets, s.first.fingers) << s.name;
@@ -279,14 +285,14 @@ TEST(Cells, NfetsDefaultToFingers)
 TEST(Cells, FewerNfetsMatchTheCdl)
 {
     const std::vector<CellSizing> cells{
-        with_first_nfets(with_nfets(committed("widedrive__clkbuf_16"), 16, 14), 3, 2),
-        with_nfets(committed("widedrive__clkinv_16"), 20, 16),
-        with_nfets(committed("widedrive__clkinv_16"), 16, 15),
-        with_nfets(committed("widedrive__clkinv_16"), 15, 13),
-        with_nfets(committed("widedrive__inv_8"), 10, 1),
-        with_first_nfets(with_nfets(committed("widedrive__buf_8"), 13, 9), 6, 1),
-        with_first_nfets(committed("widedrive__buf_8"), 5, 3),
-        with_first_nfets(committed("widedrive__buf_8"), 2, 1),
+        with_first_nfets(with_nfets(base("widedrive__clkbuf_16"), 16, 14), 3, 2),
+        with_nfets(base("widedrive__clkinv_16"), 20, 16),
+        with_nfets(base("widedrive__clkinv_16"), 16, 15),
+        with_nfets(base("widedrive__clkinv_16"), 15, 13),
+        with_nfets(base("widedrive__inv_8"), 10, 1),
+        with_first_nfets(with_nfets(base("widedrive__buf_8"), 13, 9), 6, 1),
+        with_first_nfets(base("widedrive__buf_8"), 5, 3),
+        with_first_nfets(base("widedrive__buf_8"), 2, 1),
     };
     for (const auto& s : cells) {
         expect_devices_as_sized(s);
@@ -300,9 +306,9 @@ TEST(Cells, FewerNfetsMatchTheCdl)
 TEST(Cells, FingersWithoutNfetKeepPolyToDiffusion)
 {
     const Coord spacing = rules()["poly.4"];
-    for (const auto& s : {with_first_nfets(with_nfets(committed("widedrive__clkbuf_16"), 16, 14), 3, 2),
-                          with_nfets(committed("widedrive__clkinv_16"), 15, 12),
-                          with_first_nfets(with_nfets(committed("widedrive__buf_8"), 13, 9), 6, 1)}) {
+    for (const auto& s : {with_first_nfets(with_nfets(base("widedrive__clkbuf_16"), 16, 14), 3, 2),
+                          with_nfets(base("widedrive__clkinv_16"), 15, 12),
+                          with_first_nfets(with_nfets(base("widedrive__buf_8"), 13, 9), 6, 1)}) {
         BuiltCell built = build_cell(s, rules());
         for (const auto& poly : built.cell->shapes_on(layer::poly))
             for (const auto& diff : built.cell->shapes_on(layer::diff)) {
@@ -320,9 +326,9 @@ TEST(Cells, FingersWithoutNfetKeepPolyToDiffusion)
 
 TEST(Cells, NfetsSitLeftInEachStage)
 {
-    expect_nfets_where_sized(committed("widedrive__clkbuf_16"));
+    expect_nfets_where_sized(base("widedrive__clkbuf_16"));
     std::vector<Column> columns =
-        layout_columns(*build_cell(with_nfets(committed("widedrive__clkinv_16"), 16, 15), rules()).cell);
+        layout_columns(*build_cell(with_nfets(base("widedrive__clkinv_16"), 16, 15), rules()).cell);
     ASSERT_EQ(columns.size(), 8u);
     EXPECT_TRUE(columns[7].lower_nfet);
     EXPECT_FALSE(columns[7].upper_nfet);
@@ -343,7 +349,7 @@ TEST(Cells, NoNfetWiringWithoutNfet)
 
     // 16 fingers and 14 nfets: strips 0 to 7 in both rows keep their nfet wiring, strip 8
     // none
-    CellSizing s = with_nfets(committed("widedrive__clkinv_16"), 16, 14);
+    CellSizing s = with_nfets(base("widedrive__clkinv_16"), 16, 14);
     BuiltCell built = build_cell(s, rules());
     EXPECT_EQ(count(built, "VGND", tab), 2 * 4);
     EXPECT_EQ(count(built, "Y", tab), 2 * 4);
@@ -358,7 +364,7 @@ TEST(Cells, NoNfetWiringWithoutNfet)
     EXPECT_EQ(count(built, "VGND", tab), 3 + 3);
     EXPECT_EQ(count(built, "Y", tab), 3 + 2);
 
-    built = build_cell(committed("widedrive__clkinv_16"), rules());
+    built = build_cell(base("widedrive__clkinv_16"), rules());
     EXPECT_EQ(count(built, "VGND", tab), 2 * 5);
     EXPECT_EQ(count(built, "Y", tab), 2 * 4);
 }
@@ -401,10 +407,10 @@ TEST(Cells, SourceTabsKeepMetalSpacing)
 {
     const Coord spacing = rules()["m1.2"];
     const Rect rail{0, frame::vpwr_met1_lo, frame::width_nm(frame::greatest_sites), frame::vpwr_met1_hi};
-    for (const auto& s : {with_tabs(committed("widedrive__clkbuf_16")), with_tabs(committed("widedrive__inv_8")),
-                          with_tabs(with_first_nfets(with_nfets(committed("widedrive__clkbuf_16"), 16, 14), 3, 2)),
-                          with_tabs(with_nfets(committed("widedrive__clkinv_16"), 15, 12)),
-                          with_tabs(committed("widedrive__buf_8"))}) {
+    for (const auto& s : {with_tabs(base("widedrive__clkbuf_16")), with_tabs(base("widedrive__inv_8")),
+                          with_tabs(with_first_nfets(with_nfets(base("widedrive__clkbuf_16"), 16, 14), 3, 2)),
+                          with_tabs(with_nfets(base("widedrive__clkinv_16"), 15, 12)),
+                          with_tabs(base("widedrive__buf_8"))}) {
         BuiltCell built = build_cell(s, rules());
         auto tabs = source_tabs(built);
         ASSERT_FALSE(tabs.empty()) << s.name;
@@ -429,7 +435,7 @@ TEST(Cells, SourceTabMcons)
 {
     const auto r = rules();
     const Coord spacing = r["ct.2"], side = r["m1.4"], end = r["m1.5"];
-    BuiltCell built = build_cell(with_tabs(committed("widedrive__clkbuf_16")), r);
+    BuiltCell built = build_cell(with_tabs(base("widedrive__clkbuf_16")), r);
     auto mcons = built.cell->shapes_on(layer::mcon);
     for (size_t i = 0; i < mcons.size(); ++i)
         for (size_t j = i + 1; j < mcons.size(); ++j)
@@ -464,8 +470,8 @@ TEST(Cells, SourceTabMcons)
 // Tabs change no device, and the CDL is the same.
 TEST(Cells, SourceTabsKeepTheDevices)
 {
-    for (const auto& s : {committed("widedrive__clkbuf_16"), committed("widedrive__buf_8"),
-                          with_nfets(committed("widedrive__clkinv_16"), 15, 12)}) {
+    for (const auto& s : {base("widedrive__clkbuf_16"), base("widedrive__buf_8"),
+                          with_nfets(base("widedrive__clkinv_16"), 15, 12)}) {
         Devices plain = layout_devices(*build_cell(s, rules()).cell);
         Devices tabbed = layout_devices(*build_cell(with_tabs(s), rules()).cell);
         EXPECT_EQ(plain.nfets, tabbed.nfets) << s.name;
@@ -481,7 +487,7 @@ TEST(Cells, SourceTabsKeepTheDevices)
 // the rail mcons alone and gets no tab.
 TEST(Cells, NoTabWithoutRoomForAnMcon)
 {
-    CellSizing s = with_tabs(committed("widedrive__inv_8"));
+    CellSizing s = with_tabs(base("widedrive__inv_8"));
     s.wp = 420;
     EXPECT_TRUE(source_tabs(build_cell(s, rules())).empty());
     s.wp = 500;

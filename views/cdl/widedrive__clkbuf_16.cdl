@@ -2,11 +2,13 @@
 .SUBCKT widedrive__clkbuf_16 A VGND VNB VPB VPWR X
 *.PININFO A:I VGND:I VNB:I VPB:I VPWR:I X:O
 XNA0 mid A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
-XPA0 mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
+XPA0 mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.995 l=0.150
 XNA1 mid A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
-XPA1 mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
+XPA1 mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.995 l=0.150
 XNA2 mid A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
-XPA2 mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
+XPA2 mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.995 l=0.150
+XNA3 mid A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
+XPA3 mid A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.995 l=0.150
 XN0 X mid VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
 XP0 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
 XN1 X mid VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
@@ -35,8 +37,6 @@ XN12 X mid VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
 XP12 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
 XN13 X mid VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
 XP13 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
-XN14 X mid VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
 XP14 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
-XN15 X mid VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
 XP15 X mid VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
 .ENDS widedrive__clkbuf_16

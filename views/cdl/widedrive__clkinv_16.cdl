@@ -29,8 +29,10 @@ XN12 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
 XP12 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
 XN13 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
 XP13 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
-XN14 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
 XP14 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
-XN15 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.420 l=0.150
 XP15 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
+XP16 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
+XP17 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
+XP18 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
+XP19 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.165 l=0.150
 .ENDS widedrive__clkinv_16

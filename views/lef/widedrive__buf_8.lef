@@ -84,7 +84,6 @@ MACRO widedrive__buf_8
       RECT 0.000 -0.085 4.140 0.085 ;
       RECT 0.000 5.355 4.140 5.525 ;
       RECT 0.650 1.075 3.785 1.325 ;
-      RECT 0.650 4.115 3.785 4.365 ;
       RECT 0.220 0.000 0.390 0.765 ;
       RECT 0.220 4.675 0.390 5.440 ;
       RECT 0.220 2.045 0.390 3.395 ;

@@ -83,7 +83,6 @@ MACRO widedrive__inv_8
     LAYER li1 ;
       RECT 0.000 -0.085 2.760 0.085 ;
       RECT 0.000 5.355 2.760 5.525 ;
-      RECT 0.355 4.115 2.405 4.365 ;
       RECT 0.220 0.000 0.390 0.765 ;
       RECT 0.220 4.675 0.390 5.440 ;
       RECT 0.220 1.875 0.390 3.565 ;

@@ -320,61 +320,43 @@ rect 175 1014 205 1040
 rect 353 199 751 215
 rect 353 215 363 249
 rect 353 249 751 265
-rect 353 823 751 839
-rect 353 839 363 873
-rect 353 873 751 889
 rect 365 48 395 74
 rect 365 167 395 199
 rect 365 265 395 379
-rect 365 709 395 823
-rect 365 889 395 921
+rect 365 709 395 921
 rect 365 1014 395 1040
 rect 397 215 449 249
-rect 397 839 449 873
 rect 451 48 481 74
 rect 451 167 481 199
 rect 451 265 481 379
-rect 451 709 481 823
-rect 451 889 481 921
+rect 451 709 481 921
 rect 451 1014 481 1040
 rect 483 215 535 249
-rect 483 839 535 873
 rect 537 48 567 74
 rect 537 167 567 199
 rect 537 265 567 379
-rect 537 709 567 823
-rect 537 889 567 921
+rect 537 709 567 921
 rect 537 1014 567 1040
 rect 569 215 621 249
-rect 569 839 621 873
 rect 623 48 653 74
 rect 623 167 653 199
 rect 623 265 653 379
-rect 623 709 653 823
-rect 623 889 653 921
+rect 623 709 653 921
 rect 623 1014 653 1040
 rect 655 215 707 249
-rect 655 839 707 873
 rect 709 48 739 74
 rect 709 167 739 199
 rect 709 265 739 379
-rect 709 709 739 823
-rect 709 889 739 921
+rect 709 709 739 921
 rect 709 1014 739 1040
 rect 741 215 751 249
-rect 741 839 751 873
 << polycont >>
 rect 44 215 78 249
 rect 363 215 397 249
-rect 363 839 397 873
 rect 449 215 483 249
-rect 449 839 483 873
 rect 535 215 569 249
-rect 535 839 569 873
 rect 621 215 655 249
-rect 621 839 655 873
 rect 707 215 741 249
-rect 707 839 741 873
 << locali >>
 rect 0 -17 29 17
 rect 0 527 41 561
@@ -401,10 +383,7 @@ rect 130 265 164 425
 rect 130 459 164 493
 rect 130 527 164 561
 rect 130 595 164 629
-rect 130 663 164 823
-rect 130 823 757 839
-rect 130 839 363 873
-rect 130 873 164 951
+rect 130 663 164 951
 rect 130 985 164 1001
 rect 155 -17 213 17
 rect 155 1071 213 1105
@@ -434,7 +413,6 @@ rect 339 -17 397 17
 rect 339 1071 397 1105
 rect 354 527 372 561
 rect 397 215 449 249
-rect 397 839 449 873
 rect 406 87 440 103
 rect 406 137 440 153
 rect 406 299 440 301
@@ -451,7 +429,6 @@ rect 431 -17 489 17
 rect 431 1071 489 1105
 rect 474 527 492 561
 rect 483 215 535 249
-rect 483 839 535 873
 rect 492 17 526 103
 rect 492 137 526 153
 rect 492 375 526 391
@@ -466,7 +443,6 @@ rect 523 -17 581 17
 rect 523 1071 581 1105
 rect 526 527 544 561
 rect 569 215 621 249
-rect 569 839 621 873
 rect 578 87 612 103
 rect 578 137 612 153
 rect 578 299 612 301
@@ -484,7 +460,6 @@ rect 615 -17 673 17
 rect 615 1071 673 1105
 rect 646 527 664 561
 rect 655 215 707 249
-rect 655 839 707 873
 rect 664 17 698 103
 rect 664 137 698 153
 rect 664 375 698 391
@@ -499,7 +474,6 @@ rect 698 527 716 561
 rect 707 -17 765 17
 rect 707 1071 765 1105
 rect 741 215 757 249
-rect 741 839 757 873
 rect 750 87 784 103
 rect 750 137 784 153
 rect 750 299 784 301
@@ -687,7 +661,7 @@ port 6 nsew
 << properties >>
 string FIXED_BBOX 0 0 828 1088
 string MASKHINTS_LVTN 0 38 828 203 0 885 828 1050
-string MASKHINTS_NPC 0 195 828 269 0 819 828 893
+string MASKHINTS_NPC 0 195 828 269
 string MASKHINTS_NSDM 0 -38 828 203 0 885 828 1126
 string MASKHINTS_PSDM 0 271 828 817
 string MASKHINTS_STDCELL 0 0 828 1088

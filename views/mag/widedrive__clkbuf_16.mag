@@ -6,852 +6,843 @@ timestamp 946684800
 << nwell >>
 rect -38 261 1142 827
 << scpmos >>
-rect 92 311 122 777
-rect 190 311 220 544
-rect 380 311 410 777
-rect 466 311 496 777
-rect 552 311 582 777
-rect 638 311 668 777
-rect 724 311 754 777
-rect 810 311 840 777
-rect 896 311 926 777
-rect 982 311 1012 777
+rect 98 345 128 743
+rect 184 345 214 743
+rect 374 311 404 777
+rect 460 311 490 777
+rect 546 311 576 777
+rect 632 311 662 777
+rect 718 311 748 777
+rect 804 311 834 777
+rect 890 311 920 777
+rect 976 311 1006 777
 << nmoslvt >>
-rect 92 74 122 158
-rect 92 930 122 1014
-rect 190 74 220 158
-rect 380 74 410 158
-rect 380 930 410 1014
-rect 466 74 496 158
-rect 466 930 496 1014
-rect 552 74 582 158
-rect 552 930 582 1014
-rect 638 74 668 158
-rect 638 930 668 1014
-rect 724 74 754 158
-rect 724 930 754 1014
-rect 810 74 840 158
-rect 810 930 840 1014
-rect 896 74 926 158
-rect 896 930 926 1014
-rect 982 74 1012 158
-rect 982 930 1012 1014
+rect 98 74 128 158
+rect 98 930 128 1014
+rect 184 74 214 158
+rect 184 930 214 1014
+rect 374 74 404 158
+rect 374 930 404 1014
+rect 460 74 490 158
+rect 460 930 490 1014
+rect 546 74 576 158
+rect 546 930 576 1014
+rect 632 74 662 158
+rect 632 930 662 1014
+rect 718 74 748 158
+rect 718 930 748 1014
+rect 804 74 834 158
+rect 804 930 834 1014
+rect 890 74 920 158
+rect 890 930 920 1014
 << ndiff >>
-rect 39 74 92 99
-rect 39 99 47 133
-rect 39 133 92 158
-rect 39 930 92 955
-rect 39 955 47 989
-rect 39 989 92 1014
-rect 81 99 92 133
-rect 81 955 92 989
-rect 122 74 190 99
-rect 122 99 133 133
-rect 122 133 190 158
-rect 122 930 175 955
-rect 122 955 133 989
-rect 122 989 175 1014
-rect 167 99 190 133
-rect 167 955 175 989
-rect 220 74 273 99
-rect 220 99 231 133
-rect 220 133 273 158
-rect 265 99 273 133
-rect 327 74 380 99
-rect 327 99 335 133
-rect 327 133 380 158
-rect 327 930 380 955
-rect 327 955 335 989
-rect 327 989 380 1014
-rect 369 99 380 133
-rect 369 955 380 989
-rect 410 74 466 99
-rect 410 99 421 133
-rect 410 133 466 158
-rect 410 930 466 955
-rect 410 955 421 989
-rect 410 989 466 1014
-rect 455 99 466 133
-rect 455 955 466 989
-rect 496 74 552 99
-rect 496 99 507 133
-rect 496 133 552 158
-rect 496 930 552 955
-rect 496 955 507 989
-rect 496 989 552 1014
-rect 541 99 552 133
-rect 541 955 552 989
-rect 582 74 638 99
-rect 582 99 593 133
-rect 582 133 638 158
-rect 582 930 638 955
-rect 582 955 593 989
-rect 582 989 638 1014
-rect 627 99 638 133
-rect 627 955 638 989
-rect 668 74 724 99
-rect 668 99 679 133
-rect 668 133 724 158
-rect 668 930 724 955
-rect 668 955 679 989
-rect 668 989 724 1014
-rect 713 99 724 133
-rect 713 955 724 989
-rect 754 74 810 99
-rect 754 99 765 133
-rect 754 133 810 158
-rect 754 930 810 955
-rect 754 955 765 989
-rect 754 989 810 1014
-rect 799 99 810 133
-rect 799 955 810 989
-rect 840 74 896 99
-rect 840 99 851 133
-rect 840 133 896 158
-rect 840 930 896 955
-rect 840 955 851 989
-rect 840 989 896 1014
-rect 885 99 896 133
-rect 885 955 896 989
-rect 926 74 982 99
-rect 926 99 937 133
-rect 926 133 982 158
-rect 926 930 982 955
-rect 926 955 937 989
-rect 926 989 982 1014
-rect 971 99 982 133
-rect 971 955 982 989
-rect 1012 74 1065 99
-rect 1012 99 1023 133
-rect 1012 133 1065 158
-rect 1012 930 1065 955
-rect 1012 955 1023 989
-rect 1012 989 1065 1014
-rect 1057 99 1065 133
-rect 1057 955 1065 989
+rect 45 74 98 99
+rect 45 99 53 133
+rect 45 133 98 158
+rect 45 930 98 955
+rect 45 955 53 989
+rect 45 989 98 1014
+rect 87 99 98 133
+rect 87 955 98 989
+rect 128 74 184 99
+rect 128 99 139 133
+rect 128 133 184 158
+rect 128 930 184 955
+rect 128 955 139 989
+rect 128 989 184 1014
+rect 173 99 184 133
+rect 173 955 184 989
+rect 214 74 267 99
+rect 214 99 225 133
+rect 214 133 267 158
+rect 214 930 267 955
+rect 214 955 225 989
+rect 214 989 267 1014
+rect 259 99 267 133
+rect 259 955 267 989
+rect 321 74 374 99
+rect 321 99 329 133
+rect 321 133 374 158
+rect 321 930 374 955
+rect 321 955 329 989
+rect 321 989 374 1014
+rect 363 99 374 133
+rect 363 955 374 989
+rect 404 74 460 99
+rect 404 99 415 133
+rect 404 133 460 158
+rect 404 930 460 955
+rect 404 955 415 989
+rect 404 989 460 1014
+rect 449 99 460 133
+rect 449 955 460 989
+rect 490 74 546 99
+rect 490 99 501 133
+rect 490 133 546 158
+rect 490 930 546 955
+rect 490 955 501 989
+rect 490 989 546 1014
+rect 535 99 546 133
+rect 535 955 546 989
+rect 576 74 632 99
+rect 576 99 587 133
+rect 576 133 632 158
+rect 576 930 632 955
+rect 576 955 587 989
+rect 576 989 632 1014
+rect 621 99 632 133
+rect 621 955 632 989
+rect 662 74 718 99
+rect 662 99 673 133
+rect 662 133 718 158
+rect 662 930 718 955
+rect 662 955 673 989
+rect 662 989 718 1014
+rect 707 99 718 133
+rect 707 955 718 989
+rect 748 74 804 99
+rect 748 99 759 133
+rect 748 133 804 158
+rect 748 930 804 955
+rect 748 955 759 989
+rect 748 989 804 1014
+rect 793 99 804 133
+rect 793 955 804 989
+rect 834 74 890 99
+rect 834 99 845 133
+rect 834 133 890 158
+rect 834 930 890 955
+rect 834 955 845 989
+rect 834 989 890 1014
+rect 879 99 890 133
+rect 879 955 890 989
+rect 920 74 973 99
+rect 920 99 931 133
+rect 920 133 973 158
+rect 920 930 973 955
+rect 920 955 931 989
+rect 920 989 973 1014
+rect 965 99 973 133
+rect 965 955 973 989
 << pdiff >>
-rect 39 311 92 323
-rect 39 323 47 357
-rect 39 357 92 391
-rect 39 391 47 425
-rect 39 425 92 459
-rect 39 459 47 493
-rect 39 493 92 527
-rect 39 527 47 561
-rect 39 561 92 595
-rect 39 595 47 629
-rect 39 629 92 663
-rect 39 663 47 697
-rect 39 697 92 731
-rect 39 731 47 765
-rect 39 765 92 777
-rect 81 323 92 357
-rect 81 391 92 425
-rect 81 459 92 493
-rect 81 527 92 561
-rect 81 595 92 629
-rect 81 663 92 697
-rect 81 731 92 765
-rect 122 311 190 323
-rect 122 323 133 357
-rect 122 357 190 391
-rect 122 391 133 425
-rect 122 425 190 459
-rect 122 459 133 493
-rect 122 493 190 527
-rect 122 527 133 561
-rect 122 561 175 595
-rect 122 595 133 629
-rect 122 629 175 663
-rect 122 663 133 697
-rect 122 697 175 731
-rect 122 731 133 765
-rect 122 765 175 777
-rect 167 323 190 357
-rect 167 391 190 425
-rect 167 459 190 493
-rect 167 527 190 544
-rect 167 544 175 561
-rect 167 595 175 629
-rect 167 663 175 697
-rect 167 731 175 765
-rect 220 311 273 343
-rect 220 343 231 377
-rect 220 377 273 411
-rect 220 411 231 445
-rect 220 445 273 479
-rect 220 479 231 513
-rect 220 513 273 544
-rect 265 343 273 377
-rect 265 411 273 445
-rect 265 479 273 513
-rect 327 311 380 323
-rect 327 323 335 357
-rect 327 357 380 391
-rect 327 391 335 425
-rect 327 425 380 459
-rect 327 459 335 493
-rect 327 493 380 527
-rect 327 527 335 561
-rect 327 561 380 595
-rect 327 595 335 629
-rect 327 629 380 663
-rect 327 663 335 697
-rect 327 697 380 731
-rect 327 731 335 765
-rect 327 765 380 777
-rect 369 323 380 357
-rect 369 391 380 425
-rect 369 459 380 493
-rect 369 527 380 561
-rect 369 595 380 629
-rect 369 663 380 697
-rect 369 731 380 765
-rect 410 311 466 323
-rect 410 323 421 357
-rect 410 357 466 391
-rect 410 391 421 425
-rect 410 425 466 459
-rect 410 459 421 493
-rect 410 493 466 527
-rect 410 527 421 561
-rect 410 561 466 595
-rect 410 595 421 629
-rect 410 629 466 663
-rect 410 663 421 697
-rect 410 697 466 731
-rect 410 731 421 765
-rect 410 765 466 777
-rect 455 323 466 357
-rect 455 391 466 425
-rect 455 459 466 493
-rect 455 527 466 561
-rect 455 595 466 629
-rect 455 663 466 697
-rect 455 731 466 765
-rect 496 311 552 323
-rect 496 323 507 357
-rect 496 357 552 391
-rect 496 391 507 425
-rect 496 425 552 459
-rect 496 459 507 493
-rect 496 493 552 527
-rect 496 527 507 561
-rect 496 561 552 595
-rect 496 595 507 629
-rect 496 629 552 663
-rect 496 663 507 697
-rect 496 697 552 731
-rect 496 731 507 765
-rect 496 765 552 777
-rect 541 323 552 357
-rect 541 391 552 425
-rect 541 459 552 493
-rect 541 527 552 561
-rect 541 595 552 629
-rect 541 663 552 697
-rect 541 731 552 765
-rect 582 311 638 323
-rect 582 323 593 357
-rect 582 357 638 391
-rect 582 391 593 425
-rect 582 425 638 459
-rect 582 459 593 493
-rect 582 493 638 527
-rect 582 527 593 561
-rect 582 561 638 595
-rect 582 595 593 629
-rect 582 629 638 663
-rect 582 663 593 697
-rect 582 697 638 731
-rect 582 731 593 765
-rect 582 765 638 777
-rect 627 323 638 357
-rect 627 391 638 425
-rect 627 459 638 493
-rect 627 527 638 561
-rect 627 595 638 629
-rect 627 663 638 697
-rect 627 731 638 765
-rect 668 311 724 323
-rect 668 323 679 357
-rect 668 357 724 391
-rect 668 391 679 425
-rect 668 425 724 459
-rect 668 459 679 493
-rect 668 493 724 527
-rect 668 527 679 561
-rect 668 561 724 595
-rect 668 595 679 629
-rect 668 629 724 663
-rect 668 663 679 697
-rect 668 697 724 731
-rect 668 731 679 765
-rect 668 765 724 777
-rect 713 323 724 357
-rect 713 391 724 425
-rect 713 459 724 493
-rect 713 527 724 561
-rect 713 595 724 629
-rect 713 663 724 697
-rect 713 731 724 765
-rect 754 311 810 323
-rect 754 323 765 357
-rect 754 357 810 391
-rect 754 391 765 425
-rect 754 425 810 459
-rect 754 459 765 493
-rect 754 493 810 527
-rect 754 527 765 561
-rect 754 561 810 595
-rect 754 595 765 629
-rect 754 629 810 663
-rect 754 663 765 697
-rect 754 697 810 731
-rect 754 731 765 765
-rect 754 765 810 777
-rect 799 323 810 357
-rect 799 391 810 425
-rect 799 459 810 493
-rect 799 527 810 561
-rect 799 595 810 629
-rect 799 663 810 697
-rect 799 731 810 765
-rect 840 311 896 323
-rect 840 323 851 357
-rect 840 357 896 391
-rect 840 391 851 425
-rect 840 425 896 459
-rect 840 459 851 493
-rect 840 493 896 527
-rect 840 527 851 561
-rect 840 561 896 595
-rect 840 595 851 629
-rect 840 629 896 663
-rect 840 663 851 697
-rect 840 697 896 731
-rect 840 731 851 765
-rect 840 765 896 777
-rect 885 323 896 357
-rect 885 391 896 425
-rect 885 459 896 493
-rect 885 527 896 561
-rect 885 595 896 629
-rect 885 663 896 697
-rect 885 731 896 765
-rect 926 311 982 323
-rect 926 323 937 357
-rect 926 357 982 391
-rect 926 391 937 425
-rect 926 425 982 459
-rect 926 459 937 493
-rect 926 493 982 527
-rect 926 527 937 561
-rect 926 561 982 595
-rect 926 595 937 629
-rect 926 629 982 663
-rect 926 663 937 697
-rect 926 697 982 731
-rect 926 731 937 765
-rect 926 765 982 777
-rect 971 323 982 357
-rect 971 391 982 425
-rect 971 459 982 493
-rect 971 527 982 561
-rect 971 595 982 629
-rect 971 663 982 697
-rect 971 731 982 765
-rect 1012 311 1065 323
-rect 1012 323 1023 357
-rect 1012 357 1065 391
-rect 1012 391 1023 425
-rect 1012 425 1065 459
-rect 1012 459 1023 493
-rect 1012 493 1065 527
-rect 1012 527 1023 561
-rect 1012 561 1065 595
-rect 1012 595 1023 629
-rect 1012 629 1065 663
-rect 1012 663 1023 697
-rect 1012 697 1065 731
-rect 1012 731 1023 765
-rect 1012 765 1065 777
-rect 1057 323 1065 357
-rect 1057 391 1065 425
-rect 1057 459 1065 493
-rect 1057 527 1065 561
-rect 1057 595 1065 629
-rect 1057 663 1065 697
-rect 1057 731 1065 765
+rect 45 345 98 357
+rect 45 357 53 391
+rect 45 391 98 425
+rect 45 425 53 459
+rect 45 459 98 493
+rect 45 493 53 527
+rect 45 527 98 561
+rect 45 561 53 595
+rect 45 595 98 629
+rect 45 629 53 663
+rect 45 663 98 697
+rect 45 697 53 731
+rect 45 731 98 743
+rect 87 357 98 391
+rect 87 425 98 459
+rect 87 493 98 527
+rect 87 561 98 595
+rect 87 629 98 663
+rect 87 697 98 731
+rect 128 345 184 357
+rect 128 357 139 391
+rect 128 391 184 425
+rect 128 425 139 459
+rect 128 459 184 493
+rect 128 493 139 527
+rect 128 527 184 561
+rect 128 561 139 595
+rect 128 595 184 629
+rect 128 629 139 663
+rect 128 663 184 697
+rect 128 697 139 731
+rect 128 731 184 743
+rect 173 357 184 391
+rect 173 425 184 459
+rect 173 493 184 527
+rect 173 561 184 595
+rect 173 629 184 663
+rect 173 697 184 731
+rect 214 345 267 357
+rect 214 357 225 391
+rect 214 391 267 425
+rect 214 425 225 459
+rect 214 459 267 493
+rect 214 493 225 527
+rect 214 527 267 561
+rect 214 561 225 595
+rect 214 595 267 629
+rect 214 629 225 663
+rect 214 663 267 697
+rect 214 697 225 731
+rect 214 731 267 743
+rect 259 357 267 391
+rect 259 425 267 459
+rect 259 493 267 527
+rect 259 561 267 595
+rect 259 629 267 663
+rect 259 697 267 731
+rect 321 311 374 323
+rect 321 323 329 357
+rect 321 357 374 391
+rect 321 391 329 425
+rect 321 425 374 459
+rect 321 459 329 493
+rect 321 493 374 527
+rect 321 527 329 561
+rect 321 561 374 595
+rect 321 595 329 629
+rect 321 629 374 663
+rect 321 663 329 697
+rect 321 697 374 731
+rect 321 731 329 765
+rect 321 765 374 777
+rect 363 323 374 357
+rect 363 391 374 425
+rect 363 459 374 493
+rect 363 527 374 561
+rect 363 595 374 629
+rect 363 663 374 697
+rect 363 731 374 765
+rect 404 311 460 323
+rect 404 323 415 357
+rect 404 357 460 391
+rect 404 391 415 425
+rect 404 425 460 459
+rect 404 459 415 493
+rect 404 493 460 527
+rect 404 527 415 561
+rect 404 561 460 595
+rect 404 595 415 629
+rect 404 629 460 663
+rect 404 663 415 697
+rect 404 697 460 731
+rect 404 731 415 765
+rect 404 765 460 777
+rect 449 323 460 357
+rect 449 391 460 425
+rect 449 459 460 493
+rect 449 527 460 561
+rect 449 595 460 629
+rect 449 663 460 697
+rect 449 731 460 765
+rect 490 311 546 323
+rect 490 323 501 357
+rect 490 357 546 391
+rect 490 391 501 425
+rect 490 425 546 459
+rect 490 459 501 493
+rect 490 493 546 527
+rect 490 527 501 561
+rect 490 561 546 595
+rect 490 595 501 629
+rect 490 629 546 663
+rect 490 663 501 697
+rect 490 697 546 731
+rect 490 731 501 765
+rect 490 765 546 777
+rect 535 323 546 357
+rect 535 391 546 425
+rect 535 459 546 493
+rect 535 527 546 561
+rect 535 595 546 629
+rect 535 663 546 697
+rect 535 731 546 765
+rect 576 311 632 323
+rect 576 323 587 357
+rect 576 357 632 391
+rect 576 391 587 425
+rect 576 425 632 459
+rect 576 459 587 493
+rect 576 493 632 527
+rect 576 527 587 561
+rect 576 561 632 595
+rect 576 595 587 629
+rect 576 629 632 663
+rect 576 663 587 697
+rect 576 697 632 731
+rect 576 731 587 765
+rect 576 765 632 777
+rect 621 323 632 357
+rect 621 391 632 425
+rect 621 459 632 493
+rect 621 527 632 561
+rect 621 595 632 629
+rect 621 663 632 697
+rect 621 731 632 765
+rect 662 311 718 323
+rect 662 323 673 357
+rect 662 357 718 391
+rect 662 391 673 425
+rect 662 425 718 459
+rect 662 459 673 493
+rect 662 493 718 527
+rect 662 527 673 561
+rect 662 561 718 595
+rect 662 595 673 629
+rect 662 629 718 663
+rect 662 663 673 697
+rect 662 697 718 731
+rect 662 731 673 765
+rect 662 765 718 777
+rect 707 323 718 357
+rect 707 391 718 425
+rect 707 459 718 493
+rect 707 527 718 561
+rect 707 595 718 629
+rect 707 663 718 697
+rect 707 731 718 765
+rect 748 311 804 323
+rect 748 323 759 357
+rect 748 357 804 391
+rect 748 391 759 425
+rect 748 425 804 459
+rect 748 459 759 493
+rect 748 493 804 527
+rect 748 527 759 561
+rect 748 561 804 595
+rect 748 595 759 629
+rect 748 629 804 663
+rect 748 663 759 697
+rect 748 697 804 731
+rect 748 731 759 765
+rect 748 765 804 777
+rect 793 323 804 357
+rect 793 391 804 425
+rect 793 459 804 493
+rect 793 527 804 561
+rect 793 595 804 629
+rect 793 663 804 697
+rect 793 731 804 765
+rect 834 311 890 323
+rect 834 323 845 357
+rect 834 357 890 391
+rect 834 391 845 425
+rect 834 425 890 459
+rect 834 459 845 493
+rect 834 493 890 527
+rect 834 527 845 561
+rect 834 561 890 595
+rect 834 595 845 629
+rect 834 629 890 663
+rect 834 663 845 697
+rect 834 697 890 731
+rect 834 731 845 765
+rect 834 765 890 777
+rect 879 323 890 357
+rect 879 391 890 425
+rect 879 459 890 493
+rect 879 527 890 561
+rect 879 595 890 629
+rect 879 663 890 697
+rect 879 731 890 765
+rect 920 311 976 323
+rect 920 323 931 357
+rect 920 357 976 391
+rect 920 391 931 425
+rect 920 425 976 459
+rect 920 459 931 493
+rect 920 493 976 527
+rect 920 527 931 561
+rect 920 561 976 595
+rect 920 595 931 629
+rect 920 629 976 663
+rect 920 663 931 697
+rect 920 697 976 731
+rect 920 731 931 765
+rect 920 765 976 777
+rect 965 323 976 357
+rect 965 391 976 425
+rect 965 459 976 493
+rect 965 527 976 561
+rect 965 595 976 629
+rect 965 663 976 697
+rect 965 731 976 765
+rect 1006 311 1059 323
+rect 1006 323 1017 357
+rect 1006 357 1059 391
+rect 1006 391 1017 425
+rect 1006 425 1059 459
+rect 1006 459 1017 493
+rect 1006 493 1059 527
+rect 1006 527 1017 561
+rect 1006 561 1059 595
+rect 1006 595 1017 629
+rect 1006 629 1059 663
+rect 1006 663 1017 697
+rect 1006 697 1059 731
+rect 1006 731 1017 765
+rect 1006 765 1059 777
+rect 1051 323 1059 357
+rect 1051 391 1059 425
+rect 1051 459 1059 493
+rect 1051 527 1059 561
+rect 1051 595 1059 629
+rect 1051 663 1059 697
+rect 1051 731 1059 765
 << ndiffc >>
-rect 47 99 81 133
-rect 47 955 81 989
-rect 133 99 167 133
-rect 133 955 167 989
-rect 231 99 265 133
-rect 335 99 369 133
-rect 335 955 369 989
-rect 421 99 455 133
-rect 421 955 455 989
-rect 507 99 541 133
-rect 507 955 541 989
-rect 593 99 627 133
-rect 593 955 627 989
-rect 679 99 713 133
-rect 679 955 713 989
-rect 765 99 799 133
-rect 765 955 799 989
-rect 851 99 885 133
-rect 851 955 885 989
-rect 937 99 971 133
-rect 937 955 971 989
-rect 1023 99 1057 133
-rect 1023 955 1057 989
+rect 53 99 87 133
+rect 53 955 87 989
+rect 139 99 173 133
+rect 139 955 173 989
+rect 225 99 259 133
+rect 225 955 259 989
+rect 329 99 363 133
+rect 329 955 363 989
+rect 415 99 449 133
+rect 415 955 449 989
+rect 501 99 535 133
+rect 501 955 535 989
+rect 587 99 621 133
+rect 587 955 621 989
+rect 673 99 707 133
+rect 673 955 707 989
+rect 759 99 793 133
+rect 759 955 793 989
+rect 845 99 879 133
+rect 845 955 879 989
+rect 931 99 965 133
+rect 931 955 965 989
 << pdiffc >>
-rect 47 323 81 357
-rect 47 391 81 425
-rect 47 459 81 493
-rect 47 527 81 561
-rect 47 595 81 629
-rect 47 663 81 697
-rect 47 731 81 765
-rect 133 323 167 357
-rect 133 391 167 425
-rect 133 459 167 493
-rect 133 527 167 561
-rect 133 595 167 629
-rect 133 663 167 697
-rect 133 731 167 765
-rect 231 343 265 377
-rect 231 411 265 445
-rect 231 479 265 513
-rect 335 323 369 357
-rect 335 391 369 425
-rect 335 459 369 493
-rect 335 527 369 561
-rect 335 595 369 629
-rect 335 663 369 697
-rect 335 731 369 765
-rect 421 323 455 357
-rect 421 391 455 425
-rect 421 459 455 493
-rect 421 527 455 561
-rect 421 595 455 629
-rect 421 663 455 697
-rect 421 731 455 765
-rect 507 323 541 357
-rect 507 391 541 425
-rect 507 459 541 493
-rect 507 527 541 561
-rect 507 595 541 629
-rect 507 663 541 697
-rect 507 731 541 765
-rect 593 323 627 357
-rect 593 391 627 425
-rect 593 459 627 493
-rect 593 527 627 561
-rect 593 595 627 629
-rect 593 663 627 697
-rect 593 731 627 765
-rect 679 323 713 357
-rect 679 391 713 425
-rect 679 459 713 493
-rect 679 527 713 561
-rect 679 595 713 629
-rect 679 663 713 697
-rect 679 731 713 765
-rect 765 323 799 357
-rect 765 391 799 425
-rect 765 459 799 493
-rect 765 527 799 561
-rect 765 595 799 629
-rect 765 663 799 697
-rect 765 731 799 765
-rect 851 323 885 357
-rect 851 391 885 425
-rect 851 459 885 493
-rect 851 527 885 561
-rect 851 595 885 629
-rect 851 663 885 697
-rect 851 731 885 765
-rect 937 323 971 357
-rect 937 391 971 425
-rect 937 459 971 493
-rect 937 527 971 561
-rect 937 595 971 629
-rect 937 663 971 697
-rect 937 731 971 765
-rect 1023 323 1057 357
-rect 1023 391 1057 425
-rect 1023 459 1057 493
-rect 1023 527 1057 561
-rect 1023 595 1057 629
-rect 1023 663 1057 697
-rect 1023 731 1057 765
+rect 53 357 87 391
+rect 53 425 87 459
+rect 53 493 87 527
+rect 53 561 87 595
+rect 53 629 87 663
+rect 53 697 87 731
+rect 139 357 173 391
+rect 139 425 173 459
+rect 139 493 173 527
+rect 139 561 173 595
+rect 139 629 173 663
+rect 139 697 173 731
+rect 225 357 259 391
+rect 225 425 259 459
+rect 225 493 259 527
+rect 225 561 259 595
+rect 225 629 259 663
+rect 225 697 259 731
+rect 329 323 363 357
+rect 329 391 363 425
+rect 329 459 363 493
+rect 329 527 363 561
+rect 329 595 363 629
+rect 329 663 363 697
+rect 329 731 363 765
+rect 415 323 449 357
+rect 415 391 449 425
+rect 415 459 449 493
+rect 415 527 449 561
+rect 415 595 449 629
+rect 415 663 449 697
+rect 415 731 449 765
+rect 501 323 535 357
+rect 501 391 535 425
+rect 501 459 535 493
+rect 501 527 535 561
+rect 501 595 535 629
+rect 501 663 535 697
+rect 501 731 535 765
+rect 587 323 621 357
+rect 587 391 621 425
+rect 587 459 621 493
+rect 587 527 621 561
+rect 587 595 621 629
+rect 587 663 621 697
+rect 587 731 621 765
+rect 673 323 707 357
+rect 673 391 707 425
+rect 673 459 707 493
+rect 673 527 707 561
+rect 673 595 707 629
+rect 673 663 707 697
+rect 673 731 707 765
+rect 759 323 793 357
+rect 759 391 793 425
+rect 759 459 793 493
+rect 759 527 793 561
+rect 759 595 793 629
+rect 759 663 793 697
+rect 759 731 793 765
+rect 845 323 879 357
+rect 845 391 879 425
+rect 845 459 879 493
+rect 845 527 879 561
+rect 845 595 879 629
+rect 845 663 879 697
+rect 845 731 879 765
+rect 931 323 965 357
+rect 931 391 965 425
+rect 931 459 965 493
+rect 931 527 965 561
+rect 931 595 965 629
+rect 931 663 965 697
+rect 931 731 965 765
+rect 1017 323 1051 357
+rect 1017 391 1051 425
+rect 1017 459 1051 493
+rect 1017 527 1051 561
+rect 1017 595 1051 629
+rect 1017 663 1051 697
+rect 1017 731 1051 765
 << poly >>
-rect 37 199 232 215
-rect 37 215 47 249
-rect 37 249 232 265
-rect 81 215 232 249
-rect 92 48 122 74
-rect 92 158 122 199
-rect 92 265 122 311
-rect 92 777 122 930
-rect 92 1014 122 1040
-rect 190 48 220 74
-rect 190 158 220 199
-rect 190 265 220 311
-rect 190 544 220 570
-rect 368 199 1024 215
-rect 368 215 378 249
-rect 368 249 1024 265
-rect 368 823 1024 839
-rect 368 839 378 873
-rect 368 873 1024 889
-rect 380 48 410 74
-rect 380 158 410 199
-rect 380 265 410 311
-rect 380 777 410 823
-rect 380 889 410 930
-rect 380 1014 410 1040
-rect 412 215 464 249
-rect 412 839 464 873
-rect 466 48 496 74
-rect 466 158 496 199
-rect 466 265 496 311
-rect 466 777 496 823
-rect 466 889 496 930
-rect 466 1014 496 1040
-rect 498 215 550 249
-rect 498 839 550 873
-rect 552 48 582 74
-rect 552 158 582 199
-rect 552 265 582 311
-rect 552 777 582 823
-rect 552 889 582 930
-rect 552 1014 582 1040
-rect 584 215 636 249
-rect 584 839 636 873
-rect 638 48 668 74
-rect 638 158 668 199
-rect 638 265 668 311
-rect 638 777 668 823
-rect 638 889 668 930
-rect 638 1014 668 1040
-rect 670 215 722 249
-rect 670 839 722 873
-rect 724 48 754 74
-rect 724 158 754 199
-rect 724 265 754 311
-rect 724 777 754 823
-rect 724 889 754 930
-rect 724 1014 754 1040
-rect 756 215 808 249
-rect 756 839 808 873
-rect 810 48 840 74
-rect 810 158 840 199
-rect 810 265 840 311
-rect 810 777 840 823
-rect 810 889 840 930
-rect 810 1014 840 1040
-rect 842 215 894 249
-rect 842 839 894 873
-rect 896 48 926 74
-rect 896 158 926 199
-rect 896 265 926 311
-rect 896 777 926 823
-rect 896 889 926 930
-rect 896 1014 926 1040
-rect 928 215 980 249
-rect 928 839 980 873
-rect 982 48 1012 74
-rect 982 158 1012 199
-rect 982 265 1012 311
-rect 982 777 1012 823
-rect 982 889 1012 930
-rect 982 1014 1012 1040
-rect 1014 215 1024 249
-rect 1014 839 1024 873
+rect 43 199 226 215
+rect 43 215 53 249
+rect 43 249 226 265
+rect 86 823 226 889
+rect 87 215 226 249
+rect 98 48 128 74
+rect 98 158 128 199
+rect 98 265 128 345
+rect 98 743 128 823
+rect 98 889 128 930
+rect 98 1014 128 1040
+rect 184 48 214 74
+rect 184 158 214 199
+rect 184 265 214 345
+rect 184 743 214 823
+rect 184 889 214 930
+rect 184 1014 214 1040
+rect 362 199 1018 215
+rect 362 215 372 249
+rect 362 249 1018 265
+rect 362 823 1018 839
+rect 362 839 372 873
+rect 362 873 1018 889
+rect 374 48 404 74
+rect 374 158 404 199
+rect 374 265 404 311
+rect 374 777 404 823
+rect 374 889 404 930
+rect 374 1014 404 1040
+rect 406 215 458 249
+rect 406 839 458 873
+rect 460 48 490 74
+rect 460 158 490 199
+rect 460 265 490 311
+rect 460 777 490 823
+rect 460 889 490 930
+rect 460 1014 490 1040
+rect 492 215 544 249
+rect 492 839 544 873
+rect 546 48 576 74
+rect 546 158 576 199
+rect 546 265 576 311
+rect 546 777 576 823
+rect 546 889 576 930
+rect 546 1014 576 1040
+rect 578 215 630 249
+rect 578 839 630 873
+rect 632 48 662 74
+rect 632 158 662 199
+rect 632 265 662 311
+rect 632 777 662 823
+rect 632 889 662 930
+rect 632 1014 662 1040
+rect 664 215 716 249
+rect 664 839 716 873
+rect 718 48 748 74
+rect 718 158 748 199
+rect 718 265 748 311
+rect 718 777 748 823
+rect 718 889 748 930
+rect 718 1014 748 1040
+rect 750 215 802 249
+rect 750 839 802 873
+rect 804 48 834 74
+rect 804 158 834 199
+rect 804 265 834 311
+rect 804 777 834 823
+rect 804 889 834 930
+rect 804 1014 834 1040
+rect 836 215 888 249
+rect 836 839 888 873
+rect 890 48 920 74
+rect 890 158 920 199
+rect 890 265 920 311
+rect 890 777 920 823
+rect 890 889 920 930
+rect 890 1014 920 1040
+rect 922 215 974 249
+rect 922 839 974 873
+rect 976 265 1006 311
+rect 976 777 1006 823
+rect 1008 215 1018 249
+rect 1008 839 1018 873
 << polycont >>
-rect 47 215 81 249
-rect 378 215 412 249
-rect 378 839 412 873
-rect 464 215 498 249
-rect 464 839 498 873
-rect 550 215 584 249
-rect 550 839 584 873
-rect 636 215 670 249
-rect 636 839 670 873
-rect 722 215 756 249
-rect 722 839 756 873
-rect 808 215 842 249
-rect 808 839 842 873
-rect 894 215 928 249
-rect 894 839 928 873
-rect 980 215 1014 249
-rect 980 839 1014 873
+rect 53 215 87 249
+rect 372 215 406 249
+rect 372 839 406 873
+rect 458 215 492 249
+rect 458 839 492 873
+rect 544 215 578 249
+rect 544 839 578 873
+rect 630 215 664 249
+rect 630 839 664 873
+rect 716 215 750 249
+rect 716 839 750 873
+rect 802 215 836 249
+rect 802 839 836 873
+rect 888 215 922 249
+rect 888 839 922 873
+rect 974 215 1008 249
+rect 974 839 1008 873
 << locali >>
 rect 0 -17 29 17
-rect 0 527 42 561
+rect 0 527 45 561
 rect 0 1071 29 1105
-rect 29 215 47 249
-rect 29 249 97 265
-rect 47 17 81 99
-rect 47 133 81 149
-rect 47 307 81 323
-rect 47 357 81 391
-rect 47 425 81 459
-rect 47 493 81 527
-rect 47 561 81 595
-rect 47 629 81 663
-rect 47 697 81 731
-rect 47 765 81 781
-rect 47 939 81 955
-rect 47 989 81 1071
+rect 29 215 53 249
+rect 29 249 103 265
+rect 53 17 87 99
+rect 53 133 87 149
+rect 53 341 87 357
+rect 53 391 87 425
+rect 53 459 87 493
+rect 53 595 87 629
+rect 53 663 87 697
+rect 53 731 87 747
+rect 53 939 87 955
+rect 53 989 87 1071
 rect 63 -17 121 17
 rect 63 1071 121 1105
-rect 81 215 97 249
-rect 81 527 99 561
-rect 133 83 167 99
-rect 133 133 167 215
-rect 133 215 378 249
-rect 133 249 1030 265
-rect 133 265 167 323
-rect 133 357 167 391
-rect 133 425 167 459
-rect 133 493 167 527
-rect 133 561 167 595
-rect 133 629 167 663
-rect 133 697 167 731
-rect 133 765 167 823
-rect 133 823 1030 839
-rect 133 839 378 873
-rect 133 873 167 955
-rect 133 989 167 1005
+rect 79 527 105 561
+rect 87 215 103 249
+rect 139 83 173 99
+rect 139 133 173 215
+rect 139 215 372 249
+rect 139 249 1024 265
+rect 139 265 173 357
+rect 139 391 173 425
+rect 139 459 173 493
+rect 139 527 173 561
+rect 139 595 173 629
+rect 139 663 173 697
+rect 139 731 173 823
+rect 139 823 1024 839
+rect 139 839 372 873
+rect 139 873 173 955
+rect 139 989 173 1005
 rect 155 -17 213 17
 rect 155 1071 213 1105
-rect 201 527 205 561
-rect 231 17 265 99
-rect 231 133 265 149
-rect 231 327 265 343
-rect 231 377 265 411
-rect 231 445 265 479
-rect 231 513 265 527
-rect 239 527 277 561
+rect 207 527 241 561
+rect 225 17 259 99
+rect 225 133 259 149
+rect 225 341 259 357
+rect 225 391 259 425
+rect 225 459 259 493
+rect 225 595 259 629
+rect 225 663 259 697
+rect 225 731 259 747
+rect 225 939 259 955
+rect 225 989 259 1071
 rect 247 -17 305 17
 rect 247 1071 305 1105
-rect 311 527 335 561
-rect 335 17 369 99
-rect 335 133 369 149
-rect 335 307 369 323
-rect 335 357 369 391
-rect 335 425 369 459
-rect 335 493 369 527
-rect 335 561 369 595
-rect 335 629 369 663
-rect 335 697 369 731
-rect 335 765 369 781
-rect 335 939 369 955
-rect 335 989 369 1071
+rect 275 527 313 561
+rect 329 17 363 99
+rect 329 133 363 149
+rect 329 307 363 323
+rect 329 357 363 391
+rect 329 425 363 459
+rect 329 493 363 527
+rect 329 561 363 595
+rect 329 629 363 663
+rect 329 697 363 731
+rect 329 765 363 781
+rect 329 939 363 955
+rect 329 989 363 1071
 rect 339 -17 397 17
 rect 339 1071 397 1105
-rect 383 527 387 561
-rect 412 215 464 249
-rect 412 839 464 873
-rect 421 83 455 99
-rect 421 133 455 149
-rect 421 299 455 301
-rect 421 357 455 391
-rect 421 425 455 459
-rect 421 493 455 527
-rect 421 561 455 595
-rect 421 629 455 663
-rect 421 697 455 731
-rect 421 787 455 789
-rect 421 939 455 955
-rect 421 989 455 1005
+rect 363 527 381 561
+rect 406 215 458 249
+rect 406 839 458 873
+rect 415 83 449 99
+rect 415 133 449 149
+rect 415 299 449 301
+rect 415 357 449 391
+rect 415 425 449 459
+rect 415 493 449 527
+rect 415 561 449 595
+rect 415 629 449 663
+rect 415 697 449 731
+rect 415 787 449 789
+rect 415 939 449 955
+rect 415 989 449 1005
 rect 431 -17 489 17
 rect 431 1071 489 1105
-rect 489 527 507 561
-rect 498 215 550 249
-rect 498 839 550 873
-rect 507 17 541 99
-rect 507 133 541 149
-rect 507 307 541 323
-rect 507 357 541 391
-rect 507 425 541 459
-rect 507 493 541 527
-rect 507 561 541 595
-rect 507 629 541 663
-rect 507 697 541 731
-rect 507 765 541 781
-rect 507 939 541 955
-rect 507 989 541 1071
+rect 483 527 501 561
+rect 492 215 544 249
+rect 492 839 544 873
+rect 501 17 535 99
+rect 501 133 535 149
+rect 501 307 535 323
+rect 501 357 535 391
+rect 501 425 535 459
+rect 501 493 535 527
+rect 501 561 535 595
+rect 501 629 535 663
+rect 501 697 535 731
+rect 501 765 535 781
+rect 501 939 535 955
+rect 501 989 535 1071
 rect 523 -17 581 17
 rect 523 1071 581 1105
-rect 541 527 559 561
-rect 581 357 627 391
-rect 584 215 636 249
-rect 584 839 636 873
-rect 593 83 627 99
-rect 593 133 627 149
-rect 593 299 627 301
-rect 593 425 627 459
-rect 593 493 627 527
-rect 593 561 627 595
-rect 593 629 627 663
-rect 593 697 627 731
-rect 593 787 627 789
-rect 593 939 627 955
-rect 593 989 627 1005
+rect 535 527 553 561
+rect 578 215 630 249
+rect 578 839 630 873
+rect 581 357 621 391
+rect 587 83 621 99
+rect 587 133 621 149
+rect 587 299 621 301
+rect 587 425 621 459
+rect 587 493 621 527
+rect 587 561 621 595
+rect 587 629 621 663
+rect 587 697 621 731
+rect 587 787 621 789
+rect 587 939 621 955
+rect 587 989 621 1005
 rect 615 -17 673 17
 rect 615 1071 673 1105
-rect 661 527 679 561
-rect 670 215 722 249
-rect 670 839 722 873
-rect 679 17 713 99
-rect 679 133 713 149
-rect 679 307 713 323
-rect 679 357 713 391
-rect 679 425 713 459
-rect 679 493 713 527
-rect 679 561 713 595
-rect 679 629 713 663
-rect 679 697 713 731
-rect 679 765 713 781
-rect 679 939 713 955
-rect 679 989 713 1071
+rect 655 527 673 561
+rect 664 215 716 249
+rect 664 839 716 873
+rect 673 17 707 99
+rect 673 133 707 149
+rect 673 307 707 323
+rect 673 357 707 391
+rect 673 425 707 459
+rect 673 493 707 527
+rect 673 561 707 595
+rect 673 629 707 663
+rect 673 697 707 731
+rect 673 765 707 781
+rect 673 939 707 955
+rect 673 989 707 1071
 rect 707 -17 765 17
+rect 707 527 725 561
 rect 707 1071 765 1105
-rect 713 527 731 561
-rect 756 215 808 249
-rect 756 839 808 873
-rect 765 83 799 99
-rect 765 133 799 149
-rect 765 299 799 301
-rect 765 357 799 391
-rect 765 425 799 459
-rect 765 493 799 527
-rect 765 561 799 595
-rect 765 629 799 663
-rect 765 697 799 731
-rect 765 787 799 789
-rect 765 939 799 955
-rect 765 989 799 1005
+rect 750 215 802 249
+rect 750 839 802 873
+rect 759 83 793 99
+rect 759 133 793 149
+rect 759 299 793 301
+rect 759 357 793 391
+rect 759 425 793 459
+rect 759 493 793 527
+rect 759 561 793 595
+rect 759 629 793 663
+rect 759 697 793 731
+rect 759 787 793 789
+rect 759 939 793 955
+rect 759 989 793 1005
 rect 799 -17 857 17
 rect 799 1071 857 1105
-rect 833 527 851 561
-rect 842 215 894 249
-rect 842 839 894 873
-rect 851 17 885 99
-rect 851 133 885 149
-rect 851 307 885 323
-rect 851 357 885 391
-rect 851 425 885 459
-rect 851 493 885 527
-rect 851 561 885 595
-rect 851 629 885 663
-rect 851 697 885 731
-rect 851 765 885 781
-rect 851 939 885 955
-rect 851 989 885 1071
-rect 885 527 903 561
+rect 827 527 845 561
+rect 836 215 888 249
+rect 836 839 888 873
+rect 845 17 879 99
+rect 845 133 879 149
+rect 845 307 879 323
+rect 845 357 879 391
+rect 845 425 879 459
+rect 845 493 879 527
+rect 845 561 879 595
+rect 845 629 879 663
+rect 845 697 879 731
+rect 845 765 879 781
+rect 845 939 879 955
+rect 845 989 879 1071
+rect 879 527 897 561
 rect 891 -17 949 17
 rect 891 1071 949 1105
-rect 928 215 980 249
-rect 928 839 980 873
-rect 937 83 971 99
-rect 937 133 971 149
-rect 937 299 971 301
-rect 937 357 971 391
-rect 937 425 971 459
-rect 937 493 971 527
-rect 937 561 971 595
-rect 937 629 971 663
-rect 937 697 971 731
-rect 937 787 971 789
-rect 937 939 971 955
-rect 937 989 971 1005
+rect 922 215 974 249
+rect 922 839 974 873
+rect 931 83 965 99
+rect 931 133 965 149
+rect 931 299 965 301
+rect 931 357 965 391
+rect 931 425 965 459
+rect 931 493 965 527
+rect 931 561 965 595
+rect 931 629 965 663
+rect 931 697 965 731
+rect 931 787 965 789
+rect 931 939 965 955
+rect 931 989 965 1005
 rect 983 -17 1041 17
 rect 983 1071 1041 1105
-rect 1005 527 1023 561
-rect 1014 215 1030 249
-rect 1014 839 1030 873
-rect 1023 17 1057 99
-rect 1023 133 1057 149
-rect 1023 307 1057 323
-rect 1023 357 1057 391
-rect 1023 425 1057 459
-rect 1023 493 1057 527
-rect 1023 561 1057 595
-rect 1023 629 1057 663
-rect 1023 697 1057 731
-rect 1023 765 1057 781
-rect 1023 939 1057 955
-rect 1023 989 1057 1071
-rect 1062 527 1104 561
+rect 999 527 1017 561
+rect 1008 215 1024 249
+rect 1008 839 1024 873
+rect 1017 307 1051 323
+rect 1017 357 1051 391
+rect 1017 425 1051 459
+rect 1017 493 1051 527
+rect 1017 561 1051 595
+rect 1017 629 1051 663
+rect 1017 697 1051 731
+rect 1017 765 1051 781
+rect 1059 527 1104 561
 rect 1075 -17 1104 17
 rect 1075 1071 1104 1105
 << viali >>
 rect 29 -17 63 17
 rect 29 1071 63 1105
-rect 42 527 76 561
-rect 47 99 81 133
-rect 47 955 81 989
+rect 45 527 79 561
+rect 53 99 87 133
+rect 53 955 87 989
 rect 121 -17 155 17
 rect 121 1071 155 1105
-rect 205 527 239 561
 rect 213 -17 247 17
 rect 213 1071 247 1105
-rect 231 99 265 133
-rect 277 527 311 561
+rect 225 99 259 133
+rect 225 955 259 989
+rect 241 527 275 561
 rect 305 -17 339 17
 rect 305 1071 339 1105
-rect 335 99 369 133
-rect 335 955 369 989
-rect 349 527 383 561
+rect 313 527 347 561
+rect 329 99 363 133
+rect 329 955 363 989
 rect 397 -17 431 17
 rect 397 1071 431 1105
-rect 421 99 455 133
-rect 421 301 455 335
-rect 421 753 455 787
-rect 421 955 455 989
+rect 415 99 449 133
+rect 415 301 449 335
+rect 415 753 449 787
+rect 415 955 449 989
 rect 489 -17 523 17
 rect 489 1071 523 1105
-rect 507 99 541 133
-rect 507 527 541 561
-rect 507 955 541 989
+rect 501 99 535 133
+rect 501 527 535 561
+rect 501 955 535 989
 rect 581 -17 615 17
 rect 581 1071 615 1105
-rect 593 99 627 133
-rect 593 301 627 335
-rect 593 753 627 787
-rect 593 955 627 989
+rect 587 99 621 133
+rect 587 301 621 335
+rect 587 753 621 787
+rect 587 955 621 989
 rect 673 -17 707 17
+rect 673 99 707 133
+rect 673 527 707 561
+rect 673 955 707 989
 rect 673 1071 707 1105
-rect 679 99 713 133
-rect 679 527 713 561
-rect 679 955 713 989
+rect 759 99 793 133
+rect 759 301 793 335
+rect 759 753 793 787
+rect 759 955 793 989
 rect 765 -17 799 17
-rect 765 99 799 133
-rect 765 301 799 335
-rect 765 753 799 787
-rect 765 955 799 989
 rect 765 1071 799 1105
-rect 851 99 885 133
-rect 851 527 885 561
-rect 851 955 885 989
+rect 845 99 879 133
+rect 845 527 879 561
+rect 845 955 879 989
 rect 857 -17 891 17
 rect 857 1071 891 1105
-rect 937 99 971 133
-rect 937 301 971 335
-rect 937 753 971 787
-rect 937 955 971 989
+rect 931 99 965 133
+rect 931 301 965 335
+rect 931 753 965 787
+rect 931 955 965 989
 rect 949 -17 983 17
 rect 949 1071 983 1105
-rect 1023 99 1057 133
-rect 1023 955 1057 989
-rect 1028 527 1062 561
+rect 1025 527 1059 561
 rect 1041 -17 1075 17
 rect 1041 1071 1075 1105
 << metal1 >>
@@ -859,139 +850,134 @@ rect 0 -48 1104 -17
 rect 0 -17 29 17
 rect 0 17 1104 48
 rect 0 496 1104 527
-rect 0 527 42 561
+rect 0 527 45 561
 rect 0 561 1104 592
 rect 0 1040 1104 1071
 rect 0 1071 29 1105
 rect 0 1105 1104 1136
-rect 41 48 87 99
-rect 41 99 47 133
-rect 41 133 87 145
-rect 41 943 87 955
-rect 41 955 47 989
-rect 41 989 87 1040
+rect 47 48 93 99
+rect 47 99 53 133
+rect 47 133 93 145
+rect 47 943 93 955
+rect 47 955 53 989
+rect 47 989 93 1040
 rect 63 -17 121 17
 rect 63 1071 121 1105
-rect 76 527 205 561
-rect 81 99 87 133
-rect 81 955 87 989
+rect 79 527 241 561
+rect 87 99 93 133
+rect 87 955 93 989
 rect 155 -17 213 17
 rect 155 1071 213 1105
-rect 225 48 271 99
-rect 225 99 231 133
-rect 225 133 271 145
-rect 239 527 277 561
+rect 219 48 265 99
+rect 219 99 225 133
+rect 219 133 265 145
+rect 219 943 265 955
+rect 219 955 225 989
+rect 219 989 265 1040
 rect 247 -17 305 17
 rect 247 1071 305 1105
-rect 265 99 271 133
-rect 311 527 349 561
-rect 329 48 375 99
-rect 329 99 335 133
-rect 329 133 375 145
-rect 329 943 375 955
-rect 329 955 335 989
-rect 329 989 375 1040
+rect 259 99 265 133
+rect 259 955 265 989
+rect 275 527 313 561
+rect 323 48 369 99
+rect 323 99 329 133
+rect 323 133 369 145
+rect 323 943 369 955
+rect 323 955 329 989
+rect 323 989 369 1040
 rect 339 -17 397 17
 rect 339 1071 397 1105
-rect 369 99 375 133
-rect 369 955 375 989
-rect 383 527 507 561
-rect 409 295 983 301
-rect 409 301 421 335
-rect 409 335 983 341
-rect 409 747 983 753
-rect 409 753 421 787
-rect 409 787 983 793
-rect 415 87 461 99
-rect 415 99 421 133
-rect 415 133 461 295
-rect 415 793 461 955
-rect 415 955 421 989
-rect 415 989 461 1001
+rect 347 527 501 561
+rect 363 99 369 133
+rect 363 955 369 989
+rect 403 295 977 301
+rect 403 301 415 335
+rect 403 335 977 341
+rect 403 747 977 753
+rect 403 753 415 787
+rect 403 787 977 793
+rect 409 87 455 99
+rect 409 99 415 133
+rect 409 133 455 295
+rect 409 793 455 955
+rect 409 955 415 989
+rect 409 989 455 1001
 rect 431 -17 489 17
 rect 431 1071 489 1105
-rect 455 99 461 133
-rect 455 301 593 335
-rect 455 753 593 787
-rect 455 955 461 989
-rect 501 48 547 99
-rect 501 99 507 133
-rect 501 133 547 145
-rect 501 943 547 955
-rect 501 955 507 989
-rect 501 989 547 1040
+rect 449 99 455 133
+rect 449 301 587 335
+rect 449 753 587 787
+rect 449 955 455 989
+rect 495 48 541 99
+rect 495 99 501 133
+rect 495 133 541 145
+rect 495 943 541 955
+rect 495 955 501 989
+rect 495 989 541 1040
 rect 523 -17 581 17
 rect 523 1071 581 1105
-rect 541 99 547 133
-rect 541 527 679 561
-rect 541 955 547 989
-rect 587 87 633 99
-rect 587 99 593 133
-rect 587 133 633 295
-rect 587 793 633 955
-rect 587 955 593 989
-rect 587 989 633 1001
+rect 535 99 541 133
+rect 535 527 673 561
+rect 535 955 541 989
+rect 581 87 627 99
+rect 581 99 587 133
+rect 581 133 627 295
+rect 581 793 627 955
+rect 581 955 587 989
+rect 581 989 627 1001
 rect 615 -17 673 17
 rect 615 1071 673 1105
-rect 627 99 633 133
-rect 627 301 765 335
-rect 627 753 765 787
-rect 627 955 633 989
-rect 673 48 719 99
-rect 673 99 679 133
-rect 673 133 719 145
-rect 673 943 719 955
-rect 673 955 679 989
-rect 673 989 719 1040
+rect 621 99 627 133
+rect 621 301 759 335
+rect 621 753 759 787
+rect 621 955 627 989
+rect 667 48 713 99
+rect 667 99 673 133
+rect 667 133 713 145
+rect 667 943 713 955
+rect 667 955 673 989
+rect 667 989 713 1040
 rect 707 -17 765 17
+rect 707 99 713 133
+rect 707 527 845 561
+rect 707 955 713 989
 rect 707 1071 765 1105
-rect 713 99 719 133
-rect 713 527 851 561
-rect 713 955 719 989
-rect 759 87 805 99
-rect 759 99 765 133
-rect 759 133 805 295
-rect 759 793 805 955
-rect 759 955 765 989
-rect 759 989 805 1001
+rect 753 87 799 99
+rect 753 99 759 133
+rect 753 133 799 295
+rect 753 793 799 955
+rect 753 955 759 989
+rect 753 989 799 1001
+rect 793 99 799 133
+rect 793 301 931 335
+rect 793 753 931 787
+rect 793 955 799 989
 rect 799 -17 857 17
-rect 799 99 805 133
-rect 799 301 937 335
-rect 799 753 937 787
-rect 799 955 805 989
 rect 799 1071 857 1105
-rect 845 48 891 99
-rect 845 99 851 133
-rect 845 133 891 145
-rect 845 943 891 955
-rect 845 955 851 989
-rect 845 989 891 1040
-rect 885 99 891 133
-rect 885 527 1028 561
-rect 885 955 891 989
+rect 839 48 885 99
+rect 839 99 845 133
+rect 839 133 885 145
+rect 839 943 885 955
+rect 839 955 845 989
+rect 839 989 885 1040
+rect 879 99 885 133
+rect 879 527 1025 561
+rect 879 955 885 989
 rect 891 -17 949 17
 rect 891 1071 949 1105
-rect 931 87 977 99
-rect 931 99 937 133
-rect 931 133 977 295
-rect 931 793 977 955
-rect 931 955 937 989
-rect 931 989 977 1001
-rect 971 99 977 133
-rect 971 301 983 335
-rect 971 753 983 787
-rect 971 955 977 989
+rect 925 87 971 99
+rect 925 99 931 133
+rect 925 133 971 295
+rect 925 793 971 955
+rect 925 955 931 989
+rect 925 989 971 1001
+rect 965 99 971 133
+rect 965 301 977 335
+rect 965 753 977 787
+rect 965 955 971 989
 rect 983 -17 1041 17
 rect 983 1071 1041 1105
-rect 1017 48 1063 99
-rect 1017 99 1023 133
-rect 1017 133 1063 145
-rect 1017 943 1063 955
-rect 1017 955 1023 989
-rect 1017 989 1063 1040
-rect 1057 99 1063 133
-rect 1057 955 1063 989
-rect 1062 527 1104 561
+rect 1059 527 1104 561
 rect 1075 -17 1104 17
 rect 1075 1071 1104 1105
 << labels >>

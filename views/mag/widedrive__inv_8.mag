@@ -216,60 +216,42 @@ rect 474 663 508 697
 rect 77 199 475 215
 rect 77 215 87 249
 rect 77 249 475 265
-rect 77 823 475 839
-rect 77 839 87 873
-rect 77 873 475 889
 rect 89 48 119 74
 rect 89 167 119 199
 rect 89 265 119 379
-rect 89 709 119 823
-rect 89 889 119 921
+rect 89 709 119 921
 rect 89 1014 119 1040
 rect 121 215 173 249
-rect 121 839 173 873
 rect 175 48 205 74
 rect 175 167 205 199
 rect 175 265 205 379
-rect 175 709 205 823
-rect 175 889 205 921
+rect 175 709 205 921
 rect 175 1014 205 1040
 rect 207 215 259 249
-rect 207 839 259 873
 rect 261 48 291 74
 rect 261 167 291 199
 rect 261 265 291 379
-rect 261 709 291 823
-rect 261 889 291 921
+rect 261 709 291 921
 rect 261 1014 291 1040
 rect 293 215 345 249
-rect 293 839 345 873
 rect 347 48 377 74
 rect 347 167 377 199
 rect 347 265 377 379
-rect 347 709 377 823
-rect 347 889 377 921
+rect 347 709 377 921
 rect 347 1014 377 1040
 rect 379 215 431 249
-rect 379 839 431 873
 rect 433 48 463 74
 rect 433 167 463 199
 rect 433 265 463 379
-rect 433 709 463 823
-rect 433 889 463 921
+rect 433 709 463 921
 rect 433 1014 463 1040
 rect 465 215 475 249
-rect 465 839 475 873
 << polycont >>
 rect 87 215 121 249
-rect 87 839 121 873
 rect 173 215 207 249
-rect 173 839 207 873
 rect 259 215 293 249
-rect 259 839 293 873
 rect 345 215 379 249
-rect 345 839 379 873
 rect 431 215 465 249
-rect 431 839 465 873
 << locali >>
 rect 0 -17 29 17
 rect 0 527 41 561
@@ -288,11 +270,8 @@ rect 63 -17 121 17
 rect 63 1071 121 1105
 rect 71 215 87 249
 rect 71 249 481 265
-rect 71 823 481 839
-rect 71 839 87 873
 rect 78 527 96 561
 rect 121 215 173 249
-rect 121 839 173 873
 rect 130 87 164 103
 rect 130 137 164 153
 rect 130 299 164 301
@@ -309,7 +288,6 @@ rect 155 -17 213 17
 rect 155 1071 213 1105
 rect 198 527 216 561
 rect 207 215 259 249
-rect 207 839 259 873
 rect 216 17 250 103
 rect 216 137 250 153
 rect 216 375 250 391
@@ -324,7 +302,6 @@ rect 247 -17 305 17
 rect 247 1071 305 1105
 rect 250 527 268 561
 rect 293 215 345 249
-rect 293 839 345 873
 rect 302 87 336 103
 rect 302 137 336 153
 rect 302 299 336 301
@@ -342,7 +319,6 @@ rect 339 -17 397 17
 rect 339 1071 397 1105
 rect 370 527 388 561
 rect 379 215 431 249
-rect 379 839 431 873
 rect 388 17 422 103
 rect 388 137 422 153
 rect 388 375 422 391
@@ -357,7 +333,6 @@ rect 422 527 440 561
 rect 431 -17 489 17
 rect 431 1071 489 1105
 rect 465 215 481 249
-rect 465 839 481 873
 rect 474 87 508 103
 rect 474 137 508 153
 rect 474 299 508 301
@@ -509,7 +484,7 @@ port 6 nsew
 << properties >>
 string FIXED_BBOX 0 0 552 1088
 string MASKHINTS_LVTN 0 38 552 203 0 885 552 1050
-string MASKHINTS_NPC 0 195 552 269 0 819 552 893
+string MASKHINTS_NPC 0 195 552 269
 string MASKHINTS_NSDM 0 -38 552 203 0 885 552 1126
 string MASKHINTS_PSDM 0 271 552 817
 string MASKHINTS_STDCELL 0 0 552 1088

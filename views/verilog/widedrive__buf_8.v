@@ -21,7 +21,7 @@ module widedrive__buf_8 (
 
     specify
         // tt_025C_1v80 cell_rise and cell_fall at input transition 0.223607 ns and load 0.05 pF
-        (A => X) = (0.1404, 0.1975);
+        (A => X) = (0.1400, 0.1965);
     endspecify
 endmodule
 `endcelldefine

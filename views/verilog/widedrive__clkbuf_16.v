@@ -21,7 +21,7 @@ module widedrive__clkbuf_16 (
 
     specify
         // tt_025C_1v80 cell_rise and cell_fall at input transition 0.122474 ns and load 0.0276739 pF
-        (A => X) = (0.1439, 0.1604);
+        (A => X) = (0.1227, 0.1571);
     endspecify
 endmodule
 `endcelldefine

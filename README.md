@@ -2,7 +2,7 @@
 
 widedrive is a library of double-height inverters, buffers and clock buffers for SKY130. A cell spans two 2.72 um sky130_fd_sc_hd rows and sits in an ordinary hd block beside the kit's cells, taps and fill. The output stage is folded across both rows and shares its p diffusion across the middle VPWR rail, which gives short gate fingers with a contact in each row and a short output strap. The cells are written by a C++17 generator from a sizing file, so every view of a cell comes from one source.
 
-The four central cells are built and characterised: widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16. Their NLDM Liberty at three corners is in views/lib, and each Verilog model carries path delays from the typical tables. The other seven cells of the first release, the routed block and the TSPC bench are on the pending list, signoff/pending.
+The four central cells are built, sized and characterised: widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16. The sizing study chose each one from a list of candidates against its extracted netlist, beside the kit cell of the same name (reports/sizing.md and doc/sizing_notes.md, "Sizing study"). clkinv_16 still misses the clock cells' 10% rule for equal rise and fall transitions. Their NLDM Liberty at three corners is in views/lib, and each Verilog model carries path delays from the typical tables. The other seven cells of the first release, the routed block and the TSPC bench are on the pending list, signoff/pending.
 
 ## Commands
 
@@ -86,3 +86,25 @@ build/cmake/widedrive characterise [--config signoff/widedrive.toml] [--netlists
 It characterises every cell of the signoff configuration at each of its corners, on the rc-extracted netlists that `signoff extract` writes, and writes each corner's Liberty file to the path that the configuration gives (or into `--out`). The grid of each cell is the kit's own for the cell of the same name at that corner. One ngspice process runs one cell at one corner, and up to `--jobs` run at once. A missing, failed or unreadable measurement stops the run with the cell, corner and grid point, and no Liberty file is written. doc/characterisation.md describes the decks and what each figure means.
 
 `widedrive build` takes the Verilog delays from views/lib/widedrive__tt_025C_1v80.lib (`--liberty` names another file). A cell that the file lacks gets a Verilog view without a specify block and a note on stderr, and signoff's liberty check then fails on it.
+
+## Sizing study
+
+```
+benches/sizing/size.py run [--list benches/sizing/candidates.toml] [--cells CELL,...] [--candidates NAME,...] [--jobs N]
+benches/sizing/size.py report
+```
+
+`run` builds, extracts and simulates the candidates of the list, each in its own folder under build/sizing/runs, with the kit cell of the same name and the nearest kit cell beside them. `report` chooses one candidate for each cell and writes reports/sizing.md, reports/sizing.tsv, reports/sizing_candidates.tsv and cells/sizing.toml. It refuses tables that do not hold every candidate of the list. A candidate that fails to build, extract or simulate stays in the report with its error, and a missing or garbled measurement stops the run with the cell and candidate named.
+
+The list holds a `[[cell]]` table for each cell that the study sizes and a `[[candidate]]` table for each candidate:
+
+| key | in | meaning |
+|---|---|---|
+| name | cell | the cell, as in cells/sizing.toml |
+| kit, nearest | cell | the kit cell of the same name, and the nearest kit cell that the specification names |
+| clock | cell | whether the 10% rule for rise and fall transitions applies |
+| output_fingers | cell | the output finger count that every candidate must keep (optional) |
+| cell, name | candidate | the cell, and the candidate's name within it |
+| fingers, nfets, wn, wp, gate_contacts, strap, source_tabs, first | candidate | the entry, as in cells/sizing.toml |
+
+doc/sizing_notes.md, section "Sizing study", gives the rule and what the study chose.

@@ -4,7 +4,7 @@ A widedrive cell of drive Dn must sink and source at least the saturation curren
 
 Our cells use nfet_01v8_lvt and pfet_01v8 at the same length. A finger is one gate in one row and holds one nfet of width wn and one pfet of width wp. The nfet width wn lies between 0.42 and 0.465 um. The lvtn band sets the upper end, and the nfet_01v8_lvt model, which has no bin below 0.42 um, sets the lower. The pfet width wp lies between 0.42 and 1.235 um, the widest pfet that the n-well still encloses.
 
-The entry for widedrive__inv_8 in cells/sizing.toml is 10 fingers with wn = 0.465 um and wp = 0.825 um. The calculation below is where it comes from, and the section "Extraction loss of the output stage" explains why wp moved from the first 0.80 um to 0.825 um. The sizing study comes later. It measures every candidate on its extracted netlist, beside the kit cell extracted the same way, and it may change this entry and every entry for the other cells below.
+The entries of cells/sizing.toml now come from the sizing study (section "Sizing study" at the end, and reports/sizing.md). The hand calculations below gave the first entries and the study's first candidates. For widedrive__inv_8 that was 10 fingers with wn = 0.465 um and wp = 0.825 um, and the section "Extraction loss of the output stage" explains why wp moved from the first 0.80 um to 0.825 um.
 
 ## Device currents
 
@@ -181,7 +181,7 @@ The entry is the output stage of inv_8 (gate contacts at both ends, met1 strap) 
 
 The clock cells (clkbuf_8, clkbuf_16, clkbuf_24 and clkinv_16) are sized for equal rise and fall times first and for delay second. The sizing study keeps a clock-cell candidate only if its rise_transition and fall_transition at the typical corner differ by no more than 10% of the larger of the two, at every load point of index_2, taken at the middle point of index_1. Among the candidates that pass, the one with the least delay at the middle load point is chosen, under the same drive, width and input-capacitance limits as the other cells. If no candidate passes, the cell is reported as a miss with its figures and goes on the pending list, rather than being chosen by delay alone.
 
-The same 10% test runs in CI on the committed Liberty tables of the typical corner (views/lib/widedrive__tt_025C_1v80.lib), as `make check-balance` under `make check`. The slow and fast corners are not judged, because the study sizes at the typical corner only. In the first Liberty both clock cells miss it, with the rise the slower edge: clkbuf_16 by 17.2% at 1.532 pF and clkinv_16 by 20.8% at 0.0005 pF, so both are listed misses on the pending list until the sizing study.
+The same 10% test runs in CI on the committed Liberty tables of the typical corner (views/lib/widedrive__tt_025C_1v80.lib), as `make check-balance` under `make check`. The slow and fast corners are not judged, because the study sizes at the typical corner only. In the first Liberty both clock cells missed it, with the rise the slower edge: clkbuf_16 by 17.2% at 1.532 pF and clkinv_16 by 20.8% at 0.0005 pF. After the sizing study clkbuf_16 passes at 5.6%, and clkinv_16 misses by 13.8% and stays a listed miss (section "Sizing study").
 
 A hand calculation cannot see transitions, so for clkbuf_16 and clkinv_16 it aims at equal pull-up and pull-down current in every stage. The study's 10% test then judges the extracted cells.
 
@@ -264,6 +264,48 @@ The drive bench measured the three new cells beside the kit's cells of the same 
 
 Each cell is faster than the kit's on both edges and has the smaller input capacitance. The estimate above for clkinv_16, 37.1 fF against 37.75 fF, compared our extracted figure with the kit's Liberty. On the same bench the kit's extracted clkinv_16 has 43.70 fF, so ours is 20% below it.
 
-The equal currents of the clock cells do not give equal transitions. The rise is the slower edge at every load, by 11.5% of the rise at 0.1055 pF and 15.9% at 0.4019 pF for clkbuf_16, and by 14.1% at 0.1402 pF and 17.5% at 0.5738 pF for clkinv_16. The pfet sources of a column reach VPWR through p-diffusion contacts of 585 ohm each, against 185 ohm for an n-diffusion contact, so the pull-up loses more of its current to extraction. The widths leave little room to balance them. wn is already at its least, 0.42 um, and wp can grow only from 1.165 to 1.205 um, where the lowest pfet contact's li1 still keeps li.3 from the gate bus. The sizing study will therefore have to lower the resistance of the pfet sources as well to meet the 10% rule of the section "Clock cells".
+The equal currents of the clock cells do not give equal transitions. The rise is the slower edge at every load, by 11.5% of the rise at 0.1055 pF and 15.9% at 0.4019 pF for clkbuf_16, and by 14.1% at 0.1402 pF and 17.5% at 0.5738 pF for clkinv_16. The pfet sources of a column reach VPWR through p-diffusion contacts of 585 ohm each, against 185 ohm for an n-diffusion contact, so the pull-up loses more of its current to extraction. The widths leave little room to balance them. wn is already at its least, 0.42 um, and wp can grow only from 1.165 to 1.205 um, where the lowest pfet contact's li1 still keeps li.3 from the gate bus. The sizing study therefore tried both fewer nfets than fingers and met1 tabs on the pfet sources (section "Sizing study").
 
 The wiring cost of clkbuf_16 is no larger than the kit's at every load. buf_8 and clkinv_16 have a larger wiring cost than the kit's at the four lightest loads, for the reason given for inv_8 in "Figures before and after". Both misses are on the pending list.
+
+## Sizing study
+
+`make size` runs the study. It reads benches/sizing/candidates.toml, a fixed list of 38 candidates for the four central cells, and builds each one with the generator in a run folder of its own under build/sizing/runs. `signoff extract` extracts it with rc, and the drive bench's deck simulates the extracted netlist and the CDL at tt, at the middle input transition of the kit cell's index_1 into every load of its index_2. A DC deck gives the saturation currents of the output stage, device by device, with Vgs = Vds = 1.8 V, for our CDL and the kit's schematic alike. The kit cell of the same name and the nearest kit cell that the specification names (inv_16 for inv_8, buf_16 for buf_8) run in the same way. The study then writes reports/sizing.md, its two tables reports/sizing.tsv and reports/sizing_candidates.tsv, and the chosen entries into cells/sizing.toml. CI does not run it again, but `make check-sizing` holds each chosen cell's figures at the middle grid point to the committed tt Liberty, and its entry to cells/sizing.toml.
+
+A candidate is kept where it meets the drive definition above, is at most 29 sites wide, has no more input capacitance than the kit cell of the same name in the same bench, and, for clkbuf_16, has exactly 16 output fingers. A clock cell must also keep its rise and fall transitions within 10% of the larger at every load. The least mean of the rise and fall delays at the middle load wins, and a tie within 0.05 ps goes to the smaller area. Where no clock-cell candidate passes, the best-balanced one of those that meet every other rule is chosen, and the miss goes on the pending list. benches/sizing/selection.py holds the rule.
+
+### Levers
+
+The candidates try four levers, besides the counts and widths of the hand sizing.
+
+| lever | sizing key | what it changes |
+|---|---|---|
+| fewer nfets than fingers | nfets | the rightmost fingers of a stage keep their pfet and lose their nfet, so the pull-down weakens against the pull-up at the same finger count |
+| gate contacts | gate_contacts | `lower` contacts the poly in the lower gate band only, which takes the upper poly contact row and li1 bus off the input |
+| met1 tabs on the pfet sources | source_tabs | a met1 tab with stacked mcons over each pfet source strip, from the VPWR rail toward each gate band |
+| first stage | first | the buffers' first-stage fingers and widths |
+
+A finger whose nfet is left out is still a finger, one gate in one row, so clkbuf_16 keeps its 16 output fingers with 14 nfets under 16 pfets. The generator leaves out the nfets of the rightmost fingers, ends the n diffusion of each band at the strip beside its last nfet, and starts the poly of an nfet-less finger at the gate strap. The CDL is still written from the sizing file alone, with nfets XN devices and fingers XP devices.
+
+### What it chose
+
+The run at commit a4d8fe5 (reports/sizing.md) chose these entries. The figures are from the extracted netlist at the middle load of the kit cell's index_2. "Before" is the candidate that repeats the hand-sized entry, in the same run.
+
+| cell | before | chosen | mean delay before, after (ps) | worst balance before, after | input capacitance before, after (fF) |
+|---|---|---|---|---|---|
+| widedrive__inv_8 | 10 x (0.465, 0.825), both gate bands | the same, lower gate band only | 59.2, 58.8 | not judged | 18.89, 18.31 |
+| widedrive__buf_8 | 10 x (0.465, 0.825), first 4 x (0.465, 0.655), both gate bands | the same, lower gate band only | 169.0, 168.3 | not judged | 6.83, 6.80 |
+| widedrive__clkbuf_16 | 16 x (0.42, 1.165), first 3 x (0.42, 1.165) | 16 fingers on 14 nfets, first 4 x (0.42, 0.995) | 152.2, 139.9 | 17.2%, 5.8% | 6.59, 7.96 |
+| widedrive__clkinv_16 | 16 x (0.42, 1.165) | 20 fingers on 14 nfets | 55.0, 55.4 | 20.7%, 13.8% | 34.78, 39.61 |
+
+The inverter and buffer gain little, because the hand sizing had already used the input capacitance that the rule allows. Every inv_8 candidate with 11 or 12 fingers is refused for its input capacitance (19.3 to 19.7 fF against the kit's 19.16 fF). Contacting the gates in the lower band only takes 0.58 fF off inv_8's input and makes it 0.4 ps faster on the mean, so at this finger length the upper contact row costs more in capacitance than it saves in gate resistance. The met1 tabs on the pfet sources moved no delay by more than 0.5 ps in any cell, and the worst balance by 0.7 points (clkinv_16 at 20 fingers) and 1.4 points (clkbuf_16 at 15 nfets), not enough to bring a refused candidate within 10%, so no tab is chosen.
+
+clkbuf_16 balances once 2 of its 16 output fingers carry no nfet. With 15 nfets it is 11.9% apart, with 14 nfets 8.0%, and the larger first stage of 4 fingers at 0.995 um pfets, which the input capacitance allows (7.96 fF against the kit's 8.17 fF), brings it to 5.8% and the mean delay from 151.5 to 139.9 ps. 13 nfets of 0.42 um would balance better (6.3%) but sink 2809 uA, under the kit's 2966 uA.
+
+clkinv_16 does not balance. At the lightest loads the rise is the slower edge, and at the heaviest the fall, as soon as the nfets are few enough to slow it. The rise at 0.0005 pF stays between 26.8 and 27.6 ps for every candidate from 16 to 22 pfets, so the pfet count moves only the heavy loads. We read this as the pfet drains' own capacitance, which grows with their current. 16 nfets under 20 pfets are 1.8% apart at 2.348 pF but 16.7% at 0.0005 pF. 14 nfets under 20 pfets split the difference, 13.6% rise-slower at 0.0005 pF and 13.8% fall-slower at 2.348 pF, and that is the best-balanced candidate. The kit's clkinv_16, with pfet_01v8_hvt, is 5.8% apart at 0.0005 pF in the same bench. The miss stays on the pending list with its figure.
+
+The chosen cells have no more input capacitance than the kit cells of the same name, and their delay on the worse edge is 0.76 (inv_8), 0.83 (buf_8), 0.82 (clkbuf_16) and 0.72 (clkinv_16) times the kit cell's. reports/sizing.md sets each beside the kit cell of the same name and the nearest cell, with the project's aims for delay, transition, input capacitance, energy and area, and names the aims that each cell misses.
+
+### Cost
+
+The run took 60.8 CPU minutes for 38 candidates and the six kit cells, 88 transients in all: two for each candidate that built (extracted and schematic) and two for each kit cell, plus a DC deck for each. Half of the time went to widedrive__buf_8 (30.0 CPU minutes), whose edge windows are 77 ns long and whose nearest cell, sky130_fd_sc_hd__buf_16, took 7.3 minutes on its extracted netlist. On 8 cores the run took about 10 wall minutes.
