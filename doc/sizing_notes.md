@@ -270,13 +270,13 @@ The wiring cost of clkbuf_16 is no larger than the kit's at every load. buf_8 an
 
 ## Sizing study
 
-`make size` runs the study. It reads benches/sizing/candidates.toml, a fixed list of 38 candidates for the four central cells, and builds each one with the generator in a run folder of its own under build/sizing/runs. `signoff extract` extracts it with rc, and the drive bench's deck simulates the extracted netlist and the CDL at tt, at the middle input transition of the kit cell's index_1 into every load of its index_2. A DC deck gives the saturation currents of the output stage, device by device, with Vgs = Vds = 1.8 V, for our CDL and the kit's schematic alike. The kit cell of the same name and the nearest kit cell that the specification names (inv_16 for inv_8, buf_16 for buf_8) run in the same way. The DC deck's currents agree with the table of "Device currents" above within 0.1%: 2418 and 1540 uA for the hand-sized inv_8 (10 x 241.8 and 10 x 154.0 uA), 2369 and 1070 uA for the kit's inv_8, and 2966 and 3210 uA for the kit's clkinv_16. The study then writes reports/sizing.md, its two tables reports/sizing.tsv and reports/sizing_candidates.tsv, and the chosen entries into cells/sizing.toml. CI does not run it again, but `make check-sizing` holds each chosen cell's figures at the middle grid point to the committed tt Liberty, and its entry to cells/sizing.toml.
+`make size` runs the study. It reads benches/sizing/candidates.toml, a fixed list of 38 candidates for the four central cells, and builds each one with the generator in a run folder of its own under build/sizing/runs. `signoff extract` matches it against its CDL and extracts it with rc, so a candidate that fails LVS fails there, and the drive bench's deck simulates the extracted netlist and the CDL at tt, at the middle input transition of the kit cell's index_1 into every load of its index_2. A DC deck gives the saturation currents of the output stage, device by device, with Vgs = Vds = 1.8 V, for our CDL and the kit's schematic alike. The kit cell of the same name and the nearest kit cell that the specification names (inv_16 for inv_8, buf_16 for buf_8) run in the same way. The DC deck's currents agree with the table of "Device currents" above within 0.1%: 2418 and 1540 uA for the hand-sized inv_8 (10 x 241.8 and 10 x 154.0 uA), 2369 and 1070 uA for the kit's inv_8, and 2966 and 3210 uA for the kit's clkinv_16. The study then writes reports/sizing.md, its two tables reports/sizing.tsv and reports/sizing_candidates.tsv, and the chosen entries into cells/sizing.toml. CI does not run it again, but `make check-sizing` holds each chosen cell's figures at the middle grid point to the committed tt Liberty, and its entry to cells/sizing.toml.
 
 A candidate is kept where it meets the drive definition above, is at most 29 sites wide, has no more input capacitance than the kit cell of the same name in the same bench, and, for clkbuf_16, has exactly 16 output fingers. A clock cell must also keep its rise and fall transitions within 10% of the larger at every load. The least mean of the rise and fall delays at the middle load wins, and a tie within 0.05 ps goes to the smaller area. Where no clock-cell candidate passes, the best-balanced one of those that meet every other rule is chosen, and the miss goes on the pending list. benches/sizing/selection.py holds the rule.
 
 ### Levers
 
-The candidates try four levers, besides the counts and widths of the hand sizing.
+Beside the output stage's finger count and widths, the candidates try these levers.
 
 | lever | sizing key | what it changes |
 |---|---|---|
