@@ -1,12 +1,10 @@
 """Fewer nfets than fingers, and met1 source tabs, through the generator and signoff's drc and lvs."""
 
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-WIDEDRIVE = ROOT / "build" / "cmake" / "widedrive"
+import generated_cases
+
+ROOT = generated_cases.ROOT
 CASES = ROOT / "tests" / "cases" / "unequal_fingers"
 
 # cell: output stage (fingers, nfets), first stage (fingers, nfets) or None
@@ -42,12 +40,7 @@ def tabs_in_lef(lef):
 
 
 def test_unequal_counts_pass_drc_and_lvs(tmp_path):
-    assert WIDEDRIVE.exists(), f"{WIDEDRIVE} is not built; run make generator"
-    built = subprocess.run(
-        [str(WIDEDRIVE), "build", "--sizing", str(CASES / "sizing.toml"), "--rules", str(ROOT / "tech" / "sky130.rules"),
-         "--root", ".", "--views", "views"],
-        cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert built.returncode == 0, built.stderr
+    generated_cases.build(tmp_path, CASES / "sizing.toml")
 
     for cell, (output, first) in SIZED.items():
         cdl = (tmp_path / "views" / "cdl" / f"{cell}.cdl").read_text()
@@ -57,11 +50,7 @@ def test_unequal_counts_pass_drc_and_lvs(tmp_path):
         lef = (tmp_path / "views" / "lef" / f"{cell}.lef").read_text()
         assert (tabs_in_lef(lef) > 0) == (cell in TABBED), cell
 
-    shutil.copy(CASES / "unequal.toml", tmp_path / "unequal.toml")
-    signed = subprocess.run(["signoff", "run", "unequal.toml", "--only", "drc,lvs"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=600)
-    out = signed.stdout
-    assert signed.returncode == 0, out + signed.stderr
+    out = generated_cases.sign(tmp_path, CASES / "unequal.toml", "drc,lvs")
     cells = len(SIZED)
     assert re.search(rf"^PASS\s+lvs\s+{2 * cells} of {2 * cells} items passed", out, re.M), out
     assert re.search(rf"^PASS\s+drc\s+{cells} of {cells} items passed", out, re.M), out
