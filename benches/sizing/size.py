@@ -194,25 +194,13 @@ def read_candidate_list(path=CANDIDATE_LIST, pairs=None):
 
 # run folder inputs
 
-def stage_lines(stage):
-    lines = [f"fingers = {stage['fingers']}"]
-    if stage["nfets"] != stage["fingers"]:
-        lines.append(f"nfets = {stage['nfets']}")
-    return lines + [f"wn = {float(stage['wn'])!r}", f"wp = {float(stage['wp'])!r}"]
-
-
 def sizing_text(candidate):
-    """A sizing file of one entry. nfets and source_tabs are written only where they differ from the
-    generator's defaults."""
-    entry, cell = candidate.entry, candidate.cell
-    lines = [f"# written by {PROGRAM} run: candidate {candidate.name} of {cell}", "", f"[{cell}]"]
-    lines += stage_lines(entry)
-    lines += [f"gate_contacts = \"{entry['gate_contacts']}\"", f"strap = \"{entry['strap']}\""]
-    if entry["source_tabs"] != "none":
-        lines.append(f"source_tabs = \"{entry['source_tabs']}\"")
-    if "first" in entry:
-        lines += ["", f"[{cell}.first]"] + stage_lines(entry["first"])
-    return "\n".join(lines) + "\n"
+    """A sizing file of one entry, written as the report writes cells/sizing.toml."""
+    try:
+        entry = sizing_report.entry_text(candidate.cell, candidate.entry)
+    except sizing_report.ReportError as error:
+        raise BenchError(f"{candidate.cell} candidate {candidate.name}: {error}")
+    return f"# written by {PROGRAM} run: candidate {candidate.name} of {candidate.cell}\n\n{entry}\n"
 
 
 def config_text(cell, what):
@@ -301,7 +289,11 @@ def prepare_candidate(trial):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / SIZING_FILE).write_text(sizing_text(Candidate(trial.cell, trial.candidate, trial.entry)))
+    try:
+        (folder / SIZING_FILE).write_text(sizing_text(Candidate(trial.cell, trial.candidate, trial.entry)))
+    except BenchError as error:
+        trial.error = one_line(f"build: {error}")
+        return trial
     command = [str(GENERATOR), "build", "--sizing", SIZING_FILE, "--rules", str(RULES), "--root", ".",
                "--views", "views", trial.cell]
     if not step(trial, "build", command, folder, BUILD_TIMEOUT_S):

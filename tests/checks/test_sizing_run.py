@@ -518,3 +518,12 @@ def test_complete_study_against_the_list():
                 else result) for cell, result in study]
     with pytest.raises(BenchError, match="widedrive__inv_8 candidate present differs from the candidate list"):
         size.check_complete(cells, candidates, changed)
+
+
+def test_an_off_grid_width_fails_its_candidate_at_the_build(tmp_path, monkeypatch):
+    cells, candidates = size.read_candidate_list(CASE_LIST)
+    entry = dict(candidates[0].entry, wp=0.8255)
+    monkeypatch.setattr(size, "RUNS", tmp_path)
+    trial = size.Trial(candidates[0].cell, "off_grid", candidates[0].cell, entry, tmp_path / "off_grid")
+    size.prepare_candidate(trial)
+    assert trial.error.startswith("build: ") and "0.001 um grid" in trial.error
