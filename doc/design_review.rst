@@ -101,7 +101,7 @@ A second review read the plan for the other central cells, the characterisation 
      - medium
      - The sizing study's figure, the mean of the rise and fall delays, can never agree with one Liberty table (the kit's inv_8 gives 94.3 ps rise and 50.0 ps fall at the middle point), and against the mean of both tables it cannot see a swapped edge.
      - The study's cell_rise, cell_fall, rise_transition and fall_transition of each chosen cell are compared one by one with the tt Liberty at the middle grid point, within 2%. Its input capacitance over the input ramp and its energy per edge are compared with rise_capacitance, fall_capacitance, rise_power and fall_power within 10%.
-     - ``make check-sizing`` (tools/sizing_liberty.py), part of ``make check``, on reports/sizing.tsv of the study run at commit a4d8fe5 against the committed views/lib/widedrive__tt_025C_1v80.lib. It also fails where cells/sizing.toml differs from the chosen candidate. In that run the 16 timing comparisons agree within 0.56% and the 16 of capacitance and energy within 0.1%. tests/checks/test_sizing_liberty.py holds each figure just inside and just past its limit, a swapped pair of edges, and missing and garbled tables.
+     - ``make check-sizing`` (tools/sizing_liberty.py), part of ``make check``, on reports/sizing.tsv of the study run at commit a4d8fe5 against the committed views/lib/widedrive__tt_025C_1v80.lib. It also fails where cells/sizing.toml differs from the chosen candidate. In the CI run at commit 53e5422 the 16 timing comparisons agreed within 0.56% and the 16 of capacitance and energy within 0.1% (reports/sizing_liberty.md). tests/checks/test_sizing_liberty.py holds each figure just inside and just past its limit, a swapped pair of edges, and missing and garbled tables.
    * - R16
      - medium
      - Splitting the inverter builder into shared stage code moves the lines that the output_crossing_cut patch edits, so the patch stops applying and the fault counts as not caught. A dropped-finger patch that asks for 15 fingers is refused by the generator, and one that skips a column drops two fingers.
