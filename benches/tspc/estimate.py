@@ -72,7 +72,7 @@ def node_ff(devices, node, same=lambda a, b: a == b):
 
 # netlists
 
-SIZE = re.compile(r"\b(w|l|ad|pd|as|ps)\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
+SIZE = re.compile(r"\b(w|l|ad|pd|as|ps)\s*=\s*(\S+)", re.IGNORECASE)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -95,7 +95,13 @@ def devices_of(text, where):
             continue
         if not fields[5].lower().startswith("sky130_fd_pr__"):
             continue
-        sizes = {key.lower(): float(value) for key, value in SIZE.findall(line)}
+        sizes = {}
+        for key, value in SIZE.findall(line):
+            try:
+                sizes[key.lower()] = float(value)
+            except ValueError:
+                # Sizes are plain numbers in um, so a suffix (0.42u, 420n) is refused rather than misread.
+                raise ValueError(f"{where} line {number_}: {fields[0]} has {key}={value}, not a plain number")
         missing = [key for key in ("w", "l", "ad", "pd", "as", "ps") if key not in sizes]
         if missing:
             raise ValueError(f"{where} line {number_}: {fields[0]} has no {', '.join(missing)}")

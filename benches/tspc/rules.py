@@ -120,8 +120,10 @@ def wrong_bits(samples, expected, checked_from=0):
 
     samples[cycle][bit] is the output sampled before the cycle's rising edge, expected[cycle] the
     state it must hold; flip-flops are numbered from 1."""
-    if len(samples) > len(expected):
+    if len(samples) != len(expected):
         raise ValueError(f"{len(samples)} sampled cycles against {len(expected)} expected")
+    if not 0 <= checked_from < len(samples):
+        raise ValueError(f"no cycle to check from cycle {checked_from} of {len(samples)}")
     wrong = []
     for cycle in range(checked_from, len(samples)):
         if len(samples[cycle]) != len(expected[cycle]):
