@@ -91,6 +91,8 @@ def devices_of(text, where):
     devices = []
     for number_, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
+        if fields and fields[0][0] in "mM":
+            raise ValueError(f"{where} line {number_}: {fields[0]} is an M device; transistors are X instances here")
         if not fields or not fields[0][0] in "xX" or len(fields) < 6:
             continue
         if not fields[5].lower().startswith("sky130_fd_pr__"):

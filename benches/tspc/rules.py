@@ -89,6 +89,8 @@ def fmax_from(results, where):
     passed = [frequency for frequency in frequencies if results[frequency]]
     if not passed:
         raise RuleBroken(f"{where}: no frequency of the fmax search passes, down to {frequencies[0]:g} MHz")
+    if not failed:
+        raise RuleBroken(f"{where}: the fmax search found no failing frequency up to {frequencies[-1]:g} MHz")
     if failed and max(passed) > min(failed):
         raise RuleBroken(
             f"{where}: the fmax search passes at {max(passed):g} MHz above a fail at {min(failed):g} MHz")

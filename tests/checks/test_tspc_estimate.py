@@ -86,6 +86,12 @@ def test_device_with_a_size_in_other_units_is_refused():
         estimate.net_ff(netlist, "buffer.spice", "X")
 
 
+def test_m_device_is_refused():
+    netlist = changed("X2 ", "M2 ")
+    with pytest.raises(ValueError, match="line 5: M2 is an M device"):
+        estimate.net_ff(netlist, "buffer.spice", "X")
+
+
 def test_unknown_device_kind_is_refused():
     netlist = changed("VNB__label8xt2 sky130_fd_pr__nfet_01v8 ", "VNB__label8xt2 sky130_fd_pr__nfet_g5v0d10v5 ")
     with pytest.raises(ValueError, match="no capacitances for the device kind sky130_fd_pr__nfet_g5v0d10v5"):

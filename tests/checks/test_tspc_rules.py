@@ -120,6 +120,11 @@ def test_fmax_search_with_no_pass_is_refused():
         rules.fmax_from({1000: False}, WHERE)
 
 
+def test_fmax_search_with_no_fail_is_refused():
+    with pytest.raises(RuleBroken, match="found no failing frequency up to 1534 MHz"):
+        rules.fmax_from({1000: True, 1534: True}, WHERE)
+
+
 def test_empty_fmax_search_is_refused():
     with pytest.raises(RuleBroken, match="ran no frequency"):
         rules.fmax_from({}, WHERE)
