@@ -271,9 +271,11 @@ def bench(args, environment):
     # shifting at 500 MHz, every flip-flop checked on every cycle
     run_where = f"{where}, {decks.RUN_MHZ:g} MHz run"
     run, spent = simulate(folder / "run", decks.run_deck(buffer, header, netlist, register, args.bits,
-                                                         added * 1e-15, least), ["glitch_run_mv"], run_where)
+                                                         added * 1e-15, least),
+                          ["glitch_run_mv", "glitch_run_late_mv"], run_where)
     cpu += spent
     report("glitch_run_mv", run["glitch_run_mv"])
+    report("glitch_run_late_mv", run["glitch_run_late_mv"])
     edges, period = decks.run_edges()
     columns = read_waves(folder / "run" / "run.txt", run_where)
     samples = sampled_bits(columns, args.bits, decks.sample_times(edges, period, decks.SAMPLE_BEFORE_PS * 1e-12),

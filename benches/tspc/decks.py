@@ -20,6 +20,8 @@ RUN_CYCLES = 48
 RUN_FIRST_EDGE_NS = 1.0
 RUN_MAX_STEP_PS = 20.0
 SAMPLE_BEFORE_PS = 50.0
+# the run's last 16 cycles, after the ring that starting the clock sets off has decayed
+LATE_CYCLES = 16
 
 # fmax search: an ideal 25 ps clock on the short register, 8 cycles of flush or one per bit
 IDEAL_RAMP_PS = 25.0
@@ -252,6 +254,9 @@ def run_deck(buffer, header, netlist, register, bits, cd_added_f, series_ohm, ma
         f"meas tran glitch max v(vgnd) from={edges[0]:.6e} to={stop:.6e}",
         "let glitch_run_mv = 1e3*glitch",
         "echo glitch_run_mv = $&glitch_run_mv",
+        f"meas tran glitch_late max v(vgnd) from={edges[-LATE_CYCLES]:.6e} to={stop:.6e}",
+        "let glitch_run_late_mv = 1e3*glitch_late",
+        "echo glitch_run_late_mv = $&glitch_run_late_mv",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {waves} v(vpwr) v(vgnd) {outputs}",

@@ -28,7 +28,7 @@ FIGURE_NAMES = [
     "rseries_ohm_1", "rise_ps_1", "glitch_edge_mv_1",
     "rseries_ohm_2", "rise_ps_2", "glitch_edge_mv_2",
     "rseries_ohm_3", "rise_ps_3", "glitch_edge_mv_3",
-    "glitch_edge_mv", "glitch_run_mv", "run_wrong_bits", "glitch_edge_margin_mv", "glitch_run_margin_mv",
+    "glitch_edge_mv", "glitch_run_mv", "glitch_run_late_mv", "run_wrong_bits", "glitch_edge_margin_mv", "glitch_run_margin_mv",
     "slope_ratio", "trend_ok", "bench_cpu_s",
 ]
 
@@ -41,7 +41,7 @@ def clean_setup():
             "edge_0": {"rise_ps": 200.0, "glitch_mv": 12.0},
             "edge_630": {"rise_ps": 340.0, "glitch_mv": 10.0},
             "edge_1600": {"rise_ps": 640.0, "glitch_mv": 8.0},
-            "run": {"glitch_run_mv": 13.0},
+            "run": {"glitch_run_mv": 13.0, "glitch_run_late_mv": 9.0},
         },
         "fmax_limit_mhz": FMAX_LIMIT_MHZ,
     }
