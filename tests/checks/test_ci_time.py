@@ -157,3 +157,80 @@ def test_report_refuses_empty_and_missing_characterisation(tmp_path):
     assert result.returncode == 2 and "characterisation table is empty" in result.stderr
     result = run(REPORT, table, "--print", "--characterise", tmp_path / "absent.tsv")
     assert result.returncode == 2 and "cannot read the characterisation table" in result.stderr
+
+
+# clock benches and the projection
+
+def bench_log(folder, bench, corner, text):
+    log = folder / "spec" / bench / corner / "command.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(text)
+
+
+def bench_folder(tmp_path, first="bench_cpu_s = 90\n", second="bench_cpu_s = 30\n"):
+    folder = tmp_path / "widedrive"
+    bench_log(folder, "tspc_clkbuf_16", "tt_025C_1v80", "cs_ff = 250\n" + first)
+    bench_log(folder, "tspc_clkinv_16", "tt_025C_1v80", second)
+    bench_log(folder / "faults" / "tspc_slow_clock_edge" / "run", "tspc_clkbuf_16", "tt_025C_1v80", "bench_cpu_s = 60\n")
+    return folder
+
+
+def test_bench_runs_are_listed_by_run(tmp_path):
+    table = tmp_path / "times.tsv"
+    table.write_text("signoff\t120.0\t600.0\t0\n")
+    result = run(REPORT, table, "--print", "--benches", bench_folder(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert "| signoff run | tspc_clkbuf_16 | tt_025C_1v80 | 1.50 |" in result.stdout
+    assert "| fault tspc_slow_clock_edge | tspc_clkbuf_16 | tt_025C_1v80 | 1.00 |" in result.stdout
+    assert "| all | | | 3.00 |" in result.stdout
+
+
+def test_bench_log_without_or_with_a_garbled_cpu_line_is_refused(tmp_path):
+    table = tmp_path / "times.tsv"
+    table.write_text("signoff\t120.0\t600.0\t0\n")
+    for second in ("cs_ff = 250\n", "bench_cpu_s = lots\n", "bench_cpu_s = 3\nbench_cpu_s = 3\n"):
+        folder = bench_folder(tmp_path / second.split()[0] / str(len(second)), second=second)
+        result = run(REPORT, table, "--print", "--benches", folder)
+        assert result.returncode == 2 and "tspc_clkinv_16" in result.stderr
+    result = run(REPORT, table, "--print", "--benches", tmp_path / "absent")
+    assert result.returncode == 2
+
+
+def projected(tmp_path, signoff_cpu, project="4,11,2,4"):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    table = tmp_path / "times.tsv"
+    table.write_text(f"characterise\t30.0\t120.0\t0\nsignoff\t120.0\t{signoff_cpu}\t0\n")
+    return run(REPORT, table, "--print", "--benches", bench_folder(tmp_path), "--project", project,
+               "--per-cell", "characterise,signoff")
+
+
+def test_projection_scales_cells_and_benches(tmp_path):
+    # measured: 120/2 + 600/2 = 360 s. Cells 11/4: (120/2) * 7/4 = 105 s and ((600 - 180)/2) * 7/4 = 367.5 s.
+    # Benches 4/2: 180/2 * 1 = 90 s. Projected 922.5 s = 15.375 minutes.
+    result = projected(tmp_path, 600.0)
+    assert result.returncode == 0, result.stderr
+    assert "| characterise, 11 cells | 1.75 |" in result.stdout
+    assert "| signoff, 11 cells | 6.12 |" in result.stdout
+    assert "| clock benches, 4 of them | 1.50 |" in result.stdout
+    assert "| projected sum | 15.38 |" in result.stdout
+
+
+def test_projection_just_past_60_minutes_is_over(tmp_path):
+    # signoff CPU s gives 60 + s/2 + 105 + (s - 180)/2 * 7/4 + 90 = 97.5 + 1.375 s seconds;
+    # s = 2546 gives 3598.25 s and s = 2549 gives 3602.4 s
+    inside = projected(tmp_path / "inside", 2546.0)
+    assert "projected sum | 59.97 |" in inside.stdout and "within the 60 minutes" in inside.stdout.split("projected sum is")[1]
+    past = projected(tmp_path / "past", 2549.0)
+    assert "projected sum | 60.04 |" in past.stdout and "over the 60 minutes" in past.stdout.split("projected sum is")[1]
+
+
+def test_projection_needs_counts_and_bench_logs(tmp_path):
+    assert projected(tmp_path / "short", 600.0, project="4,11,2").returncode == 2
+    assert projected(tmp_path / "zero", 600.0, project="4,11,0,4").returncode == 2
+    table = tmp_path / "times.tsv"
+    table.write_text("signoff\t120.0\t600.0\t0\n")
+    result = run(REPORT, table, "--print", "--project", "4,11,2,4", "--per-cell", "signoff")
+    assert result.returncode == 2 and "--benches" in result.stderr
+    result = run(REPORT, table, "--print", "--benches", bench_folder(tmp_path), "--project", "4,11,2,4",
+                 "--per-cell", "extract")
+    assert result.returncode == 2 and "extract" in result.stderr
