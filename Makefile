@@ -124,6 +124,17 @@ drive: fresh
 	$(PY) benches/drive/drive.py crosscheck
 	$(PY) benches/drive/drive.py report
 
+# TSPC bench's figures at one point against hand figures and second simulations,
+# reports/tspc_crosscheck.md; not part of check. The report is written even when a comparison fails.
+.PHONY: tspc-crosscheck
+tspc-crosscheck: fresh
+	$(PY) benches/tspc/crosscheck.py config
+	status=0; \
+	signoff sim build/tspc_crosscheck/tspc_crosscheck.toml tspc_crosscheck tspc_crosscheck_inv \
+	  --corner tt_025C_1v80 || status=$$?; \
+	$(PY) benches/tspc/crosscheck.py report; \
+	exit $$status
+
 pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
