@@ -51,6 +51,10 @@ SLOPE_LOW, SLOPE_HIGH = 0.2, 0.8
 ROUNDING_S = 1e-15
 FINE_STEP_PS = 2.0
 
+# comparisons using more of their tolerance than this are named under the report's table
+CLOSE = 0.9
+UNITS = {"ps": "ps", "mv": "mV", "mhz": "MHz"}
+
 NEEDED = ("cs_ff", "cs_nodes_ff", "cd_ff", "cd_rail_ff", "f0_mhz", "bound_mv", "rise_ps_1", "glitch_edge_mv_1",
           "glitch_run_mv", "run_wrong_bits", "bench_cpu_s")
 
@@ -65,6 +69,7 @@ class Comparison:
     difference: str
     ok: bool
     printed: list
+    used: float
 
 
 @dataclass(frozen=True)
@@ -91,11 +96,10 @@ def relative(key, figure, unit, bench_value, second_value, limit, second_name):
         raise BenchError(f"{figure}: {bench_value!r} against {second_value!r} cannot be compared")
     share = (bench_value - second_value) / abs(second_value)
     ok = abs(share) <= limit
-    suffix = f"_{unit}" if unit else ""
-    printed = [(f"{key}_bench{suffix}", bench_value), (f"{key}_{second_name}{suffix}", second_value),
+    printed = [(f"{key}_bench_{unit}", bench_value), (f"{key}_{second_name}_{unit}", second_value),
                (f"{key}_difference_pct", 100 * share), (f"{key}_ok", int(ok))]
-    return Comparison(key, figure, shown(bench_value, unit), shown(second_value, unit),
-                      f"within {100 * limit:g}%", f"{100 * share:+.4f}%", ok, printed)
+    return Comparison(key, figure, shown(bench_value, UNITS[unit]), shown(second_value, UNITS[unit]),
+                      f"within {100 * limit:g}%", f"{100 * share:+.5f}%", ok, printed, abs(share) / limit)
 
 
 def rise_comparison(bench_ps, waves_ps, cell=CHECKED.cell):
@@ -117,8 +121,10 @@ def f0_comparison(f0_mhz, cd_ff):
         raise BenchError(f"f0: Cd {cd_ff!r} fF is not a capacitance")
     comparison = relative("f0", "f0_mhz against 1/(2 pi sqrt(2 L Cd))", "mhz", f0_mhz, f0_hand_mhz(cd_ff),
                           F0_LIMIT, "hand")
-    comparison.printed.append(("f0_ratio", f0_mhz / f0_hand_mhz(cd_ff)))
-    comparison.difference = f"ratio {f0_mhz / f0_hand_mhz(cd_ff):.4f}"
+    ratio = f0_mhz / f0_hand_mhz(cd_ff)
+    more_ff = cd_ff * (1 / ratio ** 2 - 1)
+    comparison.printed += [("f0_ratio", ratio), ("f0_more_cd_ff", more_ff)]
+    comparison.difference = f"ratio {ratio:.4f}, as if Cd were {more_ff:+.0f} fF larger"
     return comparison
 
 
@@ -140,12 +146,13 @@ def cs_comparison(cs_ff, cs_nodes_ff, clock_ff):
                          f"{clock_ff!r} fF do not fit together")
     ratio = cs_ff / cs_nodes_ff
     ok = 1 / CS_FACTOR <= ratio <= CS_FACTOR
+    used = abs(math.log(ratio)) / math.log(CS_FACTOR)
     share = clock_ff / cs_nodes_ff
     printed = [("cs_bench_ff", cs_ff), ("cs_nodes_bench_ff", cs_nodes_ff), ("cs_ratio", ratio),
                ("cs_clock_net_ff", clock_ff), ("cs_clock_share", share), ("cs_ok", int(ok))]
     return Comparison("cs", "cs_ff against cs_nodes_ff", shown(cs_ff, "fF"), shown(cs_nodes_ff, "fF"),
                       f"factor {CS_FACTOR:g} either way",
-                      f"ratio {ratio:.4f}; clock net {100 * share:.1f}% of the estimate", ok, printed)
+                      f"ratio {ratio:.4f}, clock net {100 * share:.1f}% of the estimate", ok, printed, used)
 
 
 def run_peak_comparison(coarse_mv, fine_mv):
@@ -160,16 +167,17 @@ def wrong_bits_comparison(coarse, fine):
     ok = coarse == fine
     printed = [("run_wrong_bits_bench", coarse), ("run_wrong_bits_fine", fine), ("run_wrong_bits_ok", int(ok))]
     return Comparison("run_wrong_bits", f"run_wrong_bits at {decks.RUN_MAX_STEP_PS:g} ps against "
-                      f"{FINE_STEP_PS:g} ps", f"{coarse:g}", f"{fine:g}", "equal", f"{coarse - fine:+g}", ok, printed)
+                      f"{FINE_STEP_PS:g} ps", f"{coarse:g}", f"{fine:g}", "equal", f"{coarse - fine:+g}", ok, printed,
+                      0.0 if ok else math.inf)
 
 
 def sense_comparison(edge, cell):
     """The far clock rises on the measured edge; edge_from_waves refuses a falling one."""
     printed = [("sense_clock_before_v", edge.clock_before_v), ("sense_clock_after_v", edge.clock_after_v),
                ("sense_ok", 1)]
-    return Comparison("sense", f"far clock on the measured edge, {cell}", "rise=1 in the meas",
+    return Comparison("sense", f"far clock on the measured edge, {cell}", "meas takes rise=1",
                       f"{edge.clock_before_v:.3f} V to {edge.clock_after_v:.3f} V", "rises", "low to high", True,
-                      printed)
+                      printed, 0.0)
 
 
 def print_comparison(comparison):
@@ -358,7 +366,9 @@ def fine_run(buffer, header, netlist, register, bits, added_f, folder, where):
 
 
 def write_results(folder, cell, comparisons, cpu, identity, failure=None, figures=None):
-    result = {"cell": cell, "run": identity, "cpu_s": round(cpu, 1), "bench_failure": failure,
+    """cpu: CPU seconds by part of the run."""
+    result = {"cell": cell, "run": identity, "cpu_s": {part: round(spent, 1) for part, spent in cpu.items()},
+              "bench_failure": failure,
               "figures": figures or {}, "comparisons": [asdict(comparison) for comparison in comparisons]}
     (Path(folder) / RESULTS).write_text(json.dumps(result, indent=1) + "\n")
 
@@ -410,8 +420,10 @@ def crosscheck(args, environment):
     ]
     for comparison in comparisons:
         print_comparison(comparison)
-    cpu = figures["bench_cpu_s"] + edge_cpu + fine_cpu
-    print(f"crosscheck_cpu_s = {cpu:.6g}", flush=True)
+    cpu = {"the bench": figures["bench_cpu_s"], "the edge with waves": edge_cpu,
+           f"the run at {FINE_STEP_PS:g} ps": fine_cpu}
+    print(f"run_fine_cpu_s = {fine_cpu:.6g}", flush=True)
+    print(f"crosscheck_cpu_s = {sum(cpu.values()):.6g}", flush=True)
     write_results(folder, args.cell, comparisons, cpu, identity, failure, figures)
     if failure:
         print(f"{PROGRAM}: the bench itself fails: {failure}", file=sys.stderr)
@@ -435,7 +447,7 @@ def sense(args, environment):
     for comparison in comparisons:
         print_comparison(comparison)
     print(f"crosscheck_cpu_s = {cpu:.6g}", flush=True)
-    write_results(folder, args.cell, comparisons, cpu, identity)
+    write_results(folder, args.cell, comparisons, {"the edge with waves": cpu}, identity)
     return all(comparison.ok for comparison in comparisons)
 
 
@@ -464,8 +476,10 @@ def read_results(path):
     try:
         result = json.loads(Path(path).read_text(encoding="utf-8"))
         rows = [Comparison(**row) for row in result["comparisons"]]
+        if not all(finite(spent) for spent in result["cpu_s"].values()) or not isinstance(result["run"], str):
+            raise ValueError("the CPU seconds or the run are garbled")
         return result, rows
-    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise BenchError(f"{path}: no results of the cross-check ({error}); see command.log beside it")
 
 
@@ -480,7 +494,8 @@ def report_text(results):
         f"own bench() in a folder of its own, then runs the edge at {rules.SERIES_OHM[0]:g} ohm again with its "
         f"waves and the {decks.RUN_MHZ:g} MHz run at a {FINE_STEP_PS:g} ps largest step in place of "
         f"{decks.RUN_MAX_STEP_PS:g} ps, each deck otherwise exactly the bench's. The bench {SENSE_NAME} runs the "
-        f"same edge on {INVERTED.cell}, whose input falls on the measured edge.",
+        f"same edge on {INVERTED.cell}, whose input falls on the measured edge, and its bench column is the meas "
+        "of that same deck.",
         "",
         "From the waves we take the 20% and 80% crossings of the far clock over the inner VGND, linearly "
         "interpolated, and divide their distance by 0.6 as the bench does for rise_ps. glitch_edge_mv is the "
@@ -497,19 +512,20 @@ def report_text(results):
         "| figure | bench | second | tolerance | difference | result | run |",
         "|---|---|---|---|---|---|---|",
     ]
-    cpu = 0.0
     for name, result, comparisons in results:
-        cpu += result["cpu_s"]
         for row in comparisons:
             lines.append(f"| {row.figure} | {row.bench} | {row.second} | {row.tolerance} | {row.difference} | "
                          f"{'pass' if row.ok else 'FAIL'} | {result['run']} |")
     lines.append("")
-    failures = [f"{name}: {result['bench_failure']}" for name, result, _ in results if result.get("bench_failure")]
-    for failure in failures:
-        lines += [f"The bench broke a rule of its own in {failure}", ""]
-    spent = ", ".join(f"{result['cpu_s']:.0f} s for {name}" for name, result, _ in results)
-    lines.append(f"The run took {cpu:.0f} CPU seconds ({spent}), the bench's own run and the fine step "
-                 "included.")
+    for row in (row for _, _, rows in results for row in rows if row.ok and row.used >= CLOSE):
+        lines += [f"{row.figure} uses {100 * row.used:.2f}% of its tolerance.", ""]
+    for name, result, _ in results:
+        if result.get("bench_failure"):
+            lines += [f"The bench broke a rule of its own in {name}: {result['bench_failure']}", ""]
+    total = sum(spent for _, result, _ in results for spent in result["cpu_s"].values())
+    parts = "; ".join(", ".join(f"{spent:.0f} s for {part}" for part, spent in result["cpu_s"].items()) +
+                      f" in {name}" for name, result, _ in results)
+    lines.append(f"The run took {total:.0f} CPU seconds ({parts}).")
     return "\n".join(lines) + "\n"
 
 

@@ -151,6 +151,11 @@ def test_figures_that_cannot_be_compared_are_refused(make):
         make()
 
 
+def test_f0_names_the_capacitance_it_implies():
+    printed = dict(crosscheck.f0_comparison(F0_HAND * math.sqrt(2250.0 / 2411.0), 2250.0).printed)
+    assert printed["f0_more_cd_ff"] == pytest.approx(161.0)
+
+
 def test_comparison_prints_name_value_lines(capsys):
     crosscheck.print_comparison(crosscheck.f0_comparison(724.8, 2250.0))
     lines = capsys.readouterr().out.splitlines()
@@ -199,9 +204,13 @@ def test_decks_must_match_but_for_the_ignored_lines(tmp_path):
 
 def results(folder, comparisons, failure=None):
     folder.mkdir()
-    crosscheck.write_results(folder, "widedrive__clkbuf_16", comparisons, 123.4, "abc1234, 2026-12-21 10:00 UTC",
-                             failure)
+    crosscheck.write_results(folder, "widedrive__clkbuf_16", comparisons, {"the bench": 100.0, "the edge": 23.4},
+                             "abc1234, 2026-12-21 10:00 UTC", failure)
     return folder / crosscheck.RESULTS
+
+
+def first_results(tmp_path):
+    return results(tmp_path / "first", [crosscheck.run_peak_comparison(99.0, 99.0)])
 
 
 def test_report_has_a_row_per_comparison(tmp_path):
@@ -225,6 +234,16 @@ def test_report_marks_a_failed_comparison_and_fails(tmp_path):
     assert "| FAIL |" in report.read_text()
 
 
+def test_report_names_a_comparison_close_to_its_tolerance(tmp_path):
+    first = results(tmp_path / "run", [crosscheck.run_peak_comparison(98.8628, 99.8611),
+                                       crosscheck.rise_comparison(100.0 * 1.0089, 100.0)])
+    report = tmp_path / "report.md"
+    assert crosscheck.write_report({"a": first}, report)
+    text = report.read_text()
+    assert "glitch_run_mv at 20 ps against 2 ps uses 99.97% of its tolerance." in text
+    assert "rise_ps at 0 ohm, widedrive__clkbuf_16 uses" not in text
+
+
 def test_report_fails_on_a_rule_of_the_bench(tmp_path):
     first = results(tmp_path / "run", [crosscheck.run_peak_comparison(99.0, 99.0)], failure="f0 too low")
     report = tmp_path / "report.md"
@@ -238,6 +257,11 @@ def test_report_refuses_missing_or_garbled_results(tmp_path):
     garbled = tmp_path / "garbled.json"
     garbled.write_text(json.dumps({"cell": "c", "run": "r", "cpu_s": 1.0}))
     with pytest.raises(BenchError, match="no results"):
+        crosscheck.write_report({"a": garbled}, tmp_path / "report.md")
+    cpu = json.loads(first_results(tmp_path).read_text())
+    cpu["cpu_s"] = {"the bench": "lots"}
+    garbled.write_text(json.dumps(cpu))
+    with pytest.raises(BenchError, match="garbled"):
         crosscheck.write_report({"a": garbled}, tmp_path / "report.md")
     empty = results(tmp_path / "empty", [])
     with pytest.raises(BenchError, match="no comparisons"):
