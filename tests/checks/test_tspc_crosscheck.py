@@ -1,19 +1,21 @@
 """Tests of benches/tspc/crosscheck.py on small wave files and figures; no ngspice runs."""
 
+import importlib.util
 import json
 import math
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "tspc_crosscheck"
-sys.path.insert(0, str(ROOT / "benches" / "tspc"))
 
-import crosscheck  # noqa: E402
-from crosscheck import BenchError  # noqa: E402
+# The drive bench has a crosscheck module too, so this one is loaded under a name of its own.
+SPEC = importlib.util.spec_from_file_location("tspc_crosscheck", ROOT / "benches" / "tspc" / "crosscheck.py")
+crosscheck = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(crosscheck)
+BenchError = crosscheck.BenchError
 
 FAR = "v(xreg.clk4)"
 VDD = 1.8
