@@ -6,6 +6,7 @@ import argparse
 import fcntl
 import hashlib
 import json
+import math
 import os
 import re
 import sys
@@ -30,7 +31,11 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class Failed(Exception):
-    """A rule of the bench is broken; the figures found so far are still printed."""
+    """A rule of the bench is broken, after every figure was printed; figures holds them."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
 
 
 # ngspice output
@@ -77,6 +82,8 @@ def read_waves(path, where):
             values = [float(field) for field in fields]
         except ValueError:
             raise BenchError(f"{where}: {path} line {number} is not numbers")
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{where}: {path} line {number} holds a value that is not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
     return columns
@@ -304,7 +311,7 @@ def bench(args, environment):
         except rules.RuleBroken as error:
             broken.append(str(error))
     if broken:
-        raise Failed("; ".join(broken))
+        raise Failed("; ".join(broken), printed)
     return printed
 
 

@@ -322,26 +322,11 @@ def run_identity():
 
 
 def bench_figures(argv, environment):
-    """bench() on its own folder, with every figure that it prints.
-
-    bench() returns its figures only when every rule holds, so we record them as they are printed
-    to keep them when a rule of the bench breaks."""
-    recorded = {}
-    original = bench.print_figure
-
-    def record(name, value):
-        recorded[name] = value
-        original(name, value)
-
-    bench.print_figure = record
+    """bench() on its own folder, with every figure that it prints, also where a rule breaks."""
     try:
-        bench.bench(bench.arguments(argv), environment)
-        failure = None
+        return bench.bench(bench.arguments(argv), environment), None
     except bench.Failed as error:
-        failure = str(error)
-    finally:
-        bench.print_figure = original
-    return recorded, failure
+        return error.figures, str(error)
 
 
 def needed(figures, names, where):

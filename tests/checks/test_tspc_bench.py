@@ -259,3 +259,10 @@ def test_missing_signoff_variable_exits_2(run, monkeypatch, name):
     assert code == 2
     assert name in errors
     assert figures == []
+
+
+def test_waves_with_a_value_that_is_not_finite_stop(tmp_path):
+    waves = tmp_path / "run.txt"
+    waves.write_text("time v(vpwr) v(vgnd) v(xreg.qb1)\n0 1.8 0 0\n1e-9 1.8 nan 1.8\n")
+    with pytest.raises(bench.BenchError, match="run.txt line 3 holds a value that is not finite"):
+        bench.read_waves(waves, "w")

@@ -178,18 +178,14 @@ def test_missing_or_not_finite_figure_is_refused():
             crosscheck.needed(broken, crosscheck.NEEDED, "w")
 
 
-def test_figures_are_kept_when_a_rule_of_the_bench_breaks(monkeypatch, capsys):
+def test_figures_are_kept_when_a_rule_of_the_bench_breaks(monkeypatch):
     def failing_bench(args, environment):
-        crosscheck.bench.print_figure("cs_ff", 247.9)
-        raise crosscheck.bench.Failed("f0 out of its window")
+        raise crosscheck.bench.Failed("f0 out of its window", {"cs_ff": 247.9})
 
-    original = crosscheck.bench.print_figure
     monkeypatch.setattr(crosscheck.bench, "bench", failing_bench)
     recorded, failure = crosscheck.bench_figures(["--cell", "c", "--output", "X"], {})
     assert recorded == {"cs_ff": 247.9}
     assert failure == "f0 out of its window"
-    assert crosscheck.bench.print_figure is original
-    assert "cs_ff = 247.9" in capsys.readouterr().out
 
 
 def test_decks_must_match_but_for_the_ignored_lines(tmp_path):
