@@ -2,7 +2,7 @@
 
 widedrive is a library of double-height inverters, buffers and clock buffers for SKY130. A cell spans two 2.72 um sky130_fd_sc_hd rows and sits in an ordinary hd block beside the kit's cells, taps and fill. The output stage is folded across both rows and shares its p diffusion across the middle VPWR rail, which gives short gate fingers with a contact in each row and a short output strap. The cells are written by a C++17 generator from a sizing file, so every view of a cell comes from one source.
 
-The four central cells are built, sized and characterised: widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16. The sizing study chose each one from a list of candidates against its extracted netlist, beside the kit cell of the same name (reports/sizing.md and doc/sizing_notes.md, "Sizing study"). clkinv_16 still misses the clock cells' 10% rule for equal rise and fall transitions. Their NLDM Liberty at three corners is in views/lib, and each Verilog model carries path delays from the typical tables. The other seven cells of the first release, the routed block and the TSPC bench are on the pending list, signoff/pending.
+The four central cells are built, sized and characterised: widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16. The sizing study chose each one from a list of candidates against its extracted netlist, beside the kit cell of the same name (reports/sizing.md and doc/sizing_notes.md, "Sizing study"). clkinv_16 still misses the clock cells' 10% rule for equal rise and fall transitions. Their NLDM Liberty at three corners is in views/lib, and each Verilog model carries path delays from the typical tables. The clock cells drive the TSPC load bench under signoff at every corner, with the kit's clock cells measured beside them outside CI (doc/tspc_bench.md, reports/tspc.md). Both clock cells miss the bench's bound on the ground glitch while shifting at 500 MHz, as the kit's clkbuf_16 does at tt. The other seven cells of the first release, their benches and the routed block are on the pending list, signoff/pending.
 
 ## Commands
 
@@ -13,6 +13,10 @@ The four central cells are built, sized and characterised: widedrive__inv_8, wid
 | `make check` | the test command: unit tests, a fresh build into build/views and build/gds, extraction, characterisation into build/lib, the project's own checks, then `signoff run signoff/widedrive.toml` whole |
 | `make size` | the sizing study: builds, extracts and simulates every candidate of benches/sizing/candidates.toml beside the kit's cells at tt, chooses one for each cell, and writes reports/sizing.md, its tables and cells/sizing.toml; not part of `make check` |
 | `make drive` | the drive bench: each of our cells beside the kit cell of the same name at tt, extracted and schematic, with a cross-check from waveforms; writes reports/drive.md and reports/drive.tsv, and is not part of `make check` |
+| `make tspc-kit` | the TSPC load bench on our clock cells and the kit's clkbuf_16 and clkinv_16, extracted with rc, at the three corners through `signoff sim`; writes reports/tspc.md and reports/tspc.tsv, and is not part of `make check` |
+| `make tspc96` | the same bench on a 96-bit register with Cd = 4 Cs, for the four clock cells at tt; adds its figures to reports/tspc.md |
+| `make tspc-fmax` | fmax_mhz through each of the four clock cells and the supply at the three corners, and the 32-bit register's fmax_ideal_mhz against the short register's; adds them to reports/tspc.md |
+| `make tspc-crosscheck` | each kind of bench figure that signoff does not simulate again, at one point, against a hand figure or a second simulation; writes reports/tspc_crosscheck.md |
 
 Each command starts with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
 
@@ -43,7 +47,7 @@ The project builds nothing that it signs off with. These come with the machine a
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, own checks, test cases (tests/cases), files from elsewhere (tests/fixtures) and planted faults (tests/faults) |
 | tools/ | the project's own checks and report tools |
-| benches/ | SPICE decks for sizing and the TSPC bench |
+| benches/ | the drive bench, the sizing study and the TSPC load bench |
 | doc/ | design review table, sizing notes, characterisation, TSPC bench description |
 | reports/ | short reports, each naming the run that made it |
 
@@ -108,3 +112,22 @@ The list holds a `[[cell]]` table for each cell that the study sizes and a `[[ca
 | fingers, nfets, wn, wp, gate_contacts, strap, source_tabs, first | candidate | the entry, as in cells/sizing.toml |
 
 doc/sizing_notes.md, section "Sizing study", gives the rule and what the study chose.
+
+## TSPC load bench
+
+The clock cells are judged on a register of TSPC flip-flops on a supply with bond wires, by the specification's rows of signoff/widedrive.limits.toml. The bench is a command that signoff runs at each corner on the cell's extracted netlist, the [[bench]] entries tspc_clkbuf_16 and tspc_clkinv_16 of signoff/widedrive.toml. One bench at one corner runs with
+
+```
+signoff sim signoff/widedrive.toml tspc_clkbuf_16 --corner tt_025C_1v80
+```
+
+which prints every figure of the bench. benches/tspc/bench.py takes these options:
+
+| option | meaning |
+|---|---|
+| --cell, --input, --output | the cell and its clock pins (input A by default) |
+| --inverting | the cell inverts, so its input falls on the register's rising edge |
+| --bits N | the register's length, 32 by default |
+| --cd-per-cs K, --free-supply | Cd as K times Cs, and f0 and q reported without their window, for the 96-bit run |
+
+The bench exits non-zero, naming the cell, corner and cause, where one of its own rules breaks or ngspice gives no figure. doc/tspc_bench.md describes the circuit, the figures and the rules.
