@@ -24,7 +24,9 @@ import shift_register  # noqa: E402
 from spice import BenchError, check_output, run_ngspice, spice_folder, subckt  # noqa: E402
 
 PROGRAM = "benches/tspc/bench.py"
-SHORT_BITS = 4
+# Four flip-flops shifted 4% faster than the 32-bit register at every corner, eight exactly as fast
+# (make tspc-fmax, reports/tspc.md).
+SHORT_BITS = 8
 TIMEOUT_S = 1800
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
