@@ -26,7 +26,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - high
      - The glitch measured while shifting at half of fmax rides on the ringing of the supply loop (near 1 GHz, Q above 100, 40 ns decay). One buffer gave 125, 301 and 954 mV at 1.5, 1.2 and 1.1 GHz against a bound of 180 mV, and sources tied to the outer ground drove a 539 mV common-mode ring.
      - The eq. (8) glitch is measured on one edge from a settled supply, with the register in a stated state. Continuous shifting is a separate figure at a fixed 500 MHz, printed with f0 and Q. Every source is referenced to the inner rails. Case C2 below moves f0 to 750 MHz.
-     - The TSPC bench's glitch_edge and glitch_run rows at every corner. The bench is not built yet, so these rows are pending.
+     - The rows clkbuf_16_glitch_edge, clkbuf_16_glitch_run, clkinv_16_glitch_edge and clkinv_16_glitch_run of ``signoff run signoff/widedrive.toml`` at every corner in CI, on the TSPC bench benches/tspc/bench.py, which prints f0_mhz and q beside them (doc/tspc_bench.md). The single-edge rows pass. The 500 MHz rows miss at every corner but clkbuf_16 at ss, by up to 17 mV, and stay on the pending list with their figures. reports/tspc.md gives the same figures for the kit's clock cells. The rows of clkbuf_8 and clkbuf_24 come with those cells.
    * - R4
      - high
      - lvtn bands that reach the top and bottom cell edges touch at one corner point when two of our cells sit diagonally, which breaks lvtn.1a and lvtn.2. No tap or fill cell draws lvtn to close the gap.
@@ -36,17 +36,17 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - medium
      - slope_ratio could never fail. With fmax found through the same buffer, each edge must finish within half a period, so the ratio stays at or below 0.15.
      - fmax_ideal_mhz is found on the register alone with an ideal 25 ps clock, searched up to 20 GHz, and slope_ratio is taken against it.
-     - A bench case just past the limit, a slowed clock edge that gives a ratio above 1, which must fail the row. Not built yet, pending with the bench.
+     - The fault ``tspc_slow_clock_edge`` of the sign-off (tests/faults/tspc_slow_clock_edge.patch). At tt it measures clkbuf_16's first edge through 585 ohm, sized from the fmax_ideal_mhz of 6463.7 MHz that the bench finds there (R21), which gives a slope ratio of 1.05. The row clkbuf_16_slope must fail, and it does in CI. The slope rows themselves pass at every corner, with ratios of 0.42 to 0.71.
    * - R6
      - medium
      - trend_ok followed the supply collapse instead of the series resistance. At 750 MHz the 0 ohm case had the slowest measured edge and the largest glitch, and at 100 MHz two rise times tied.
      - Rise time and glitch come from the same settled edge. The series resistances are chosen so that each ideal rise time is at least 1.5 times the last. trend_ok also fails where the order of the rise times differs from that of the resistances.
-     - The trend_ok rows at every corner, and a unit test of the trend rule with unequal values in both orders. Not built yet, pending with the bench.
+     - The rows clkbuf_16_trend and clkinv_16_trend at every corner in CI, which pass. The unit tests of ``rules.trend_ok`` in tests/checks/test_tspc_rules.py take rise times and glitches in order, each list reversed or with one pair swapped while the other is right, and a tie in either.
    * - R7
      - medium
      - With Cd set from an estimated Cs, a 30% error in the estimate alone decides the margin (237 mV against 145 mV for a true eq. (8) case).
      - Cs is the charge drawn on one edge, from a second simulation, and it sets the bound. The estimate from node capacitances is only a cross-check within a factor of 1.5. Since case C2, Cd is set by the resonance and Cs also enters the check Cd >= 4 Cs.
-     - The bench's cs_ff against cs_nodes_ff at every corner, and a unit test just past the factor. Not built yet, pending with the bench.
+     - The bench exits non-zero at any corner where cs_ff and cs_nodes_ff differ by more than a factor of 1.5 (benches/tspc/estimate.py gives the estimate). The unit tests of ``rules.check_cs_estimate`` in tests/checks/test_tspc_rules.py hold each order just inside and just past the factor. reports/tspc_crosscheck.md gives clkbuf_16 at tt with 247.9 fF against an estimate of 286.0 fF.
    * - R8
      - medium
      - The widest cells cannot be placed. OpenROAD puts a tap every 13.8 um along a row pair, and 31-site and 32-site double-height cells failed detailed placement with DPL-0036. clkbuf_24 at the density of clkbuf_16 would need 32 sites.
@@ -111,7 +111,7 @@ A second review read the plan for the other central cells, the characterisation 
 Review of the sizing loop, the TSPC bench and the routed block
 ---------------------------------------------------------------
 
-A third review read the plan for the sizing loop, the TSPC bench and the routed block, with probes on the extracted clkbuf_16. R19 came with the sizing study. R17, R18, R20 and R21 concern the bench and the block, and are added here when those are built.
+A third review read the plan for the sizing loop, the TSPC bench and the routed block, with probes on the extracted clkbuf_16. R19 came with the sizing study, and R17, R18 and R21 with the TSPC bench. R20 concerns the block, and is added here when the block is built.
 
 .. list-table:: Findings of the review of the sizing loop, the TSPC bench and the routed block
    :header-rows: 1
@@ -122,16 +122,31 @@ A third review read the plan for the sizing loop, the TSPC bench and the routed 
      - Failing case
      - Fix
      - Covered by
+   * - R17
+     - high
+     - The TSPC bench's budget was 4 to 11 times too low. One buffer at one corner took about 10 CPU-minutes, most of it in the 500 MHz run at a 2 ps step and in the fmax search.
+     - The 500 MHz run takes a 20 ps largest step. The fmax search starts at 1 GHz and runs once per corner for all the benches of a signoff run, which share it through a locked folder. The planted slow edge slows one corner only, and the budget is restated per run.
+     - reports/ci_time.md, from a run of ``bash .ci/run`` in a fresh clone, lists the CPU minutes of each bench run and projects the sum on 2 cores for four clock benches and eleven cells. reports/tspc_crosscheck.md holds the 20 ps run against a 2 ps run of the same deck for clkbuf_16 at tt: 98.86 against 99.86 mV, within 1%, and no wrong bit in either. The fault ``tspc_slow_clock_edge`` runs its row at all three corners, because signoff's faults check runs a row's bench at every corner.
+   * - R18
+     - medium
+     - At 96 bits Cs is about 0.7 pF, so Cd = 2.25 pF is under 4 Cs, and a Cd of 4 Cs puts f0 near 630 MHz. No Cd passes both rules of the bench, and every 96-bit run would stop.
+     - The 96-bit run takes Cd = 4 Cs (``--cd-per-cs 4``), reports f0 and q without their window (``--free-supply``), holds the glitch figures to the bound and searches fmax_ideal on the 96-bit register. Its slope ratio is reported, and a ratio above 1 is written down as a miss.
+     - ``make tspc96`` on our two clock cells and the kit's two at tt, in reports/tspc.md.
    * - R19
      - medium
      - The clock cells' imbalance is in the devices, not in the p-diffusion contacts, so contact and mcon choices cannot bring a candidate within 10%. A clkbuf_16 with 14 nfets under 16 pfets balances, but a rule of exactly 16 output fingers would refuse it.
      - The study leads with the ratio of n to p devices. A finger is one gate, and a finger whose nfet is left out is still a finger (the sizing key ``nfets``). The report shows the balance of the schematic beside that of the extracted cell.
      - The selection test ``test_a_finger_without_its_nfet_still_counts`` (tests/checks/test_sizing_select.py) keeps a 16-finger clkbuf_16 with 14 nfets. The generator tests ``Cells.FewerNfetsMatchTheCdl`` and ``Cells.FingersWithoutNfetKeepPolyToDiffusion`` (tests/unit/test_cells.cpp) and tests/checks/test_unequal_fingers.py, which runs signoff's drc and lvs on eight cells with fewer nfets than fingers. reports/sizing.md from the run at commit a4d8fe5: clkbuf_16 with 14 nfets is 5.8% apart after extraction, and clkinv_16 misses at 13.8% with every n to p ratio tried (doc/sizing_notes.md, "Sizing study").
+   * - R21
+     - low
+     - The plan's fmax of 9 GHz at tt, two periods of 200 ps, is out of date. With its clock wire the 32-bit register fails at 6.4 GHz, so a planted edge sized to 200 ps gives a slope ratio of 0.7 and passes.
+     - The planted slow edge is sized from the fmax_ideal_mhz that the bench measures at its corner.
+     - The fault ``tspc_slow_clock_edge``, sized from the bench's 6463.7 MHz at tt (two periods 309.4 ps) to a rise of 325.5 ps and a ratio of 1.05.
 
 Cases on the TSPC bench and the sizing study
 --------------------------------------------
 
-Four further cases were raised against the TSPC bench and the sizing study. The bench is not built yet, so the rules of C1, C2 and C4 are part of the description that its build will follow, and each stays on the pending list until its test runs. C3 is built.
+Four further cases were raised against the TSPC bench and the sizing study. C3 came with the sizing study, and C1, C2 and C4 with the bench.
 
 .. list-table:: Cases C1 to C4
    :header-rows: 1
@@ -143,17 +158,17 @@ Four further cases were raised against the TSPC bench and the sizing study. The 
      - Rule that answers it
    * - C1
      - A buffer with a slow falling edge, or a ringing supply that upsets the dynamic nodes, makes the register lose its pattern at 500 MHz and then hold constant data. Constant data draws less charge, so glitch_run_margin_mv can improve. The single-edge rows and fmax_ideal_mhz never see the failure, and fmax_mhz is reported only, so every row passes for a cell that cannot clock TSPC logic.
-     - not built yet
-     - In the 500 MHz run the output of every flip-flop is compared with its expected bit on every cycle at every corner, and any wrong bit makes the bench command exit non-zero. Given in doc/tspc_bench.md, section "Shifting at 500 MHz".
+     - built; no wrong bit at any corner in the CI run at commit 8640e0a
+     - In the 500 MHz run the output of every flip-flop is compared with its expected bit on every cycle at every corner, and any wrong bit makes the bench command exit non-zero, naming the cycle and flip-flop (doc/tspc_bench.md, section "Shifting at 500 MHz"). The bench prints the count as run_wrong_bits. tests/checks/test_tspc_bench.py plants wrong bits in the waves of a stand-in ngspice and requires the exit with the cycle and flip-flop named.
    * - C2
      - With Cd = 4 Cs the loop rings at 1 GHz, and 500 MHz edges land two ring periods apart, so the ringing adds from edge to edge. In benches/tspc/supply_ring.sp the VGND glitch grows from 218 mV on the first edge to 989 mV by the fifth, against a bound of 180 mV, so no sizing can meet glitch_run_margin_mv.
-     - not built yet
-     - Cd is 2.25 pF in total, putting f0 at 750 MHz, and must be at least 4 Cs. The bench exits non-zero if f0 lies outside 700 to 800 MHz. The same deck gives 124 mV on the first edge and no growth over 5 edges or 48 cycles, against a bound of 111 mV from that Cd. L, R, the 500 MHz run and the limits are kept. Given in doc/tspc_bench.md, section "Choice of Cd".
+     - built; in the CI run at commit 8640e0a f0 lies at 717 to 728 MHz and Cd at 8.5 to 9.4 Cs
+     - Cd is 2.25 pF in total, putting f0 at 750 MHz, and must be at least 4 Cs. The bench exits non-zero if f0 lies outside 700 to 800 MHz. The same deck gives 124 mV on the first edge and no growth over 5 edges or 48 cycles, against a bound of 111 mV from that Cd. L, R, the 500 MHz run and the limits are kept. Given in doc/tspc_bench.md, section "Choice of Cd". The unit tests of ``rules.check_supply`` in tests/checks/test_tspc_rules.py refuse f0 just outside 700 and 800 MHz and Cd just under 4 Cs, naming the buffer and corner, and tests/checks/test_tspc_bench.py requires the bench command to exit non-zero on such an f0.
    * - C3
      - The sizing study chooses clock cells by least delay alone, so a clock buffer with unequal rise and fall transitions can win.
      - built; clkbuf_16 passes at 5.6%, and clkinv_16 misses at 13.8% and is on the pending list
      - A clock-cell candidate must have rise_transition and fall_transition within 10% of each other at every load point of the typical corner, and the least delay is chosen among those that pass. The sizing study applies it (benches/sizing/selection.py, with cases just inside and just past 10% on either edge in tests/checks/test_sizing_select.py), and CI applies the same test to the committed tt Liberty at the middle input transition with ``make check-balance`` (tools/clock_balance.py). Given in doc/sizing_notes.md, section "Clock cells".
    * - C4
      - The fmax searches overrun the CPU budget. Each is 13 steps of 48 cycles, 624 cycles or 312 to 562 s, so four buffers at three corners take 62 to 112 CPU-minutes against 20 budgeted.
-     - not built yet
-     - fmax_mhz moves to ``make tspc-fmax`` outside CI. fmax_ideal_mhz is found on a short register of four flip-flops, compared once with the 32-bit register. The budget is restated in cycle counts, about 11 to 19 CPU-minutes for the benches. Given in doc/tspc_bench.md, section "Cost".
+     - built
+     - fmax_mhz moves to ``make tspc-fmax`` outside CI. fmax_ideal_mhz is found on a short register of eight flip-flops, compared once with the 32-bit register. The budget is restated in cycle counts, about 11 to 19 CPU-minutes for the benches. Given in doc/tspc_bench.md, section "Cost". reports/tspc.md holds fmax_mhz and the comparison of the short register with the 32-bit one, and reports/ci_time.md the measured cost in CI.

@@ -127,7 +127,7 @@ def test_fmax_search_is_shared_by_the_benches_of_a_corner(run, monkeypatch):
     code, _, errors = run()
     assert code == 0, errors
     shared = run.tmp_path / "spec" / "tspc_fmax_ideal"
-    (result,) = shared.glob(f"{CORNER}-4-*.json")
+    (result,) = shared.glob(f"{CORNER}-{bench.SHORT_BITS}-*.json")
     steps = json.loads(result.read_text())["steps"]
     assert len(steps) == 5 + rules.BISECTIONS
 
