@@ -52,7 +52,7 @@ At 1 GHz the glitch grows with every edge, reaching more than five times the bou
 
 Note that even the first edge exceeds eq. (8) in this model, by 12% with the fixed charge and by 4% with the scaled one. Eq. (8) assumes that the load shares charge with Cd as a capacitor does, so that it draws less than Cs Vdd once the rail sags. A load that draws Cs Vdd regardless gives Vdd Cs / (2 Cd) instead. The crowbar part of Cs behaves more like the fixed charge, so a buffer with a large crowbar charge will show a small glitch_edge margin. The bench measures it and we do not correct for it.
 
-The model also draws charge on rising edges only. At 750 MHz a falling edge lands 0.75 ring periods after the rising one and is not cancelled, so any charge that the register or buffer draws on the falling edge can lift glitch_run_mv above glitch_edge_mv. The bench measures this too.
+The model also draws charge on rising edges only. At 750 MHz a falling edge lands 0.75 ring periods after the rising one and is not cancelled, so any charge that the register or buffer draws on the falling edge can lift glitch_run_mv above glitch_edge_mv. The bench measures this too. As built, the register's own devices put f0 at 717 to 728 MHz, so the rising edges no longer land in exactly opposite phase, and the register does draw charge on the falling edge, when every Y precharges. The 500 MHz peak is 7 to 25 mV above the single-edge peak in the first cycles of the run (section Results).
 
 The bound is computed from the Cd actually in the bench, Vdd Cs / (2 (Cd + Cs)). With Cd above 4 Cs it is tighter than Vdd/10, and the glitch shrinks with it. L, R, the 500 MHz run and the limits stay as the specification sets them.
 
