@@ -124,6 +124,21 @@ drive: fresh
 	$(PY) benches/drive/drive.py crosscheck
 	$(PY) benches/drive/drive.py report
 
+# TSPC bench outside CI (doc/tspc_bench.md), reports/tspc.md: our clock cells beside the kit's at
+# every corner, the 96-bit register at tt (design review R18) and the fmax searches; not part of check
+.PHONY: tspc-kit tspc96 tspc-fmax
+tspc-kit: fresh
+	$(PY) benches/tspc/study.py kit --jobs $(JOBS)
+	$(PY) benches/tspc/study.py report
+
+tspc96: fresh
+	$(PY) benches/tspc/study.py bits96 --jobs $(JOBS)
+	$(PY) benches/tspc/study.py report
+
+tspc-fmax: fresh
+	$(PY) benches/tspc/study.py fmax --jobs $(JOBS)
+	$(PY) benches/tspc/study.py report
+
 pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
