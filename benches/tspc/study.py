@@ -29,7 +29,7 @@ REPORT_TABLE = ROOT / "reports" / "tspc.tsv"
 
 FMAX_COMMAND = "/usr/bin/python3 benches/tspc/fmax.py"
 BITS96_OPTIONS = ("--bits", "96", "--cd-per-cs", "4", "--free-supply")
-IDEAL_BENCH = "tspc_fmax_ideal"
+IDEAL_BENCH = "tspc_fmax_register"
 REGISTER = "register"
 # a bench's time-out in signoff; each ngspice deck has its own in bench.py
 BENCH_MINUTES = 600
