@@ -625,10 +625,19 @@ def markdown(tables, writer):
             "step (the wider of the two searches' last brackets).", "",
             "| corner | 4-bit (MHz) | 32-bit (MHz) | difference (MHz) | last step (MHz) | agree |",
             "|---|---:|---:|---:|---:|---|"]
-        for row in ideal_rows(table):
+        rows = ideal_rows(table)
+        for row in rows:
             lines.append(f"| {row['corner']} | {row['short']:.1f} | {row['long']:.1f} | {row['difference']:.1f} | "
                          f"{row['step']:.1f} | {'yes' if row['agrees'] else 'no'} |")
         lines += [""]
+        apart = [row for row in rows if not row["agrees"]]
+        if apart:
+            higher = all(row["short"] > row["long"] for row in apart)
+            lines += [
+                f"The two disagree at {len(apart)} of {len(rows)} corners, so the short register must be lengthened "
+                "and `make tspc-fmax` exits non-zero." + (
+                    " The short register's figure is the higher one there, which makes each bench's slope_ratio "
+                    "larger than against the 32-bit register, by the same share." if higher else ""), ""]
     else:
         lines += missing_text("ideal")
 

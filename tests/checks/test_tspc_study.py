@@ -269,11 +269,13 @@ def test_faulty_table_is_refused(tmp_path, monkeypatch, change, says):
         study.read_table("bits32")
 
 
-def render(tmp_path, monkeypatch, changes):
+def render(tmp_path, monkeypatch, changes, ideal=None):
     for kind in study.KINDS:
         monkeypatch.setitem(study.KINDS, kind, study.Kind(kind, tmp_path / f"absent_{kind}.tsv",
                                                           study.KINDS[kind].target, study.KINDS[kind].figures))
     write(tmp_path, "bits32", bench_results(changes), monkeypatch)
+    if ideal:
+        write(tmp_path, "ideal", ideal, monkeypatch)
     monkeypatch.setattr(study, "REPORT", tmp_path / "tspc.md")
     monkeypatch.setattr(study, "REPORT_TABLE", tmp_path / "tspc.tsv")
     study.render()
@@ -341,3 +343,10 @@ def test_last_sample_moves_to_the_rounded_stop_time_only():
     stop = float(f"{edges[-1] + period:.6e}")
     assert fmax.sample_times(edges, period, stop)[-1] == stop
     assert fmax.sample_times(edges, period, stop - 0.03e-12)[-1] == edges[-1] + period
+
+
+@pytest.mark.parametrize("long_mhz, lengthen", [(6741.1 - 92.4, False), (6741.1 - 92.5, True)])
+def test_report_says_where_the_short_register_must_be_lengthened(tmp_path, monkeypatch, long_mhz, lengthen):
+    text = render(tmp_path, monkeypatch, {}, ideal_results(long_mhz))
+    assert ("must be lengthened" in text) == lengthen
+    assert f"| {CORNER} | 6741.1 | {long_mhz:.1f} |" in text
