@@ -153,12 +153,13 @@ def fmax_step(folder, header, register, bits, vdd, mhz, where):
     return not wrong, cpu
 
 
-def fmax_search(folder, header, register, bits, vdd, where):
-    """fmax of the register alone: the coarse list, then bisection between its last pass and first fail."""
+def search(step, where):
+    """fmax from step(mhz) -> (passed, cpu): the coarse list up to its first fail, then bisection
+    between the highest pass and the lowest fail. Returns fmax, every step's result and the CPU."""
     results = {}
     cpu = 0.0
     for mhz in rules.COARSE_MHZ:
-        results[mhz], spent = fmax_step(Path(folder) / f"{mhz:g}", header, register, bits, vdd, mhz, where)
+        results[mhz], spent = step(mhz)
         cpu += spent
         if not results[mhz]:
             break
@@ -166,11 +167,19 @@ def fmax_search(folder, header, register, bits, vdd, where):
     failed = min(frequency for frequency, ok in results.items() if not ok)
     for _ in range(rules.BISECTIONS):
         mhz = rules.bisection_mhz(passed, failed)
-        ok, spent = fmax_step(Path(folder) / f"{mhz:g}", header, register, bits, vdd, mhz, where)
+        ok, spent = step(mhz)
         cpu += spent
         results[mhz] = ok
         passed, failed = (mhz, failed) if ok else (passed, mhz)
     return rules.fmax_from(results, where), results, cpu
+
+
+def fmax_search(folder, header, register, bits, vdd, where):
+    """fmax of the register alone with an ideal clock and supply."""
+    def step(mhz):
+        return fmax_step(Path(folder) / f"{mhz:g}", header, register, bits, vdd, mhz, where)
+
+    return search(step, where)
 
 
 def fmax_ideal(header, bits, vdd, corner, where, cache):

@@ -27,24 +27,9 @@ STOP_DIGITS = 1e-6
 
 
 def search(step, where):
-    """The search of bench.fmax_search with any step: the coarse list up to its first fail, then
-    bisection. Returns fmax, the width of the last bracket and every step's result."""
-    results = {}
-    cpu = 0.0
-    for mhz in rules.COARSE_MHZ:
-        results[mhz], spent = step(mhz)
-        cpu += spent
-        if not results[mhz]:
-            break
-    passed = rules.fmax_from(results, where)
-    failed = min(frequency for frequency, ok in results.items() if not ok)
-    for _ in range(rules.BISECTIONS):
-        mhz = rules.bisection_mhz(passed, failed)
-        ok, spent = step(mhz)
-        cpu += spent
-        results[mhz] = ok
-        passed, failed = (mhz, failed) if ok else (passed, mhz)
-    return rules.fmax_from(results, where), failed - passed, results, cpu
+    """bench.search, with the width of its last bracket."""
+    fmax, results, cpu = bench.search(step, where)
+    return fmax, last_bracket(results, fmax), results, cpu
 
 
 def last_bracket(results, fmax):

@@ -18,6 +18,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "drive"))
 
 import configs  # noqa: E402
+from bench import SHORT_BITS  # noqa: E402
 from spice import BenchError, ChildFailed, run_child  # noqa: E402
 
 PROGRAM = "benches/tspc/study.py"
@@ -40,9 +41,12 @@ BENCH_FIGURES = (
     "rseries_ohm_1", "rise_ps_1", "glitch_edge_mv_1", "rseries_ohm_2", "rise_ps_2", "glitch_edge_mv_2",
     "rseries_ohm_3", "rise_ps_3", "glitch_edge_mv_3", "glitch_edge_mv", "glitch_run_mv", "run_wrong_bits",
     "glitch_edge_margin_mv", "glitch_run_margin_mv", "slope_ratio", "trend_ok", "bench_cpu_s")
+# The 96-bit run in reports/tspc.md predates the bench's glitch_run_late_mv.
+BENCH_FIGURES_32 = BENCH_FIGURES + ("glitch_run_late_mv",)
 FMAX_FIGURES = ("fmax_mhz", "fmax_bracket_mhz", "bench_cpu_s")
 IDEAL_SEARCH = ("fmax_ideal_mhz", "fmax_ideal_bracket_mhz")
-IDEAL_FIGURES = ("fmax_ideal_mhz_4", "fmax_ideal_bracket_mhz_4", "fmax_ideal_mhz_32", "fmax_ideal_bracket_mhz_32",
+IDEAL_FIGURES = (f"fmax_ideal_mhz_{SHORT_BITS}", f"fmax_ideal_bracket_mhz_{SHORT_BITS}", "fmax_ideal_mhz_32",
+                 "fmax_ideal_bracket_mhz_32",
                  "bench_cpu_s")
 # measured around signoff sim by this script
 TIME_FIGURES = ("sim_wall_s", "sim_cpu_s", "sim_runs")
@@ -81,7 +85,7 @@ class Kind:
 
 
 KINDS = {
-    "bits32": Kind("bits32", BUILD / "figures.tsv", "make tspc-kit", BENCH_FIGURES),
+    "bits32": Kind("bits32", BUILD / "figures.tsv", "make tspc-kit", BENCH_FIGURES_32),
     "bits96": Kind("bits96", BUILD / "figures96.tsv", "make tspc96", BENCH_FIGURES),
     "fmax": Kind("fmax", BUILD / "fmax.tsv", "make tspc-fmax", FMAX_FIGURES),
     "ideal": Kind("ideal", BUILD / "fmax_ideal.tsv", "make tspc-fmax", IDEAL_FIGURES),
@@ -470,10 +474,10 @@ def ideal_agreement(short_mhz, short_bracket, long_mhz, long_bracket):
 def ideal_rows(table):
     rows = []
     for corner in table.corners():
-        short = table.value(REGISTER, corner, "fmax_ideal_mhz", 4)
+        short = table.value(REGISTER, corner, "fmax_ideal_mhz", SHORT_BITS)
         long = table.value(REGISTER, corner, "fmax_ideal_mhz", 32)
         agrees, difference, step = ideal_agreement(
-            short, table.value(REGISTER, corner, "fmax_ideal_bracket_mhz", 4),
+            short, table.value(REGISTER, corner, "fmax_ideal_bracket_mhz", SHORT_BITS),
             long, table.value(REGISTER, corner, "fmax_ideal_bracket_mhz", 32))
         rows.append({"corner": corner, "short": short, "long": long, "difference": difference, "step": step,
                      "agrees": agrees})
@@ -481,8 +485,8 @@ def ideal_rows(table):
 
 
 def disagreements(table):
-    return [f"at {row['corner']} the 32-bit register's fmax_ideal_mhz {row['long']:g} and the 4-bit register's "
-            f"{row['short']:g} differ by {row['difference']:.1f} MHz, more than the last bisection step "
+    return [f"at {row['corner']} the 32-bit register's fmax_ideal_mhz {row['long']:g} and the "
+            f"{SHORT_BITS}-bit register's {row['short']:g} differ by {row['difference']:.1f} MHz, more than the last bisection step "
             f"{row['step']:.1f} MHz; the short register must be lengthened"
             for row in ideal_rows(table) if not row["agrees"]]
 
@@ -620,10 +624,10 @@ def markdown(tables, writer):
         table = tables["ideal"]
         lines += [
             f"Run: {table.run}.", "",
-            "The bench finds fmax_ideal_mhz on a 4-bit register. Here the same search also runs on the 32-bit "
+            f"The bench finds fmax_ideal_mhz on a {SHORT_BITS}-bit register. Here the same search also runs on the 32-bit "
             "register alone, with the ideal clock and supply, and the two must agree within the last bisection "
             "step (the wider of the two searches' last brackets).", "",
-            "| corner | 4-bit (MHz) | 32-bit (MHz) | difference (MHz) | last step (MHz) | agree |",
+            f"| corner | {SHORT_BITS}-bit (MHz) | 32-bit (MHz) | difference (MHz) | last step (MHz) | agree |",
             "|---|---:|---:|---:|---:|---|"]
         rows = ideal_rows(table)
         for row in rows:
@@ -649,7 +653,7 @@ def markdown(tables, writer):
         "one search. signoff sim CPU and wall are measured around the whole `signoff sim`, extraction included, "
         "and a shared sim is counted once in the sum.", ""]
     titles = {"bits32": "32-bit register", "bits96": "96-bit register", "fmax": "fmax through the buffer",
-              "ideal": "fmax_ideal of the 4-bit and 32-bit registers"}
+              "ideal": f"fmax_ideal of the {SHORT_BITS}-bit and 32-bit registers"}
     for kind, title in titles.items():
         if kind in tables:
             lines += [f"### {title}", "", f"Run: {tables[kind].run}.", "", times_table(tables[kind]), ""]

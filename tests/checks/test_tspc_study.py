@@ -23,7 +23,7 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def figures(output="sim_output.txt", log="command.log"):
+def figures(output="sim_output.txt", log="command_log.txt"):
     return study.run_figures(case(output), case(log) if log else None, BENCH, CORNER, study.BENCH_FIGURES, WHERE)
 
 
@@ -48,17 +48,17 @@ def test_output_line_alone_serves_without_command_log():
 
 
 @pytest.mark.parametrize("output, log, says", [
-    ("missing_output.txt", "missing_command.log", "printed no slope_ratio"),
+    ("missing_output.txt", "missing_command_log.txt", "printed no slope_ratio"),
     ("missing_output.txt", None, "printed no slope_ratio"),
-    ("sim_output.txt", "missing_command.log", "command.log prints"),
+    ("sim_output.txt", "missing_command_log.txt", "command.log prints"),
     ("garbled_output.txt", None, "cs_ff = none is not a number"),
-    ("sim_output.txt", "garbled_command.log", "cs_ff = 247.8x is not a number"),
-    ("sim_output.txt", "disagreeing_command.log", "cs_ff is 257.888 in command.log"),
+    ("sim_output.txt", "garbled_command_log.txt", "cs_ff = 247.8x is not a number"),
+    ("sim_output.txt", "disagreeing_command_log.txt", "cs_ff is 257.888 in command.log"),
     ("failed_output.txt", None, "printed no figures"),
 ])
 def test_missing_or_garbled_figure_is_refused_naming_cell_and_corner(output, log, says):
     for name in (output, log):
-        if name and name not in ("sim_output.txt", "command.log"):
+        if name and name not in ("sim_output.txt", "command_log.txt"):
             assert case(name).startswith("# deliberate test case")
     with pytest.raises(study.StudyError) as error:
         figures(output, log)
@@ -218,7 +218,7 @@ def bench_results(changes=None):
 def ideal_results(long_mhz):
     results = []
     for run in study.planned_runs("ideal"):
-        results.append((run, {"fmax_ideal_mhz_4": 6741.1, "fmax_ideal_bracket_mhz_4": 92.4,
+        results.append((run, {f"fmax_ideal_mhz_{study.SHORT_BITS}": 6741.1, f"fmax_ideal_bracket_mhz_{study.SHORT_BITS}": 92.4,
                               "fmax_ideal_mhz_32": long_mhz, "fmax_ideal_bracket_mhz_32": 92.4,
                               "bench_cpu_s": 400.0, "sim_wall_s": 420.0, "sim_cpu_s": 410.0, "sim_runs": 1}))
     return results
@@ -244,7 +244,7 @@ def test_ideal_table_keeps_the_register_length(tmp_path, monkeypatch):
     write(tmp_path, "ideal", ideal_results(6741.1), monkeypatch)
     table = study.read_table("ideal")
     assert table.value(study.REGISTER, CORNER, "fmax_ideal_mhz", 32) == 6741.1
-    assert table.value(study.REGISTER, CORNER, "fmax_ideal_bracket_mhz", 4) == 92.4
+    assert table.value(study.REGISTER, CORNER, "fmax_ideal_bracket_mhz", study.SHORT_BITS) == 92.4
     assert study.disagreements(table) == []
 
 
