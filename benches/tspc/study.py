@@ -42,7 +42,8 @@ BENCH_FIGURES = (
     "rseries_ohm_3", "rise_ps_3", "glitch_edge_mv_3", "glitch_edge_mv", "glitch_run_mv", "run_wrong_bits",
     "glitch_edge_margin_mv", "glitch_run_margin_mv", "slope_ratio", "trend_ok", "bench_cpu_s")
 # The 96-bit run in reports/tspc.md predates the bench's glitch_run_late_mv.
-BENCH_FIGURES_32 = BENCH_FIGURES + ("glitch_run_late_mv",)
+BENCH_FIGURES_32 = tuple(name for figure in BENCH_FIGURES
+                         for name in ((figure, "glitch_run_late_mv") if figure == "glitch_run_mv" else (figure,)))
 FMAX_FIGURES = ("fmax_mhz", "fmax_bracket_mhz", "bench_cpu_s")
 IDEAL_SEARCH = ("fmax_ideal_mhz", "fmax_ideal_bracket_mhz")
 IDEAL_FIGURES = (f"fmax_ideal_mhz_{SHORT_BITS}", f"fmax_ideal_bracket_mhz_{SHORT_BITS}", "fmax_ideal_mhz_32",

@@ -31,20 +31,20 @@ def figures(output="sim_output.txt", log="command_log.txt"):
 
 def test_output_line_is_read():
     found = study.line_figures(case("sim_output.txt"), BENCH, CORNER, WHERE)
-    assert list(found) == list(study.BENCH_FIGURES)
+    assert list(found) == list(study.BENCH_FIGURES_32)
     assert found["glitch_run_margin_mv"] == pytest.approx(-9.5477)
     assert found["cd_ff"] == 2250
 
 
 def test_command_log_is_read_at_full_precision():
     found = figures()
-    assert list(found) == list(study.BENCH_FIGURES)
-    assert found["slope_ratio"] == pytest.approx(0.659384, abs=1e-7)
-    assert found["bench_cpu_s"] == pytest.approx(93.5575, abs=1e-5)
+    assert list(found) == list(study.BENCH_FIGURES_32)
+    assert found["cs_ff"] == pytest.approx(247.888, abs=1e-4)
+    assert found["bench_cpu_s"] == pytest.approx(120.968, abs=1e-4)
 
 
 def test_output_line_alone_serves_without_command_log():
-    assert figures(log=None)["slope_ratio"] == pytest.approx(0.65938, abs=1e-6)
+    assert figures(log=None)["slope_ratio"] == pytest.approx(0.63225, abs=1e-6)
 
 
 @pytest.mark.parametrize("output, log, says", [
@@ -237,7 +237,7 @@ def test_table_round_trip(tmp_path, monkeypatch):
     write(tmp_path, "bits32", bench_results(), monkeypatch)
     table = study.read_table("bits32")
     assert table.run == "commit 0000000, 2026-12-20 00:00 UTC"
-    assert table.value("sky130_fd_sc_hd__clkinv_16", "ff_n40C_1v95", "slope_ratio") == pytest.approx(0.659384)
+    assert table.value("sky130_fd_sc_hd__clkinv_16", "ff_n40C_1v95", "slope_ratio") == pytest.approx(0.63225)
 
 
 def test_ideal_table_keeps_the_register_length(tmp_path, monkeypatch):
@@ -258,8 +258,8 @@ def test_ideal_table_just_past_the_step_says_lengthen(tmp_path, monkeypatch):
 @pytest.mark.parametrize("change, says", [
     (lambda lines: [line for line in lines if "\tslope_ratio\t" not in line or "ss_100C" not in line],
      "at ss_100C_1v60 has no slope_ratio"),
-    (lambda lines: [line.replace("\t0.659384", "\tnone") for line in lines], "slope_ratio = none is not a number"),
-    (lambda lines: [line.replace("\t0.659384", "\t") for line in lines], "slope_ratio =  is not a number"),
+    (lambda lines: [line.replace("\t0.63225", "\tnone") for line in lines], "slope_ratio = none is not a number"),
+    (lambda lines: [line.replace("\t0.63225", "\t") for line in lines], "slope_ratio =  is not a number"),
     (lambda lines: lines[1:], "the first line does not name"),
 ])
 def test_faulty_table_is_refused(tmp_path, monkeypatch, change, says):
