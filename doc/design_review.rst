@@ -171,4 +171,4 @@ Four further cases were raised against the TSPC bench and the sizing study. C3 c
    * - C4
      - The fmax searches overrun the CPU budget. Each is 13 steps of 48 cycles, 624 cycles or 312 to 562 s, so four buffers at three corners take 62 to 112 CPU-minutes against 20 budgeted.
      - built
-     - fmax_mhz moves to ``make tspc-fmax`` outside CI. fmax_ideal_mhz is found on a short register of eight flip-flops, compared once with the 32-bit register. The budget is restated in cycle counts, about 11 to 19 CPU-minutes for the benches. Given in doc/tspc_bench.md, section "Cost". reports/tspc.md holds fmax_mhz and the comparison of the short register with the 32-bit one, and reports/ci_time.md the measured cost in CI.
+     - fmax_mhz moves to ``make tspc-fmax`` outside CI. fmax_ideal_mhz is found on a short register, compared once with the 32-bit register. The budget is restated in cycle counts, about 11 to 19 CPU-minutes for the benches. Given in doc/tspc_bench.md, section "Cost". reports/tspc.md holds fmax_mhz and the comparison of the short register with the 32-bit one, and reports/ci_time.md the measured cost in CI. Four flip-flops, as first planned, shifted 3% to 4% faster than the 32-bit register at every corner, more than one bisection step, so the short register was lengthened to eight, which gives the 32-bit register's figure exactly at all three corners (make tspc-fmax, run at commit 35384fc).

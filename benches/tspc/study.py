@@ -625,7 +625,8 @@ def markdown(tables, writer):
         table = tables["ideal"]
         lines += [
             f"Run: {table.run}.", "",
-            f"The bench finds fmax_ideal_mhz on a {SHORT_BITS}-bit register. Here the same search also runs on the 32-bit "
+            f"The bench finds fmax_ideal_mhz on a short register of {SHORT_BITS} flip-flops. Here the same search also "
+            "runs on the 32-bit "
             "register alone, with the ideal clock and supply, and the two must agree within the last bisection "
             "step (the wider of the two searches' last brackets).", "",
             f"| corner | {SHORT_BITS}-bit (MHz) | 32-bit (MHz) | difference (MHz) | last step (MHz) | agree |",

@@ -135,6 +135,8 @@ These targets run the bench outside CI through `signoff sim`, each into reports/
 
 At 96 bits Cs is about 0.7 pF, so no Cd meets both the 700 to 800 MHz window and Cd of at least 4 Cs (design review R18). The 96-bit run of `make tspc96` therefore takes Cd = 4 Cs (bench option `--cd-per-cs 4`), reports f0 and q without holding them to the window (`--free-supply`), holds the glitch figures to the bound, and searches fmax_ideal_mhz on the 96-bit register itself, whose clock wire is three times as long. Its slope ratio is reported, and where it is above 1 the miss is written beside it in reports/tspc.md.
 
+The run at commit 787c0a4 found fmax_ideal_mhz of 4213.5 MHz on the 96-bit register, whose two periods are 474.7 ps. Cs is 637 to 657 fF, f0 650 to 657 MHz with q near 6.7, and the bound 180 mV. Every cell meets both glitch margins, by 31 to 51 mV on the edge and 45 to 78 mV in the run, and every cell misses the slope, our clkbuf_16 at 1.29 and clkinv_16 at 1.15 against the kit's 1.79 and 1.33. The clock wire of 96 bits is 442 um of met1, and the rise at its far end is 545 to 850 ps. For the kit's clkbuf_16 the review's probe gave 675 ps, 136 mV and 3922 MHz. The bench gives 850 ps on the supply model and 680.5 ps on the ideal supply, 129 mV and 4213.5 MHz, so the probe's rise was most likely taken on an ideal supply. The search on 96 bits at a 1 ps largest step costs about 80 CPU-minutes, which is why `make tspc96` shares one search between the two cells of each configuration.
+
 ## Cross-checks
 
 `make tspc-crosscheck` compares each kind of figure that signoff does not simulate again, at one point, widedrive__clkbuf_16 at tt with 32 bits. Its run at commit b39da38 gave these results (reports/tspc_crosscheck.md).
@@ -150,7 +152,7 @@ At 96 bits Cs is about 0.7 pF, so no Cd meets both the 700 to 800 MHz window and
 | glitch_run_mv | 98.86 mV | 99.86 mV | 1% | the same run at a 2 ps largest step |
 | run_wrong_bits | 0 | 0 | equal | the same |
 
-The measured f0 lies 3.4% under the formula because the devices of the register and the buffer add about 161 fF between the inner rails. Eq. (8) by hand for the same point gives 1.8 x 247.9 / (2 x (2250 + 247.9)) = 89.3 mV. The 20 ps step reads the run's peak 1.0 mV low, which uses all but 0.03% of the 1% allowed, and its miss of the bound is therefore about 1 mV larger than the bench reports. The fmax_ideal_mhz of the short register against the 32-bit one is in reports/tspc.md from `make tspc-fmax`.
+The measured f0 lies 3.4% under the formula because the devices of the register and the buffer add about 161 fF between the inner rails. Eq. (8) by hand for the same point gives 1.8 x 247.9 / (2 x (2250 + 247.9)) = 89.3 mV. The 20 ps step reads the run's peak 1.0 mV low, which uses all but 0.03% of the 1% allowed, and its miss of the bound is therefore about 1 mV larger than the bench reports. `make tspc-fmax` compares the fmax_ideal_mhz of the short register with that of the 32-bit register. A first short register of four flip-flops gave 6741.1, 4394.2 and 8923.5 MHz at tt, ss and ff, 3% to 4% above the 32-bit register and more than one bisection step (run at commit dc4eb2d), so the short register was lengthened to eight flip-flops. In the run at commit 35384fc eight flip-flops and 32 give the same figure at every corner, 6463.7, 4273.8 and 8639.9 MHz (reports/tspc.md).
 
 ## Results
 
@@ -168,6 +170,8 @@ In the CI run at commit 8640e0a both clock cells meet the single-edge glitch, sl
 | slope_ratio | 0.66 | 0.54 |
 
 The 500 MHz peak comes in the first five cycles. Starting the clock steps the mean supply current from its leakage to about 0.31 mA (clkbuf_16 at tt, averaged over the last 16 cycles of a copy of the CI run's deck), and that step rings the loop. Each edge then lands on that ring as well as on the rings of the edges before it, which the choice of f0 only partly cancels. Over the last 16 cycles, once the step has decayed, the peak is about half the bound. The bench measures the whole run, as the row asks, and the miss stands.
+
+Through the buffer and the supply model the 32-bit register shifts right up to fmax_mhz of 2786 MHz with our clkbuf_16 and 3671 MHz with our clkinv_16 at tt, against 2629 and 4274 MHz with the kit's cells (run at commit 35384fc). That is well under fmax_ideal_mhz, because the buffered edge is far slower than the ideal 25 ps one.
 
 The single-edge glitch follows eq. (8) closely, at 87% to 92% of the bound. A faster edge gives a larger glitch, so our cells, whose edges are faster than the kit's, sit closer to the bound than the kit's cells on the same register (reports/tspc.md).
 

@@ -12,7 +12,7 @@ Each clock cell drives a shift register of TSPC flip-flops on a supply with bond
 - widedrive__clkinv_16 at ss_100C_1v60, make tspc-kit: glitch_run_margin_mv = -0.4260 (miss, below 0)
 - widedrive__clkbuf_16 at ff_n40C_1v95, make tspc-kit: glitch_run_margin_mv = -17.45 (miss, below 0)
 - sky130_fd_sc_hd__clkbuf_16 at ff_n40C_1v95, make tspc-kit: glitch_run_margin_mv = -11.55 (miss, below 0)
-- sky130_fd_sc_hd__clkbuf_16 at ff_n40C_1v95, make tspc-kit: slope_ratio = 1.082 (miss, above 1)
+- sky130_fd_sc_hd__clkbuf_16 at ff_n40C_1v95, make tspc-kit: slope_ratio = 1.048 (miss, above 1)
 - widedrive__clkinv_16 at ff_n40C_1v95, make tspc-kit: glitch_run_margin_mv = -11.17 (miss, below 0)
 - sky130_fd_sc_hd__clkinv_16 at ff_n40C_1v95, make tspc-kit: glitch_run_margin_mv = -7.894 (miss, below 0)
 - widedrive__clkbuf_16 at tt_025C_1v80, make tspc96: slope_ratio = 1.292 (miss, above 1)
@@ -22,13 +22,13 @@ Each clock cell drives a shift register of TSPC flip-flops on a supply with bond
 
 ## 32-bit register
 
-Run: commit dc4eb2d, 2026-12-20 18:16 UTC, ngspice-45, 4 signoff sims at once, 278 s wall.
+Run: commit 35384fc, 2026-12-20 19:50 UTC, ngspice-45, 8 signoff sims at once, 267 s wall.
 
 ### tt_025C_1v80
 
 | figure | widedrive__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | widedrive__clkinv_16 | sky130_fd_sc_hd__clkinv_16 |
 |---|---:|---:|---:|---:|
-| fmax_ideal_mhz | 6741.1 | 6741.1 | 6741.1 | 6741.1 |
+| fmax_ideal_mhz | 6463.7 | 6463.7 | 6463.7 | 6463.7 |
 | cs_ff | 247.9 | 239.6 | 259.2 | 257.9 |
 | rise_ideal_ps | 175.0 | 259.5 | 137.2 | 169.3 |
 | cs_nodes_ff | 286.0 | 285.7 | 287.7 | 288.5 |
@@ -48,18 +48,19 @@ Run: commit dc4eb2d, 2026-12-20 18:16 UTC, ngspice-45, 4 signoff sims at once, 2
 | glitch_edge_mv_3 | 61.45 | 58.97 | 62.62 | 61.86 |
 | glitch_edge_mv | 80.51 | 75.46 | 84.70 | 83.31 |
 | glitch_run_mv | 98.86 | 88.84 | 99.06 | 95.70 |
+| glitch_run_late_mv | 48.50 | 46.86 | 46.51 | 45.77 |
 | run_wrong_bits | 0 | 0 | 0 | 0 |
 | glitch_edge_margin_mv | 8.803 | 11.16 | 8.270 | 9.258 |
 | glitch_run_margin_mv | -9.548 (miss, below 0) | -2.221 (miss, below 0) | -6.090 (miss, below 0) | -3.134 (miss, below 0) |
-| slope_ratio | 0.6594 | 0.9614 | 0.5401 | 0.6535 |
+| slope_ratio | 0.6322 | 0.9218 | 0.5179 | 0.6266 |
 | trend_ok | 1 | 1 | 1 | 1 |
-| bench_cpu_s | 81.70 | 93.49 | 76.97 | 88.19 |
+| bench_cpu_s | 121.0 | 133.5 | 114.5 | 129.0 |
 
 ### ss_100C_1v60
 
 | figure | widedrive__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | widedrive__clkinv_16 | sky130_fd_sc_hd__clkinv_16 |
 |---|---:|---:|---:|---:|
-| fmax_ideal_mhz | 4394.2 | 4394.2 | 4394.2 | 4394.2 |
+| fmax_ideal_mhz | 4273.8 | 4273.8 | 4273.8 | 4273.8 |
 | cs_ff | 254.4 | 246.6 | 266.0 | 264.5 |
 | rise_ideal_ps | 219.4 | 358.6 | 158.6 | 217.2 |
 | cs_nodes_ff | 286.0 | 285.7 | 287.7 | 288.5 |
@@ -79,18 +80,19 @@ Run: commit dc4eb2d, 2026-12-20 18:16 UTC, ngspice-45, 4 signoff sims at once, 2
 | glitch_edge_mv_3 | 50.59 | 47.10 | 51.57 | 50.23 |
 | glitch_edge_mv | 68.77 | 62.38 | 73.17 | 70.86 |
 | glitch_run_mv | 75.93 | 65.29 | 85.00 | 78.89 |
+| glitch_run_late_mv | 38.25 | 35.40 | 42.99 | 41.74 |
 | run_wrong_bits | 0 | 0 | 0 | 0 |
 | glitch_edge_margin_mv | 12.51 | 16.64 | 11.40 | 13.30 |
 | glitch_run_margin_mv | 5.350 | 13.74 | -0.4260 (miss, below 0) | 5.262 |
-| slope_ratio | 0.5541 | 0.8651 | 0.4203 | 0.5703 |
+| slope_ratio | 0.5390 | 0.8414 | 0.4088 | 0.5547 |
 | trend_ok | 1 | 1 | 1 | 1 |
-| bench_cpu_s | 84.02 | 94.59 | 79.40 | 87.42 |
+| bench_cpu_s | 129.7 | 140.4 | 114.6 | 129.2 |
 
 ### ff_n40C_1v95
 
 | figure | widedrive__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | widedrive__clkinv_16 | sky130_fd_sc_hd__clkinv_16 |
 |---|---:|---:|---:|---:|
-| fmax_ideal_mhz | 8923.5 | 8923.5 | 8923.5 | 8923.5 |
+| fmax_ideal_mhz | 8639.9 | 8639.9 | 8639.9 | 8639.9 |
 | cs_ff | 240.2 | 231.3 | 251.4 | 249.3 |
 | rise_ideal_ps | 144.3 | 217.0 | 117.8 | 144.1 |
 | cs_nodes_ff | 286.0 | 285.7 | 287.7 | 288.5 |
@@ -110,12 +112,13 @@ Run: commit dc4eb2d, 2026-12-20 18:16 UTC, ngspice-45, 4 signoff sims at once, 2
 | glitch_edge_mv_3 | 68.84 | 66.76 | 70.19 | 69.56 |
 | glitch_edge_mv | 86.79 | 81.73 | 91.02 | 89.48 |
 | glitch_run_mv | 111.5 | 102.4 | 109.2 | 105.1 |
+| glitch_run_late_mv | 54.99 | 52.85 | 53.70 | 52.56 |
 | run_wrong_bits | 0 | 0 | 0 | 0 |
 | glitch_edge_margin_mv | 7.271 | 9.142 | 6.985 | 7.762 |
 | glitch_run_margin_mv | -17.45 (miss, below 0) | -11.55 (miss, below 0) | -11.17 (miss, below 0) | -7.894 (miss, below 0) |
-| slope_ratio | 0.7108 | 1.082 (miss, above 1) | 0.5936 | 0.7198 |
+| slope_ratio | 0.6882 | 1.048 (miss, above 1) | 0.5747 | 0.6970 |
 | trend_ok | 1 | 1 | 1 | 1 |
-| bench_cpu_s | 87.28 | 105.4 | 81.88 | 91.35 |
+| bench_cpu_s | 127.5 | 145.0 | 119.2 | 133.9 |
 
 ## 96-bit register at tt
 
@@ -156,7 +159,7 @@ At 96 bits no Cd meets both the 700 to 800 MHz window of f0 and Cd of at least 4
 
 ## fmax through the buffer
 
-Run: commit dc4eb2d, 2026-12-20 18:23 UTC, ngspice-45, 4 signoff sims at once, 597 s wall.
+Run: commit 35384fc, 2026-12-20 19:54 UTC, ngspice-45, 8 signoff sims at once, 564 s wall.
 
 fmax_mhz is the highest frequency at which the 32-bit register shifts every bit right when clocked through the cell and the supply model (Cd 2.25 pF, the least series resistance). Each step runs the 500 MHz run's deck at its frequency for the flush and 16 more cycles, and samples every output where an input edge starts, from the first cycle after the flush. The search is that of fmax_ideal_mhz, eight coarse frequencies from 1 GHz, then five bisections. It is reported only. Each entry gives fmax_mhz and, in parentheses, the last bisection step.
 
@@ -169,17 +172,15 @@ fmax_mhz is the highest frequency at which the 32-bit register shifts every bit 
 
 ## fmax_ideal of the short register
 
-Run: commit dc4eb2d, 2026-12-20 18:23 UTC, ngspice-45, 4 signoff sims at once, 597 s wall.
+Run: commit 35384fc, 2026-12-20 19:54 UTC, ngspice-45, 8 signoff sims at once, 564 s wall.
 
-The bench finds fmax_ideal_mhz on a 4-bit register. Here the same search also runs on the 32-bit register alone, with the ideal clock and supply, and the two must agree within the last bisection step (the wider of the two searches' last brackets).
+The bench finds fmax_ideal_mhz on a short register of 8 flip-flops. Here the same search also runs on the 32-bit register alone, with the ideal clock and supply, and the two must agree within the last bisection step (the wider of the two searches' last brackets).
 
-| corner | 4-bit (MHz) | 32-bit (MHz) | difference (MHz) | last step (MHz) | agree |
+| corner | 8-bit (MHz) | 32-bit (MHz) | difference (MHz) | last step (MHz) | agree |
 |---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 6741.1 | 6463.7 | 277.4 | 92.5 | no |
-| ss_100C_1v60 | 4394.2 | 4273.8 | 120.4 | 60.3 | no |
-| ff_n40C_1v95 | 8923.5 | 8639.9 | 283.6 | 141.9 | no |
-
-The two disagree at 3 of 3 corners, so the short register must be lengthened and `make tspc-fmax` exits non-zero. The short register's figure is the higher one there, which makes each bench's slope_ratio larger than against the 32-bit register, by the same share.
+| tt_025C_1v80 | 6463.7 | 6463.7 | 0.0 | 92.4 | yes |
+| ss_100C_1v60 | 4273.8 | 4273.8 | 0.0 | 60.2 | yes |
+| ff_n40C_1v95 | 8639.9 | 8639.9 | 0.0 | 141.8 | yes |
 
 ## Run times
 
@@ -187,23 +188,23 @@ bench CPU is bench_cpu_s as the bench prints it, the CPU of its ngspice runs and
 
 ### 32-bit register
 
-Run: commit dc4eb2d, 2026-12-20 18:16 UTC, ngspice-45, 4 signoff sims at once, 278 s wall.
+Run: commit 35384fc, 2026-12-20 19:50 UTC, ngspice-45, 8 signoff sims at once, 267 s wall.
 
 | cell | corner | bench CPU (s) | signoff sim CPU (s) | signoff sim wall (s) |
 |---|---|---:|---:|---:|
-| widedrive__clkbuf_16 | tt_025C_1v80 | 82 | 83 | 83 |
-| sky130_fd_sc_hd__clkbuf_16 | tt_025C_1v80 | 93 | 95 | 95 |
-| widedrive__clkinv_16 | tt_025C_1v80 | 77 | 78 | 79 |
-| sky130_fd_sc_hd__clkinv_16 | tt_025C_1v80 | 88 | 90 | 90 |
-| widedrive__clkbuf_16 | ss_100C_1v60 | 84 | 86 | 86 |
-| sky130_fd_sc_hd__clkbuf_16 | ss_100C_1v60 | 95 | 96 | 96 |
-| widedrive__clkinv_16 | ss_100C_1v60 | 79 | 81 | 81 |
-| sky130_fd_sc_hd__clkinv_16 | ss_100C_1v60 | 87 | 89 | 89 |
-| widedrive__clkbuf_16 | ff_n40C_1v95 | 87 | 89 | 89 |
-| sky130_fd_sc_hd__clkbuf_16 | ff_n40C_1v95 | 105 | 107 | 107 |
-| widedrive__clkinv_16 | ff_n40C_1v95 | 82 | 84 | 84 |
-| sky130_fd_sc_hd__clkinv_16 | ff_n40C_1v95 | 91 | 93 | 93 |
-| all | | 1052 | 1071 | |
+| widedrive__clkbuf_16 | tt_025C_1v80 | 121 | 123 | 123 |
+| sky130_fd_sc_hd__clkbuf_16 | tt_025C_1v80 | 133 | 135 | 136 |
+| widedrive__clkinv_16 | tt_025C_1v80 | 115 | 116 | 117 |
+| sky130_fd_sc_hd__clkinv_16 | tt_025C_1v80 | 129 | 131 | 131 |
+| widedrive__clkbuf_16 | ss_100C_1v60 | 130 | 132 | 132 |
+| sky130_fd_sc_hd__clkbuf_16 | ss_100C_1v60 | 140 | 142 | 143 |
+| widedrive__clkinv_16 | ss_100C_1v60 | 115 | 116 | 117 |
+| sky130_fd_sc_hd__clkinv_16 | ss_100C_1v60 | 129 | 131 | 131 |
+| widedrive__clkbuf_16 | ff_n40C_1v95 | 128 | 129 | 129 |
+| sky130_fd_sc_hd__clkbuf_16 | ff_n40C_1v95 | 145 | 147 | 147 |
+| widedrive__clkinv_16 | ff_n40C_1v95 | 119 | 121 | 121 |
+| sky130_fd_sc_hd__clkinv_16 | ff_n40C_1v95 | 134 | 136 | 136 |
+| all | | 1538 | 1560 | |
 
 ### 96-bit register
 
@@ -219,31 +220,31 @@ Run: commit 787c0a4, 2026-12-20 18:14 UTC, ngspice-45, 2 signoff sims at once, 5
 
 ### fmax through the buffer
 
-Run: commit dc4eb2d, 2026-12-20 18:23 UTC, ngspice-45, 4 signoff sims at once, 597 s wall.
+Run: commit 35384fc, 2026-12-20 19:54 UTC, ngspice-45, 8 signoff sims at once, 564 s wall.
 
 | cell | corner | bench CPU (s) | signoff sim CPU (s) | signoff sim wall (s) |
 |---|---|---:|---:|---:|
-| widedrive__clkbuf_16 | tt_025C_1v80 | 85 | 87 | 89 |
-| sky130_fd_sc_hd__clkbuf_16 | tt_025C_1v80 | 98 | 100 | 101 |
-| widedrive__clkinv_16 | tt_025C_1v80 | 85 | 86 | 88 |
-| sky130_fd_sc_hd__clkinv_16 | tt_025C_1v80 | 98 | 99 | 99 |
-| widedrive__clkbuf_16 | ss_100C_1v60 | 89 | 91 | 91 |
-| sky130_fd_sc_hd__clkbuf_16 | ss_100C_1v60 | 101 | 103 | 103 |
-| widedrive__clkinv_16 | ss_100C_1v60 | 76 | 78 | 78 |
-| sky130_fd_sc_hd__clkinv_16 | ss_100C_1v60 | 89 | 90 | 90 |
-| widedrive__clkbuf_16 | ff_n40C_1v95 | 99 | 101 | 101 |
-| sky130_fd_sc_hd__clkbuf_16 | ff_n40C_1v95 | 118 | 119 | 119 |
-| widedrive__clkinv_16 | ff_n40C_1v95 | 97 | 99 | 99 |
-| sky130_fd_sc_hd__clkinv_16 | ff_n40C_1v95 | 108 | 110 | 109 |
-| all | | 1144 | 1164 | |
+| widedrive__clkbuf_16 | tt_025C_1v80 | 131 | 133 | 136 |
+| sky130_fd_sc_hd__clkbuf_16 | tt_025C_1v80 | 152 | 154 | 156 |
+| widedrive__clkinv_16 | tt_025C_1v80 | 125 | 127 | 129 |
+| sky130_fd_sc_hd__clkinv_16 | tt_025C_1v80 | 146 | 148 | 152 |
+| widedrive__clkbuf_16 | ss_100C_1v60 | 135 | 138 | 140 |
+| sky130_fd_sc_hd__clkbuf_16 | ss_100C_1v60 | 159 | 161 | 161 |
+| widedrive__clkinv_16 | ss_100C_1v60 | 114 | 116 | 117 |
+| sky130_fd_sc_hd__clkinv_16 | ss_100C_1v60 | 159 | 160 | 161 |
+| widedrive__clkbuf_16 | ff_n40C_1v95 | 169 | 171 | 172 |
+| sky130_fd_sc_hd__clkbuf_16 | ff_n40C_1v95 | 173 | 175 | 176 |
+| widedrive__clkinv_16 | ff_n40C_1v95 | 127 | 129 | 129 |
+| sky130_fd_sc_hd__clkinv_16 | ff_n40C_1v95 | 141 | 143 | 143 |
+| all | | 1730 | 1756 | |
 
-### fmax_ideal of the 4-bit and 32-bit registers
+### fmax_ideal of the 8-bit and 32-bit registers
 
-Run: commit dc4eb2d, 2026-12-20 18:23 UTC, ngspice-45, 4 signoff sims at once, 597 s wall.
+Run: commit 35384fc, 2026-12-20 19:54 UTC, ngspice-45, 8 signoff sims at once, 564 s wall.
 
 | cell | corner | bench CPU (s) | signoff sim CPU (s) | signoff sim wall (s) |
 |---|---|---:|---:|---:|
-| register | tt_025C_1v80 | 364 | 366 | 370 |
-| register | ss_100C_1v60 | 391 | 393 | 397 |
-| register | ff_n40C_1v95 | 343 | 345 | 349 |
-| all | | 1099 | 1104 | |
+| register | tt_025C_1v80 | 521 | 524 | 527 |
+| register | ss_100C_1v60 | 559 | 562 | 564 |
+| register | ff_n40C_1v95 | 491 | 493 | 495 |
+| all | | 1571 | 1578 | |
