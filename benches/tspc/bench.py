@@ -340,10 +340,15 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+def missing_variables(environment):
+    """The variables that signoff sets for a command bench and that are not set here."""
+    return [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+            if not environment.get(name)]
+
+
 def main(argv=None):
     args = arguments(argv)
-    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
+    missing = missing_variables(os.environ)
     if missing:
         print(f"{PROGRAM}: {', '.join(missing)} not set; the bench runs under signoff", file=sys.stderr)
         return 2

@@ -124,8 +124,7 @@ def arguments(argv):
 
 def main(argv=None):
     args = arguments(argv)
-    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
+    missing = bench.missing_variables(os.environ)
     if missing:
         print(f"{PROGRAM}: {', '.join(missing)} not set; the search runs under signoff", file=sys.stderr)
         return 2
