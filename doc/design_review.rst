@@ -36,7 +36,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - medium
      - slope_ratio could never fail. With fmax found through the same buffer, each edge must finish within half a period, so the ratio stays at or below 0.15.
      - fmax_ideal_mhz is found on the register alone with an ideal 25 ps clock, searched up to 20 GHz, and slope_ratio is taken against it.
-     - The fault ``tspc_slow_clock_edge`` of the sign-off (tests/faults/tspc_slow_clock_edge.patch). At tt it measures clkbuf_16's first edge through 585 ohm, sized from the fmax_ideal_mhz of 6463.7 MHz that the bench finds there (R21), which gives a slope ratio of 1.05. The row clkbuf_16_slope must fail, and it does in CI. The slope rows themselves pass at every corner, with ratios of 0.42 to 0.71.
+     - The fault ``tspc_slow_clock_edge`` of the sign-off (tests/faults/tspc_slow_clock_edge.patch). At tt it measures clkbuf_16's first edge through 585 ohm, sized from the fmax_ideal_mhz of 6463.7 MHz that the bench finds there (R21), which gives a slope ratio of 1.05. The row clkbuf_16_slope must fail, and in the CI run at commit d258f61 it does, at 1.052. The slope rows themselves pass at every corner there, with ratios of 0.41 to 0.69.
    * - R6
      - medium
      - trend_ok followed the supply collapse instead of the series resistance. At 750 MHz the 0 ohm case had the slowest measured edge and the largest glitch, and at 100 MHz two rise times tied.
@@ -126,7 +126,7 @@ A third review read the plan for the sizing loop, the TSPC bench and the routed 
      - high
      - The TSPC bench's budget was 4 to 11 times too low. One buffer at one corner took about 10 CPU-minutes, most of it in the 500 MHz run at a 2 ps step and in the fmax search.
      - The 500 MHz run takes a 20 ps largest step. The fmax search starts at 1 GHz and runs once per corner for all the benches of a signoff run, which share it through a locked folder. The planted slow edge slows one corner only, and the budget is restated per run.
-     - reports/ci_time.md, from a run of ``bash .ci/run`` in a fresh clone, lists the CPU minutes of each bench run and projects the sum on 2 cores for four clock benches and eleven cells. reports/tspc_crosscheck.md holds the 20 ps run against a 2 ps run of the same deck for clkbuf_16 at tt: 98.86 against 99.86 mV, within 1%, and no wrong bit in either. The fault ``tspc_slow_clock_edge`` runs its row at all three corners, because signoff's faults check runs a row's bench at every corner.
+     - reports/ci_time.md, from a run of ``bash .ci/run`` in a fresh clone at commit d258f61, lists the CPU minutes of each bench run (1.0 to 1.9 each) and projects the sum on 2 cores for four clock benches and eleven cells, 28.6 minutes against 13.2 measured. reports/tspc_crosscheck.md holds the 20 ps run against a 2 ps run of the same deck for clkbuf_16 at tt: 98.86 against 99.86 mV, within 1%, and no wrong bit in either. The fault ``tspc_slow_clock_edge`` runs its row at all three corners, because signoff's faults check runs a row's bench at every corner.
    * - R18
      - medium
      - At 96 bits Cs is about 0.7 pF, so Cd = 2.25 pF is under 4 Cs, and a Cd of 4 Cs puts f0 near 630 MHz. No Cd passes both rules of the bench, and every 96-bit run would stop.
@@ -158,11 +158,11 @@ Four further cases were raised against the TSPC bench and the sizing study. C3 c
      - Rule that answers it
    * - C1
      - A buffer with a slow falling edge, or a ringing supply that upsets the dynamic nodes, makes the register lose its pattern at 500 MHz and then hold constant data. Constant data draws less charge, so glitch_run_margin_mv can improve. The single-edge rows and fmax_ideal_mhz never see the failure, and fmax_mhz is reported only, so every row passes for a cell that cannot clock TSPC logic.
-     - built; no wrong bit at any corner in the CI run at commit 8640e0a
+     - built; no wrong bit at any corner in the CI run at commit d258f61
      - In the 500 MHz run the output of every flip-flop is compared with its expected bit on every cycle at every corner, and any wrong bit makes the bench command exit non-zero, naming the cycle and flip-flop (doc/tspc_bench.md, section "Shifting at 500 MHz"). The bench prints the count as run_wrong_bits. tests/checks/test_tspc_bench.py plants wrong bits in the waves of a stand-in ngspice and requires the exit with the cycle and flip-flop named.
    * - C2
      - With Cd = 4 Cs the loop rings at 1 GHz, and 500 MHz edges land two ring periods apart, so the ringing adds from edge to edge. In benches/tspc/supply_ring.sp the VGND glitch grows from 218 mV on the first edge to 989 mV by the fifth, against a bound of 180 mV, so no sizing can meet glitch_run_margin_mv.
-     - built; in the CI run at commit 8640e0a f0 lies at 717 to 728 MHz and Cd at 8.5 to 9.4 Cs
+     - built; in the CI run at commit d258f61 f0 lies at 717 to 728 MHz and Cd at 8.5 to 9.4 Cs
      - Cd is 2.25 pF in total, putting f0 at 750 MHz, and must be at least 4 Cs. The bench exits non-zero if f0 lies outside 700 to 800 MHz. The same deck gives 124 mV on the first edge and no growth over 5 edges or 48 cycles, against a bound of 111 mV from that Cd. L, R, the 500 MHz run and the limits are kept. Given in doc/tspc_bench.md, section "Choice of Cd". The unit tests of ``rules.check_supply`` in tests/checks/test_tspc_rules.py refuse f0 just outside 700 and 800 MHz and Cd just under 4 Cs, naming the buffer and corner, and tests/checks/test_tspc_bench.py requires the bench command to exit non-zero on such an f0.
    * - C3
      - The sizing study chooses clock cells by least delay alone, so a clock buffer with unequal rise and fall transitions can win.

@@ -88,6 +88,7 @@ Each bench run reports, per buffer and per corner:
 | rise_ps_1 to rise_ps_3 | 20% to 80% time over 0.6 of the clock over the inner VGND at the farthest flip-flop on the measured edge (the paper's t_rclk), at each series resistance (rseries_ohm_1 to rseries_ohm_3) |
 | glitch_edge_mv_1 to glitch_edge_mv_3, glitch_edge_mv | peak of the inner VGND over the ideal ground on the measured edge, at each series resistance, and the largest of the three |
 | glitch_run_mv | the same peak during the 500 MHz run |
+| glitch_run_late_mv | the same peak over the run's last 16 cycles, reported only |
 | run_wrong_bits | wrong samples in the 500 MHz run, which must be 0 |
 | cs_ff | Cs from the ideal-supply edge |
 | rise_ideal_ps | rise_ps of the ideal-supply edge |
@@ -152,22 +153,22 @@ The run at commit 787c0a4 found fmax_ideal_mhz of 4213.5 MHz on the 96-bit regis
 | glitch_run_mv | 98.86 mV | 99.86 mV | 1% | the same run at a 2 ps largest step |
 | run_wrong_bits | 0 | 0 | equal | the same |
 
-The measured f0 lies 3.4% under the formula because the devices of the register and the buffer add about 161 fF between the inner rails. Eq. (8) by hand for the same point gives 1.8 x 247.9 / (2 x (2250 + 247.9)) = 89.3 mV. The 20 ps step reads the run's peak 1.0 mV low, which uses all but 0.03% of the 1% allowed, and its miss of the bound is therefore about 1 mV larger than the bench reports. `make tspc-fmax` compares the fmax_ideal_mhz of the short register with that of the 32-bit register. A first short register of four flip-flops gave 6741.1, 4394.2 and 8923.5 MHz at tt, ss and ff, 3% to 4% above the 32-bit register and more than one bisection step (run at commit dc4eb2d), so the short register was lengthened to eight flip-flops. In the run at commit 35384fc eight flip-flops and 32 give the same figure at every corner, 6463.7, 4273.8 and 8639.9 MHz (reports/tspc.md).
+The measured f0 lies 3.4% under the formula because the devices of the register and the buffer add about 161 fF between the inner rails. Eq. (8) written out for the same point gives 1.8 x 247.9 / (2 x (2250 + 247.9)) = 89.3 mV. The 20 ps step reads the run's peak 1.0 mV low, which uses all but 0.03% of the 1% allowed, and its miss of the bound is therefore about 1 mV larger than the bench reports. `make tspc-fmax` compares the fmax_ideal_mhz of the short register with that of the 32-bit register. A first short register of four flip-flops gave 6741.1, 4394.2 and 8923.5 MHz at tt, ss and ff, 3% to 4% above the 32-bit register and more than one bisection step (run at commit dc4eb2d), so the short register was lengthened to eight flip-flops. In the run at commit 35384fc eight flip-flops and 32 give the same figure at every corner, 6463.7, 4273.8 and 8639.9 MHz (reports/tspc.md).
 
 ## Results
 
-In the CI run at commit 8640e0a both clock cells meet the single-edge glitch, slope and trend rows at every corner and miss glitch_run_margin_mv, clkbuf_16 at tt and ff and clkinv_16 at all three corners. The misses stay on signoff/pending with their figures.
+In the CI run at commit d258f61 both clock cells meet the single-edge glitch, slope and trend rows at every corner and miss glitch_run_margin_mv, clkbuf_16 at tt and ff and clkinv_16 at all three corners. The misses stay on signoff/pending with their figures.
 
 | figure at tt | widedrive__clkbuf_16 | widedrive__clkinv_16 |
 |---|---:|---:|
 | cs_ff | 247.9 | 259.2 |
 | f0_mhz, q | 724.8, 16.3 | 727.3, 16.4 |
 | bound_mv | 89.3 | 93.0 |
-| rise_ps at 0, 630, 1600 ohm | 195.6, 337.7, 639.1 | 160.2, see reports/tspc.md |
+| rise_ps at 0, 630, 1600 ohm | 195.6, 337.7, 639.1 | 160.2, 317.2, 621.1 |
 | glitch_edge_mv | 80.5 | 84.7 |
 | glitch_run_mv | 98.9 | 99.1 |
 | glitch_run_late_mv | 48.5 | 46.5 |
-| slope_ratio | 0.66 | 0.54 |
+| slope_ratio | 0.63 | 0.52 |
 
 The 500 MHz peak comes in the first five cycles. Starting the clock steps the mean supply current from its leakage to about 0.31 mA (clkbuf_16 at tt, averaged over the last 16 cycles of a copy of the CI run's deck), and that step rings the loop. Each edge then lands on that ring as well as on the rings of the edges before it, which the choice of f0 only partly cancels. Over the last 16 cycles, once the step has decayed, the peak is about half the bound. The bench measures the whole run, as the row asks, and the miss stands.
 
@@ -177,4 +178,4 @@ The single-edge glitch follows eq. (8) closely, at 87% to 92% of the bound. A fa
 
 ## Cost
 
-In the CI run at commit 8640e0a one bench at one corner took 0.87 to 1.36 CPU-minutes, the shared fmax search of its corner included for the bench that ran it, and the six runs 6.75 CPU-minutes. The 500 MHz run at a 20 ps step is the largest part, and the fmax search takes about 21 CPU-seconds a corner. The fault tspc_slow_clock_edge adds three runs of 1.4 CPU-minutes. reports/ci_time.md lists each run and projects the sum on 2 cores for four clock benches and eleven cells.
+In the CI run at commit d258f61 one bench at one corner took 1.0 to 1.9 CPU-minutes, and the six runs 8.6 CPU-minutes. The bench that runs the shared fmax search of its corner carries its cost, 40 to 46 CPU-seconds on the short register of eight flip-flops, and the 500 MHz run at a 20 ps step is the largest part of the rest. The fault tspc_slow_clock_edge adds three runs of 1.8 to 2.1 CPU-minutes, since its copy searches fmax again. reports/ci_time.md lists each run and projects the sum on 2 cores for four clock benches and eleven cells, 28.6 minutes.
