@@ -18,8 +18,8 @@ from pathlib import Path
 import crosscheck as second
 import report
 from spice import (
-    CORNER, DELAY_LEVEL, FATAL, IDLE_FRACTION, MAX_STEP_PS, PROGRAM, STEP_PS, TIMEOUT_S, BenchError, port_nodes,
-    run_ngspice, spice_folder, subckt)
+    CORNER, DELAY_LEVEL, FATAL, IDLE_FRACTION, MAX_STEP_PS, PROGRAM, STEP_PS, TIMEOUT_S, BenchError, ngspice_version,
+    port_nodes, run_commit, run_ngspice, spice_folder, subckt)
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
@@ -520,27 +520,11 @@ def run_parallel(jobs, work):
 
 # run identity
 
-def command_output(command, what):
-    try:
-        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"cannot run {command[0]} for {what} ({error})")
-    if completed.returncode != 0:
-        raise BenchError(f"{' '.join(command)} failed for {what}: {completed.stderr.strip()}")
-    return completed.stdout
-
-
 def run_identity(outputs=(REPORT, REPORT_TABLE)):
     """Commit, date, ngspice version and cores of a run; changes to its own outputs do not count."""
-    commit = command_output(["git", "rev-parse", "--short", "HEAD"], "the run's commit").strip()
-    excluded = [f":(exclude){path.relative_to(ROOT)}" for path in outputs]
-    if command_output(["git", "status", "--porcelain", "--", ".", *excluded], "the run's commit").strip():
-        commit += " with uncommitted changes"
-    version = re.search(r"ngspice-(\d\S*)", command_output(["ngspice", "--version"], "its version"))
-    if not version:
-        raise BenchError("ngspice --version names no version")
+    commit = run_commit(ROOT, outputs)
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"commit {commit}, {date}, ngspice-{version.group(1)}, {os.cpu_count()} cores"
+    return f"commit {commit}, {date}, {ngspice_version(ROOT)}, {os.cpu_count()} cores"
 
 
 # areas and views

@@ -142,6 +142,35 @@ def run_ngspice(folder, deck, where, timeout=TIMEOUT_S):
     return log.read_bytes().decode("utf-8", errors="replace"), cpu
 
 
+# the run that made a report
+
+def command_output(command, what, folder):
+    try:
+        completed = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"cannot run {command[0]} for {what} ({error})")
+    if completed.returncode != 0:
+        raise BenchError(f"{' '.join(command)} failed for {what}: {completed.stderr.strip()}")
+    return completed.stdout
+
+
+def run_commit(root, outputs):
+    """The commit of a run, with "+ changes" where the tree differs from it; changes to the run's
+    own outputs do not count."""
+    commit = command_output(["git", "rev-parse", "--short", "HEAD"], "the run's commit", root).strip()
+    excluded = [f":(exclude){Path(path).relative_to(root)}" for path in outputs]
+    if command_output(["git", "status", "--porcelain", "--", ".", *excluded], "the run's commit", root).strip():
+        commit += " + changes"
+    return commit
+
+
+def ngspice_version(folder):
+    version = re.search(r"ngspice-(\d\S*)", command_output(["ngspice", "--version"], "its version", folder))
+    if not version:
+        raise BenchError("ngspice --version names no version")
+    return f"ngspice-{version.group(1)}"
+
+
 # ngspice output
 
 FATAL = re.compile(

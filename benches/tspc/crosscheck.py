@@ -7,7 +7,6 @@ import datetime
 import json
 import math
 import os
-import subprocess
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -23,7 +22,7 @@ import decks  # noqa: E402
 import estimate  # noqa: E402
 import rules  # noqa: E402
 import shift_register  # noqa: E402
-from spice import BenchError, subckt  # noqa: E402
+from spice import BenchError, run_commit, subckt  # noqa: E402
 
 PROGRAM = "benches/tspc/crosscheck.py"
 CORNER = "tt_025C_1v80"
@@ -289,8 +288,7 @@ def clock_net_ff(cell_text, netlist, output, bits, cs_nodes_ff, where):
 # runs under signoff
 
 def signoff_environment(environment, cell):
-    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not environment.get(name)]
+    missing = bench.missing_variables(environment)
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; the cross-check runs under signoff")
     where = f"{cell} at {environment['SIGNOFF_CORNER']}"
@@ -302,21 +300,9 @@ def signoff_environment(environment, cell):
             Path(environment["SIGNOFF_DIR"]), vdd)
 
 
-def git(arguments):
-    try:
-        completed = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"cannot run git ({error})")
-    if completed.returncode != 0:
-        raise BenchError(f"git {' '.join(arguments)} failed: {completed.stderr.strip()}")
-    return completed.stdout
-
-
 def run_identity():
     """The commit, with "+ changes" when the tree differs from it (the report itself aside), and the date."""
-    commit = git(["rev-parse", "--short", "HEAD"]).strip()
-    if git(["status", "--porcelain", "--", ".", f":(exclude){REPORT.relative_to(ROOT)}"]).strip():
-        commit += " + changes"
+    commit = run_commit(ROOT, (REPORT,))
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return f"{commit}, {date}"
 

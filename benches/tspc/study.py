@@ -7,7 +7,6 @@ import datetime
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -19,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches" / "drive"))
 
 import configs  # noqa: E402
 from bench import SHORT_BITS  # noqa: E402
-from spice import BenchError, ChildFailed, run_child  # noqa: E402
+from spice import BenchError, ChildFailed, ngspice_version, run_child, run_commit  # noqa: E402
 
 PROGRAM = "benches/tspc/study.py"
 BUILD = ROOT / "build" / "tspc"
@@ -248,27 +247,11 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def command_output(command, what):
-    try:
-        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise StudyError(f"cannot run {command[0]} for {what} ({error})")
-    if completed.returncode != 0:
-        raise StudyError(f"{' '.join(command)} failed for {what}: {completed.stderr.strip()}")
-    return completed.stdout
-
-
 def run_identity(parallel):
     """Commit and date of a run; changes to the report itself do not count."""
-    commit = command_output(["git", "rev-parse", "--short", "HEAD"], "the run's commit").strip()
-    excluded = [f":(exclude){path.relative_to(ROOT)}" for path in (REPORT, REPORT_TABLE)]
-    if command_output(["git", "status", "--porcelain", "--", ".", *excluded], "the run's commit").strip():
-        commit += " + changes"
-    version = re.search(r"ngspice-(\d\S*)", command_output(["ngspice", "--version"], "its version"))
-    if not version:
-        raise StudyError("ngspice --version names no version")
+    commit = run_commit(ROOT, (REPORT, REPORT_TABLE))
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"commit {commit}, {date}, ngspice-{version.group(1)}, {parallel} signoff sims at once"
+    return f"commit {commit}, {date}, {ngspice_version(ROOT)}, {parallel} signoff sims at once"
 
 
 @dataclass(frozen=True)
