@@ -35,6 +35,7 @@ BuiltCell build_inverter(const CellSizing& s, const RuleTable& rules)
     if (s.gate_contacts == "both")
         draw_gate_band(d, true, {output_gate_strap(d, stage, true, "A")});
     draw_input_pin(d, input_x, "A");
+    draw_input_pad(d, stage.cols, input_strip, input_x, "A");
 
     draw_sources(d, stage);
     draw_output_drains(d, stage, "Y");

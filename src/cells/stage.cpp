@@ -432,6 +432,23 @@ void draw_input_pin(Drawing& d, Coord x, const std::string& net)
     d.built.cell->add_label(layer::li1_label, net, {x, y});
 }
 
+// An input under the output jumpers gets its own mcon and met1 pad, as wide as the window
+// between the jumpers allows. Without it the detailed router found no legal access point for
+// widedrive__inv_8 at some places in a block (DRT-0073).
+void draw_input_pad(Drawing& d, const Columns& cols, Coord strip, Coord x, const std::string& net)
+{
+    const auto& rules = d.rules;
+    const Coord half = rules["ct.1"] / 2;
+    const Coord jumper_half = half + rules["m1.4"];
+    const Coord pad_half = cols.pitch - jumper_half - rules["m1.2"];
+    const Coord y = d.bands.pin_y;
+    const Rect pad{strip - pad_half, y - half - rules["m1.5"], strip + pad_half, y + half + rules["m1.5"]};
+    if (x - half - rules["m1.4"] < pad.x0 || x + half + rules["m1.4"] > pad.x1 || pad.y1 + rules["m1.2"] > d.bands.strap_lo)
+        throw std::logic_error("the input pad does not fit between the output jumpers");
+    d.paint.put(layer::mcon, {x - half, y - half, x + half, y + half}, net);
+    d.paint.put(layer::met1, pad, net);
+}
+
 void draw_output_pin(Drawing& d, Coord strip, Coord x, const std::string& net)
 {
     const auto& rules = d.rules;

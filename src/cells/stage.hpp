@@ -111,6 +111,7 @@ void draw_output_drains(Drawing& d, const Stage& stage, const std::string& net);
 // drain without an nfet in a band starts its li1 at the band's bus, where it has one.
 void draw_first_drains(Drawing& d, const Stage& stage, const std::string& net, bool upper_bus);
 void draw_input_pin(Drawing& d, Coord x, const std::string& net);
+void draw_input_pad(Drawing& d, const Columns& cols, Coord strip, Coord x, const std::string& net);
 void draw_output_pin(Drawing& d, Coord strip, Coord x, const std::string& net);
 // VPWR li1 rail in pieces between the drain strips, and the rail mcons
 void draw_rails(Drawing& d, const std::vector<const Stage*>& stages);

@@ -63,7 +63,8 @@ std::string lef_view(const BuiltCell& built, const std::string& generator_line)
         << "  SITE " << frame::site_name << " ;\n";
 
     // Signal pins take every li1 and met1 shape of their net, except the input's upper
-    // gate bus, which reaches the input only through the poly fingers.
+    // gate bus, which reaches the input only through the poly fingers. An input's met1 is
+    // its pad on the lower bus.
     std::map<std::string, std::map<std::string, std::vector<Rect>>> pin_shapes;
     std::map<std::string, std::vector<Rect>> obstructions;
     std::set<std::string> signals, inputs, inputs_seen;
@@ -78,7 +79,7 @@ std::string lef_view(const BuiltCell& built, const std::string& generator_line)
         if (!l)
             continue;
         bool signal = signals.count(ns.net) > 0;
-        if (inputs.count(ns.net))
+        if (inputs.count(ns.net) && ns.shape.layer.name != layer::met1.name)
             signal = inputs_seen.insert(ns.net).second;
         if (signal)
             pin_shapes[ns.net][l].push_back(ns.shape.rect);

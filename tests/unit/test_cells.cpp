@@ -493,3 +493,41 @@ TEST(Cells, NoTabWithoutRoomForAnMcon)
     s.wp = 500;
     EXPECT_EQ(source_tabs(build_cell(s, rules())).size(), 2u * 3);
 }
+
+// An inverter's input carries its own mcon and met1 pad, which the LEF gives as part of pin A
+// and which keeps m1.2 from every other met1 shape of the cell.
+TEST(Cells, InverterInputPadKeepsMetalSpacing)
+{
+    const auto r = rules();
+    const Coord spacing = r["m1.2"];
+    for (const auto& name : {"widedrive__inv_8", "widedrive__clkinv_16"}) {
+        BuiltCell built = build_cell(committed(name), r);
+        std::vector<Rect> pads, pin_li1;
+        for (const auto& ns : built.wiring) {
+            if (ns.net == "A" && ns.shape.layer == layer::met1)
+                pads.push_back(ns.shape.rect);
+            if (ns.net == "A" && ns.shape.layer == layer::li1)
+                pin_li1.push_back(ns.shape.rect);
+        }
+        ASSERT_EQ(pads.size(), 1u) << name;
+        const Rect pad = pads.front();
+        int mcons = 0;
+        for (const auto& mcon : built.cell->shapes_on(layer::mcon))
+            if (pad.contains(mcon)) {
+                ++mcons;
+                EXPECT_TRUE(std::any_of(pin_li1.begin(), pin_li1.end(), [&](const Rect& li) { return li.contains(mcon); }))
+                    << name << ": the pad's mcon is off the input's li1";
+            }
+        EXPECT_EQ(mcons, 1) << name;
+        for (const auto& other : built.cell->shapes_on(layer::met1)) {
+            if (other == pad)
+                continue;
+            EXPECT_GE(squared_gap(pad, other), spacing * spacing) << name << ": met1 at x " << other.x0 << " y " << other.y0;
+        }
+        const std::string lef = lef_view(built, "test");
+        const auto pin = lef.find("  PIN A\n");
+        const auto end = lef.find("  END A\n");
+        ASSERT_NE(pin, std::string::npos);
+        EXPECT_NE(lef.substr(pin, end - pin).find("LAYER met1 ;"), std::string::npos) << name;
+    }
+}

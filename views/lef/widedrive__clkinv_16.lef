@@ -16,6 +16,8 @@ MACRO widedrive__clkinv_16
     PORT
       LAYER li1 ;
         RECT 0.430 1.075 4.630 1.325 ;
+      LAYER met1 ;
+        RECT 1.925 1.045 2.275 1.335 ;
     END
   END A
   PIN VGND

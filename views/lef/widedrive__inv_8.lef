@@ -16,6 +16,8 @@ MACRO widedrive__inv_8
     PORT
       LAYER li1 ;
         RECT 0.355 1.075 2.405 1.325 ;
+      LAYER met1 ;
+        RECT 0.990 1.045 1.340 1.335 ;
     END
   END A
   PIN VGND

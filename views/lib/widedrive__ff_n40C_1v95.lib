@@ -84,13 +84,13 @@ library ("widedrive__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0183471538;
+            capacitance : 0.0185350769;
             direction : "input";
-            fall_capacitance : 0.0182860513;
+            fall_capacitance : 0.0184728205;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0184082564;
+            rise_capacitance : 0.0185973333;
         }
         pin ("Y") {
             direction : "output";
@@ -99,28 +99,28 @@ library ("widedrive__ff_n40C_1v95") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0018661000, 0.0069646700, 0.0259935000, 0.0970131000, 0.3620730000, 1.3513300000");
-                    values("-0.0163886069, -0.0159480629, -0.0146954804, -0.0127503551, -0.0115642522, -0.0109743779, -0.0104450876", \
-                        "-0.0177689048, -0.0174716468, -0.0164570423, -0.0142000730, -0.0121069081, -0.0111662678, -0.0109519220", \
-                        "-0.0171602935, -0.0172931858, -0.0172364603, -0.0157335953, -0.0130943523, -0.0114346300, -0.0110006752", \
-                        "-0.0085630492, -0.0093811522, -0.0116703393, -0.0146260518, -0.0136983473, -0.0117342415, -0.0109224937", \
-                        "0.0183589158, 0.0168520338, 0.0121010068, 0.0009739987, -0.0096681692, -0.0106272694, -0.0097780231", \
-                        "0.0870021585, 0.0848045085, 0.0774883035, 0.0574943369, 0.0205648469, -0.0016443603, -0.0062555099", \
-                        "0.2507539863, 0.2480103363, 0.2384026863, 0.2091721863, 0.1409943363, 0.0467625363, 0.0114199541");
+                    values("-0.0164625899, -0.0160189844, -0.0147544289, -0.0127871516, -0.0115843177, -0.0109871699, -0.0104558321", \
+                        "-0.0178613348, -0.0175613663, -0.0165354323, -0.0142526060, -0.0121358461, -0.0111818873, -0.0109631735", \
+                        "-0.0172872580, -0.0174133253, -0.0173399858, -0.0158110103, -0.0131369013, -0.0114562165, -0.0110130382", \
+                        "-0.0087337912, -0.0095451667, -0.0118161993, -0.0147337503, -0.0137652518, -0.0117670600, -0.0109402777", \
+                        "0.0181425438, 0.0166432668, 0.0119118568, 0.0008235250, -0.0097659032, -0.0106809724, -0.0098058301", \
+                        "0.0867398835, 0.0845496435, 0.0772548885, 0.0573018719, 0.0204267869, -0.0017265118, -0.0062962844", \
+                        "0.2504575863, 0.2477158863, 0.2381257863, 0.2089362363, 0.1408143513, 0.0466453413, 0.0113547461");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0018661000, 0.0069646700, 0.0259935000, 0.0970131000, 0.3620730000, 1.3513300000");
-                    values("0.0547702549, 0.0551551186, 0.0564576991, 0.0592980304, 0.0619434743, 0.0624363166, 0.0618512599", \
-                        "0.0556142011, 0.0556942057, 0.0560981092, 0.0577817005, 0.0607169144, 0.0630622567, 0.0633527500", \
-                        "0.0596080436, 0.0594332107, 0.0590014027, 0.0586585927, 0.0600343917, 0.0622666340, 0.0635087273", \
-                        "0.0711075665, 0.0706396523, 0.0693038592, 0.0665186742, 0.0634916032, 0.0632454815, 0.0643666748", \
-                        "0.1003124277, 0.0994499193, 0.0968335573, 0.0908981473, 0.0809634823, 0.0715328606, 0.0681105539", \
-                        "0.1705246658, 0.1692749790, 0.1651546485, 0.1544904569, 0.1348120319, 0.1068719288, 0.0849387751", \
-                        "0.3350033092, 0.3334390758, 0.3280102563, 0.3117722163, 0.2767806363, 0.2202462363, 0.1519986326");
+                    values("0.0552037770, 0.0555947266, 0.0569157541, 0.0597978154, 0.0624836243, 0.0629881666, 0.0623972599", \
+                        "0.0560364015, 0.0561197347, 0.0565352992, 0.0582506755, 0.0612336644, 0.0636102067, 0.0639182500", \
+                        "0.0600185225, 0.0598458697, 0.0594210427, 0.0590983177, 0.0605199417, 0.0627970340, 0.0640547273", \
+                        "0.0715073106, 0.0710421323, 0.0697119942, 0.0669394842, 0.0639440032, 0.0637485815, 0.0649126748", \
+                        "0.1006991205, 0.0998396853, 0.0972311623, 0.0913070623, 0.0813905323, 0.0720008606, 0.0686370539", \
+                        "0.1708938125, 0.1696477605, 0.1655374335, 0.1548876719, 0.1352254319, 0.1073106788, 0.0854262751", \
+                        "0.3353562124, 0.3337939368, 0.3283729563, 0.3121546113, 0.2771842863, 0.2206654863, 0.1524471326");
                 }
             }
-            max_capacitance : 1.4131164115;
+            max_capacitance : 1.4130506347;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -129,47 +129,47 @@ library ("widedrive__ff_n40C_1v95") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0018661000, 0.0069646700, 0.0259935000, 0.0970131000, 0.3620730000, 1.3513300000");
-                    values("0.0096071900, 0.0102115000, 0.0122473000, 0.0189021000, 0.0420975000, 0.1274290000, 0.4463530000", \
-                        "0.0108900000, 0.0118217000, 0.0147415000, 0.0223841000, 0.0457070000, 0.1312580000, 0.4501780000", \
-                        "0.0100243000, 0.0113755000, 0.0157519000, 0.0275046000, 0.0542251000, 0.1398800000, 0.4587750000", \
-                        "0.0043344500, 0.0062453300, 0.0124302000, 0.0295509000, 0.0693971000, 0.1598850000, 0.4789300000", \
-                        "-0.0138722000, -0.0111539000, -0.0023256200, 0.0221928000, 0.0803713000, 0.2042840000, 0.5249170000", \
-                        "-0.0625077000, -0.0587801000, -0.0464183000, -0.0114900000, 0.0720840000, 0.2546820000, 0.6319810000", \
-                        "-0.1819470000, -0.1771990000, -0.1609150000, -0.1125600000, 0.0069762000, 0.2699770000, 0.8238380000");
+                    values("0.0096793000, 0.0102852000, 0.0123241000, 0.0189856000, 0.0421866000, 0.1275190000, 0.4464440000", \
+                        "0.0109902000, 0.0119177000, 0.0148318000, 0.0224656000, 0.0457931000, 0.1313480000, 0.4502680000", \
+                        "0.0101487000, 0.0114950000, 0.0158614000, 0.0276004000, 0.0543095000, 0.1399680000, 0.4588650000", \
+                        "0.0044970900, 0.0063990100, 0.0125664000, 0.0296656000, 0.0694906000, 0.1599720000, 0.4790160000", \
+                        "-0.0136541000, -0.0109471000, -0.0021463300, 0.0223333000, 0.0804804000, 0.2043720000, 0.5250100000", \
+                        "-0.0622199000, -0.0585066000, -0.0461805000, -0.0113077000, 0.0722140000, 0.2547840000, 0.6320690000", \
+                        "-0.1815940000, -0.1768540000, -0.1606100000, -0.1123220000, 0.0071407500, 0.2700960000, 0.8239340000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0018661000, 0.0069646700, 0.0259935000, 0.0970131000, 0.3620730000, 1.3513300000");
-                    values("0.0139634000, 0.0150783000, 0.0190767000, 0.0330301000, 0.0819755000, 0.2614750000, 0.9305050000", \
-                        "0.0186804000, 0.0199079000, 0.0236965000, 0.0371435000, 0.0861505000, 0.2657120000, 0.9349190000", \
-                        "0.0254238000, 0.0271854000, 0.0328810000, 0.0483207000, 0.0965494000, 0.2763180000, 0.9452190000", \
-                        "0.0383982000, 0.0405640000, 0.0478948000, 0.0694845000, 0.1224670000, 0.3011190000, 0.9694150000", \
-                        "0.0656093000, 0.0683545000, 0.0775204000, 0.1050820000, 0.1781960000, 0.3605080000, 1.0269700000", \
-                        "0.1229550000, 0.1265600000, 0.1386750000, 0.1742170000, 0.2698860000, 0.5024920000, 1.1628900000", \
-                        "0.2482590000, 0.2527770000, 0.2683500000, 0.3156660000, 0.4390080000, 0.7540790000, 1.4872400000");
+                    values("0.0140689000, 0.0151856000, 0.0191932000, 0.0331640000, 0.0821252000, 0.2616320000, 0.9306640000", \
+                        "0.0188150000, 0.0200235000, 0.0238062000, 0.0372662000, 0.0862915000, 0.2658640000, 0.9350760000", \
+                        "0.0255798000, 0.0273367000, 0.0330207000, 0.0484370000, 0.0966811000, 0.2764650000, 0.9453680000", \
+                        "0.0385736000, 0.0407341000, 0.0480541000, 0.0696234000, 0.1225900000, 0.3012570000, 0.9695640000", \
+                        "0.0658246000, 0.0685610000, 0.0777033000, 0.1052390000, 0.1783270000, 0.3606350000, 1.0271200000", \
+                        "0.1232330000, 0.1268260000, 0.1389090000, 0.1744000000, 0.2700360000, 0.5026170000, 1.1630200000", \
+                        "0.2485950000, 0.2531070000, 0.2686430000, 0.3158960000, 0.4391790000, 0.7542200000, 1.4873700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0018661000, 0.0069646700, 0.0259935000, 0.0970131000, 0.3620730000, 1.3513300000");
-                    values("0.0042433600, 0.0047532400, 0.0068652800, 0.0153676000, 0.0475592000, 0.1678170000, 0.6173210000", \
-                        "0.0067324600, 0.0073611100, 0.0094883600, 0.0164415000, 0.0475549000, 0.1678010000, 0.6175490000", \
-                        "0.0106821000, 0.0116169000, 0.0146499000, 0.0232268000, 0.0497224000, 0.1678110000, 0.6169020000", \
-                        "0.0183876000, 0.0196475000, 0.0237962000, 0.0355299000, 0.0653849000, 0.1693470000, 0.6175060000", \
-                        "0.0338919000, 0.0356128000, 0.0414025000, 0.0572972000, 0.0972929000, 0.1972050000, 0.6167210000", \
-                        "0.0666902000, 0.0689067000, 0.0764518000, 0.0987633000, 0.1527130000, 0.2822930000, 0.6500260000", \
-                        "0.1416390000, 0.1434920000, 0.1517880000, 0.1802960000, 0.2555690000, 0.4283350000, 0.8431680000");
+                    values("0.0042721000, 0.0047783600, 0.0068978300, 0.0154096000, 0.0475897000, 0.1678520000, 0.6173570000", \
+                        "0.0067733700, 0.0073994200, 0.0095155600, 0.0164644000, 0.0475869000, 0.1678310000, 0.6175810000", \
+                        "0.0107414000, 0.0116586000, 0.0146875000, 0.0232519000, 0.0497502000, 0.1678460000, 0.6169410000", \
+                        "0.0184766000, 0.0197334000, 0.0238450000, 0.0355717000, 0.0654041000, 0.1693750000, 0.6175390000", \
+                        "0.0340141000, 0.0357206000, 0.0414926000, 0.0573559000, 0.0973295000, 0.1972260000, 0.6167550000", \
+                        "0.0668480000, 0.0690482000, 0.0765808000, 0.0988527000, 0.1527620000, 0.2823140000, 0.6500560000", \
+                        "0.1417660000, 0.1436510000, 0.1519320000, 0.1804130000, 0.2556390000, 0.4283770000, 0.8431860000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0018661000, 0.0069646700, 0.0259935000, 0.0970131000, 0.3620730000, 1.3513300000");
-                    values("0.0085061600, 0.0098554300, 0.0150109000, 0.0344377000, 0.1066280000, 0.3756980000, 1.3800200000", \
-                        "0.0111514000, 0.0121002000, 0.0161641000, 0.0344579000, 0.1066220000, 0.3756930000, 1.3800800000", \
-                        "0.0170624000, 0.0186357000, 0.0237416000, 0.0382501000, 0.1066210000, 0.3756920000, 1.3801900000", \
-                        "0.0246132000, 0.0266401000, 0.0337093000, 0.0536717000, 0.1122010000, 0.3757220000, 1.3800700000", \
-                        "0.0403531000, 0.0426458000, 0.0507951000, 0.0772448000, 0.1445850000, 0.3789770000, 1.3798300000", \
-                        "0.0747715000, 0.0773319000, 0.0865969000, 0.1177050000, 0.2093170000, 0.4347330000, 1.3802500000", \
-                        "0.1518990000, 0.1545070000, 0.1646990000, 0.2003520000, 0.3111150000, 0.6090290000, 1.4436400000");
+                    values("0.0085865800, 0.0099346000, 0.0150930000, 0.0345115000, 0.1067010000, 0.3757750000, 1.3800900000", \
+                        "0.0111942000, 0.0121425000, 0.0162200000, 0.0345338000, 0.1066970000, 0.3757640000, 1.3801500000", \
+                        "0.0171765000, 0.0187515000, 0.0238131000, 0.0383057000, 0.1066960000, 0.3757630000, 1.3802600000", \
+                        "0.0247522000, 0.0267811000, 0.0338194000, 0.0537507000, 0.1122610000, 0.3757960000, 1.3801400000", \
+                        "0.0405191000, 0.0427820000, 0.0509492000, 0.0773634000, 0.1446490000, 0.3790450000, 1.3799100000", \
+                        "0.0749490000, 0.0775081000, 0.0867508000, 0.1178270000, 0.2094120000, 0.4347990000, 1.3803200000", \
+                        "0.1520690000, 0.1546860000, 0.1648770000, 0.2005020000, 0.3112340000, 0.6091140000, 1.4437000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -459,13 +459,13 @@ library ("widedrive__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0392424103;
+            capacitance : 0.0394292564;
             direction : "input";
-            fall_capacitance : 0.0391812821;
+            fall_capacitance : 0.0393670256;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0393035385;
+            rise_capacitance : 0.0394914872;
         }
         pin ("Y") {
             direction : "output";
@@ -474,28 +474,28 @@ library ("widedrive__ff_n40C_1v95") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0021289100, 0.0090644900, 0.0385949000, 0.1643300000, 0.6996870000, 2.9791300000");
-                    values("-0.0508354986, -0.0501323286, -0.0475048986, -0.0416266946, -0.0372251878, -0.0352238096, -0.0337315232", \
-                        "-0.0540561441, -0.0536522991, -0.0519127041, -0.0463351901, -0.0392107034, -0.0354414552, -0.0347570538", \
-                        "-0.0539579230, -0.0539788590, -0.0535863240, -0.0505408140, -0.0425739837, -0.0360232929, -0.0354396126", \
-                        "-0.0390441397, -0.0402792697, -0.0442350729, -0.0488554029, -0.0455297344, -0.0380873085, -0.0349861783", \
-                        "0.0131735309, 0.0108532064, 0.0021623879, -0.0211398371, -0.0392327171, -0.0376551113, -0.0334448210", \
-                        "0.1482485320, 0.1450072420, 0.1321684420, 0.0900292867, 0.0092340592, -0.0234342871, -0.0244281569", \
-                        "0.4712754401, 0.4674300401, 0.4516018901, 0.3930438812, 0.2332589312, 0.0503723312, 0.0019549685");
+                    values("-0.0509285136, -0.0502228086, -0.0475858236, -0.0416828546, -0.0372598978, -0.0352509146, -0.0337566782", \
+                        "-0.0541670991, -0.0537585741, -0.0520127391, -0.0464118251, -0.0392555534, -0.0354712902, -0.0347824038", \
+                        "-0.0540891580, -0.0541056090, -0.0537041040, -0.0506412390, -0.0426379437, -0.0360589779, -0.0354665226", \
+                        "-0.0392338747, -0.0404629597, -0.0443984829, -0.0489790329, -0.0456188494, -0.0381366435, -0.0350171833", \
+                        "0.0129254909, 0.0106113479, 0.0019418019, -0.0213100721, -0.0393481571, -0.0377264813, -0.0334836260", \
+                        "0.1479466720, 0.1447108420, 0.1318913470, 0.0898021117, 0.0090846502, -0.0235337371, -0.0244868519", \
+                        "0.4709380901, 0.4670965901, 0.4512801401, 0.3927611312, 0.2330541812, 0.0502465562, 0.0018753597");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0021289100, 0.0090644900, 0.0385949000, 0.1643300000, 0.6996870000, 2.9791300000");
-                    values("0.1249167008, 0.1254978339, 0.1277414064, 0.1330991554, 0.1376441822, 0.1383899554, 0.1383454468", \
-                        "0.1268507593, 0.1269665094, 0.1276624059, 0.1308800299, 0.1361270566, 0.1394039298, 0.1400614212", \
-                        "0.1358379326, 0.1355171295, 0.1345875060, 0.1337152710, 0.1365323463, 0.1394999121, 0.1410363624", \
-                        "0.1600938481, 0.1593593123, 0.1567871121, 0.1506923871, 0.1443692606, 0.1437312765, 0.1446827267", \
-                        "0.2191907325, 0.2181007274, 0.2139178994, 0.2015688829, 0.1795664479, 0.1610469637, 0.1559339140", \
-                        "0.3586050921, 0.3572176690, 0.3517041220, 0.3328214467, 0.2887298017, 0.2285357429, 0.1858656931", \
-                        "0.6833495718, 0.6817250561, 0.6750615551, 0.6504140462, 0.5792123312, 0.4480650812, 0.3098450315");
+                    values("0.1253745686, 0.1259593599, 0.1282207164, 0.1336131754, 0.1381940822, 0.1389554554, 0.1388914468", \
+                        "0.1272936024, 0.1274123379, 0.1281183159, 0.1313679199, 0.1366613566, 0.1399499298, 0.1406269212", \
+                        "0.1362641870, 0.1359457395, 0.1350229410, 0.1341721560, 0.1370354463, 0.1400459121, 0.1414848624", \
+                        "0.1605090206, 0.1597761638, 0.1572096771, 0.1511272371, 0.1448411606, 0.1442577765, 0.1463792267", \
+                        "0.2195963579, 0.2185062494, 0.2143293494, 0.2019937879, 0.1800090979, 0.1615539637, 0.1554074140", \
+                        "0.3589969933, 0.3576094825, 0.3521042620, 0.3332356267, 0.2891588017, 0.2290037429, 0.1863921931", \
+                        "0.6837278835, 0.6821053451, 0.6754474601, 0.6508145762, 0.5796335312, 0.4485135812, 0.3103325315");
                 }
             }
-            max_capacitance : 3.8280831354;
+            max_capacitance : 3.8280234271;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -504,47 +504,47 @@ library ("widedrive__ff_n40C_1v95") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0021289100, 0.0090644900, 0.0385949000, 0.1643300000, 0.6996870000, 2.9791300000");
-                    values("0.0129876000, 0.0135640000, 0.0158539000, 0.0243640000, 0.0570126000, 0.1928210000, 0.7718040000", \
-                        "0.0153996000, 0.0161153000, 0.0188131000, 0.0274735000, 0.0604033000, 0.1966200000, 0.7754500000", \
-                        "0.0163492000, 0.0174042000, 0.0214285000, 0.0340167000, 0.0686857000, 0.2048430000, 0.7841740000", \
-                        "0.0144454000, 0.0158494000, 0.0212567000, 0.0392396000, 0.0872241000, 0.2252190000, 0.8045550000", \
-                        "0.0057467900, 0.0076433300, 0.0149407000, 0.0391474000, 0.1077400000, 0.2720310000, 0.8505790000", \
-                        "-0.0204290000, -0.0179731000, -0.0082499300, 0.0247499000, 0.1180470000, 0.3555310000, 0.9587680000", \
-                        "-0.0868236000, -0.0839165000, -0.0719940000, -0.0284955000, 0.0990653000, 0.4284120000, 1.2093700000");
+                    values("0.0130398000, 0.0136175000, 0.0159099000, 0.0244259000, 0.0570792000, 0.1928890000, 0.7718730000", \
+                        "0.0154645000, 0.0161791000, 0.0188741000, 0.0275330000, 0.0604680000, 0.1966880000, 0.7755170000", \
+                        "0.0164295000, 0.0174824000, 0.0215014000, 0.0340821000, 0.0687489000, 0.2049090000, 0.7842430000", \
+                        "0.0145447000, 0.0159459000, 0.0213439000, 0.0393162000, 0.0872886000, 0.2252840000, 0.8046220000", \
+                        "0.0058758300, 0.0077671700, 0.0150536000, 0.0392383000, 0.1078140000, 0.2720930000, 0.8506430000", \
+                        "-0.0202643000, -0.0178118000, -0.0081054600, 0.0248634000, 0.1181330000, 0.3555980000, 0.9588330000", \
+                        "-0.0866307000, -0.0837256000, -0.0718132000, -0.0283462000, 0.0991701000, 0.4284890000, 1.2094400000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0021289100, 0.0090644900, 0.0385949000, 0.1643300000, 0.6996870000, 2.9791300000");
-                    values("0.0120338000, 0.0125704000, 0.0146972000, 0.0225581000, 0.0535110000, 0.1841790000, 0.7396160000", \
-                        "0.0154140000, 0.0161463000, 0.0188611000, 0.0269655000, 0.0579640000, 0.1885460000, 0.7440820000", \
-                        "0.0200938000, 0.0210610000, 0.0247630000, 0.0365390000, 0.0687783000, 0.1991020000, 0.7551180000", \
-                        "0.0290110000, 0.0302441000, 0.0349844000, 0.0508643000, 0.0941311000, 0.2243650000, 0.7788270000", \
-                        "0.0457713000, 0.0474293000, 0.0538093000, 0.0748576000, 0.1349890000, 0.2835320000, 0.8366580000", \
-                        "0.0788241000, 0.0809798000, 0.0894575000, 0.1182310000, 0.1989890000, 0.4079370000, 0.9694650000", \
-                        "0.1489430000, 0.1514970000, 0.1619850000, 0.2000690000, 0.3110470000, 0.5969720000, 1.2889900000");
+                    values("0.0120771000, 0.0126151000, 0.0147436000, 0.0226113000, 0.0535730000, 0.1842450000, 0.7396460000", \
+                        "0.0154753000, 0.0162062000, 0.0189173000, 0.0270153000, 0.0580227000, 0.1886070000, 0.7442250000", \
+                        "0.0201671000, 0.0211335000, 0.0248302000, 0.0365973000, 0.0688342000, 0.1991630000, 0.7545940000", \
+                        "0.0291014000, 0.0303315000, 0.0350638000, 0.0509333000, 0.0941871000, 0.2244230000, 0.7785860000", \
+                        "0.0458885000, 0.0475417000, 0.0539106000, 0.0749397000, 0.1350530000, 0.2835880000, 0.8365020000", \
+                        "0.0789725000, 0.0811259000, 0.0895878000, 0.1183350000, 0.1990650000, 0.4079960000, 0.9695260000", \
+                        "0.1491160000, 0.1516680000, 0.1621460000, 0.2002010000, 0.3111400000, 0.5970400000, 1.2890400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0021289100, 0.0090644900, 0.0385949000, 0.1643300000, 0.6996870000, 2.9791300000");
-                    values("0.0055963700, 0.0061290000, 0.0085004500, 0.0189730000, 0.0641256000, 0.2562470000, 1.0758400000", \
-                        "0.0078177500, 0.0082517200, 0.0100731000, 0.0192431000, 0.0641104000, 0.2562410000, 1.0767500000", \
-                        "0.0121065000, 0.0129392000, 0.0158421000, 0.0254022000, 0.0647936000, 0.2563220000, 1.0776300000", \
-                        "0.0201910000, 0.0211534000, 0.0250077000, 0.0383449000, 0.0768913000, 0.2561840000, 1.0745700000", \
-                        "0.0375378000, 0.0387136000, 0.0434648000, 0.0602863000, 0.1113960000, 0.2703610000, 1.0773900000", \
-                        "0.0761567000, 0.0774239000, 0.0827768000, 0.1038390000, 0.1681550000, 0.3519340000, 1.0833600000", \
-                        "0.1675790000, 0.1683780000, 0.1724250000, 0.1950550000, 0.2764940000, 0.5143070000, 1.2019200000");
+                    values("0.0056237000, 0.0061541800, 0.0085302700, 0.0189982000, 0.0641524000, 0.2562730000, 1.0758700000", \
+                        "0.0078407000, 0.0082683000, 0.0100917000, 0.0192679000, 0.0641372000, 0.2562660000, 1.0767800000", \
+                        "0.0121460000, 0.0129796000, 0.0158836000, 0.0254195000, 0.0648158000, 0.2563450000, 1.0776600000", \
+                        "0.0202450000, 0.0212047000, 0.0250662000, 0.0383798000, 0.0769104000, 0.2562100000, 1.0746000000", \
+                        "0.0376134000, 0.0387880000, 0.0435279000, 0.0603279000, 0.1114220000, 0.2703810000, 1.0774200000", \
+                        "0.0762298000, 0.0775121000, 0.0828467000, 0.1038990000, 0.1681940000, 0.3519590000, 1.0833900000", \
+                        "0.1676350000, 0.1684280000, 0.1724930000, 0.1951250000, 0.2765430000, 0.5143390000, 1.2019300000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0021289100, 0.0090644900, 0.0385949000, 0.1643300000, 0.6996870000, 2.9791300000");
-                    values("0.0057399000, 0.0062553700, 0.0085726800, 0.0193543000, 0.0667902000, 0.2670500000, 1.1191500000", \
-                        "0.0096313400, 0.0099784000, 0.0115529000, 0.0202984000, 0.0668632000, 0.2670640000, 1.1196900000", \
-                        "0.0146263000, 0.0154044000, 0.0183884000, 0.0278138000, 0.0678793000, 0.2671770000, 1.1183400000", \
-                        "0.0241905000, 0.0251039000, 0.0288987000, 0.0421269000, 0.0802787000, 0.2672000000, 1.1192900000", \
-                        "0.0444226000, 0.0455392000, 0.0500598000, 0.0667951000, 0.1171750000, 0.2797350000, 1.1172900000", \
-                        "0.0876342000, 0.0889466000, 0.0944998000, 0.1155090000, 0.1807470000, 0.3582650000, 1.1208300000", \
-                        "0.1838610000, 0.1852230000, 0.1911920000, 0.2166200000, 0.2997610000, 0.5375810000, 1.2280500000");
+                    values("0.0057719200, 0.0062847600, 0.0085983200, 0.0193832000, 0.0668168000, 0.2670760000, 1.1191400000", \
+                        "0.0096522100, 0.0099971800, 0.0115655000, 0.0203178000, 0.0668907000, 0.2670930000, 1.1196800000", \
+                        "0.0146708000, 0.0154547000, 0.0184275000, 0.0278283000, 0.0679070000, 0.2672050000, 1.1183500000", \
+                        "0.0242514000, 0.0251633000, 0.0289362000, 0.0421600000, 0.0802987000, 0.2672280000, 1.1192400000", \
+                        "0.0444878000, 0.0456125000, 0.0501194000, 0.0668469000, 0.1172060000, 0.2797550000, 1.1173100000", \
+                        "0.0877172000, 0.0890241000, 0.0945788000, 0.1155700000, 0.1807900000, 0.3582860000, 1.1208600000", \
+                        "0.1839450000, 0.1853050000, 0.1912790000, 0.2166890000, 0.2998120000, 0.5376110000, 1.2280700000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

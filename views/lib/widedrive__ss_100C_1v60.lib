@@ -84,13 +84,13 @@ library ("widedrive__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0178612812;
+            capacitance : 0.0180501875;
             direction : "input";
-            fall_capacitance : 0.0178149375;
+            fall_capacitance : 0.0180030625;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0179076250;
+            rise_capacitance : 0.0180973125;
         }
         pin ("Y") {
             direction : "output";
@@ -99,28 +99,28 @@ library ("widedrive__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
-                    values("-0.0088069678, -0.0084137838, -0.0073776078, -0.0061832322, -0.0055329605, -0.0051796396, -0.0050578201", \
-                        "-0.0106275147, -0.0102997547, -0.0092067467, -0.0072430271, -0.0059356674, -0.0054909065, -0.0052822390", \
-                        "-0.0117164259, -0.0115612823, -0.0109308183, -0.0090537143, -0.0067586670, -0.0057807617, -0.0055006542", \
-                        "-0.0102333391, -0.0103362031, -0.0105053714, -0.0101001874, -0.0080558918, -0.0061850105, -0.0057006311", \
-                        "-0.0008567664, -0.0013676448, -0.0029451968, -0.0058132052, -0.0074140212, -0.0063928680, -0.0054788085", \
-                        "0.0320200375, 0.0309745975, 0.0273837175, 0.0183625988, 0.0057927748, -0.0015900666, -0.0033050698", \
-                        "0.1314331071, 0.1298406271, 0.1240191871, 0.1066046271, 0.0710007871, 0.0321057471, 0.0107555903");
+                    values("-0.0088554318, -0.0084575918, -0.0074103118, -0.0061994882, -0.0055411525, -0.0051862156, -0.0050638201", \
+                        "-0.0106965547, -0.0103613227, -0.0092583947, -0.0072743871, -0.0059487234, -0.0054981225, -0.0052880950", \
+                        "-0.0118018499, -0.0116452023, -0.0110058423, -0.0091061943, -0.0067828270, -0.0057920257, -0.0055069102", \
+                        "-0.0103370671, -0.0104373871, -0.0105994194, -0.0101775314, -0.0081016358, -0.0062042265, -0.0057088711", \
+                        "-0.0009840560, -0.0014913600, -0.0030593888, -0.0059109972, -0.0074868212, -0.0064299400, -0.0054935285", \
+                        "0.0318641975, 0.0308230775, 0.0272438775, 0.0182441988, 0.0056977188, -0.0016545770, -0.0033344938", \
+                        "0.1312494271, 0.1296607871, 0.1238507071, 0.1064604671, 0.0708855871, 0.0320164671, 0.0107008863");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
-                    values("0.0395498914, 0.0399723762, 0.0411000562, 0.0424423678, 0.0430931675, 0.0430135924, 0.0429350599", \
-                        "0.0386837925, 0.0389206453, 0.0397299093, 0.0413979809, 0.0427121406, 0.0432757655, 0.0432868330", \
-                        "0.0388559997, 0.0389040777, 0.0391522217, 0.0401728617, 0.0419580050, 0.0433039263, 0.0431901938", \
-                        "0.0415666545, 0.0414398129, 0.0410857006, 0.0406669806, 0.0412538042, 0.0425789255, 0.0426763929", \
-                        "0.0520466720, 0.0516419552, 0.0503833472, 0.0476986508, 0.0444247308, 0.0431162520, 0.0438713195", \
-                        "0.0856859431, 0.0848592695, 0.0820779575, 0.0752470788, 0.0641915588, 0.0525848950, 0.0468650262", \
-                        "0.1853618015, 0.1840899871, 0.1794699071, 0.1660249471, 0.1396086271, 0.1034742271, 0.0703767583");
+                    values("0.0398774050, 0.0403062162, 0.0414510962, 0.0428156478, 0.0434787675, 0.0433991924, 0.0433190599", \
+                        "0.0389955445, 0.0392356053, 0.0400585493, 0.0417555809, 0.0430897406, 0.0436661655, 0.0436708330", \
+                        "0.0391562989, 0.0392061257, 0.0394618217, 0.0405031017, 0.0423196050, 0.0436863263, 0.0437821938", \
+                        "0.0418562481, 0.0417311409, 0.0413818606, 0.0409757806, 0.0415914042, 0.0429485255, 0.0434923929", \
+                        "0.0523218656, 0.0519195712, 0.0506675072, 0.0479932108, 0.0447367308, 0.0434618520, 0.0442233195", \
+                        "0.0859409175, 0.0851180375, 0.0823453175, 0.0755291588, 0.0644875588, 0.0529048950, 0.0472170262", \
+                        "0.1855954591, 0.1843269311, 0.1797150271, 0.1662907071, 0.1398934271, 0.1037750271, 0.0706967583");
                 }
             }
-            max_capacitance : 0.3774494524;
+            max_capacitance : 0.3773732776;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -129,47 +129,47 @@ library ("widedrive__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
-                    values("0.0171286000, 0.0184573000, 0.0234020000, 0.0413290000, 0.1107150000, 0.3910900000, 1.5299500000", \
-                        "0.0232632000, 0.0246357000, 0.0295634000, 0.0477942000, 0.1176660000, 0.3982760000, 1.5370700000", \
-                        "0.0331820000, 0.0356153000, 0.0439673000, 0.0669696000, 0.1371230000, 0.4179620000, 1.5561500000", \
-                        "0.0461973000, 0.0502210000, 0.0641136000, 0.1033050000, 0.1931160000, 0.4740590000, 1.6124200000", \
-                        "0.0600376000, 0.0666514000, 0.0896147000, 0.1547760000, 0.3072810000, 0.6331690000, 1.7696400000", \
-                        "0.0642270000, 0.0748955000, 0.1120370000, 0.2190400000, 0.4731980000, 1.0113000000, 2.2186900000", \
-                        "0.0280151000, 0.0438706000, 0.1007780000, 0.2720510000, 0.6891250000, 1.5886100000, 3.4249900000");
+                    values("0.0172762000, 0.0186047000, 0.0235559000, 0.0414941000, 0.1108860000, 0.3912650000, 1.5301200000", \
+                        "0.0234180000, 0.0247744000, 0.0297073000, 0.0479528000, 0.1178340000, 0.3984480000, 1.5372400000", \
+                        "0.0333895000, 0.0358151000, 0.0441490000, 0.0671187000, 0.1372850000, 0.4181310000, 1.5563200000", \
+                        "0.0464889000, 0.0504991000, 0.0643502000, 0.1034960000, 0.1932680000, 0.4742250000, 1.6125900000", \
+                        "0.0604717000, 0.0670529000, 0.0899525000, 0.1550250000, 0.3074700000, 0.6333260000, 1.7698000000", \
+                        "0.0648572000, 0.0754888000, 0.1125430000, 0.2193960000, 0.4734360000, 1.0114700000, 2.2188500000", \
+                        "0.0289199000, 0.0447212000, 0.1015200000, 0.2725750000, 0.6894650000, 1.5888300000, 3.4251500000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
-                    values("0.0199435000, 0.0217799000, 0.0286808000, 0.0537293000, 0.1506690000, 0.5421480000, 2.1303500000", \
-                        "0.0270067000, 0.0286832000, 0.0352584000, 0.0604136000, 0.1578680000, 0.5490550000, 2.1374300000", \
-                        "0.0405752000, 0.0435721000, 0.0536193000, 0.0807890000, 0.1781690000, 0.5693370000, 2.1580100000", \
-                        "0.0583393000, 0.0634509000, 0.0809916000, 0.1288510000, 0.2374010000, 0.6290040000, 2.2163100000", \
-                        "0.0838642000, 0.0916117000, 0.1191150000, 0.1998830000, 0.3846650000, 0.7968570000, 2.3788900000", \
-                        "0.1252590000, 0.1365860000, 0.1771920000, 0.3007780000, 0.6128580000, 1.2558900000, 2.8541900000", \
-                        "0.2003080000, 0.2159570000, 0.2739310000, 0.4561370000, 0.9378340000, 2.0441900000, 4.2026400000");
+                    values("0.0201211000, 0.0219588000, 0.0288717000, 0.0539418000, 0.1508920000, 0.5423780000, 2.1305700000", \
+                        "0.0271681000, 0.0288487000, 0.0354349000, 0.0606134000, 0.1580850000, 0.5492820000, 2.1376500000", \
+                        "0.0408347000, 0.0438192000, 0.0538362000, 0.0809715000, 0.1783740000, 0.5695590000, 2.1582600000", \
+                        "0.0587052000, 0.0638006000, 0.0812920000, 0.1290790000, 0.2375930000, 0.6292170000, 2.2160100000", \
+                        "0.0843593000, 0.0920799000, 0.1195220000, 0.2002000000, 0.3848850000, 0.7970540000, 2.3801600000", \
+                        "0.1259290000, 0.1372200000, 0.1777380000, 0.3012010000, 0.6131510000, 1.2560900000, 2.8543800000", \
+                        "0.2011940000, 0.2168180000, 0.2746800000, 0.4567020000, 0.9382310000, 2.0444600000, 4.2028200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
-                    values("0.0088698400, 0.0102766000, 0.0160860000, 0.0397875000, 0.1359710000, 0.5264940000, 2.1156800000", \
-                        "0.0102702000, 0.0113592000, 0.0163730000, 0.0397573000, 0.1359460000, 0.5263040000, 2.1152800000", \
-                        "0.0188979000, 0.0205875000, 0.0262518000, 0.0444229000, 0.1361590000, 0.5264050000, 2.1124500000", \
-                        "0.0355689000, 0.0382297000, 0.0475966000, 0.0738781000, 0.1493980000, 0.5263780000, 2.1108000000", \
-                        "0.0720414000, 0.0762426000, 0.0908408000, 0.1330780000, 0.2351430000, 0.5473720000, 2.1147600000", \
-                        "0.1561480000, 0.1629340000, 0.1862670000, 0.2542080000, 0.4145510000, 0.7811280000, 2.1351500000", \
-                        "0.3703680000, 0.3787350000, 0.4114680000, 0.5171630000, 0.7755150000, 1.3496700000, 2.6635800000");
+                    values("0.0089441300, 0.0103457000, 0.0161558000, 0.0398552000, 0.1360400000, 0.5265660000, 2.1157500000", \
+                        "0.0102982000, 0.0114123000, 0.0164302000, 0.0398337000, 0.1360200000, 0.5263810000, 2.1153500000", \
+                        "0.0189848000, 0.0206486000, 0.0263039000, 0.0444605000, 0.1362170000, 0.5264800000, 2.1124900000", \
+                        "0.0357053000, 0.0383423000, 0.0476815000, 0.0739286000, 0.1494380000, 0.5264530000, 2.1108800000", \
+                        "0.0722546000, 0.0764515000, 0.0909982000, 0.1331710000, 0.2351830000, 0.5474270000, 2.1148200000", \
+                        "0.1565540000, 0.1632620000, 0.1865450000, 0.2543910000, 0.4146480000, 0.7811660000, 2.1352000000", \
+                        "0.3708300000, 0.3791320000, 0.4118510000, 0.5174380000, 0.7756620000, 1.3497400000, 2.6636100000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0020284800, 0.0082294500, 0.0333865000, 0.1354480000, 0.5495050000, 2.2293200000");
-                    values("0.0136038000, 0.0157498000, 0.0245402000, 0.0601407000, 0.2042290000, 0.7885200000, 3.1607900000", \
-                        "0.0147023000, 0.0164545000, 0.0245629000, 0.0601325000, 0.2042300000, 0.7886670000, 3.1606400000", \
-                        "0.0273101000, 0.0293627000, 0.0357657000, 0.0629532000, 0.2043120000, 0.7887300000, 3.1620300000", \
-                        "0.0495108000, 0.0531282000, 0.0653479000, 0.0978053000, 0.2110370000, 0.7886900000, 3.1624000000", \
-                        "0.0903795000, 0.0963896000, 0.1175790000, 0.1768070000, 0.3025630000, 0.7939960000, 3.1623700000", \
-                        "0.1790820000, 0.1875070000, 0.2191810000, 0.3174930000, 0.5441950000, 1.0003900000, 3.1611500000", \
-                        "0.4020310000, 0.4128060000, 0.4539050000, 0.5943720000, 0.9738400000, 1.7594200000, 3.5431100000");
+                    values("0.0137159000, 0.0158664000, 0.0246510000, 0.0602473000, 0.2043320000, 0.7886270000, 3.1609300000", \
+                        "0.0147602000, 0.0165126000, 0.0246651000, 0.0602356000, 0.2043330000, 0.7887720000, 3.1606700000", \
+                        "0.0274179000, 0.0294654000, 0.0358059000, 0.0630258000, 0.2044240000, 0.7888340000, 3.1620600000", \
+                        "0.0497049000, 0.0532969000, 0.0654657000, 0.0978811000, 0.2111050000, 0.7887890000, 3.1624800000", \
+                        "0.0906938000, 0.0966792000, 0.1178200000, 0.1769520000, 0.3026130000, 0.7940790000, 3.1624900000", \
+                        "0.1795500000, 0.1879260000, 0.2195530000, 0.3177300000, 0.5443210000, 1.0004400000, 3.1612400000", \
+                        "0.4026200000, 0.4133260000, 0.4544010000, 0.5947530000, 0.9740680000, 1.7595100000, 3.5431700000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -459,13 +459,13 @@ library ("widedrive__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0386678750;
+            capacitance : 0.0388559063;
             direction : "input";
-            fall_capacitance : 0.0385788125;
+            fall_capacitance : 0.0387660625;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0387569375;
+            rise_capacitance : 0.0389457500;
         }
         pin ("Y") {
             direction : "output";
@@ -474,28 +474,28 @@ library ("widedrive__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("-0.0285781147, -0.0278819547, -0.0254081947, -0.0212499892, -0.0186388327, -0.0177314662, -0.0174468621", \
-                        "-0.0329098220, -0.0324333420, -0.0304544620, -0.0250901765, -0.0201569400, -0.0184364535, -0.0178857694", \
-                        "-0.0351845312, -0.0350216858, -0.0340740058, -0.0302869658, -0.0230806607, -0.0194681228, -0.0182767986", \
-                        "-0.0326497123, -0.0327601123, -0.0329811157, -0.0323846357, -0.0274702872, -0.0209491250, -0.0187550651", \
-                        "-0.0160003955, -0.0166377395, -0.0189751795, -0.0238534710, -0.0268733110, -0.0229196688, -0.0196852889", \
-                        "0.0440065705, 0.0426369705, 0.0370891305, 0.0210352684, -0.0020962036, -0.0154828753, -0.0169842874", \
-                        "0.2278172329, 0.2257308329, 0.2168538572, 0.1853002572, 0.1159010572, 0.0446824972, 0.0075477410");
+                    values("-0.0286397147, -0.0279408347, -0.0254566747, -0.0212773492, -0.0186537127, -0.0177447462, -0.0174598221", \
+                        "-0.0329880620, -0.0325099820, -0.0305248620, -0.0251359365, -0.0201790200, -0.0184510135, -0.0178984094", \
+                        "-0.0352786112, -0.0351140058, -0.0341621658, -0.0303576858, -0.0231169807, -0.0194868428, -0.0182905586", \
+                        "-0.0327597923, -0.0328687523, -0.0330841557, -0.0324761557, -0.0275323672, -0.0209782450, -0.0187710651", \
+                        "-0.0161338995, -0.0167686195, -0.0190977395, -0.0239605110, -0.0269598710, -0.0229692688, -0.0197097689", \
+                        "0.0438409705, 0.0424739305, 0.0369369705, 0.0209079084, -0.0021999796, -0.0155597553, -0.0170226874", \
+                        "0.2276204329, 0.2255356329, 0.2166682572, 0.1851434572, 0.1157788172, 0.0445850572, 0.0074833410");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("0.0880748645, 0.0886917093, 0.0906543653, 0.0931996108, 0.0943194073, 0.0940125338, 0.0930673779", \
-                        "0.0866838340, 0.0870358580, 0.0884407380, 0.0915352635, 0.0938261000, 0.0947160265, 0.0945868706", \
-                        "0.0872640992, 0.0873335622, 0.0877690342, 0.0897341542, 0.0929326193, 0.0937865972, 0.0941054414", \
-                        "0.0926201853, 0.0924323357, 0.0918128043, 0.0909947243, 0.0922581928, 0.0938879950, 0.0940374149", \
-                        "0.1125615229, 0.1120166765, 0.1099310605, 0.1046393290, 0.0981012490, 0.0958126512, 0.0964740711", \
-                        "0.1755971545, 0.1746154665, 0.1705513705, 0.1579576684, 0.1345680684, 0.1120526927, 0.1020741126", \
-                        "0.3610217273, 0.3596022089, 0.3534076172, 0.3313120972, 0.2774522572, 0.2004426572, 0.1412480770");
+                    values("0.0884166357, 0.0890363653, 0.0910113253, 0.0935778508, 0.0947082073, 0.0943965338, 0.0934673779", \
+                        "0.0870089508, 0.0873658100, 0.0887772180, 0.0918973435, 0.0942069000, 0.0951000265, 0.0949708706", \
+                        "0.0875737072, 0.0876448102, 0.0880867942, 0.0900717542, 0.0933022193, 0.0941545972, 0.0946334414", \
+                        "0.0929163517, 0.0927300797, 0.0921155243, 0.0913112043, 0.0926069928, 0.0942719950, 0.0955574149", \
+                        "0.1128428061, 0.1122997645, 0.1102197005, 0.1049390090, 0.0984244490, 0.0961646512, 0.0970500711", \
+                        "0.1758612169, 0.1748811305, 0.1708238505, 0.1582682284, 0.1348928684, 0.1123726927, 0.1024421126", \
+                        "0.3612665481, 0.3598486889, 0.3536610572, 0.3315815372, 0.2777418572, 0.2007466572, 0.1415840770");
                 }
             }
-            max_capacitance : 0.8897822921;
+            max_capacitance : 0.8897047584;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -504,47 +504,47 @@ library ("widedrive__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("0.0244661000, 0.0258173000, 0.0316473000, 0.0550272000, 0.1543170000, 0.6083490000, 2.7075400000", \
-                        "0.0298023000, 0.0310597000, 0.0366542000, 0.0603941000, 0.1607850000, 0.6152190000, 2.7146300000", \
-                        "0.0437256000, 0.0456070000, 0.0532693000, 0.0785298000, 0.1794530000, 0.6347290000, 2.7345100000", \
-                        "0.0645498000, 0.0675887000, 0.0800604000, 0.1218540000, 0.2346840000, 0.6901800000, 2.7893500000", \
-                        "0.0983543000, 0.1030920000, 0.1227270000, 0.1898010000, 0.3717300000, 0.8497000000, 2.9485900000", \
-                        "0.1574590000, 0.1647960000, 0.1951430000, 0.3003240000, 0.5937990000, 1.2915300000, 3.3973100000", \
-                        "0.2748290000, 0.2853090000, 0.3299380000, 0.4912920000, 0.9521020000, 2.0911700000, 4.6780700000");
+                    values("0.0245743000, 0.0259278000, 0.0317624000, 0.0551540000, 0.1544520000, 0.6084860000, 2.7076800000", \
+                        "0.0299052000, 0.0311604000, 0.0367605000, 0.0605130000, 0.1609150000, 0.6153530000, 2.7147600000", \
+                        "0.0438604000, 0.0457413000, 0.0533909000, 0.0786376000, 0.1795760000, 0.6348610000, 2.7346400000", \
+                        "0.0647346000, 0.0677695000, 0.0802253000, 0.1219850000, 0.2347980000, 0.6903070000, 2.7894900000", \
+                        "0.0986146000, 0.1033420000, 0.1229470000, 0.1899740000, 0.3718580000, 0.8498200000, 2.9487200000", \
+                        "0.1578310000, 0.1651640000, 0.1954590000, 0.3005640000, 0.5939580000, 1.2916500000, 3.3974300000", \
+                        "0.2753470000, 0.2858030000, 0.3303830000, 0.4916300000, 0.9523210000, 2.0913200000, 4.6781800000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("0.0163581000, 0.0172101000, 0.0206908000, 0.0346494000, 0.0961948000, 0.3796040000, 1.6895400000", \
-                        "0.0230749000, 0.0240469000, 0.0276705000, 0.0417734000, 0.1036940000, 0.3868200000, 1.6966900000", \
-                        "0.0324909000, 0.0342502000, 0.0411910000, 0.0621921000, 0.1246420000, 0.4075960000, 1.7177300000", \
-                        "0.0428870000, 0.0458491000, 0.0577788000, 0.0956235000, 0.1844930000, 0.4673620000, 1.7753700000", \
-                        "0.0494578000, 0.0540014000, 0.0728119000, 0.1362120000, 0.2968110000, 0.6362230000, 1.9444500000", \
-                        "0.0365182000, 0.0432476000, 0.0716797000, 0.1707500000, 0.4434430000, 1.0394200000, 2.4174300000", \
-                        "-0.0429200000, -0.0334697000, 0.0073336400, 0.1563470000, 0.5877020000, 1.6273900000, 3.7322500000");
+                    values("0.0164293000, 0.0172761000, 0.0207626000, 0.0347344000, 0.0962851000, 0.3796910000, 1.6898800000", \
+                        "0.0231595000, 0.0241210000, 0.0277385000, 0.0418514000, 0.1037820000, 0.3869110000, 1.6965100000", \
+                        "0.0326153000, 0.0343702000, 0.0412972000, 0.0622766000, 0.1247280000, 0.4076860000, 1.7182500000", \
+                        "0.0430679000, 0.0460220000, 0.0579305000, 0.0957374000, 0.1845750000, 0.4674470000, 1.7756200000", \
+                        "0.0497083000, 0.0542451000, 0.0730241000, 0.1363710000, 0.2969180000, 0.6363030000, 1.9447800000", \
+                        "0.0368646000, 0.0435867000, 0.0719769000, 0.1709740000, 0.4435890000, 1.0395100000, 2.4175100000", \
+                        "-0.0424511000, -0.0330088000, 0.0077430400, 0.1566580000, 0.5879070000, 1.6275200000, 3.7323400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("0.0128435000, 0.0141901000, 0.0205770000, 0.0502921000, 0.1872510000, 0.8201550000, 3.7584000000", \
-                        "0.0128335000, 0.0141710000, 0.0205024000, 0.0502494000, 0.1872490000, 0.8200420000, 3.7580000000", \
-                        "0.0221456000, 0.0235109000, 0.0288811000, 0.0522784000, 0.1873060000, 0.8200270000, 3.7558500000", \
-                        "0.0401321000, 0.0422738000, 0.0513237000, 0.0811780000, 0.1926730000, 0.8203320000, 3.7531800000", \
-                        "0.0771879000, 0.0804198000, 0.0941671000, 0.1422880000, 0.2721940000, 0.8227440000, 3.7555500000", \
-                        "0.1627340000, 0.1675890000, 0.1879320000, 0.2608490000, 0.4651590000, 0.9885300000, 3.7578600000", \
-                        "0.3850190000, 0.3897420000, 0.4162840000, 0.5187570000, 0.8311850000, 1.6279500000, 3.9860900000");
+                    values("0.0128991000, 0.0142415000, 0.0206472000, 0.0503507000, 0.1873040000, 0.8202110000, 3.7584500000", \
+                        "0.0129024000, 0.0142370000, 0.0205639000, 0.0503045000, 0.1873030000, 0.8201020000, 3.7580500000", \
+                        "0.0222145000, 0.0235588000, 0.0289164000, 0.0523254000, 0.1873540000, 0.8200870000, 3.7558900000", \
+                        "0.0402304000, 0.0423731000, 0.0514135000, 0.0812262000, 0.1927060000, 0.8203850000, 3.7532500000", \
+                        "0.0773228000, 0.0805536000, 0.0942828000, 0.1423560000, 0.2722280000, 0.8227940000, 3.7556100000", \
+                        "0.1629330000, 0.1677930000, 0.1881050000, 0.2609800000, 0.4652160000, 0.9885590000, 3.7579200000", \
+                        "0.3852390000, 0.3899290000, 0.4165350000, 0.5189370000, 0.8312860000, 1.6280000000, 3.9861400000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0023118200, 0.0106890000, 0.0494222000, 0.2285110000, 1.0565500000, 4.8851100000");
-                    values("0.0085241200, 0.0094194700, 0.0136859000, 0.0340391000, 0.1278280000, 0.5562060000, 2.5362100000", \
-                        "0.0117752000, 0.0122980000, 0.0153806000, 0.0343062000, 0.1278730000, 0.5559810000, 2.5350000000", \
-                        "0.0236567000, 0.0247221000, 0.0288819000, 0.0429679000, 0.1280440000, 0.5562470000, 2.5427000000", \
-                        "0.0458638000, 0.0477157000, 0.0552231000, 0.0784300000, 0.1468420000, 0.5562270000, 2.5441600000", \
-                        "0.0898861000, 0.0930039000, 0.1058290000, 0.1487740000, 0.2492170000, 0.5806980000, 2.5483800000", \
-                        "0.1878570000, 0.1922890000, 0.2121560000, 0.2839110000, 0.4659680000, 0.8475300000, 2.5482100000", \
-                        "0.4316510000, 0.4375300000, 0.4655570000, 0.5711550000, 0.8804610000, 1.5592300000, 3.0837300000");
+                    values("0.0085710900, 0.0094608200, 0.0137298000, 0.0340875000, 0.1278690000, 0.5562520000, 2.5362900000", \
+                        "0.0117783000, 0.0123180000, 0.0153965000, 0.0343468000, 0.1279160000, 0.5560050000, 2.5351900000", \
+                        "0.0236922000, 0.0247564000, 0.0289084000, 0.0429846000, 0.1280910000, 0.5562770000, 2.5426800000", \
+                        "0.0459357000, 0.0477906000, 0.0552637000, 0.0784515000, 0.1468710000, 0.5562700000, 2.5438000000", \
+                        "0.0900205000, 0.0931384000, 0.1059350000, 0.1488410000, 0.2492370000, 0.5807290000, 2.5480300000", \
+                        "0.1880660000, 0.1924710000, 0.2123360000, 0.2840260000, 0.4660120000, 0.8475430000, 2.5482700000", \
+                        "0.4318880000, 0.4378230000, 0.4658090000, 0.5713500000, 0.8805650000, 1.5592700000, 3.0837400000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -84,13 +84,13 @@ library ("widedrive__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0180743056;
+            capacitance : 0.0182615833;
             direction : "input";
-            fall_capacitance : 0.0179962222;
+            fall_capacitance : 0.0181818889;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0181523889;
+            rise_capacitance : 0.0183412778;
         }
         pin ("Y") {
             direction : "output";
@@ -99,28 +99,28 @@ library ("widedrive__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("-0.0127065534, -0.0123104994, -0.0112445394, -0.0096600618, -0.0086436666, -0.0082003002, -0.0077482612", \
-                        "-0.0142303411, -0.0139219651, -0.0129696571, -0.0109950835, -0.0091808563, -0.0083583379, -0.0081556169", \
-                        "-0.0150022767, -0.0148659712, -0.0143272312, -0.0126628972, -0.0102222160, -0.0086972475, -0.0082701386", \
-                        "-0.0129134201, -0.0131177201, -0.0135029669, -0.0133179989, -0.0113981155, -0.0092835065, -0.0085568955", \
-                        "-0.0029344635, -0.0036021555, -0.0055030961, -0.0089569721, -0.0106694921, -0.0094665281, -0.0082622701", \
-                        "0.0255242810, 0.0243420410, 0.0206833610, 0.0118048481, -0.0005020075, -0.0060907690, -0.0068651070", \
-                        "0.0964217721, 0.0947311590, 0.0892512390, 0.0741432990, 0.0439947390, 0.0136293870, 0.0013352812");
+                    values("-0.0127695894, -0.0123701154, -0.0112933914, -0.0096897618, -0.0086596326, -0.0082112622, -0.0077570632", \
+                        "-0.0143095591, -0.0139980151, -0.0130366891, -0.0110416315, -0.0092035363, -0.0083714779, -0.0081639329", \
+                        "-0.0151005927, -0.0149614252, -0.0144139732, -0.0127298932, -0.0102588280, -0.0087150135, -0.0082807046", \
+                        "-0.0130372781, -0.0132376181, -0.0136121729, -0.0134080889, -0.0114563815, -0.0093119645, -0.0085706835", \
+                        "-0.0030892995, -0.0037526355, -0.0056406161, -0.0090714161, -0.0107538761, -0.0095140661, -0.0082862461", \
+                        "0.0253352810, 0.0241580810, 0.0205134410, 0.0116613161, -0.0006112441, -0.0061635970, -0.0069014130", \
+                        "0.0961996521, 0.0945135390, 0.0890476590, 0.0739683390, 0.0438575790, 0.0135304050, 0.0012759190");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0480890748, 0.0484956426, 0.0496885746, 0.0518194422, 0.0535365414, 0.0539506578, 0.0537925328", \
-                        "0.0477529847, 0.0479380409, 0.0485783009, 0.0503243285, 0.0525969077, 0.0545284241, 0.0544944991", \
-                        "0.0487547205, 0.0487522388, 0.0488363708, 0.0495016508, 0.0514610300, 0.0534663465, 0.0542964214", \
-                        "0.0528483829, 0.0526638199, 0.0521774311, 0.0513901111, 0.0513705845, 0.0528649675, 0.0544402425", \
-                        "0.0644913225, 0.0640423125, 0.0627742519, 0.0601003519, 0.0564173719, 0.0543891019, 0.0547098299", \
-                        "0.0941866688, 0.0933795470, 0.0909415010, 0.0853093241, 0.0759828041, 0.0652547510, 0.0591728790", \
-                        "0.1658370891, 0.1646705190, 0.1609083390, 0.1509332790, 0.1322575590, 0.1060063590, 0.0803566870");
+                    values("0.0484772466, 0.0488893746, 0.0500991546, 0.0522620622, 0.0540081414, 0.0544330578, 0.0542785328", \
+                        "0.0481285979, 0.0483167789, 0.0489681809, 0.0507424685, 0.0530523077, 0.0550054241, 0.0549804991", \
+                        "0.0491195967, 0.0491191508, 0.0492109508, 0.0498938708, 0.0518930300, 0.0539307465, 0.0547644214", \
+                        "0.0532022611, 0.0530196439, 0.0525381511, 0.0517628911, 0.0517719845, 0.0533077675, 0.0549082425", \
+                        "0.0648318717, 0.0643854105, 0.0631238119, 0.0604601719, 0.0567935719, 0.0548031019, 0.0551778299", \
+                        "0.0945088778, 0.0937052930, 0.0912759410, 0.0856578041, 0.0763464041, 0.0656417510, 0.0596048790", \
+                        "0.1661392659, 0.1649758710, 0.1612231590, 0.1512662790, 0.1326103590, 0.1063753590, 0.0807706870");
                 }
             }
-            max_capacitance : 1.2630622965;
+            max_capacitance : 1.2629949783;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -129,47 +129,47 @@ library ("widedrive__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0121745000, 0.0129168000, 0.0153713000, 0.0232010000, 0.0493080000, 0.1409820000, 0.4688630000", \
-                        "0.0151764000, 0.0161459000, 0.0191174000, 0.0271183000, 0.0534163000, 0.1454370000, 0.4733960000", \
-                        "0.0174744000, 0.0189382000, 0.0234821000, 0.0353143000, 0.0630898000, 0.1552580000, 0.4833260000", \
-                        "0.0173698000, 0.0194782000, 0.0261014000, 0.0439740000, 0.0839162000, 0.1780780000, 0.5061150000", \
-                        "0.0103888000, 0.0134200000, 0.0229488000, 0.0488950000, 0.1089600000, 0.2309130000, 0.5588070000", \
-                        "-0.0150785000, -0.0107572000, 0.0029395000, 0.0403600000, 0.1279060000, 0.3118180000, 0.6813480000", \
-                        "-0.0858394000, -0.0799581000, -0.0608115000, -0.0074268300, 0.1191360000, 0.3893320000, 0.9297950000");
+                    values("0.0122702000, 0.0130125000, 0.0154721000, 0.0233108000, 0.0494229000, 0.1411000000, 0.4689820000", \
+                        "0.0152935000, 0.0162606000, 0.0192258000, 0.0272222000, 0.0535288000, 0.1455540000, 0.4735140000", \
+                        "0.0176218000, 0.0190806000, 0.0236161000, 0.0354301000, 0.0631984000, 0.1553720000, 0.4834430000", \
+                        "0.0175564000, 0.0196608000, 0.0262675000, 0.0441141000, 0.0840306000, 0.1781900000, 0.5062270000", \
+                        "0.0106381000, 0.0136591000, 0.0231603000, 0.0490647000, 0.1090970000, 0.2310230000, 0.5589260000", \
+                        "-0.0147453000, -0.0104405000, 0.0032169700, 0.0405745000, 0.1280690000, 0.3119460000, 0.6814580000", \
+                        "-0.0854012000, -0.0795352000, -0.0604439000, -0.0071405700, 0.1193410000, 0.3894820000, 0.9299130000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0160082000, 0.0172240000, 0.0213661000, 0.0349068000, 0.0799937000, 0.2381280000, 0.8021730000", \
-                        "0.0210828000, 0.0222166000, 0.0260778000, 0.0393432000, 0.0846490000, 0.2427530000, 0.8066870000", \
-                        "0.0289668000, 0.0308087000, 0.0364663000, 0.0509670000, 0.0959244000, 0.2544680000, 0.8181290000", \
-                        "0.0406485000, 0.0432654000, 0.0515251000, 0.0735882000, 0.1232650000, 0.2814570000, 0.8441830000", \
-                        "0.0617877000, 0.0651930000, 0.0761807000, 0.1074850000, 0.1808760000, 0.3448910000, 0.9072180000", \
-                        "0.1034370000, 0.1079090000, 0.1223590000, 0.1638820000, 0.2689170000, 0.4920770000, 1.0541200000", \
-                        "0.1890310000, 0.1949020000, 0.2140120000, 0.2694030000, 0.4104430000, 0.7376090000, 1.3976600000");
+                    values("0.0161346000, 0.0173560000, 0.0215060000, 0.0350631000, 0.0801667000, 0.2383090000, 0.8023540000", \
+                        "0.0212084000, 0.0223408000, 0.0262081000, 0.0394896000, 0.0848134000, 0.2429270000, 0.8068670000", \
+                        "0.0291521000, 0.0309860000, 0.0366286000, 0.0511016000, 0.0960777000, 0.2546360000, 0.8183050000", \
+                        "0.0408750000, 0.0434843000, 0.0517248000, 0.0737527000, 0.1234060000, 0.2816170000, 0.8443490000", \
+                        "0.0620611000, 0.0654537000, 0.0764182000, 0.1076850000, 0.1810350000, 0.3450390000, 0.9073850000", \
+                        "0.1037830000, 0.1082410000, 0.1226510000, 0.1641220000, 0.2691070000, 0.4922240000, 1.0542700000", \
+                        "0.1894660000, 0.1953270000, 0.2143880000, 0.2697070000, 0.4106720000, 0.7377840000, 1.3978000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0055482200, 0.0062979500, 0.0090520700, 0.0190898000, 0.0549730000, 0.1830980000, 0.6420060000", \
-                        "0.0079112300, 0.0084723900, 0.0105140000, 0.0193347000, 0.0549772000, 0.1832190000, 0.6418150000", \
-                        "0.0124955000, 0.0135226000, 0.0166003000, 0.0251607000, 0.0558092000, 0.1831910000, 0.6418020000", \
-                        "0.0205798000, 0.0219979000, 0.0265738000, 0.0389113000, 0.0686597000, 0.1834990000, 0.6419070000", \
-                        "0.0360628000, 0.0380380000, 0.0443416000, 0.0617172000, 0.1032570000, 0.2049830000, 0.6417150000", \
-                        "0.0670581000, 0.0697949000, 0.0785631000, 0.1030950000, 0.1608910000, 0.2905180000, 0.6647290000", \
-                        "0.1329160000, 0.1364760000, 0.1479330000, 0.1813530000, 0.2624980000, 0.4438150000, 0.8399670000");
+                    values("0.0055989500, 0.0063440600, 0.0090995700, 0.0191369000, 0.0550158000, 0.1831500000, 0.6420520000", \
+                        "0.0079511600, 0.0084948600, 0.0105395000, 0.0193753000, 0.0550260000, 0.1832650000, 0.6418550000", \
+                        "0.0125520000, 0.0135842000, 0.0166522000, 0.0251821000, 0.0558462000, 0.1832330000, 0.6418520000", \
+                        "0.0206720000, 0.0220802000, 0.0266504000, 0.0389567000, 0.0686808000, 0.1835390000, 0.6419500000", \
+                        "0.0361839000, 0.0381700000, 0.0444421000, 0.0617823000, 0.1032980000, 0.2050120000, 0.6417600000", \
+                        "0.0672247000, 0.0699834000, 0.0787052000, 0.1031880000, 0.1609530000, 0.2905460000, 0.6647560000", \
+                        "0.1331280000, 0.1367010000, 0.1481420000, 0.1814850000, 0.2625830000, 0.4438630000, 0.8399920000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0017851100, 0.0063732300, 0.0227538000, 0.0812360000, 0.2900300000, 1.0354700000");
-                    values("0.0102410000, 0.0116928000, 0.0169438000, 0.0357387000, 0.1025390000, 0.3407750000, 1.1915200000", \
-                        "0.0117692000, 0.0128869000, 0.0173262000, 0.0357283000, 0.1025400000, 0.3407360000, 1.1914000000", \
-                        "0.0193809000, 0.0208106000, 0.0245717000, 0.0385940000, 0.1025280000, 0.3407590000, 1.1915600000", \
-                        "0.0291724000, 0.0312841000, 0.0379911000, 0.0553625000, 0.1076210000, 0.3407610000, 1.1911900000", \
-                        "0.0455343000, 0.0483927000, 0.0578780000, 0.0841115000, 0.1422100000, 0.3444930000, 1.1914700000", \
-                        "0.0778465000, 0.0813106000, 0.0931217000, 0.1291410000, 0.2170200000, 0.4055530000, 1.1914600000", \
-                        "0.1466290000, 0.1508380000, 0.1649100000, 0.2095090000, 0.3313300000, 0.5992740000, 1.2705500000");
+                    values("0.0103346000, 0.0117841000, 0.0170367000, 0.0358281000, 0.1026250000, 0.3408580000, 1.1916000000", \
+                        "0.0118236000, 0.0129411000, 0.0173867000, 0.0358169000, 0.1026240000, 0.3408220000, 1.1914800000", \
+                        "0.0194872000, 0.0209016000, 0.0246166000, 0.0386542000, 0.1026140000, 0.3408440000, 1.1916400000", \
+                        "0.0293263000, 0.0314354000, 0.0380982000, 0.0554430000, 0.1076830000, 0.3408460000, 1.1912600000", \
+                        "0.0457154000, 0.0485675000, 0.0580611000, 0.0842187000, 0.1422640000, 0.3445590000, 1.1915500000", \
+                        "0.0780722000, 0.0815416000, 0.0933200000, 0.1292910000, 0.2171220000, 0.4056100000, 1.1915400000", \
+                        "0.1468780000, 0.1511110000, 0.1651670000, 0.2097090000, 0.3314710000, 0.5993540000, 1.2706200000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -459,13 +459,13 @@ library ("widedrive__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0388597500;
+            capacitance : 0.0390462222;
             direction : "input";
-            fall_capacitance : 0.0387358333;
+            fall_capacitance : 0.0389209444;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0389836667;
+            rise_capacitance : 0.0391715000;
         }
         pin ("Y") {
             direction : "output";
@@ -474,28 +474,28 @@ library ("widedrive__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020461400, 0.0083733700, 0.0342661000, 0.1402270000, 0.5738460000, 2.3483400000");
-                    values("-0.0400401396, -0.0393762996, -0.0370692396, -0.0321484578, -0.0285645609, -0.0268827578, -0.0256753259", \
-                        "-0.0437266197, -0.0432784197, -0.0415597797, -0.0365549380, -0.0302755410, -0.0272147580, -0.0264024261", \
-                        "-0.0453664244, -0.0451782027, -0.0443505627, -0.0410488227, -0.0337422199, -0.0284918713, -0.0272343908", \
-                        "-0.0421022485, -0.0423204085, -0.0427888515, -0.0423986115, -0.0376284857, -0.0303353171, -0.0273581166", \
-                        "-0.0240662330, -0.0250085330, -0.0281551130, -0.0342550071, -0.0369721071, -0.0322727385, -0.0279052180", \
-                        "0.0295291505, 0.0278175305, 0.0215875505, 0.0041425178, -0.0189614722, -0.0276023808, -0.0252524803", \
-                        "0.1649425530, 0.1625546730, 0.1533941130, 0.1234347244, 0.0589817644, 0.0057646384, -0.0130552611");
+                    values("-0.0401184396, -0.0394527996, -0.0371376396, -0.0321950778, -0.0285917409, -0.0269043578, -0.0256945859", \
+                        "-0.0438193197, -0.0433698597, -0.0416450997, -0.0366177580, -0.0303126210, -0.0272388780, -0.0264218661", \
+                        "-0.0454755044, -0.0452849427, -0.0444529827, -0.0411354027, -0.0337969399, -0.0285201313, -0.0272550908", \
+                        "-0.0422332885, -0.0424483885, -0.0429090915, -0.0425037315, -0.0377058857, -0.0303767171, -0.0273831366", \
+                        "-0.0242338130, -0.0251721530, -0.0283059530, -0.0343802871, -0.0370727271, -0.0323348385, -0.0279376180", \
+                        "0.0293201705, 0.0276126905, 0.0213974705, 0.0039847658, -0.0190809922, -0.0276893208, -0.0253021603", \
+                        "0.1646954130, 0.1623111330, 0.1531629930, 0.1232370844, 0.0588350644, 0.0056555044, -0.0131256591");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020461400, 0.0083733700, 0.0342661000, 0.1402270000, 0.5738460000, 2.3483400000");
-                    values("0.1085024430, 0.1091124324, 0.1111859604, 0.1152843222, 0.1183735791, 0.1180928422, 0.1184175541", \
-                        "0.1080181503, 0.1083029103, 0.1094310603, 0.1128083420, 0.1169136990, 0.1190467620, 0.1195694739", \
-                        "0.1103568856, 0.1103390253, 0.1104557373, 0.1117843173, 0.1156077401, 0.1183398887, 0.1201632892", \
-                        "0.1189724507, 0.1186673075, 0.1177061685, 0.1160040885, 0.1161527143, 0.1189874629, 0.1209188634", \
-                        "0.1423107712, 0.1416639970, 0.1393968070, 0.1336741929, 0.1258537329, 0.1223164815, 0.1237978820", \
-                        "0.2003110373, 0.1993253645, 0.1956264905, 0.1846579478, 0.1636487078, 0.1417902192, 0.1310676197", \
-                        "0.3384789204, 0.3371733210, 0.3321303330, 0.3152150044, 0.2747870044, 0.2157290044, 0.1689344049");
+                    values("0.1089109620, 0.1095242904, 0.1116105804, 0.1157391822, 0.1188523791, 0.1185968422, 0.1189215541", \
+                        "0.1084099329, 0.1086971103, 0.1098346203, 0.1132392620, 0.1173798990, 0.1195327620, 0.1200554739", \
+                        "0.1107338200, 0.1107178533, 0.1108407573, 0.1121896773, 0.1160541401, 0.1188258887, 0.1206492892", \
+                        "0.1193357015, 0.1190321495, 0.1180755285, 0.1163873085, 0.1165703143, 0.1194374629, 0.1213868634", \
+                        "0.1426606552, 0.1420155190, 0.1397541070, 0.1340417529, 0.1262443329, 0.1227484815, 0.1242658820", \
+                        "0.2006458751, 0.1996622525, 0.1959697505, 0.1850139878, 0.1640231078, 0.1421862192, 0.1315176197", \
+                        "0.3387975564, 0.3374938650, 0.3324575730, 0.3155564644, 0.2751488044, 0.2161250044, 0.1693484049");
                 }
             }
-            max_capacitance : 2.9409356934;
+            max_capacitance : 2.9408908623;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -504,47 +504,47 @@ library ("widedrive__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020461400, 0.0083733700, 0.0342661000, 0.1402270000, 0.5738460000, 2.3483400000");
-                    values("0.0167681000, 0.0175076000, 0.0203667000, 0.0307069000, 0.0687590000, 0.2204160000, 0.8410700000", \
-                        "0.0202596000, 0.0209812000, 0.0237374000, 0.0340390000, 0.0725230000, 0.2246970000, 0.8456670000", \
-                        "0.0247212000, 0.0258625000, 0.0300405000, 0.0429625000, 0.0817350000, 0.2338350000, 0.8557030000", \
-                        "0.0282253000, 0.0298494000, 0.0358913000, 0.0551358000, 0.1041280000, 0.2569240000, 0.8777520000", \
-                        "0.0294814000, 0.0316884000, 0.0399553000, 0.0669176000, 0.1395930000, 0.3098520000, 0.9305100000", \
-                        "0.0231501000, 0.0261855000, 0.0374955000, 0.0746082000, 0.1773740000, 0.4213630000, 1.0531500000", \
-                        "-0.0033729000, 0.0006185730, 0.0157737000, 0.0667989000, 0.2089530000, 0.5610780000, 1.3388800000");
+                    values("0.0168386000, 0.0175800000, 0.0204412000, 0.0307887000, 0.0688478000, 0.2205060000, 0.8411630000", \
+                        "0.0203296000, 0.0210510000, 0.0238073000, 0.0341159000, 0.0726077000, 0.2247860000, 0.8457580000", \
+                        "0.0248183000, 0.0259554000, 0.0301295000, 0.0430420000, 0.0818161000, 0.2339230000, 0.8557920000", \
+                        "0.0283450000, 0.0299663000, 0.0360021000, 0.0552312000, 0.1042060000, 0.2570100000, 0.8778390000", \
+                        "0.0296321000, 0.0318387000, 0.0400912000, 0.0670288000, 0.1396830000, 0.3099340000, 0.9305960000", \
+                        "0.0233504000, 0.0263758000, 0.0376717000, 0.0747495000, 0.1774820000, 0.4214480000, 1.0532300000", \
+                        "-0.0031166100, 0.0008653820, 0.0160002000, 0.0669846000, 0.2090850000, 0.5611750000, 1.3389600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020461400, 0.0083733700, 0.0342661000, 0.1402270000, 0.5738460000, 2.3483400000");
-                    values("0.0136509000, 0.0142340000, 0.0164455000, 0.0242742000, 0.0537514000, 0.1732720000, 0.6615420000", \
-                        "0.0179762000, 0.0187046000, 0.0211620000, 0.0290280000, 0.0586835000, 0.1780740000, 0.6665030000", \
-                        "0.0233788000, 0.0244592000, 0.0283576000, 0.0399041000, 0.0703972000, 0.1897500000, 0.6775580000", \
-                        "0.0313678000, 0.0328582000, 0.0383919000, 0.0556768000, 0.0977589000, 0.2172490000, 0.7050260000", \
-                        "0.0443701000, 0.0463597000, 0.0538244000, 0.0779837000, 0.1416590000, 0.2810350000, 0.7686610000", \
-                        "0.0663789000, 0.0690872000, 0.0792143000, 0.1123990000, 0.2032830000, 0.4123960000, 0.9120490000", \
-                        "0.1064240000, 0.1099430000, 0.1234070000, 0.1688250000, 0.2949770000, 0.6034930000, 1.2542500000");
+                    values("0.0137010000, 0.0142865000, 0.0164998000, 0.0243377000, 0.0538223000, 0.1733450000, 0.6616170000", \
+                        "0.0180443000, 0.0187708000, 0.0212175000, 0.0290863000, 0.0587522000, 0.1781420000, 0.6665730000", \
+                        "0.0234682000, 0.0245445000, 0.0284366000, 0.0399713000, 0.0704616000, 0.1898190000, 0.6776280000", \
+                        "0.0314783000, 0.0329657000, 0.0384906000, 0.0557597000, 0.0978237000, 0.2173180000, 0.7050970000", \
+                        "0.0445096000, 0.0464972000, 0.0539478000, 0.0780873000, 0.1417370000, 0.2810990000, 0.7687310000", \
+                        "0.0665626000, 0.0692621000, 0.0793747000, 0.1125250000, 0.2033790000, 0.4124660000, 0.9121150000", \
+                        "0.1066560000, 0.1101670000, 0.1236120000, 0.1689890000, 0.2950940000, 0.6035780000, 1.2543100000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020461400, 0.0083733700, 0.0342661000, 0.1402270000, 0.5738460000, 2.3483400000");
-                    values("0.0078503100, 0.0085676000, 0.0115810000, 0.0242245000, 0.0761627000, 0.2884080000, 1.1602200000", \
-                        "0.0088209200, 0.0094093900, 0.0119701000, 0.0241859000, 0.0761603000, 0.2884520000, 1.1604500000", \
-                        "0.0144721000, 0.0153119000, 0.0182735000, 0.0280142000, 0.0762445000, 0.2884710000, 1.1599100000", \
-                        "0.0230959000, 0.0242704000, 0.0287465000, 0.0428284000, 0.0842310000, 0.2884180000, 1.1598800000", \
-                        "0.0392040000, 0.0407597000, 0.0465594000, 0.0662976000, 0.1200590000, 0.2959560000, 1.1608700000", \
-                        "0.0722910000, 0.0742991000, 0.0817634000, 0.1077140000, 0.1820620000, 0.3675380000, 1.1612000000", \
-                        "0.1445660000, 0.1467110000, 0.1551700000, 0.1880700000, 0.2858410000, 0.5442530000, 1.2521700000");
+                    values("0.0078861400, 0.0086022900, 0.0116265000, 0.0242658000, 0.0761970000, 0.2884460000, 1.1602500000", \
+                        "0.0088436100, 0.0094306000, 0.0120017000, 0.0242293000, 0.0761968000, 0.2884880000, 1.1604900000", \
+                        "0.0145222000, 0.0153514000, 0.0183146000, 0.0280404000, 0.0762798000, 0.2885120000, 1.1599400000", \
+                        "0.0231539000, 0.0243394000, 0.0288028000, 0.0428662000, 0.0842565000, 0.2884490000, 1.1599300000", \
+                        "0.0392868000, 0.0408369000, 0.0466386000, 0.0663643000, 0.1200880000, 0.2959890000, 1.1609100000", \
+                        "0.0724226000, 0.0744026000, 0.0818583000, 0.1077840000, 0.1821060000, 0.3675680000, 1.1612300000", \
+                        "0.1447030000, 0.1468280000, 0.1552850000, 0.1881550000, 0.2859090000, 0.5442910000, 1.2521900000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020461400, 0.0083733700, 0.0342661000, 0.1402270000, 0.5738460000, 2.3483400000");
-                    values("0.0067046500, 0.0072812300, 0.0097339000, 0.0205803000, 0.0659144000, 0.2493840000, 0.9986720000", \
-                        "0.0097047200, 0.0100517000, 0.0117838000, 0.0211027000, 0.0660035000, 0.2493800000, 1.0006000000", \
-                        "0.0164338000, 0.0171853000, 0.0198490000, 0.0277947000, 0.0666498000, 0.2493910000, 0.9971750000", \
-                        "0.0266712000, 0.0277133000, 0.0318106000, 0.0441894000, 0.0782839000, 0.2496000000, 0.9998890000", \
-                        "0.0456461000, 0.0470915000, 0.0524850000, 0.0708932000, 0.1174540000, 0.2617880000, 1.0008100000", \
-                        "0.0837911000, 0.0856953000, 0.0927374000, 0.1175030000, 0.1860160000, 0.3425090000, 1.0016300000", \
-                        "0.1640750000, 0.1662820000, 0.1751430000, 0.2079200000, 0.3023910000, 0.5332310000, 1.1180100000");
+                    values("0.0067362600, 0.0073152600, 0.0097754400, 0.0206162000, 0.0659448000, 0.2494120000, 0.9987100000", \
+                        "0.0097229800, 0.0100541000, 0.0118013000, 0.0211366000, 0.0660392000, 0.2494070000, 1.0006300000", \
+                        "0.0164736000, 0.0172333000, 0.0198836000, 0.0278105000, 0.0666701000, 0.2494200000, 0.9971970000", \
+                        "0.0267279000, 0.0277793000, 0.0318528000, 0.0442241000, 0.0782987000, 0.2496330000, 0.9999210000", \
+                        "0.0457193000, 0.0471703000, 0.0525496000, 0.0709486000, 0.1174800000, 0.2618080000, 1.0008400000", \
+                        "0.0838968000, 0.0858012000, 0.0928408000, 0.1175720000, 0.1860620000, 0.3425290000, 1.0016600000", \
+                        "0.1642000000, 0.1664130000, 0.1752690000, 0.2080160000, 0.3024530000, 0.5332630000, 1.1180300000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -549,7 +549,8 @@ rect 59 989 93 1071
 rect 63 -17 121 17
 rect 63 1071 121 1105
 rect 86 215 102 249
-rect 86 249 926 265
+rect 86 249 397 255
+rect 86 255 926 265
 rect 86 823 926 839
 rect 86 839 102 873
 rect 93 527 111 561
@@ -604,7 +605,8 @@ rect 317 989 351 1005
 rect 339 -17 397 17
 rect 339 1071 397 1105
 rect 385 527 403 561
-rect 394 215 446 249
+rect 394 215 446 221
+rect 394 221 397 249
 rect 394 839 446 873
 rect 403 17 437 99
 rect 403 133 437 149
@@ -619,6 +621,8 @@ rect 403 765 437 781
 rect 403 939 437 955
 rect 403 989 437 1071
 rect 431 -17 489 17
+rect 431 221 446 249
+rect 431 249 926 255
 rect 431 1071 489 1105
 rect 437 527 455 561
 rect 480 215 532 249
@@ -735,6 +739,7 @@ rect 317 301 351 335
 rect 317 753 351 787
 rect 317 955 351 989
 rect 397 -17 431 17
+rect 397 221 431 255
 rect 397 1071 431 1105
 rect 403 99 437 133
 rect 403 527 437 561
@@ -828,6 +833,9 @@ rect 351 99 357 133
 rect 351 301 489 335
 rect 351 753 489 787
 rect 351 955 357 989
+rect 385 209 455 221
+rect 385 221 397 255
+rect 385 255 455 267
 rect 397 48 443 99
 rect 397 99 403 133
 rect 397 133 443 145
@@ -835,6 +843,7 @@ rect 397 943 443 955
 rect 397 955 403 989
 rect 397 989 443 1040
 rect 431 -17 489 17
+rect 431 221 455 255
 rect 431 1071 489 1105
 rect 437 99 443 133
 rect 437 527 575 561

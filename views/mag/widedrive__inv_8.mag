@@ -269,7 +269,8 @@ rect 44 985 78 1071
 rect 63 -17 121 17
 rect 63 1071 121 1105
 rect 71 215 87 249
-rect 71 249 481 265
+rect 71 249 213 255
+rect 71 255 481 265
 rect 78 527 96 561
 rect 121 215 173 249
 rect 130 87 164 103
@@ -287,7 +288,8 @@ rect 130 985 164 1001
 rect 155 -17 213 17
 rect 155 1071 213 1105
 rect 198 527 216 561
-rect 207 215 259 249
+rect 207 215 259 221
+rect 207 221 213 249
 rect 216 17 250 103
 rect 216 137 250 153
 rect 216 375 250 391
@@ -299,6 +301,8 @@ rect 216 697 250 713
 rect 216 935 250 951
 rect 216 985 250 1071
 rect 247 -17 305 17
+rect 247 221 259 249
+rect 247 249 481 255
 rect 247 1071 305 1105
 rect 250 527 268 561
 rect 293 215 345 249
@@ -360,6 +364,7 @@ rect 130 301 164 335
 rect 130 753 164 787
 rect 130 951 164 985
 rect 213 -17 247 17
+rect 213 221 247 255
 rect 213 1071 247 1105
 rect 216 103 250 137
 rect 216 527 250 561
@@ -420,6 +425,9 @@ rect 164 103 170 137
 rect 164 301 302 335
 rect 164 753 302 787
 rect 164 951 170 985
+rect 198 209 268 221
+rect 198 221 213 255
+rect 198 255 268 267
 rect 210 48 256 103
 rect 210 103 216 137
 rect 210 137 256 149
@@ -427,6 +435,7 @@ rect 210 939 256 951
 rect 210 951 216 985
 rect 210 985 256 1040
 rect 247 -17 305 17
+rect 247 221 268 255
 rect 247 1071 305 1105
 rect 250 103 256 137
 rect 250 527 388 561

@@ -21,7 +21,7 @@ module widedrive__clkinv_16 (
 
     specify
         // tt_025C_1v80 cell_rise and cell_fall at input transition 0.122474 ns and load 0.0342661 pF
-        (A => Y) = (0.0557, 0.0551);
+        (A => Y) = (0.0558, 0.0552);
     endspecify
 endmodule
 `endcelldefine

@@ -21,7 +21,7 @@ module widedrive__inv_8 (
 
     specify
         // tt_025C_1v80 cell_rise and cell_fall at input transition 0.122474 ns and load 0.0227538 pF
-        (A => Y) = (0.0736, 0.0440);
+        (A => Y) = (0.0738, 0.0441);
     endspecify
 endmodule
 `endcelldefine
