@@ -1,0 +1,412 @@
+"""Tests of tools/block_report.py on figures saved from one routed run of the register bank (tests/cases/block_report)."""
+
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+TOOL = ROOT / "tools" / "block_report.py"
+CASES = ROOT / "tests" / "cases" / "block_report"
+CELLS = CASES / "listed_cells.txt"
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+
+SPEC = importlib.util.spec_from_file_location("block_report", TOOL)
+block_report = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(block_report)
+ReportError = block_report.ReportError
+
+
+def sta_text(corner):
+    return (CASES / f"sta_{corner}.txt").read_text()
+
+
+def replace_line(text, start, new):
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(start)]
+    assert len(found) == 1, start
+    if new is None:
+        del lines[found[0]]
+    else:
+        lines[found[0]] = new
+    return "\n".join(lines) + "\n"
+
+
+class Setup:
+    """A flow run folder and block/sta.tcl's figures for both blocks, from the saved cases."""
+
+    def __init__(self, tmp_path):
+        self.tmp = tmp_path
+        self.run = tmp_path / "run"
+        self.results = self.run / "results" / "sky130hd" / "regbank" / "base"
+        self.logs = self.run / "logs" / "sky130hd" / "regbank" / "base"
+        self.reports = self.run / "reports" / "sky130hd" / "regbank" / "base"
+        for folder in (self.results, self.logs, self.reports):
+            folder.mkdir(parents=True)
+        shutil.copy(CASES / "final_sdc.txt", self.results / "6_final.sdc")
+        shutil.copy(CASES / "report_metrics.txt", self.logs / "6_report.json")
+        shutil.copy(CASES / "route_metrics.txt", self.logs / "5_2_route.json")
+        shutil.copy(CASES / "synth_stat.txt", self.reports / "synth_stat.txt")
+        self.work = tmp_path / "work"
+        self.work.mkdir()
+        for block in ("ours", "kit"):
+            for corner in CORNERS:
+                self.sta(block, corner).write_text(sta_text(corner))
+        self.out = tmp_path / "block.md"
+        self.libraries = tmp_path / "lib"
+        self.libraries.mkdir()
+
+    def sta(self, block, corner):
+        return self.work / f"{block}_{corner}.txt"
+
+    def edit_sta(self, block, corner, start, new):
+        path = self.sta(block, corner)
+        path.write_text(replace_line(path.read_text(), start, new))
+
+    def tool(self, *extra, reuse=True, environment=None):
+        command = [sys.executable, str(TOOL), "--ours", str(self.run), "--ours-cells", str(CELLS),
+                   "--kit", str(self.run), "--kit-cells", str(CELLS), "--commit", "abc1234", "--date", "2026-12-20",
+                   "--cores", "8", "--work", str(self.work), "--out", str(self.out),
+                   "--kit-lib", str(self.libraries), "--our-lib", str(self.libraries), *extra]
+        if reuse:
+            command.append("--reuse")
+        return subprocess.run(command, capture_output=True, text=True, timeout=120,
+                              env=environment if environment is not None else dict(os.environ))
+
+
+@pytest.fixture
+def setup(tmp_path):
+    return Setup(tmp_path)
+
+
+def failed(completed, code=2):
+    assert completed.returncode == code, completed.stdout + completed.stderr
+    return completed.stdout + completed.stderr
+
+
+# the parser of block/sta.tcl's figures
+
+def test_saved_figures_parse():
+    timing = block_report.parse_sta(sta_text("ss_100C_1v60"), "ss", "ss_100C_1v60")
+    assert timing.figures["setup_slack_ns"] == -2.407753
+    assert timing.figures["setup_tns_ns"] == -16.362766
+    assert timing.figures["hold_slack_ns"] == 1.023641
+    assert timing.figures["clock_pins"] == 256
+    assert timing.figures["clock_latency_min_ns"] == 0.362664
+    assert timing.figures["clock_latency_max_pin"] == "mem[16][7]$_SDFFE_PN0P_/CLK"
+    assert timing.figures["clock_skew_ns"] == 0.043717
+    assert len(timing.loads) == 44
+    leaf = next(load for load in timing.loads if load.instance == "u_clk2_2")
+    assert (leaf.cell, leaf.pin, leaf.load, leaf.limit) == ("widedrive__clkinv_16", "Y", 0.253926, 0.889705)
+
+
+@pytest.mark.parametrize("start, new, message", [
+    ("hold_slack_ns", None, "no hold_slack_ns"),
+    ("clock_skew_ns", None, "no clock_skew_ns"),
+    ("hold_slack_ns", "hold_slack_ns 1.02x3", "hold_slack_ns is '1.02x3'"),
+    ("setup_slack_ns", "setup_slack_ns nan", "not a finite figure"),
+    ("setup_slack_ns", "setup_slack_ns 1e+30", "not a finite figure"),
+    ("clock_pins", "clock_pins 2.5", "clock_pins is '2.5'"),
+    ("end", None, "no end line"),
+    ("corner", "corner ff_n40C_1v95", "expected ss_100C_1v60"),
+    ("clock_skew_ns", "clock_skew_ns 0.05", "does not give the skew"),
+    ("instances", "instances 45", "44 load lines for 45 instances"),
+    ("load u_we_9 ", "load u_we_9 widedrive__inv_8 Y 0.002296", "expected instance, cell, pin"),
+    ("load u_we_9 ", "load u_we_9 widedrive__inv_8 Y 0.0022q6 0.377373", "the load of u_we_9 is '0.0022q6'"),
+    ("load u_we_9 ", "load u_we_9 widedrive__inv_8 Y 0.002296 0", "out of range"),
+    ("load u_we_9 ", "load u_we_8 widedrive__inv_8 Y 0.002296 0.377373", "u_we_8 is listed twice"),
+    ("hold_tns_ns", "hold_tns 0.0", "unparsed line"),
+])
+def test_missing_or_garbled_figure_fails(start, new, message):
+    with pytest.raises(ReportError, match=message.replace("[", r"\[").replace("(", r"\(")):
+        block_report.parse_sta(replace_line(sta_text("ss_100C_1v60"), start, new), "ss", "ss_100C_1v60")
+
+
+def test_line_after_the_end_fails():
+    with pytest.raises(ReportError, match="after the end line"):
+        block_report.parse_sta(sta_text("tt_025C_1v80") + "instances 44\n", "tt", "tt_025C_1v80")
+
+
+# the flow's own figures
+
+def test_flow_figures_parse():
+    metrics = block_report.parse_metrics((CASES / "report_metrics.txt").read_text(), "report",
+                                         block_report.REPORT_METRICS)
+    assert metrics == {"finish__design__instance__count__stdcell": 1722, "finish__design__core__area": 28547.4,
+                       "finish__design__instance__utilization": 0.510563}
+    route = block_report.parse_metrics((CASES / "route_metrics.txt").read_text(), "route",
+                                       block_report.ROUTE_METRICS)
+    assert route == {"detailedroute__route__wirelength": 44441}
+    counts = block_report.parse_synth_stat((CASES / "synth_stat.txt").read_text(), "synth",
+                                           CELLS.read_text().split())
+    assert counts == {"widedrive__buf_8": 17, "widedrive__clkbuf_16": 1, "widedrive__clkinv_16": 6,
+                      "widedrive__inv_8": 20}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('\t"finish__design__core__area": 28547.4,\n', "", "no finish__design__core__area"),
+    ('"finish__design__instance__utilization": 0.510563', '"finish__design__instance__utilization": "51%"',
+     "is '51%', not a number"),
+    ('"finish__design__core__area": 28547.4', '"finish__design__core__area": 0', "not above zero"),
+    ('"finish__design__instance__count__stdcell": 1722,',
+     '"finish__design__instance__count__stdcell": 1722,\n\t"finish__design__instance__count__stdcell": 1706,',
+     "different values"),
+    ('"finish__design__core__area": 28547.4,', '"finish__design__core__area": 28547.4', "not JSON"),
+])
+def test_missing_or_garbled_flow_figure_fails(old, new, message):
+    text = (CASES / "report_metrics.txt").read_text()
+    assert old in text
+    with pytest.raises(ReportError, match=message):
+        block_report.parse_metrics(text.replace(old, new), "report", block_report.REPORT_METRICS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("       20  300.288   widedrive__inv_8\n", "", "no count of widedrive__inv_8"),
+    ("       20  300.288   widedrive__inv_8", "       2O  300.288   widedrive__inv_8", "count of widedrive__inv_8 is '2O'"),
+    ("        1   30.029   widedrive__clkbuf_16", "        1   30.029   widedrive__clkbuf_16\n        1   30.029   widedrive__clkbuf_16",
+     "counted twice"),
+])
+def test_missing_or_garbled_synthesis_count_fails(old, new, message):
+    text = (CASES / "synth_stat.txt").read_text()
+    assert old in text
+    with pytest.raises(ReportError, match=message):
+        block_report.parse_synth_stat(text.replace(old, new), "synth", CELLS.read_text().split())
+
+
+def test_clock_period_of_the_constraints():
+    assert block_report.clock_period((ROOT / "block" / "constraint.sdc").read_text(), "sdc") == 4.0
+    assert block_report.clock_period((CASES / "final_sdc.txt").read_text(), "final") == 4.0
+    for text in ("create_clock -name clk [get_ports clk]\n", "set clock_period 4,0\n",
+                 "set clock_period 4.0\nset clock_period 5.0\n"):
+        with pytest.raises(ReportError):
+            block_report.clock_period(text, "sdc")
+
+
+# worst figures over the corners
+
+def blocks_with(key, values):
+    timings = {}
+    for corner, value in zip(CORNERS, values):
+        timing = block_report.parse_sta(sta_text(corner), corner, corner)
+        timing.figures[key] = value
+        timings[corner] = timing
+    return block_report.Block("ours", {}, {}, timings)
+
+
+@pytest.mark.parametrize("values, corner", [((-1.0, -0.5, 0.2), "tt_025C_1v80"),
+                                            ((-0.5, -1.0, 0.2), "ss_100C_1v60"),
+                                            ((0.2, -0.5, -1.0), "ff_n40C_1v95")])
+def test_worst_slack_is_the_least_over_the_corners(values, corner):
+    for key in ("setup_slack_ns", "hold_slack_ns"):
+        assert block_report.worst_over_corners(blocks_with(key, values), key) == (corner, -1.0)
+
+
+@pytest.mark.parametrize("tt, ss, corner", [(0.30, 0.20, "tt_025C_1v80"), (0.20, 0.30, "ss_100C_1v60")])
+def test_worst_load_is_the_greatest_ratio_over_the_corners(tt, ss, corner):
+    block = blocks_with("setup_slack_ns", (0.0, 0.0, 0.0))
+    for name, ratio in (("tt_025C_1v80", tt), ("ss_100C_1v60", ss)):
+        leaf = next(load for load in block.timings[name].loads if load.instance == "u_clk2_0")
+        leaf.load = leaf.limit * ratio
+    found_corner, load = block_report.worst_load(block)
+    assert (found_corner, load.instance) == (corner, "u_clk2_0")
+    assert load.ratio == pytest.approx(0.30)
+
+
+@pytest.mark.parametrize("first, second, instance", [(0.5, 0.4, "u_clk2_0"), (0.4, 0.5, "u_clk2_1")])
+def test_worst_load_is_the_greatest_ratio_over_the_instances(first, second, instance):
+    block = blocks_with("setup_slack_ns", (0.0, 0.0, 0.0))
+    loads = {load.instance: load for load in block.timings["ff_n40C_1v95"].loads}
+    loads["u_clk2_0"].load = loads["u_clk2_0"].limit * first
+    loads["u_clk2_1"].load = loads["u_clk2_1"].limit * second
+    corner, load = block_report.worst_load(block, "widedrive__clkinv_16")
+    assert (corner, load.instance) == ("ff_n40C_1v95", instance)
+
+
+# the whole report
+
+def test_report_from_saved_figures(setup):
+    completed = setup.tool()
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    text = setup.out.read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("<!-- Written by tools/block_report.py from the flow runs in ")
+    assert "commit abc1234 on 2026-12-20, on a machine with 8 cores" in text
+    assert "The clock period is 4 ns (block/constraint.sdc)." in text
+    assert "one RC corner, and it is used at all three Liberty corners" in text
+    assert ("The worst setup slack over the three corners is -2.408 ns at ss_100C_1v60 with our cells "
+            "and -2.408 ns at ss_100C_1v60 with the kit's.") in text
+    assert "The worst hold slack over the three corners is 0.329 ns at ff_n40C_1v95" in text
+    assert "| cells, taps included and fill excluded | 1722 | 1722 |" in lines
+    assert "| core area (um^2) | 28547 | 28547 |" in lines
+    assert "| utilisation | 51.1% | 51.1% |" in lines
+    assert "| routed wirelength (um) | 44441 | 44441 |" in lines
+    assert "| setup slack (ns) | 0.093 | -2.408 | 0.948 |" in lines
+    assert "| clock skew (ns) | 0.042 | 0.044 | 0.041 |" in lines
+    assert ("| widedrive__clkinv_16 | 6 | 0.2641 (u_clk2_2) | 2.941 / 0.890 / 3.828 | "
+            "28.5% (u_clk2_2 at ss_100C_1v60) |") in lines
+    assert "## Block with our cells" in lines and "## Block with the kit's cells" in lines
+    assert "## Misses" not in lines
+
+
+def test_worst_slack_of_the_report_follows_the_corner(setup):
+    setup.edit_sta("kit", "tt_025C_1v80", "setup_slack_ns", "setup_slack_ns -3.000000")
+    completed = setup.tool()
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    assert ("-2.408 ns at ss_100C_1v60 with our cells and -3.000 ns at tt_025C_1v80 with the kit's"
+            in setup.out.read_text())
+
+
+# max_capacitance
+
+@pytest.mark.parametrize("block", ["ours", "kit"])
+def test_load_just_past_max_capacitance_fails(setup, block):
+    setup.edit_sta(block, "ss_100C_1v60", "load u_clk2_2 ", "load u_clk2_2 widedrive__clkinv_16 Y 0.889706 0.889705")
+    output = failed(setup.tool(), 1)
+    title = "our cells" if block == "ours" else "the kit's cells"
+    assert (f"FAIL, u_clk2_2 (widedrive__clkinv_16) in the block with {title} drives 0.889706 pF at ss_100C_1v60, "
+            "above its max_capacitance of 0.889705 pF") in output
+    assert output.count("FAIL") == 1
+    text = setup.out.read_text()
+    assert "## Misses" in text
+    assert "100.0001%" in text
+
+
+@pytest.mark.parametrize("load", ["0.889704", "0.889705"])
+def test_load_just_inside_max_capacitance_passes(setup, load):
+    setup.edit_sta("ours", "ss_100C_1v60", "load u_clk2_2 ", f"load u_clk2_2 widedrive__clkinv_16 Y {load} 0.889705")
+    completed = setup.tool()
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    assert "## Misses" not in setup.out.read_text()
+
+
+# what stops the report
+
+def test_missing_figure_stops_the_report(setup):
+    setup.edit_sta("kit", "ff_n40C_1v95", "hold_slack_ns", None)
+    output = failed(setup.tool())
+    assert "kit_ff_n40C_1v95.txt: no hold_slack_ns; nothing written" in output
+    assert not setup.out.exists()
+
+
+def test_garbled_figure_stops_the_report(setup):
+    setup.edit_sta("ours", "tt_025C_1v80", "load u_we_3 ", "load u_we_3 widedrive__inv_8 Y 0.00-3013 1.262995")
+    output = failed(setup.tool())
+    assert "the load of u_we_3 is '0.00-3013'" in output
+    assert not setup.out.exists()
+
+
+def test_missing_figures_file_stops_the_report(setup):
+    setup.sta("ours", "ss_100C_1v60").unlink()
+    output = failed(setup.tool())
+    assert "ours_ss_100C_1v60.txt: cannot read the timing figures" in output
+
+
+def test_missing_flow_figure_stops_the_report(setup):
+    path = setup.logs / "5_2_route.json"
+    path.write_text(path.read_text().replace('\t"detailedroute__route__wirelength": 44441,\n', ""))
+    output = failed(setup.tool())
+    assert "no detailedroute__route__wirelength (routed wirelength)" in output
+
+
+def test_instances_lost_after_synthesis_stop_the_report(setup):
+    setup.edit_sta("ours", "tt_025C_1v80", "load u_we_9 ", None)
+    setup.edit_sta("ours", "tt_025C_1v80", "instances", "instances 43")
+    output = failed(setup.tool())
+    assert "19 instances of widedrive__inv_8 in the routed block, but synthesis made 20" in output
+
+
+def test_unlisted_cell_stops_the_report(setup):
+    setup.edit_sta("ours", "tt_025C_1v80", "load u_we_9 ", "load u_we_9 sky130_fd_sc_hd__inv_8 Y 0.002362 1.035471")
+    output = failed(setup.tool())
+    assert "u_we_9 is a sky130_fd_sc_hd__inv_8, which" in output
+
+
+def test_other_clock_period_in_the_run_stops_the_report(setup):
+    path = setup.results / "6_final.sdc"
+    path.write_text(path.read_text().replace("-period 4.0000", "-period 5.0000"))
+    output = failed(setup.tool())
+    assert "clock period 5 ns, but" in output and "gives 4 ns" in output
+
+
+# openroad
+
+def fake_openroad(tmp_path, body):
+    path = tmp_path / "openroad"
+    path.write_text("#!/usr/bin/env python3\nimport os, sys\n" + body)
+    path.chmod(0o755)
+    return path
+
+
+def with_libraries(setup):
+    for corner in CORNERS:
+        (setup.libraries / f"sky130_fd_sc_hd__{corner}.lib").write_text("")
+        (setup.libraries / f"widedrive__{corner}.lib").write_text("")
+
+
+def test_failing_openroad_stops_the_report(setup):
+    with_libraries(setup)
+    program = fake_openroad(setup.tmp, 'print("Error: sta.tcl, 40 cannot read 6_final.odb")\nsys.exit(1)\n')
+    output = failed(setup.tool("--openroad", str(program), reuse=False))
+    assert "openroad failed on ours at tt_025C_1v80 (exit 1): Error: sta.tcl, 40 cannot read 6_final.odb" in output
+    assert not setup.out.exists()
+
+
+def test_openroad_without_figures_stops_the_report(setup):
+    with_libraries(setup)
+    program = fake_openroad(setup.tmp, "sys.exit(0)\n")
+    output = failed(setup.tool("--openroad", str(program), reuse=False))
+    assert "openroad wrote no" in output and "ours_tt_025C_1v80.txt for ours at tt_025C_1v80" in output
+
+
+def test_openroad_gets_the_corner_and_files(setup):
+    # the fake copies the saved figures of its corner, so the report is the saved one
+    with_libraries(setup)
+    program = fake_openroad(setup.tmp, f"""
+import shutil
+assert sys.argv[1:3] == ["-no_init", "-exit"] and sys.argv[3].endswith("block/sta.tcl"), sys.argv
+corner = os.environ["BLOCK_CORNER"]
+libraries = os.environ["BLOCK_LIBERTY"].split()
+assert [os.path.basename(path) for path in libraries] == [f"sky130_fd_sc_hd__{{corner}}.lib", f"widedrive__{{corner}}.lib"]
+assert os.environ["BLOCK_RESULTS"] == {str(setup.results)!r}
+assert os.environ["BLOCK_CELLS"] == {str(CELLS)!r}
+shutil.copy(os.path.join({str(CASES)!r}, f"sta_{{corner}}.txt"), os.environ["BLOCK_STA_OUT"])
+""")
+    for path in setup.work.iterdir():
+        path.unlink()
+    completed = setup.tool("--openroad", str(program), reuse=False)
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    assert "| setup slack (ns) | 0.093 | -2.408 | 0.948 |" in setup.out.read_text().splitlines()
+
+
+def test_missing_openroad_stops_the_report(setup):
+    with_libraries(setup)
+    output = failed(setup.tool("--openroad", str(setup.tmp / "no_such_openroad"), reuse=False))
+    assert "no such program" in output
+
+
+def test_missing_liberty_stops_the_report(setup):
+    output = failed(setup.tool(reuse=False))
+    assert "sky130_fd_sc_hd__tt_025C_1v80.lib: no Liberty file" in output
+
+
+def test_sta_script_needs_its_settings(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("BLOCK_")}
+    completed = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "block" / "sta.tcl")], cwd=tmp_path,
+                               capture_output=True, text=True, timeout=120, env=environment)
+    assert completed.returncode != 0
+    assert "set BLOCK_RESULTS in the environment" in completed.stdout + completed.stderr
+
+
+def test_sta_script_fails_without_the_routed_block(tmp_path):
+    environment = dict(os.environ, BLOCK_RESULTS=str(tmp_path), BLOCK_CORNER="tt_025C_1v80",
+                       BLOCK_LIBERTY=str(tmp_path / "none.lib"), BLOCK_CELLS=str(CELLS),
+                       BLOCK_STA_OUT=str(tmp_path / "out.txt"))
+    completed = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "block" / "sta.tcl")], cwd=tmp_path,
+                               capture_output=True, text=True, timeout=120, env=environment)
+    assert completed.returncode != 0
+    assert f"cannot read {tmp_path / 'none.lib'}" in completed.stdout + completed.stderr
+    assert not (tmp_path / "out.txt").exists()
