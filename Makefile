@@ -13,6 +13,10 @@ WIDEDRIVE := $(BUILD)/widedrive
 CONFIG := signoff/widedrive.toml
 CELLS := widedrive__inv_8 widedrive__buf_8 widedrive__clkbuf_16 widedrive__clkinv_16
 TIMES := build/ci_time.tsv
+BLOCK := build/block
+BLOCK_RESULTS = results/sky130hd/regbank/base
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 # the stages that run on one core, for the time a 2-core machine would take, and the projection
 # to the specification's 11 cells and 4 clock benches (design review R14, R17)
 TIME_REPORT := --characterise build/characterise/times.tsv --single-core check-py,check-strap,check-mag,check-balance,check-sizing \
@@ -21,9 +25,10 @@ STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
 
 # Debian packages the project needs; the EDA tools come with the machine
 APT_PACKAGES := cmake g++ make libtomlplusplus-dev libgtest-dev python3-pytest python3-numpy
-TOOLS := signoff magic netgen klayout ngspice
+TOOLS := signoff magic netgen klayout ngspice openroad yosys
 
 .PHONY: all deps generator views fresh unit check-py extract lib characterise check-strap check-mag check-lib check-sizing signoff pending check
+.PHONY: block-rtl block block-wide block-kit block-report
 
 all: views
 
@@ -109,6 +114,40 @@ check-sizing:
 	$(PY) tools/sizing_liberty.py reports/sizing.tsv reports/sizing_candidates.tsv \
 	  views/lib/widedrive__tt_025C_1v80.lib cells/sizing.toml
 
+# register bank from the configured cells, placed and routed by OpenROAD-flow-scripts; signoff's
+# routed check reads build/block/6_final.odb and 6_final.gds (doc/using.md)
+block-rtl:
+	$(PY) block/make_regbank.py --config $(CONFIG) --out $(BLOCK)/rtl
+
+block: block-rtl
+	@[ -f $(FLOW_HOME)/Makefile ] || { echo "FLOW_HOME=$(FLOW_HOME) holds no OpenROAD-flow-scripts Makefile"; exit 1; }
+	@for cell in $(CELLS); do [ -f build/gds/$$cell.gds ] || { echo "build/gds/$$cell.gds is missing: run make fresh"; exit 1; }; done
+	rm -rf $(BLOCK)/flow $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
+	block/flow.sh $(CURDIR)/$(BLOCK)/flow $(CURDIR)/$(BLOCK)/rtl $(CURDIR)/views/lef
+	cp $(BLOCK)/flow/$(BLOCK_RESULTS)/6_final.odb $(BLOCK)/flow/$(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+	$(PY) tools/corner_pairs.py $(BLOCK)/6_final.odb --config $(CONFIG)
+	$(PY) tools/block_report.py --ours $(BLOCK)/flow --ours-cells $(BLOCK)/rtl/cells.txt --work $(BLOCK)/loads
+
+# design review R20: the floor plan with widedrive__clkinv_16 two sites wider still holds its
+# corner pairs after placement
+block-wide: block-rtl
+	rm -rf build/block_wide
+	$(PY) block/widen_lef.py --cell widedrive__clkinv_16 --sites 2 --out build/block_wide/lef
+	block/flow.sh $(CURDIR)/build/block_wide/flow $(CURDIR)/$(BLOCK)/rtl $(CURDIR)/build/block_wide/lef place
+	$(PY) tools/corner_pairs.py build/block_wide/flow/$(BLOCK_RESULTS)/3_place.odb --config $(CONFIG)
+
+# the same RTL with the kit's cells in the places of ours, and reports/block.md; not part of check
+block-kit:
+	rm -rf build/block_kit
+	$(PY) block/make_regbank.py --config $(CONFIG) --kit --out build/block_kit/rtl
+	BLOCK_KIT=1 block/flow.sh $(CURDIR)/build/block_kit/flow $(CURDIR)/build/block_kit/rtl $(CURDIR)/views/lef
+
+block-report:
+	$(PY) tools/block_report.py --ours $(BLOCK)/flow --ours-cells $(BLOCK)/rtl/cells.txt \
+	  --kit build/block_kit/flow --kit-cells build/block_kit/rtl/cells.txt \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' + changes')" \
+	  --date "$$(date +%F)" --cores $(JOBS)
+
 signoff:
 	signoff run $(CONFIG)
 
@@ -168,6 +207,8 @@ check: deps
 	$(call STAGE,check-balance) $(MAKE) --no-print-directory check-balance
 	$(call STAGE,check-lib) $(MAKE) --no-print-directory check-lib
 	$(call STAGE,check-sizing) $(MAKE) --no-print-directory check-sizing
+	$(call STAGE,block) $(MAKE) --no-print-directory block
+	$(call STAGE,block-wide) $(MAKE) --no-print-directory block-wide
 	$(call STAGE,signoff) $(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 	@$(PY) tools/ci_time_report.py $(TIMES) --print $(TIME_REPORT)

@@ -24,6 +24,9 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.62
 
 export PRE_FLOORPLAN_TCL = $(WIDEDRIVE_ROOT)/block/dont_touch.tcl
+export POST_FLOORPLAN_TCL = $(WIDEDRIVE_ROOT)/block/dont_touch_nets.tcl
+# ABC buffers the nets of our drivers; the floor plan takes those buffers out again
+export REMOVE_ABC_BUFFERS = 1
 export POST_TAPCELL_TCL = $(if $(BLOCK_KIT),,$(WIDEDRIVE_ROOT)/block/corner_pairs.tcl)
 export PRE_CTS_TCL = $(WIDEDRIVE_ROOT)/block/skip_cts.tcl
 export BLOCK_PAIRS = $(BLOCK_RTL)/pairs.tsv

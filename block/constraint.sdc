@@ -1,7 +1,7 @@
 # Register bank constraints; the clock tree is our cells in the RTL, so the clock is propagated
 current_design widedrive_regbank
 
-set clock_period 4.0
+set clock_period 10.0
 create_clock -name clk -period $clock_period [get_ports clk]
 set_propagated_clock [get_clocks clk]
 

@@ -15,7 +15,7 @@ from pathlib import Path
 TOP = "widedrive_regbank"
 WORDS = 32
 BITS = 8
-CLEAR_BRANCHES = 4
+CLEAR_BRANCHES = 8
 
 # every cell of the specification, with its output pin and whether it inverts
 KNOWN = {
@@ -173,8 +173,8 @@ class Bank:
         leaves = []
         for index in range(CLEAR_BRANCHES):
             leaves.append(self.add(f"u_clr1_{index}", branch_cell, root.net, f"clr1_{index}"))
-        # asserted level of the leaf nets
-        self.clear_active_low = root.inverts != branch_cell_inverts(branch_cell)
+        # asserted level of the branch nets
+        self.clear_active_low = root.inverts != KNOWN[branch_cell][1]
         return [leaf.net for leaf in leaves]
 
     def build_enables(self):
@@ -275,10 +275,6 @@ class Bank:
         lines.append("")
         lines.append("endmodule")
         return "\n".join(lines) + "\n"
-
-
-def branch_cell_inverts(cell):
-    return KNOWN[cell][1]
 
 
 def write(bank, out, config_name):

@@ -480,11 +480,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ours", required=True, metavar="RUN", help="the flow's work folder of the block with our cells")
     parser.add_argument("--ours-cells", required=True, metavar="FILE", help="cells.txt of its RTL")
-    parser.add_argument("--kit", required=True, metavar="RUN", help="the flow's work folder of the block with the kit's cells")
-    parser.add_argument("--kit-cells", required=True, metavar="FILE", help="cells.txt of its RTL")
-    parser.add_argument("--commit", required=True, help="the commit of the runs, with '+ changes' where the tree differed")
-    parser.add_argument("--date", required=True)
-    parser.add_argument("--cores", required=True, type=int, help="cores of the machine that ran them")
+    parser.add_argument("--kit", metavar="RUN", help="the flow's work folder of the block with the kit's cells; "
+                        "without it, only the loads of our block are checked and no report is written")
+    parser.add_argument("--kit-cells", metavar="FILE", help="cells.txt of its RTL")
+    parser.add_argument("--commit", help="the commit of the runs, with '+ changes' where the tree differed")
+    parser.add_argument("--date")
+    parser.add_argument("--cores", type=int, help="cores of the machine that ran them")
     parser.add_argument("--our-lib", default=str(ROOT / "views" / "lib"), metavar="FOLDER")
     parser.add_argument("--kit-lib", metavar="FOLDER", help="default: the kit's hd Liberty under $PDK_ROOT")
     parser.add_argument("--sdc", default=str(ROOT / "block" / "constraint.sdc"))
@@ -495,6 +496,11 @@ def main(argv=None):
     parser.add_argument("--openroad", default="openroad")
     parser.add_argument("--out", default=str(ROOT / "reports" / "block.md"))
     arguments = parser.parse_args(argv)
+    check_only = arguments.kit is None
+    if check_only and arguments.kit_cells is not None:
+        parser.error("--kit-cells needs --kit")
+    if not check_only and None in (arguments.kit_cells, arguments.commit, arguments.date, arguments.cores):
+        parser.error("a report needs --kit-cells, --commit, --date and --cores")
 
     try:
         kit_lib = arguments.kit_lib
@@ -520,10 +526,24 @@ def main(argv=None):
         }
         settings["work"].mkdir(parents=True, exist_ok=True)
         ours = read_block("ours", arguments.ours, arguments.ours_cells, settings)
-        kit = read_block("kit", arguments.kit, arguments.kit_cells, settings)
+        kit = None if check_only else read_block("kit", arguments.kit, arguments.kit_cells, settings)
     except ReportError as error:
         print(f"{PROGRAM}: {error}; nothing written", file=sys.stderr)
         return 2
+
+    if check_only:
+        found = misses([ours])
+        for corner in CORNERS:
+            worst = max(ours.timings[corner].loads, key=lambda load: load.ratio)
+            print(f"{PROGRAM}: {corner}: largest load {worst.instance} ({worst.cell}) {worst.load:.6f} pF "
+                  f"against {worst.limit:.6f} pF ({percent(worst.ratio)})")
+        for block, corner, load in found:
+            print(f"{PROGRAM}: FAIL, {load.instance} ({load.cell}) drives {load.load:.6f} pF at {corner}, "
+                  f"above its max_capacitance of {load.limit:.6f} pF")
+        if found:
+            return 1
+        print(f"{PROGRAM}: every listed instance is within its max_capacitance at {', '.join(CORNERS)}")
+        return 0
 
     found = misses([ours, kit])
     text = report(ours, kit, settings, found)

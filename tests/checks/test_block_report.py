@@ -71,7 +71,8 @@ class Setup:
         command = [sys.executable, str(TOOL), "--ours", str(self.run), "--ours-cells", str(CELLS),
                    "--kit", str(self.run), "--kit-cells", str(CELLS), "--commit", "abc1234", "--date", "2026-12-20",
                    "--cores", "8", "--work", str(self.work), "--out", str(self.out),
-                   "--kit-lib", str(self.libraries), "--our-lib", str(self.libraries), *extra]
+                   "--kit-lib", str(self.libraries), "--our-lib", str(self.libraries),
+                   "--sdc", str(CASES / "constraint_sdc.txt"), *extra]
         if reuse:
             command.append("--reuse")
         return subprocess.run(command, capture_output=True, text=True, timeout=120,
@@ -178,7 +179,8 @@ def test_missing_or_garbled_synthesis_count_fails(old, new, message):
 
 
 def test_clock_period_of_the_constraints():
-    assert block_report.clock_period((ROOT / "block" / "constraint.sdc").read_text(), "sdc") == 4.0
+    assert block_report.clock_period((CASES / "constraint_sdc.txt").read_text(), "sdc") == 4.0
+    assert block_report.clock_period((ROOT / "block" / "constraint.sdc").read_text(), "sdc") == 10.0
     assert block_report.clock_period((CASES / "final_sdc.txt").read_text(), "final") == 4.0
     for text in ("create_clock -name clk [get_ports clk]\n", "set clock_period 4,0\n",
                  "set clock_period 4.0\nset clock_period 5.0\n"):
@@ -410,3 +412,32 @@ def test_sta_script_fails_without_the_routed_block(tmp_path):
     assert completed.returncode != 0
     assert f"cannot read {tmp_path / 'none.lib'}" in completed.stdout + completed.stderr
     assert not (tmp_path / "out.txt").exists()
+
+
+# the loads of our block alone, without a report
+
+def check_only(setup):
+    command = [sys.executable, str(TOOL), "--ours", str(setup.run), "--ours-cells", str(CELLS), "--work", str(setup.work),
+               "--out", str(setup.out), "--our-lib", str(setup.libraries), "--kit-lib", str(setup.libraries),
+               "--sdc", str(CASES / "constraint_sdc.txt"), "--reuse"]
+    return subprocess.run(command, capture_output=True, text=True, timeout=120)
+
+
+def test_check_only_passes_and_writes_no_report(setup):
+    completed = check_only(setup)
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    assert "ss_100C_1v60: largest load u_clk2_2 (widedrive__clkinv_16) 0.253926 pF against 0.889705 pF" in completed.stdout
+    assert not setup.out.exists()
+
+
+def test_check_only_fails_just_past_max_capacitance(setup):
+    setup.edit_sta("ours", "ff_n40C_1v95", "load u_clk2_2 ", "load u_clk2_2 widedrive__clkinv_16 Y 3.828084 3.828083")
+    output = failed(check_only(setup), 1)
+    assert "FAIL, u_clk2_2 (widedrive__clkinv_16) drives 3.828084 pF at ff_n40C_1v95" in output
+    assert not setup.out.exists()
+
+
+def test_check_only_fails_on_a_missing_figure(setup):
+    setup.edit_sta("ours", "tt_025C_1v80", "hold_slack_ns", None)
+    output = failed(check_only(setup))
+    assert "no hold_slack_ns" in output

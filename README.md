@@ -2,7 +2,7 @@
 
 widedrive is a library of double-height inverters, buffers and clock buffers for SKY130. A cell spans two 2.72 um sky130_fd_sc_hd rows and sits in an ordinary hd block beside the kit's cells, taps and fill. The output stage is folded across both rows and shares its p diffusion across the middle VPWR rail, which gives short gate fingers with a contact in each row and a short output strap. The cells are written by a C++17 generator from a sizing file, so every view of a cell comes from one source.
 
-The four central cells are built, sized and characterised: widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16. The sizing study chose each one from a list of candidates against its extracted netlist, beside the kit cell of the same name (reports/sizing.md and doc/sizing_notes.md, "Sizing study"). clkinv_16 still misses the clock cells' 10% rule for equal rise and fall transitions. Their NLDM Liberty at three corners is in views/lib, and each Verilog model carries path delays from the typical tables. The clock cells drive the TSPC load bench under signoff at every corner, with the kit's clock cells measured beside them outside CI (doc/tspc_bench.md, reports/tspc.md). Both clock cells miss the bench's bound on the ground glitch while shifting at 500 MHz, as the kit's clock cells do at tt and ff. The other seven cells of the first release, their benches and the routed block are on the pending list, signoff/pending.
+The four central cells are built, sized and characterised: widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16. The sizing study chose each one from a list of candidates against its extracted netlist, beside the kit cell of the same name (reports/sizing.md and doc/sizing_notes.md, "Sizing study"). clkinv_16 still misses the clock cells' 10% rule for equal rise and fall transitions. Their NLDM Liberty at three corners is in views/lib, and each Verilog model carries path delays from the typical tables. A register bank of 32 eight-bit words, with its clock tree and its enable and clear fanout made of these cells, is placed and routed with OpenROAD-flow-scripts in every `make check` (doc/using.md, reports/block.md). The clock cells drive the TSPC load bench under signoff at every corner, with the kit's clock cells measured beside them outside CI (doc/tspc_bench.md, reports/tspc.md). Both clock cells miss the bench's bound on the ground glitch while shifting at 500 MHz, as the kit's clock cells do at tt and ff. The other seven cells of the first release and their benches are on the pending list, signoff/pending.
 
 ## Commands
 
@@ -10,12 +10,15 @@ The four central cells are built, sized and characterised: widedrive__inv_8, wid
 |---|---|
 | `make` | builds the generator and writes the committed views (views/cdl, views/lef, views/verilog, views/mag) and the GDS (build/gds) |
 | `make lib` | extracts the cells, characterises them into the committed Liberty (views/lib), and writes the views again so that the Verilog delays follow |
-| `make check` | the test command: unit tests, a fresh build into build/views and build/gds, extraction, characterisation into build/lib, the project's own checks, then `signoff run signoff/widedrive.toml` whole |
+| `make check` | the test command: unit tests, a fresh build into build/views and build/gds, extraction, characterisation into build/lib, the project's own checks, the register bank (`make block` and `make block-wide`), then `signoff run signoff/widedrive.toml` whole |
 | `make size` | the sizing study: builds, extracts and simulates every candidate of benches/sizing/candidates.toml beside the kit's cells at tt, chooses one for each cell, and writes reports/sizing.md, its tables and cells/sizing.toml; not part of `make check` |
 | `make drive` | the drive bench: each of our cells beside the kit cell of the same name at tt, extracted and schematic, with a cross-check from waveforms; writes reports/drive.md and reports/drive.tsv, and is not part of `make check` |
 | `make tspc-kit` | the TSPC load bench on our clock cells and the kit's clkbuf_16 and clkinv_16, extracted with rc, at the three corners through `signoff sim`; writes reports/tspc.md and reports/tspc.tsv, and is not part of `make check` |
 | `make tspc96` | the same bench on a 96-bit register with Cd = 4 Cs, for the four clock cells at tt; adds its figures to reports/tspc.md |
 | `make tspc-fmax` | fmax_mhz through each of the four clock cells and the supply at the three corners, and the 32-bit register's fmax_ideal_mhz against the short register's; adds them to reports/tspc.md |
+| `make block` | writes the register bank's RTL from the configured cells (`make block-rtl`), places and routes it with OpenROAD-flow-scripts into build/block, and checks its corner pairs of our cells with tools/corner_pairs.py; signoff's routed check reads build/block/6_final.odb and 6_final.gds (doc/using.md) |
+| `make block-wide` | the same floor plan and placement with widedrive__clkinv_16 two sites wider in its LEF, and the corner-pair check on it |
+| `make block-kit` | the same RTL with the kit's cells in the places of ours, into build/block_kit; `make block-report` then writes reports/block.md from both; neither is part of `make check` |
 | `make tspc-crosscheck` | each kind of bench figure that signoff does not simulate again, at one point, against a hand figure or a second simulation; writes reports/tspc_crosscheck.md |
 
 Each command starts with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
@@ -32,7 +35,7 @@ The project's own checks run inside `make check`, each also as a target of its o
 
 ## Tools the machine must have
 
-The project builds nothing that it signs off with. These come with the machine and are not installed by the project: `signoff`, Magic, Netgen, KLayout with its Python module (named by `PYTHON_EXE`), ngspice, and the SKY130 kit in `$PDK_ROOT` (sky130A). `make deps` stops with a clear message where one is missing.
+The project builds nothing that it signs off with. These come with the machine and are not installed by the project: `signoff`, Magic, Netgen, KLayout with its Python module (named by `PYTHON_EXE`), ngspice, OpenROAD, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), and the SKY130 kit in `$PDK_ROOT` (sky130A). `make deps` stops with a clear message where one is missing.
 
 `signoff` is the project's sign-off. It judges the layouts, schematics, LEF and Verilog against the kit's decks and the specification's limits, and its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is where the library stands now.
 
@@ -48,6 +51,7 @@ The project builds nothing that it signs off with. These come with the machine a
 | tests/ | unit tests, own checks, test cases (tests/cases), files from elsewhere (tests/fixtures) and planted faults (tests/faults) |
 | tools/ | the project's own checks and report tools |
 | benches/ | the drive bench, the sizing study and the TSPC load bench |
+| block/ | the register bank: its RTL writer, flow configuration, constraints and floor-plan scripts |
 | doc/ | design review table, sizing notes, characterisation, TSPC bench description |
 | reports/ | short reports, each naming the run that made it |
 
