@@ -25,7 +25,7 @@ STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
 
 # Debian packages the project needs; the EDA tools come with the machine
 APT_PACKAGES := cmake g++ make libtomlplusplus-dev libgtest-dev python3-pytest python3-numpy
-TOOLS := signoff magic netgen klayout ngspice openroad yosys
+TOOLS := signoff magic netgen klayout ngspice openroad yosys iverilog vvp
 
 .PHONY: all deps generator views fresh unit check-py extract lib characterise check-strap check-mag check-lib check-sizing signoff pending check
 .PHONY: block-rtl block block-wide block-kit block-report

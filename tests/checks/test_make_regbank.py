@@ -131,3 +131,27 @@ def test_polarity_of_enables_and_clear():
     # word 0 through buf_8 is asserted high, word 1 through inv_8 low; the clear leaves inv_8
     assert "(clr1_0 == 1'b0) ? 1'b0 : (we_0 == 1'b1) ? wdata[0]" in verilog
     assert "(we_1 == 1'b0) ? wdata[0]" in verilog
+
+
+def simulate(tmp_path, out):
+    cells = [ROOT / "views" / "verilog" / f"{cell}.v" for cell in (out / "cells.txt").read_text().split()]
+    binary = tmp_path / "regbank.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests" / "cases" / "regbank" / "regbank_tb.v"),
+                    str(out / "widedrive_regbank.v"), *map(str, cells)], check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120).stdout
+
+
+def test_bank_writes_reads_and_clears(tmp_path):
+    result, out = run(tmp_path, "--cells", ",".join(CENTRAL))
+    assert result.returncode == 0, result.stderr
+    output = simulate(tmp_path, out)
+    assert "regbank: PASS" in output, output
+
+
+def test_bank_with_a_wrong_clear_polarity_fails(tmp_path):
+    result, out = run(tmp_path, "--cells", ",".join(CENTRAL))
+    assert result.returncode == 0, result.stderr
+    rtl = out / "widedrive_regbank.v"
+    rtl.write_text(rtl.read_text().replace("(clr1_0 == 1'b0)", "(clr1_0 == 1'b1)"))
+    output = simulate(tmp_path, out)
+    assert "regbank: FAIL" in output, output
