@@ -109,14 +109,96 @@ def read_bench_logs(folder):
     return runs
 
 
+# ORFS flow steps
+
+# GNU time's %E is H:MM:SS from an hour on and M:SS.ss below
+FLOW_LINE = re.compile(r"^Elapsed time: (?:(\d+):(\d\d):(\d\d)|(\d+):(\d\d\.\d\d))\[h:\]min:sec\. "
+                       r"CPU time: user (\d+\.\d+) sys (\d+\.\d+) \((?:\d+|\?)%\)\. "
+                       r"Peak memory: \d+KB\.$")
+PARALLEL_RATIO = 1.2
+
+
+def flow_line_seconds(match):
+    hours, long_minutes, long_seconds, short_minutes, short_seconds, user, system = match.groups()
+    if hours is None:
+        hours, mins, secs = 0, int(short_minutes), float(short_seconds)
+    else:
+        hours, mins, secs = int(hours), int(long_minutes), float(long_seconds)
+        if mins >= 60:
+            return None
+    if secs >= 60:
+        return None
+    return hours * 3600 + mins * 60 + secs, float(user) + float(system)
+
+
+class FlowStage:
+    """The timed steps of one ORFS run, from the logs in its log folder."""
+
+    def __init__(self, name, folder):
+        self.folder = folder
+        self.steps = []
+        root = Path(folder)
+        if not root.is_dir():
+            raise TableError(f"{folder}: no such log folder of stage {name}")
+        for log in sorted(root.glob("*.log")):
+            found = [(number, line.strip()) for number, line in enumerate(read_lines(log, "flow log"), start=1)
+                     if line.strip().startswith("Elapsed time")]
+            # every log of the flow, 6_1_merge.log included, ends its step with this line
+            if not found:
+                raise TableError(f"{log}: no Elapsed time line, so the step did not end or its log is cut")
+            if len(found) > 1:
+                raise TableError(f"{log}:{found[1][0]}: a second Elapsed time line, after line {found[0][0]}")
+            number, line = found[0]
+            match = FLOW_LINE.match(line)
+            times = flow_line_seconds(match) if match else None
+            if times is None:
+                raise TableError(f"{log}:{number}: unreadable Elapsed time line {line!r}")
+            self.steps.append((log.stem, *times))
+        if not self.steps:
+            raise TableError(f"{folder}: no log with an Elapsed time line for stage {name}")
+
+    @staticmethod
+    def parallel(wall, cpu):
+        return cpu > PARALLEL_RATIO * wall
+
+    @classmethod
+    def step_seconds(cls, wall, cpu):
+        return cpu / SMALL_MACHINE_CORES if cls.parallel(wall, cpu) else wall
+
+    def rest_cpu(self, stage_cpu):
+        return max(0.0, stage_cpu - sum(step[2] for step in self.steps))
+
+    def small_machine_seconds(self, stage_cpu):
+        steps = sum(self.step_seconds(wall, cpu) for _, wall, cpu in self.steps)
+        return steps + self.rest_cpu(stage_cpu) / SMALL_MACHINE_CORES
+
+
+def read_flows(option, stages):
+    flows = {}
+    names = {stage[0] for stage in stages}
+    for entry in option.split(","):
+        name, equals, folder = entry.partition("=")
+        name, folder = name.strip(), folder.strip()
+        if not equals or not name or not folder:
+            raise TableError(f"--flow {option!r}: each entry must be STAGE=FOLDER, got {entry!r}")
+        if name in flows:
+            raise TableError(f"--flow names stage {name} twice")
+        if name not in names:
+            raise TableError(f"flow stage {name} is not in the stage table")
+        flows[name] = FlowStage(name, folder)
+    return flows
+
+
 def minutes(seconds):
     return f"{seconds / 60:.2f}"
 
 
 # budget on a small machine
 
-def small_machine_seconds(stage, single_core):
+def small_machine_seconds(stage, single_core, flows=()):
     name, wall, cpu, _ = stage
+    if name in flows:
+        return flows[name].small_machine_seconds(cpu)
     return wall if name in single_core else cpu / SMALL_MACHINE_CORES
 
 
@@ -127,30 +209,74 @@ def verdict(total_seconds):
     return f"over the {BUDGET_MINUTES} minutes"
 
 
-def table_text(stages, single_core):
+def runs_on(name, single_core, flows):
+    if name in flows:
+        return "flow steps"
+    return "single-core" if name in single_core else "parallel"
+
+
+def table_text(stages, single_core, flows=()):
     rows = [f"| stage | wall minutes | CPU minutes | exit | runs on | minutes on {SMALL_MACHINE_CORES} cores |",
             "|---|---:|---:|---:|---|---:|"]
     for stage in stages:
         name, wall, cpu, code = stage
-        runs_on = "single-core" if name in single_core else "parallel"
-        rows.append(f"| {name} | {minutes(wall)} | {minutes(cpu)} | {code} | {runs_on} | "
-                    f"{minutes(small_machine_seconds(stage, single_core))} |")
+        rows.append(f"| {name} | {minutes(wall)} | {minutes(cpu)} | {code} | {runs_on(name, single_core, flows)} | "
+                    f"{minutes(small_machine_seconds(stage, single_core, flows))} |")
     wall = sum(s[1] for s in stages)
     cpu = sum(s[2] for s in stages)
-    small = sum(small_machine_seconds(s, single_core) for s in stages)
+    small = sum(small_machine_seconds(s, single_core, flows) for s in stages)
     rows.append(f"| all | {minutes(wall)} | {minutes(cpu)} | | | {minutes(small)} |")
     return "\n".join(rows)
 
 
-def budget_text(stages, single_core, cores):
+def budget_text(stages, single_core, cores, flows=()):
     wall = sum(s[1] for s in stages)
-    small = sum(small_machine_seconds(s, single_core) for s in stages)
+    small = sum(small_machine_seconds(s, single_core, flows) for s in stages)
+    flow_sentence = ""
+    if flows:
+        flow_sentence = (
+            f"A stage that runs the ORFS flow ({', '.join(flows)}) is counted at the sum of its steps' minutes "
+            f"on {SMALL_MACHINE_CORES} cores, as in its own table below, plus the stage's CPU outside the steps "
+            f"over {SMALL_MACHINE_CORES}. ")
     return (
         f"CI must end within {BUDGET_MINUTES} minutes on a {SMALL_MACHINE_CORES}-core machine as well as on an "
         f"8-core one. On {SMALL_MACHINE_CORES} cores a parallel stage is counted at its CPU minutes over "
         f"{SMALL_MACHINE_CORES} and a single-core stage at its wall minutes alone, so no stage is counted twice. "
+        f"{flow_sentence}"
         f"The stages sum to {minutes(small)} minutes on {SMALL_MACHINE_CORES} cores, {verdict(small)}. "
         f"This run took {minutes(wall)} wall minutes on {cores} cores, {verdict(wall)}.")
+
+
+def flow_text(flow, stage):
+    rows = [f"| step | wall minutes | CPU minutes | runs on | minutes on {SMALL_MACHINE_CORES} cores |",
+            "|---|---:|---:|---|---:|"]
+    for step, wall, cpu in flow.steps:
+        kind = "parallel" if flow.parallel(wall, cpu) else "single-core"
+        rows.append(f"| {step} | {minutes(wall)} | {minutes(cpu)} | {kind} | "
+                    f"{minutes(flow.step_seconds(wall, cpu))} |")
+    rest = flow.rest_cpu(stage[2])
+    rows.append(f"| outside the steps | | {minutes(rest)} | | {minutes(rest / SMALL_MACHINE_CORES)} |")
+    wall = sum(s[1] for s in flow.steps)
+    cpu = sum(s[2] for s in flow.steps) + rest
+    rows.append(f"| all | {minutes(wall)} | {minutes(cpu)} | | {minutes(flow.small_machine_seconds(stage[2]))} |")
+    return "\n".join(rows)
+
+
+def flows_text(stages, flows):
+    by_name = {stage[0]: stage for stage in stages}
+    parts = [
+        "## Flow steps",
+        "",
+        "ORFS times each step of the flow and writes the wall and CPU time at the end of the step's log. "
+        f"A step whose CPU time is more than {PARALLEL_RATIO} times its wall time runs on several cores and is "
+        f"counted at its CPU minutes over {SMALL_MACHINE_CORES}, any other step at its wall minutes. "
+        "The stage's CPU outside the steps, such as the checks that follow the flow, is counted over "
+        f"{SMALL_MACHINE_CORES}.",
+        "",
+    ]
+    for name, flow in flows.items():
+        parts += [f"### {name}", "", f"Logs of {flow.folder}.", "", flow_text(flow, by_name[name]), ""]
+    return parts
 
 
 def characterisation_text(runs):
@@ -207,8 +333,8 @@ class Projection:
         return rows
 
 
-def projection_text(stages, single_core, benches, projection):
-    small = sum(small_machine_seconds(s, single_core) for s in stages)
+def projection_text(stages, single_core, benches, projection, flows=()):
+    small = sum(small_machine_seconds(s, single_core, flows) for s in stages)
     extra = projection.extra_seconds(stages, single_core, benches)
     rows = [f"| part | added minutes on {SMALL_MACHINE_CORES} cores |", "|---|---:|"]
     rows += [f"| {name} | {minutes(seconds)} |" for name, seconds in extra]
@@ -217,11 +343,16 @@ def projection_text(stages, single_core, benches, projection):
     rows.append(f"| projected sum | {minutes(total)} |")
     built, planned = projection.cells
     run, wanted = projection.benches
+    if flows:
+        block = (f"The block stages ({', '.join(flows)}) are counted as measured and not scaled with the cells, "
+                 "because the size of the register bank is fixed by its 256 flip-flops.")
+    else:
+        block = "The routed block is not built yet and is not in the projection."
     return "\n".join([
         f"The library will have {planned} cells and {wanted} clock benches, against the {built} cells and {run} "
         f"benches of this run. Each stage that works cell by cell ({', '.join(sorted(projection.per_cell))}) is "
         f"scaled by {planned}/{built}, the signoff stage without its benches, and the benches' CPU by "
-        f"{wanted}/{run}. The routed block is not built yet and is not in the projection.",
+        f"{wanted}/{run}. {block}",
         "",
         *rows,
         "",
@@ -229,8 +360,10 @@ def projection_text(stages, single_core, benches, projection):
     ])
 
 
-def body(stages, single_core, cores, runs, benches=(), projection=None):
-    parts = [table_text(stages, single_core), "", budget_text(stages, single_core, cores), ""]
+def body(stages, single_core, cores, runs, benches=(), projection=None, flows=()):
+    parts = [table_text(stages, single_core, flows), "", budget_text(stages, single_core, cores, flows), ""]
+    if flows:
+        parts += flows_text(stages, flows)
     if benches:
         parts += [
             "## Clock benches",
@@ -242,7 +375,7 @@ def body(stages, single_core, cores, runs, benches=(), projection=None):
             "",
         ]
     if projection:
-        parts += ["## Projection", "", projection_text(stages, single_core, benches, projection), ""]
+        parts += ["## Projection", "", projection_text(stages, single_core, benches, projection, flows), ""]
     if runs:
         parts += [
             "## Characterisation",
@@ -256,7 +389,7 @@ def body(stages, single_core, cores, runs, benches=(), projection=None):
     return "\n".join(parts)
 
 
-def report(stages, single_core, cores, run, runs, benches=(), projection=None):
+def report(stages, single_core, cores, run, runs, benches=(), projection=None, flows=()):
     return "\n".join([
         FIRST_LINE,
         "# Time of the CI stages",
@@ -264,7 +397,7 @@ def report(stages, single_core, cores, run, runs, benches=(), projection=None):
         f"The figures below come from {run} on a machine with {cores} cores. CPU time counts every process "
         "that a stage started, so a stage that runs work in parallel shows more CPU than wall time.",
         "",
-        body(stages, single_core, cores, runs, benches, projection),
+        body(stages, single_core, cores, runs, benches, projection, flows),
     ])
 
 
@@ -280,12 +413,15 @@ def main(argv=None):
     parser.add_argument("--project", metavar="BUILT,PLANNED,RUN,WANTED",
                         help="cells built and planned, clock benches run and planned")
     parser.add_argument("--per-cell", default="", metavar="STAGE,...", help="stages whose work grows with the cells")
+    parser.add_argument("--flow", default="", metavar="STAGE=FOLDER,...",
+                        help="stages that run the ORFS flow, each with the flow's log folder")
     arguments = parser.parse_args(argv)
 
     try:
         stages = read_table(arguments.table)
         runs = read_characterisation(arguments.characterise) if arguments.characterise else []
         benches = read_bench_logs(arguments.benches) if arguments.benches else []
+        flows = read_flows(arguments.flow, stages) if arguments.flow else {}
         projection = None
         if arguments.project:
             try:
@@ -298,6 +434,9 @@ def main(argv=None):
             unknown = sorted(per_cell - {s[0] for s in stages})
             if unknown:
                 raise TableError(f"per-cell stage {', '.join(unknown)} is not in {arguments.table}")
+            scaled_flows = sorted(per_cell & set(flows))
+            if scaled_flows:
+                raise TableError(f"flow stage {', '.join(scaled_flows)} does not grow with the cells")
             if not benches:
                 raise TableError("the projection needs the bench logs (--benches)")
             projection = Projection(*counts, per_cell)
@@ -309,13 +448,17 @@ def main(argv=None):
     if unknown:
         print(f"ci_time_report: single-core stage {', '.join(unknown)} is not in {arguments.table}", file=sys.stderr)
         return 2
+    both = sorted(single_core & set(flows))
+    if both:
+        print(f"ci_time_report: stage {', '.join(both)} is given as single-core and as a flow", file=sys.stderr)
+        return 2
 
     cores = os.cpu_count()
     try:
         if arguments.print:
-            print(body(stages, single_core, cores, runs, benches, projection), end="")
+            print(body(stages, single_core, cores, runs, benches, projection, flows), end="")
             return 0
-        text = report(stages, single_core, cores, arguments.run, runs, benches, projection)
+        text = report(stages, single_core, cores, arguments.run, runs, benches, projection, flows)
     except TableError as error:
         print(f"ci_time_report: {error}", file=sys.stderr)
         return 2
