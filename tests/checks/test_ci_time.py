@@ -234,3 +234,119 @@ def test_projection_needs_counts_and_bench_logs(tmp_path):
     result = run(REPORT, table, "--print", "--benches", bench_folder(tmp_path), "--project", "4,11,2,4",
                  "--per-cell", "extract")
     assert result.returncode == 2 and "extract" in result.stderr
+
+
+# ORFS flow steps
+
+CASES = ROOT / "tests" / "cases" / "ci_time"
+
+
+def flow_folder(folder, *cases):
+    """Copy saved log excerpts into folder under their ORFS names (.gitignore keeps *.log out of the tree)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for case in cases:
+        (folder / case.name.removesuffix(".txt")).write_text(case.read_text())
+    return folder
+
+
+def flow_run(tmp_path, folder, block_cpu=15000.0, *options):
+    table = tmp_path / "times.tsv"
+    table.write_text(stage_lines(("generator", 60.0, 300.0), ("block", 3900.0, block_cpu)))
+    return run(REPORT, table, "--print", "--flow", f"block={folder}", *options)
+
+
+def test_flow_steps_in_both_elapsed_forms(tmp_path):
+    # steps: yosys 1.83 s on one core, place_gp 318.36 CPU s, route 1:02:03 and 14430 CPU s.
+    # On 2 cores 1.83 + 159.18 + 7215 = 7376.01 s, and the rest of the stage 15000 - 14750.19 = 249.81 s over 2
+    folder = flow_folder(tmp_path / "logs", *sorted((CASES / "flow").glob("*.txt")))
+    result = flow_run(tmp_path, folder)
+    assert result.returncode == 0, result.stderr
+    text = result.stdout
+    assert "| 1_2_yosys | 0.03 | 0.03 | single-core | 0.03 |" in text
+    assert "| 3_3_place_gp | 0.94 | 5.31 | parallel | 2.65 |" in text
+    assert "| 5_2_route | 62.05 | 240.50 | parallel | 120.25 |" in text
+    assert "| outside the steps | | 4.16 | | 2.08 |" in text
+    assert "| all | 63.02 | 250.00 | | 125.02 |" in text
+    assert "| block | 65.00 | 250.00 | 0 | flow steps | 125.02 |" in text
+    assert "| all | 66.00 | 255.00 | | | 127.52 |" in text
+    assert "A stage that runs the ORFS flow (block) is counted at the sum of its steps' minutes" in text
+    assert "The stages sum to 127.52 minutes on 2 cores, over the 60 minutes." in text
+
+
+def test_flow_stage_cpu_under_its_steps_adds_nothing(tmp_path):
+    folder = flow_folder(tmp_path / "logs", *sorted((CASES / "flow").glob("*.txt")))
+    result = flow_run(tmp_path, folder, 14000.0)
+    assert result.returncode == 0, result.stderr
+    assert "| outside the steps | | 0.00 | | 0.00 |" in result.stdout
+    assert "| block | 65.00 | 233.33 | 0 | flow steps | 122.93 |" in result.stdout
+
+
+def test_flow_step_just_over_the_ratio_is_parallel(tmp_path):
+    # every step 100 s of wall, with 119.99, 120.00 and 120.01 CPU s
+    folder = flow_folder(tmp_path / "logs", *sorted((CASES / "ratio").glob("*.txt")))
+    result = flow_run(tmp_path, folder, 360.0)
+    assert result.returncode == 0, result.stderr
+    assert "| 2_1_floorplan | 1.67 | 2.00 | single-core | 1.67 |" in result.stdout
+    assert "| 2_2_floorplan_macro | 1.67 | 2.00 | single-core | 1.67 |" in result.stdout
+    assert "| 3_1_place_gp_skip_io | 1.67 | 2.00 | parallel | 1.00 |" in result.stdout
+    assert "| block | 65.00 | 6.00 | 0 | flow steps | 4.33 |" in result.stdout
+
+
+def test_flow_log_with_a_garbled_line_is_refused(tmp_path):
+    good = sorted((CASES / "flow").glob("*.txt"))
+    cases = sorted((CASES / "garbled").glob("*.txt"))
+    assert len(cases) == 6
+    for case in cases:
+        folder = flow_folder(tmp_path / case.stem, *good, case)
+        result = flow_run(tmp_path, folder)
+        line = 13 if case.name.startswith("twice") else 10
+        assert result.returncode == 2 and f"{case.stem}:{line}:" in result.stderr, case.name
+
+
+def test_flow_step_without_its_line_is_refused(tmp_path):
+    folder = flow_folder(tmp_path / "logs", *sorted((CASES / "flow").glob("*.txt")), CASES / "cut" / "3_5_place_dp.log.txt")
+    result = flow_run(tmp_path, folder)
+    assert result.returncode == 2 and "3_5_place_dp.log: no Elapsed time line" in result.stderr
+
+
+def test_flow_folder_empty_or_missing_is_refused(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    (empty / "1_synth.json").write_text("{}\n")
+    result = flow_run(tmp_path, empty)
+    assert result.returncode == 2 and "no log with an Elapsed time line for stage block" in result.stderr
+    result = flow_run(tmp_path, tmp_path / "absent")
+    assert result.returncode == 2 and "no such log folder of stage block" in result.stderr
+
+
+def test_flow_option_is_checked_against_the_stages(tmp_path):
+    folder = flow_folder(tmp_path / "logs", *sorted((CASES / "flow").glob("*.txt")))
+    table = tmp_path / "times.tsv"
+    table.write_text(stage_lines(("generator", 60.0, 300.0), ("block", 3900.0, 15000.0)))
+    for option, message in [(f"blok={folder}", "flow stage blok is not in"),
+                            ("block", "each entry must be STAGE=FOLDER"),
+                            (f"block={folder},block={folder}", "names stage block twice")]:
+        result = run(REPORT, table, "--print", "--flow", option)
+        assert result.returncode == 2 and message in result.stderr, option
+    result = run(REPORT, table, "--print", "--flow", f"block={folder}", "--single-core", "block")
+    assert result.returncode == 2 and "single-core and as a flow" in result.stderr
+
+
+def test_flow_stage_is_written_and_not_scaled_in_the_projection(tmp_path):
+    folder = flow_folder(tmp_path / "logs", *sorted((CASES / "flow").glob("*.txt")))
+    table = tmp_path / "times.tsv"
+    table.write_text("signoff\t120.0\t600.0\t0\nblock\t3900.0\t15000.0\t0\n")
+    benches = bench_folder(tmp_path)
+    out = tmp_path / "ci_time.md"
+    result = run(REPORT, table, "--out", out, "--flow", f"block={folder}", "--benches", benches,
+                 "--project", "4,11,2,4", "--per-cell", "signoff")
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "### block" in text and "| 5_2_route | 62.05 | 240.50 | parallel | 120.25 |" in text
+    assert "The block stages (block) are counted as measured and not scaled with the cells" in text
+    assert "| block, 11 cells |" not in text
+    # 300 s of signoff and 7500.915 s of the block
+    assert "| measured sum | 130.02 |" in text
+    result = run(REPORT, table, "--print", "--flow", f"block={folder}", "--benches", benches,
+                 "--project", "4,11,2,4", "--per-cell", "signoff,block")
+    assert result.returncode == 2 and "flow stage block does not grow with the cells" in result.stderr
