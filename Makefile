@@ -20,7 +20,8 @@ export FLOW_HOME
 # the stages that run on one core, for the time a 2-core machine would take, and the projection
 # to the specification's 11 cells and 4 clock benches (design review R14, R17)
 TIME_REPORT := --characterise build/characterise/times.tsv --single-core check-py,check-strap,check-mag,check-balance,check-sizing \
-  --benches build/signoff/widedrive --project $(words $(CELLS)),11,2,4 --per-cell extract,characterise,check-lib,signoff
+  --benches build/signoff/widedrive --project $(words $(CELLS)),11,2,4 --per-cell extract,characterise,check-lib,signoff \
+  --flow block=$(BLOCK)/flow/logs/sky130hd/regbank/base,block-wide=build/block_wide/flow/logs/sky130hd/regbank/base
 STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
 
 # Debian packages the project needs; the EDA tools come with the machine

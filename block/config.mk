@@ -16,7 +16,9 @@ export ADDITIONAL_LIBS = $(WIDEDRIVE_ROOT)/views/lib/widedrive__tt_025C_1v80.lib
 export ADDITIONAL_SITES = widedrive_dbl
 
 # Synthesis and repair never choose our cells, so each one in the block is an instance of the RTL.
-export DONT_USE_CELLS += widedrive__*
+# The kit's a2111oi_0 fails Magic's licon.8a in every instance (four of four in a run of this
+# block), so it is not used either.
+export DONT_USE_CELLS += widedrive__* sky130_fd_sc_hd__a2111oi_0
 
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1

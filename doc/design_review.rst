@@ -21,7 +21,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - high
      - CI cannot end within 60 minutes. Characterisation in decks of 49 instances costs at least 113 CPU-minutes, and TSPC bisections at 96 cycles, run once by make and again by signoff, cost about 140.
      - Characterisation runs seven transients of seven instances per cell and corner. The benches run only inside signoff, with 48 cycles. The budget is counted in CPU-minutes and restated from the first CI run. Case C4 below cuts the benches further.
-     - reports/ci_time.md, written by tools/ci_time_report.py from the stage times of a run of ``bash .ci/run`` in a fresh clone, with CPU and wall minutes per stage and the core count. It covers the stages built so far, characterisation among them, with its time per cell and corner. The block and the benches add their rows when they are built.
+     - reports/ci_time.md, written by tools/ci_time_report.py from the stage times of a run of ``bash .ci/run`` in a fresh clone, with CPU and wall minutes per stage and the core count. It covers every stage, characterisation among them with its time per cell and corner, the clock benches with the CPU of each run, and the register bank with each of its flow steps counted on one core or on two.
    * - R3
      - high
      - The glitch measured while shifting at half of fmax rides on the ringing of the supply loop (near 1 GHz, Q above 100, 40 ns decay). One buffer gave 125, 301 and 954 mV at 1.5, 1.2 and 1.1 GHz against a bound of 180 mV, and sources tied to the outer ground drove a 539 mV common-mode ring.
@@ -31,7 +31,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - high
      - lvtn bands that reach the top and bottom cell edges touch at one corner point when two of our cells sit diagonally, which breaks lvtn.1a and lvtn.2. No tap or fill cell draws lvtn to close the gap.
      - lvtn stops 0.19 um short of the outer rail centres (y = 0.19 to 1.015 and 4.425 to 5.25). nfet gates stay 0.18 um inside it, so wn is 0.42 to about 0.47 um.
-     - The generator unit test ``TemplateTest.LvtnBands`` (tests/unit/test_template.cpp), run on every cell of the sizing file, buffers included. The routed block's DRC comes with the block and is pending.
+     - The generator unit test ``TemplateTest.LvtnBands`` (tests/unit/test_template.cpp), run on every cell of the sizing file, buffers included. In the register bank (``make block``, part of ``make check``) block/corner_pairs.tcl fixes pairs of our cells corner to corner in both diagonals and both flips, and tools/corner_pairs.py fails unless build/block/6_final.odb holds a pair of each kind with every configured cell in one. The routed check of ``signoff run signoff/widedrive.toml`` then runs the kit's DRC decks over those corners. Both passed in the CI run named in reports/ci_time.md.
    * - R5
      - medium
      - slope_ratio could never fail. With fmax found through the same buffer, each edge must finish within half a period, so the ratio stays at or below 0.15.
@@ -51,12 +51,12 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - medium
      - The widest cells cannot be placed. OpenROAD puts a tap every 13.8 um along a row pair, and 31-site and 32-site double-height cells failed detailed placement with DPL-0036. clkbuf_24 at the density of clkbuf_16 would need 32 sites.
      - The greatest cell width is 29 sites, in the template and in every sizing candidate.
-     - The generator unit tests ``BadInput.ThirtySitesRefused`` and ``BadInput.BufferOfThirtySitesRefused`` (tests/unit/test_bad_input.cpp). The routed block with every cell comes later and is pending.
+     - The generator unit tests ``BadInput.ThirtySitesRefused`` and ``BadInput.BufferOfThirtySitesRefused`` (tests/unit/test_bad_input.cpp). The register bank places every configured cell between the kit's tap columns in ``make block``, part of ``make check``. Today that is the four central cells, of 6 to 12 sites. The widest cells come with the seven cells still on the pending list, and block/make_regbank.py places them without a change.
    * - R9
      - medium
      - The block cannot come first if its RTL names all eleven cells. Before the seven non-central cells exist it cannot link, so the routed check fails and the central cells cannot gate CI alone.
      - The register bank's RTL is written from the configured cell list. With the central cells only, clkbuf_16 and clkinv_16 carry the clock and buf_8 and inv_8 the enables.
-     - The routed check on the first block. Not built yet, pending.
+     - The routed check of ``signoff run signoff/widedrive.toml`` on the register bank that ``make block`` writes from the four central cells, in every CI run. tests/checks/test_make_regbank.py holds the writer to every configured cell, and to a clear error with nothing written for an unknown cell, an empty list and a list without a clock buffer. A testbench simulates the written RTL with the cells' Verilog models, and a wrong clear polarity makes it fail.
    * - R10
      - medium
      - A 16-finger clkbuf_16 whose fingers each hold two nfet halves is a D23 pull-down. A true D16 would then have about 11 such fingers, and the fault "one of the 16 output fingers" has nothing to act on.
@@ -111,7 +111,7 @@ A second review read the plan for the other central cells, the characterisation 
 Review of the sizing loop, the TSPC bench and the routed block
 ---------------------------------------------------------------
 
-A third review read the plan for the sizing loop, the TSPC bench and the routed block, with probes on the extracted clkbuf_16. R19 came with the sizing study, and R17, R18 and R21 with the TSPC bench. R20 concerns the block, and is added here when the block is built.
+A third review read the plan for the sizing loop, the TSPC bench and the routed block, with probes on the extracted clkbuf_16. R19 came with the sizing study, R17, R18 and R21 with the TSPC bench, and R20 with the block.
 
 .. list-table:: Findings of the review of the sizing loop, the TSPC bench and the routed block
    :header-rows: 1
@@ -137,6 +137,11 @@ A third review read the plan for the sizing loop, the TSPC bench and the routed 
      - The clock cells' imbalance is in the devices, not in the p-diffusion contacts, so contact and mcon choices cannot bring a candidate within 10%. A clkbuf_16 with 14 nfets under 16 pfets balances, but a rule of exactly 16 output fingers would refuse it.
      - The study leads with the ratio of n to p devices. A finger is one gate, and a finger whose nfet is left out is still a finger (the sizing key ``nfets``). The report shows the balance of the schematic beside that of the extracted cell.
      - The selection test ``test_a_finger_without_its_nfet_still_counts`` (tests/checks/test_sizing_select.py) keeps a 16-finger clkbuf_16 with 14 nfets. The generator tests ``Cells.FewerNfetsMatchTheCdl`` and ``Cells.FingersWithoutNfetKeepPolyToDiffusion`` (tests/unit/test_cells.cpp) and tests/checks/test_unequal_fingers.py, which runs signoff's drc and lvs on eight cells with fewer nfets than fingers. reports/sizing.md from the run at commit a4d8fe5: clkbuf_16 with 14 nfets is 5.8% apart after extraction, and clkinv_16 misses at 13.8% with every n to p ratio tried (doc/sizing_notes.md, "Sizing study").
+   * - R20
+     - medium
+     - A diagonal pair of our cells fixed in the block by coordinates breaks without notice when the sizing widens a cell (clkinv_16 went from 9 to 11 sites). The pair overlaps or parts, the routed DRC still passes, and R4's corner is no longer judged.
+     - block/corner_pairs.tcl takes each position from the masters' LEF SIZE as the flow reads it, after the taps are placed, and a check reads the pairs back from the database.
+     - tools/corner_pairs.py on build/block/6_final.odb in ``make block``, and ``make block-wide``, which places the same floor plan with widedrive__clkinv_16 made two sites wider in its LEF (block/widen_lef.py) and runs the check on its 3_place.odb. Both are part of ``make check``. tests/checks/test_corner_pairs.py holds the check to each kind missing, a right cell one site off or one site over the corner, mixed flips, a cell in no pair, and a garbled or empty dump, and runs it on two small databases made from DEF files.
    * - R21
      - low
      - The plan's fmax of 9 GHz at tt, two periods of 200 ps, is out of date. With its clock wire the 32-bit register fails at 6.4 GHz, so a planted edge sized to 200 ps gives a slope ratio of 0.7 and passes.

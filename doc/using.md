@@ -28,7 +28,7 @@ export DONT_USE_CELLS += widedrive__*
 
 The site LEF must come before the cell LEFs that name it. ADDITIONAL_SITES makes the floor plan add a widedrive_dbl row on every second unithd row, so each of our cells covers an R0 row and the MX row above it, with VGND at its top and bottom edges and VPWR in its middle on the shared rail. The stock power grid of the platform then lands on our rails without change.
 
-DONT_USE_CELLS keeps synthesis and the resizer from choosing our cells on their own. We instantiate them where we want them, in the RTL, and keep them there with dont_touch (below). Timing at ss and ff needs the Liberty of those corners beside the kit's of the same corner; the flow itself reads tt only.
+DONT_USE_CELLS keeps synthesis and the resizer from choosing our cells on their own. We instantiate them where we want them, in the RTL, and keep them there with dont_touch (below). The register bank also leaves out the kit's sky130_fd_sc_hd__a2111oi_0, because every instance of it failed Magic's licon.8a in the routed check of a run of the bank at commit cf19c21 with uncommitted changes (four of four), where our cells passed. Timing at ss and ff needs the Liberty of those corners beside the kit's of the same corner, as block/sta.tcl reads them, because the flow itself reads tt only.
 
 ## Taps and fill
 
@@ -36,18 +36,22 @@ Our cells hold no well taps. The platform's tapcell.tcl places the kit's sky130_
 
 ## Keeping our instances
 
-The resizer removes or resizes buffers that it thinks it can do without. A PRE_FLOORPLAN_TCL script marks our instances and the nets they drive dont_touch (block/dont_touch.tcl):
+The resizer removes or resizes buffers that it thinks it can do without. A PRE_FLOORPLAN_TCL script marks our instances dont_touch (block/dont_touch.tcl). OpenROAD's global_connect skips dont_touch instances, so the same script first joins their VPWR, VPB, VGND and VNB to the supplies. Without that the block's LVS finds our cells' supplies open.
 
 ```tcl
+add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+...
+global_connect
 set_dont_touch [get_cells {u_clk0_0 u_clk1_0 ...}]
-set_dont_touch [get_nets {clk0_0 clk1_0 ...}]
 ```
+
+Synthesis puts a small kit buffer behind each of our drivers on a net of high fanout, so that our buf_8 would drive one clkbuf_1. With REMOVE_ABC_BUFFERS = 1 the floor plan removes those buffers again, and a POST_FLOORPLAN_TCL script (block/dont_touch_nets.tcl) then marks the nets that our instances drive dont_touch, so that no later repair buffers them.
 
 Where the clock tree is made of our cells in the RTL, as in the register bank, CTS must leave it alone. A PRE_CTS_TCL script does that with `set_cts_config -skip_nets [get_nets clk]`, and the SDC sets `set_propagated_clock` so that timing sees the tree's real delays.
 
 ## Pin access
 
-Each inverter's input sits in the lower gate band under the met1 jumpers of its output, with an mcon and a met1 pad between two jumpers as part of pin A. Without the pad, OpenROAD's detailed router found no access point for widedrive__inv_8's input at three places in the register bank (DRT-0073), because the jumpers left it no legal way out on met1 and only a tight one through via1. The buffers take their input on the first stage at the cell's left end, where met1 is free.
+Each inverter's input sits in the lower gate band under the met1 jumpers of its output, with an mcon and a met1 pad between two jumpers as part of pin A. Without the pad, OpenROAD's detailed router found no access point for widedrive__inv_8's input at three of the twenty places in a run of the register bank at commit 3b941f8 (DRT-0073), and moving those instances by a site did not help. With the jumpers taken out of the LEF, every input had one, so they were what blocked it. The buffers take their input on the first stage at the cell's left end, where met1 is free.
 
 ## Sign-off of a block
 
