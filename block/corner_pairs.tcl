@@ -1,4 +1,4 @@
-# Fix chains of our cells corner to corner on the double-height rows, after the taps, so that
+# Fix pairs of our cells corner to corner on the double-height rows, after the taps, so that
 # the routed block's DRC judges where two of our cells meet diagonally (design review R4).
 # Each position comes from the masters' LEF SIZE as read now, so a cell that the sizing
 # widens still meets its neighbour at a corner (design review R20).

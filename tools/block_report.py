@@ -438,7 +438,9 @@ def report(ours, kit, settings, found):
         "clear are instances of our cells, and OpenROAD-flow-scripts places and routes it on "
         f"{settings['platform']}. The comparison block is the same RTL with the kit's cell of the same name "
         f"in each of those places. The clock period is {settings['period']:g} ns (block/constraint.sdc). The "
-        "clock tree is in the RTL, so CTS is skipped and the clock is propagated through it.",
+        "clock tree is in the RTL, so CTS is skipped and the clock is propagated through it. Our block fixes "
+        "its corner pairs near the core's middle (block/corner_pairs.tcl), and the kit's block, whose cells "
+        "are one row high, leaves every cell to the placer.",
         "",
         f"Both blocks were run at commit {settings['commit']} on {settings['date']}, on a machine with "
         f"{settings['cores']} cores. The timing comes from block/sta.tcl, which reads each block's 6_final.odb, "
