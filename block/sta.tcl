@@ -88,6 +88,84 @@ foreach pin $clock_pins {
   }
 }
 
+# clock path to the latest clock pin
+# The cell arcs come from report_checks, and each arc's effective capacitance from report_dcalc,
+# because the delay calculator looks the table up at that capacitance and not at the total load.
+set latest_pin [get_pins [lindex $latest 1]]
+set path_report [block_captured {report_checks -rise_from $latest_pin -path_delay max -format full_clock_expanded \
+  -fields {slew cap input_pins} -digits 6}]
+set number {-?[0-9]+\.[0-9]+}
+set edges {^ rise v fall}
+set clock_source ""
+set clock_path {}
+set previous ""
+set reached 0
+set in_path 0
+foreach line [split $path_report "\n"] {
+  if {!$in_path} {
+    set in_path [regexp {^-+$} [string trim $line]]
+    continue
+  }
+  if {[regexp "^\\s*($number)\\s+($number)\\s+clock (\\S+) \\((rise|fall) edge\\)\$" $line -> delay time clock edge]} {
+    set clock_edge $edge
+    block_finite "the clock edge time" $time
+  } elseif {[regexp "^\\s*($number)\\s+($number)\\s+clock source latency\$" $line -> delay time]} {
+    set source_latency [block_finite "the clock source latency" $delay]
+  } elseif {[regexp "^\\s*($number)\\s+($number)\\s+($number)\\s+($number)\\s+(\\^|v)\\s+(\\S+)\\s+\\(in\\)\$" \
+               $line -> cap slew delay time edge port]} {
+    if {![info exists clock_edge] || ![info exists source_latency] || $clock_source ne ""} {
+      error "block/sta.tcl: the clock path to [lindex $latest 1] starts at $port out of order"
+    }
+    set clock_source [list $port [dict get $edges $edge] $source_latency]
+    set previous [list port $port $slew $edge]
+  } elseif {[regexp "^\\s*($number)\\s+($number)\\s+($number)\\s+(\\^|v)\\s+(\\S+)\\s+\\((\\S+)\\)\$" \
+               $line -> slew delay time edge pin cell]} {
+    if {[lindex $previous 0] ni {port output}} {
+      error "block/sta.tcl: the clock path reaches $pin from no driver"
+    }
+    lappend clock_path [list wire [lindex $previous 1] $pin [block_finite "the wire delay to $pin" $delay]]
+    set previous [list input $pin $slew $edge $cell]
+    if {$pin eq [lindex $latest 1]} {
+      if {abs($time - [lindex $latest 0]) > 1e-6} {
+        error "block/sta.tcl: the clock path reaches $pin at $time ns, but its latency is [lindex $latest 0] ns"
+      }
+      set reached 1
+      break
+    }
+  } elseif {[regexp "^\\s*($number)\\s+($number)\\s+($number)\\s+($number)\\s+(\\^|v)\\s+(\\S+)\\s+\\((\\S+)\\)\$" \
+               $line -> cap slew delay time edge pin cell]} {
+    lassign $previous kind from_pin from_slew from_edge from_cell
+    set inst [get_full_name [get_cells -of_objects [get_pins $pin]]]
+    if {$kind ne "input" || $from_cell ne $cell || [get_full_name [get_cells -of_objects [get_pins $from_pin]]] ne $inst} {
+      error "block/sta.tcl: the clock path reaches $pin from [lindex $previous 1], not from an input of $inst"
+    }
+    set from_port [get_property [get_pins $from_pin] lib_pin_name]
+    set to_port [get_property [get_pins $pin] lib_pin_name]
+    set dcalc [block_captured {report_dcalc -from [get_pins $from_pin] -to [get_pins $pin] -max -digits 6}]
+    set heading "\n[string map {\\ \\\\ ^ \\^ . \\.} "$from_port $from_edge -> $to_port $edge"]\n"
+    if {![regexp "$heading\(.*?\)\n\\.\\.\\.\\." $dcalc -> section]
+        || ![regexp "Ceff=($number)" $section -> ceff]
+        || ![regexp "input_net_transition = ($number)" $section -> dcalc_slew]
+        || ![regexp "\nDelay = ($number)" $section -> dcalc_delay]} {
+      error "block/sta.tcl: report_dcalc gave no effective capacitance, input transition and delay of $inst\
+        $from_port $from_edge to $to_port $edge; it printed <$dcalc>"
+    }
+    if {abs($dcalc_delay - $delay) > 1e-6 || abs($dcalc_slew - $from_slew) > 1e-6} {
+      error "block/sta.tcl: report_dcalc gives $inst a delay of $dcalc_delay ns at $dcalc_slew ns, but the clock path\
+        gives $delay ns at $from_slew ns"
+    }
+    lappend clock_path [list arc $inst $cell $from_port $to_port [block_finite "the input transition of $from_pin" $from_slew] \
+      [block_finite "the load of $pin" $cap] [block_finite "the effective capacitance of $pin" $ceff] \
+      [block_finite "the delay of $inst" $delay] [dict get $edges $edge]]
+    set previous [list output $pin $slew $edge]
+  } else {
+    error "block/sta.tcl: unparsed line in the clock path to [lindex $latest 1]: <$line>"
+  }
+}
+if {!$reached || $clock_source eq "" || [llength $clock_path] < 3} {
+  error "block/sta.tcl: report_checks gave no whole clock path to [lindex $latest 1]; it printed <$path_report>"
+}
+
 # load of each listed cell's output against its max_capacitance
 set handle [open $cells_path]
 set listed [split [string trim [read $handle]] "\n"]
@@ -157,6 +235,19 @@ puts $handle "clock_latency_min_pin [lindex $earliest 1]"
 puts $handle [format "clock_latency_max_ns %.6f" [lindex $latest 0]]
 puts $handle "clock_latency_max_pin [lindex $latest 1]"
 puts $handle [format "clock_skew_ns %.6f" [expr {[lindex $latest 0] - [lindex $earliest 0]}]]
+puts $handle "# clock path to clock_latency_max_pin: clock port, its edge and the source latency in ns"
+puts $handle "clock_source [lindex $clock_source 0] [lindex $clock_source 1] [format %.6f [lindex $clock_source 2]]"
+puts $handle "# wire: from pin, to pin and delay in ns; arc: instance, cell, from pin, to pin, input transition in ns,"
+puts $handle "# total and effective load in pF, delay in ns and output edge"
+foreach step $clock_path {
+  if {[lindex $step 0] eq "wire"} {
+    lassign $step kind from to delay
+    puts $handle [format "clock_wire %s %s %.6f" $from $to $delay]
+  } else {
+    lassign $step kind inst cell from to slew cap ceff delay edge
+    puts $handle [format "clock_arc %s %s %s %s %.6f %.6f %.6f %.6f %s" $inst $cell $from $to $slew $cap $ceff $delay $edge]
+  }
+}
 puts $handle "# load: instance, cell, output pin, load and max_capacitance in pF"
 foreach row $loads {
   lassign $row name cell pin load limit

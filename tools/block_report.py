@@ -2,6 +2,7 @@
 """Writes reports/block.md: the routed register bank with our cells beside the one with the kit's."""
 
 import argparse
+import bisect
 import json
 import math
 import os
@@ -10,14 +11,27 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import liberty  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 PROGRAM = "block_report"
 STA_SCRIPT = ROOT / "block" / "sta.tcl"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 BLOCKS = ("ours", "kit")
 TITLES = {"ours": "our cells", "kit": "the kit's cells"}
+COLUMNS = {"ours": "ours", "kit": "kit's"}
 STA_TIMEOUT = 600
 INFINITE = 1e29
+EDGES = ("rise", "fall")
+TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
+TABLE_AXES = ("input_net_transition", "total_output_net_capacitance")
+
+# Each clock arc must be within this fraction of OpenSTA's delay. The look-up at the printed
+# figures agrees to 0.001%, and cell_rise and cell_fall of the kit's leaf clkinv_16 lie only
+# 0.23% apart at its point at tt, so a swapped edge must still fail there.
+LATENCY_TOLERANCE = 0.0005
 
 SUMMARY = {
     "corner": str,
@@ -62,19 +76,95 @@ class Load:
         return self.load <= self.limit
 
 
+class Wire:
+    def __init__(self, start, end, delay):
+        self.start = start
+        self.end = end
+        self.delay = delay
+
+
+class Arc:
+    def __init__(self, instance, cell, input_pin, output_pin, transition, load, effective, delay, edge):
+        self.instance = instance
+        self.cell = cell
+        self.input_pin = input_pin
+        self.output_pin = output_pin
+        self.transition = transition
+        self.load = load
+        self.effective = effective
+        self.delay = delay
+        self.edge = edge
+
+
+class ClockPath:
+    def __init__(self, port, edge, source_latency, steps):
+        self.port = port
+        self.edge = edge
+        self.source_latency = source_latency
+        self.steps = steps
+
+    @property
+    def arcs(self):
+        return [step for step in self.steps if isinstance(step, Arc)]
+
+    @property
+    def wires(self):
+        return [step for step in self.steps if isinstance(step, Wire)]
+
+
 class Timing:
-    def __init__(self, corner, figures, loads):
+    def __init__(self, corner, figures, loads, clock_path):
         self.corner = corner
         self.figures = figures
         self.loads = loads
+        self.clock_path = clock_path
+
+
+class ArcCheck:
+    """One clock arc against its Liberty table, with the wrong edge and a doubled load beside it."""
+
+    def __init__(self, arc, table, outside, liberty_delay, other_edge, doubled_load, total_load):
+        self.arc = arc
+        self.table = table
+        self.outside = outside
+        self.liberty_delay = liberty_delay
+        self.other_edge = other_edge
+        self.doubled_load = doubled_load
+        self.total_load = total_load
+
+    @property
+    def difference(self):
+        return (self.liberty_delay - self.arc.delay) / self.arc.delay
+
+    def met(self):
+        return within_tolerance(self.liberty_delay, self.arc.delay)
+
+
+class LatencyCheck:
+    def __init__(self, block, corner, latency, source_latency, wires, arcs):
+        self.block = block
+        self.corner = corner
+        self.latency = latency
+        self.source_latency = source_latency
+        self.wires = wires
+        self.arcs = arcs
+
+    @property
+    def timer(self):
+        return self.latency - self.source_latency - self.wires
+
+    @property
+    def recomputed(self):
+        return sum(check.liberty_delay for check in self.arcs)
 
 
 class Block:
-    def __init__(self, name, flow, counts, timings):
+    def __init__(self, name, flow, counts, timings, libraries=None):
         self.name = name
         self.flow = flow
         self.counts = counts
         self.timings = timings
+        self.libraries = libraries
 
 
 # figures
@@ -98,9 +188,77 @@ def read_text(path, what):
 
 # output of block/sta.tcl
 
+def parse_clock_step(fields, where, line):
+    key = fields[0]
+    if key == "clock_wire":
+        if len(fields) != 4:
+            raise ReportError(f"{where}: expected from pin, to pin and delay, got {line!r}")
+        delay = number(fields[3], f"the wire delay to {fields[2]}", where)
+        if delay < 0:
+            raise ReportError(f"{where}: the wire delay to {fields[2]} is {delay:g} ns, below zero")
+        return Wire(fields[1], fields[2], delay)
+    if len(fields) != 10:
+        raise ReportError(f"{where}: expected instance, cell, from pin, to pin, input transition, total and "
+                          f"effective load, delay and output edge, got {line!r}")
+    instance, cell, input_pin, output_pin = fields[1:5]
+    transition, load, effective, delay = (number(text, f"the {what} of {instance}", where) for text, what in
+                                          zip(fields[5:9], ("input transition", "total load", "effective load", "delay")))
+    edge = fields[9]
+    if edge not in EDGES:
+        raise ReportError(f"{where}: the output edge of {instance} is {edge!r}, not rise or fall")
+    if transition < 0 or load <= 0 or effective <= 0 or delay <= 0:
+        raise ReportError(f"{where}: transition {transition:g} ns, load {load:g} pF, effective load {effective:g} pF "
+                          f"or delay {delay:g} ns of {instance} is out of range")
+    if effective > load + 2e-6:
+        raise ReportError(f"{where}: the effective load of {instance}, {effective:g} pF, is above its total load "
+                          f"of {load:g} pF")
+    return Arc(instance, cell, input_pin, output_pin, transition, load, effective, delay, edge)
+
+
+def check_clock_path(figures, clock_source, steps, loads, source):
+    """The path must run from the clock port through alternate wires and arcs to the latest clock pin."""
+    if clock_source is None:
+        raise ReportError(f"{source}: no clock_source line")
+    port, edge, source_latency = clock_source
+    arcs = [step for step in steps if isinstance(step, Arc)]
+    if not arcs:
+        raise ReportError(f"{source}: the clock path has no cell arc")
+    previous = port
+    for index, step in enumerate(steps):
+        if isinstance(step, Wire) != (index % 2 == 0):
+            raise ReportError(f"{source}: clock path step {index + 1} is a "
+                              f"{'wire' if isinstance(step, Wire) else 'cell arc'} where the other kind belongs")
+        if isinstance(step, Wire):
+            if step.start != previous:
+                raise ReportError(f"{source}: the clock wire to {step.end} starts at {step.start}, "
+                                  f"but the path is at {previous}")
+            previous = step.end
+        else:
+            if previous != f"{step.instance}/{step.input_pin}":
+                raise ReportError(f"{source}: the clock arc of {step.instance} starts at {step.input_pin}, "
+                                  f"but the path is at {previous}")
+            previous = f"{step.instance}/{step.output_pin}"
+            driven = [load for load in loads if load.instance == step.instance]
+            if len(driven) != 1 or driven[0].pin != step.output_pin:
+                raise ReportError(f"{source}: no load line of {step.instance}/{step.output_pin} on the clock path")
+            # The load line is the larger of the rise and fall loads, and the path gives its own edge's.
+            if step.load > driven[0].load + 2e-6:
+                raise ReportError(f"{source}: the clock path loads {step.instance} with {step.load:g} pF, above "
+                                  f"its load line of {driven[0].load:g} pF")
+    if not steps or isinstance(steps[-1], Arc) or previous != figures["clock_latency_max_pin"]:
+        raise ReportError(f"{source}: the clock path ends at {previous}, not at {figures['clock_latency_max_pin']}")
+    total = source_latency + sum(step.delay for step in steps)
+    if abs(total - figures["clock_latency_max_ns"]) > 1e-6 * (len(steps) + 1):
+        raise ReportError(f"{source}: the clock path adds up to {total:.6f} ns, not to the latency of "
+                          f"{figures['clock_latency_max_ns']:.6f} ns")
+    return ClockPath(port, edge, source_latency, steps)
+
+
 def parse_sta(text, source, corner):
     figures = {}
     loads = []
+    clock_source = None
+    steps = []
     ended = False
     for line_number, line in enumerate(text.splitlines(), start=1):
         where = f"{source}:{line_number}"
@@ -123,6 +281,18 @@ def parse_sta(text, source, corner):
             if any(other.instance == instance for other in loads):
                 raise ReportError(f"{where}: {instance} is listed twice")
             loads.append(Load(instance, cell, pin, load, limit))
+        elif key == "clock_source":
+            if len(fields) != 4:
+                raise ReportError(f"{where}: expected clock port, edge and source latency, got {line!r}")
+            if clock_source is not None or steps:
+                raise ReportError(f"{where}: a second clock_source line or one after the clock path")
+            if fields[2] not in EDGES:
+                raise ReportError(f"{where}: the clock edge is {fields[2]!r}, not rise or fall")
+            clock_source = (fields[1], fields[2], number(fields[3], "the clock source latency", where))
+        elif key in ("clock_wire", "clock_arc"):
+            if clock_source is None:
+                raise ReportError(f"{where}: a clock path step before the clock_source line")
+            steps.append(parse_clock_step(fields, where, line))
         elif key in SUMMARY:
             if len(fields) != 2:
                 raise ReportError(f"{where}: expected one value for {key}, got {line!r}")
@@ -148,7 +318,8 @@ def parse_sta(text, source, corner):
     if earliest > latest or abs(latest - earliest - figures["clock_skew_ns"]) > 2e-6:
         raise ReportError(f"{source}: clock latency {earliest:g} to {latest:g} ns does not give the skew "
                           f"{figures['clock_skew_ns']:g} ns")
-    return Timing(corner, figures, loads)
+    clock_path = check_clock_path(figures, clock_source, steps, loads, source)
+    return Timing(corner, figures, loads, clock_path)
 
 
 # the flow's own figures
@@ -256,6 +427,116 @@ def run_sta(openroad, results, corner, libraries, cells, out, block):
         raise ReportError(f"openroad wrote no {out} for {block} at {corner}; see {log}")
 
 
+# clock latency against the Liberty tables
+
+def read_libraries(paths, cache):
+    libraries = []
+    for path in paths:
+        path = str(path)
+        if path not in cache:
+            try:
+                library = liberty.read(path)
+            except liberty.LibertyError as error:
+                raise ReportError(str(error))
+            time_unit = library.simple.get("time_unit", "").replace(" ", "")
+            load_unit = library.complex.get("capacitive_load_unit", [[]])[0]
+            if (time_unit != "1ns" or len(load_unit) != 2 or liberty.finite(load_unit[0]) != 1.0
+                    or load_unit[1].lower() != "pf"):
+                raise ReportError(f"{path}: the units are not 1ns and 1pf, which block/sta.tcl prints")
+            cache[path] = library
+        libraries.append((path, cache[path]))
+    return libraries
+
+
+def delay_table(libraries, arc, edge):
+    """The cell_rise or cell_fall table of an arc, with its timing_sense."""
+    holders = [(path, library) for path, library in libraries if library.children("cell", arc.cell)]
+    if len(holders) != 1:
+        raise ReportError(f"{len(holders)} Liberty files of {', '.join(path for path, _ in libraries)} hold "
+                          f"{arc.cell}, not one")
+    path, library = holders[0]
+    try:
+        pin = library.child("cell", arc.cell).child("pin", arc.output_pin)
+        timings = [timing for timing in pin.children("timing") if timing.simple.get("related_pin") == arc.input_pin]
+        if len(timings) != 1 or timings[0].simple.get("timing_type", "combinational") != "combinational":
+            raise ReportError(f"{path}: {arc.cell} has {len(timings)} timing groups from {arc.input_pin} to "
+                              f"{arc.output_pin}, not one combinational")
+        group = timings[0].child(TABLES[edge])
+        template = library.child("lu_table_template", group.name())
+        axes = (template.simple.get("variable_1"), template.simple.get("variable_2"))
+        if axes != TABLE_AXES:
+            raise ReportError(f"{path}: {TABLES[edge]} of {arc.cell} is indexed by {axes}, not by {TABLE_AXES}")
+        table = liberty.Table(group)
+    except liberty.LibertyError as error:
+        raise ReportError(f"{path}: {arc.cell} {arc.input_pin} to {arc.output_pin}: {error}")
+    return table, timings[0].simple.get("timing_sense")
+
+
+def interpolate(table, transition, load):
+    """Bilinear look-up in input transition and load, extended linearly past the grid's edges as the timer does."""
+    def segment(points, value):
+        if len(points) < 2 or any(second <= first for first, second in zip(points, points[1:])):
+            raise ReportError(f"a table index {points} does not rise through two points or more")
+        index = min(max(bisect.bisect_right(points, value) - 1, 0), len(points) - 2)
+        return index, (value - points[index]) / (points[index + 1] - points[index])
+
+    if not table.index_2:
+        raise ReportError("a delay table has no index_2")
+    row, across = segment(table.index_1, transition)
+    column, down = segment(table.index_2, load)
+    values = table.values
+    return ((1 - across) * (1 - down) * values[row][column] + across * (1 - down) * values[row + 1][column]
+            + (1 - across) * down * values[row][column + 1] + across * down * values[row + 1][column + 1])
+
+
+def within_tolerance(liberty_delay, delay):
+    return abs(liberty_delay - delay) <= LATENCY_TOLERANCE * delay
+
+
+def grid_side(points, value, what):
+    if value < points[0]:
+        return [f"{what} below the grid"]
+    if value > points[-1]:
+        return [f"{what} above the grid"]
+    return []
+
+
+def check_arc(libraries, arc):
+    table, _ = delay_table(libraries, arc, arc.edge)
+    other, _ = delay_table(libraries, arc, "fall" if arc.edge == "rise" else "rise")
+    outside = (grid_side(table.index_1, arc.transition, "input transition")
+               + grid_side(table.index_2, arc.effective, "effective load"))
+    return ArcCheck(arc, TABLES[arc.edge], outside, interpolate(table, arc.transition, arc.effective),
+                    interpolate(other, arc.transition, arc.effective),
+                    interpolate(table, arc.transition, 2 * arc.effective),
+                    interpolate(table, arc.transition, arc.load))
+
+
+def check_latency(block, corner, timing, libraries, source):
+    path = timing.clock_path
+    edge = path.edge
+    checks = []
+    for arc in path.arcs:
+        _, sense = delay_table(libraries, arc, arc.edge)
+        if sense == "positive_unate":
+            expected = edge
+        elif sense == "negative_unate":
+            expected = "fall" if edge == "rise" else "rise"
+        else:
+            raise ReportError(f"{source}: {arc.cell} {arc.input_pin} to {arc.output_pin} is {sense}, so the edge "
+                              f"of {arc.instance} cannot be told")
+        if arc.edge != expected:
+            raise ReportError(f"{source}: {arc.instance} ({arc.cell}, {sense}) gives a {arc.edge} edge for a {edge} "
+                              f"edge at {arc.input_pin}")
+        edge = arc.edge
+        checks.append(check_arc(libraries, arc))
+    if edge != "rise":
+        raise ReportError(f"{source}: the clock path reaches {timing.figures['clock_latency_max_pin']} with a "
+                          f"{edge} edge, but the latency is of the rising edge")
+    return LatencyCheck(block, corner, timing.figures["clock_latency_max_ns"], path.source_latency,
+                        sum(wire.delay for wire in path.wires), checks)
+
+
 # a run
 
 def read_block(name, run, cells_path, settings):
@@ -280,11 +561,12 @@ def read_block(name, run, cells_path, settings):
                               reports / "synth_stat.txt", cells)
 
     timings = {}
+    libraries = {}
     for corner in CORNERS:
         out = settings["work"] / f"{name}_{corner}.txt"
+        libraries[corner] = liberty_files(corner, settings["kit_lib"], settings["our_lib"])
         if not settings["reuse"]:
-            libraries = liberty_files(corner, settings["kit_lib"], settings["our_lib"])
-            run_sta(settings["openroad"], results, corner, libraries, cells_path, out, name)
+            run_sta(settings["openroad"], results, corner, libraries[corner], cells_path, out, name)
         timing = parse_sta(read_text(out, "timing figures"), out, corner)
         for load in timing.loads:
             if load.cell not in cells:
@@ -295,7 +577,18 @@ def read_block(name, run, cells_path, settings):
                 raise ReportError(f"{out}: {placed} instances of {cell} in the routed block, "
                                   f"but synthesis made {counts[cell]}")
         timings[corner] = timing
-    return Block(name, flow, counts, timings)
+    return Block(name, flow, counts, timings, libraries)
+
+
+def latency_checks(blocks, settings):
+    cache = {}
+    checks = []
+    for block in blocks:
+        for corner in CORNERS:
+            source = settings["work"] / f"{block.name}_{corner}.txt"
+            libraries = read_libraries(block.libraries[corner], cache)
+            checks.append(check_latency(block.name, corner, block.timings[corner], libraries, source))
+    return checks
 
 
 # worst figures
@@ -312,6 +605,10 @@ def worst_load(block, cell=None):
             if cell is None or load.cell == cell]
     ratio, corner, load = max(rows, key=lambda row: row[0])
     return corner, load
+
+
+def latency_misses(checks):
+    return [(check, arc) for check in checks for arc in check.arcs if not arc.met()]
 
 
 def misses(blocks):
@@ -417,6 +714,67 @@ def comparison_rows(ours, kit):
     return lines
 
 
+def signed_percent(ratio, digits=4):
+    return f"{ratio * 100:+.{digits}f}%"
+
+
+def latency_rows(checks):
+    lines = ["| block | corner | latency (ns) | wires (ns) | OpenSTA, cell arcs (ns) | Liberty recomputation (ns) | "
+             "difference (ps) | largest arc difference |",
+             "|---|---|---:|---:|---:|---:|---:|---|"]
+    for check in checks:
+        largest = max(check.arcs, key=lambda arc: abs(arc.difference))
+        lines.append(f"| {COLUMNS[check.block]} | {check.corner} | "
+                     f"{check.latency:.6f} | {check.wires:.6f} | {check.timer:.6f} | {check.recomputed:.6f} | "
+                     f"{(check.recomputed - check.timer) * 1000:+.4f} | "
+                     f"{signed_percent(largest.difference)} ({largest.arc.instance}) |")
+    return lines
+
+
+def latency_sentences(checks):
+    arcs = [(check, arc) for check in checks for arc in check.arcs]
+
+    def gap(pair, key):
+        check, arc = pair
+        return abs(key(arc) - arc.arc.delay) / arc.arc.delay
+
+    def where(pair):
+        check, arc = pair
+        return f"{arc.arc.instance} with {TITLES[check.block]} at {check.corner}"
+
+    largest = max(arcs, key=lambda pair: abs(pair[1].difference))
+    closest_edge = min(arcs, key=lambda pair: gap(pair, lambda arc: arc.other_edge))
+    closest_double = min(arcs, key=lambda pair: gap(pair, lambda arc: arc.doubled_load))
+    edge_gap = gap(closest_edge, lambda arc: arc.other_edge)
+    double_gap = gap(closest_double, lambda arc: arc.doubled_load)
+    if edge_gap > LATENCY_TOLERANCE:
+        edge_text = (f"The other edge's table lies at least {edge_gap * 100:.2f}% from OpenSTA's delay at every arc "
+                     f"(closest at {where(closest_edge)}), so a swapped cell_rise and cell_fall fails everywhere")
+    else:
+        edge_text = (f"The other edge's table lies only {edge_gap * 100:.4f}% from OpenSTA's delay at "
+                     f"{where(closest_edge)}, within the tolerance, so a swapped edge would pass there")
+    outside = sorted({(arc.arc.instance, side) for check, arc in arcs for side in arc.outside})
+    if outside:
+        outside_text = ("Look-ups outside the grid are extrapolated, for "
+                        + ", ".join(f"{instance} ({side})" for instance, side in outside) + ".")
+    else:
+        outside_text = "Every look-up lies inside its grid."
+    total = [check.arcs[-1].arc.effective / check.arcs[-1].arc.load for check in checks]
+    at_total = [sum(arc.total_load for arc in check.arcs) / check.timer - 1 for check in checks]
+    return [
+        "We compare arc by arc and not the sums, because an error in one arc could hide in the sum. "
+        f"Each arc must be within {LATENCY_TOLERANCE * 100:g}% of OpenSTA's delay. The largest difference here is "
+        f"{signed_percent(largest[1].difference)} ({where(largest)}), about the rounding of the printed figures to "
+        f"six decimals. {edge_text}, and a doubled effective load moves an arc by at least {double_gap * 100:.1f}% "
+        f"({where(closest_double)}). {outside_text}",
+        "",
+        "The recomputation takes the effective capacitance and not the total load, because the wire resistance of "
+        "the leaf nets shields much of their far capacitance. The leaf inverter's effective capacitance is "
+        f"{min(total) * 100:.0f}% to {max(total) * 100:.0f}% of its total load, and at the total loads the "
+        f"recomputed sums would be {min(at_total) * 100:.1f}% to {max(at_total) * 100:.1f}% above OpenSTA's.",
+    ]
+
+
 def summary_sentences(ours, kit):
     sentences = []
     for label, key in (("setup", "setup_slack_ns"), ("hold", "hold_slack_ns")):
@@ -427,7 +785,7 @@ def summary_sentences(ours, kit):
     return " ".join(sentences)
 
 
-def report(ours, kit, settings, found):
+def report(ours, kit, settings, found, checks, late):
     first = (f"<!-- Written by tools/block_report.py from the flow runs in {settings['runs']['ours']} and "
              f"{settings['runs']['kit']}; do not edit. -->")
     lines = [
@@ -465,17 +823,43 @@ def report(ours, kit, settings, found):
         *comparison_rows(ours, kit),
         "",
     ]
-    if found:
+    if not found:
+        lines += ["Every instance of the listed cells drives no more than its max_capacitance at every corner.", ""]
+    lines += [
+        "## Clock latency against the Liberty tables",
+        "",
+        "At each corner block/sta.tcl follows the rising clock edge in the setup analysis to the flip-flop clock pin "
+        "with the greatest latency. For every cell arc on the way it "
+        "prints the input transition, the total load and the effective capacitance that OpenSTA's delay "
+        "calculator found for the arc's edge (report_dcalc), and the arc's delay and output edge. We look up "
+        "cell_rise or cell_fall, by the output edge, in the Liberty file of the corner at that transition and "
+        "effective capacitance, bilinearly and with the end intervals extended outside the grid, as the timer does. "
+        "OpenSTA's figure is the latency less its source latency and wire delays, which is the "
+        "sum of its arc delays.",
+        "",
+        *latency_sentences(checks),
+        "",
+        *latency_rows(checks),
+        "",
+    ]
+    if found or late:
         lines += ["## Misses", ""]
         for block, corner, load in found:
             lines.append(f"- {load.instance} ({load.cell}, {TITLES[block.name]}) at {corner} drives "
                          f"{load.load:.4f} pF, above its max_capacitance of {load.limit:.4f} pF")
+        for check, arc in late:
+            lines.append(f"- {arc_miss(check, arc)}")
         lines.append("")
-    else:
-        lines += ["Every instance of the listed cells drives no more than its max_capacitance at every corner.", ""]
     for block in (ours, kit):
         lines += [f"## Block with {TITLES[block.name]}", "", *timing_rows(block), "", *load_rows(block), ""]
     return "\n".join(lines)
+
+
+def arc_miss(check, arc):
+    return (f"the clock arc of {arc.arc.instance} ({arc.arc.cell}, {TITLES[check.block]}) at {check.corner} takes "
+            f"{arc.arc.delay:.6f} ns in OpenSTA, but {arc.table} gives {arc.liberty_delay:.6f} ns at "
+            f"{arc.arc.transition:.6f} ns and {arc.arc.effective:.6f} pF, {signed_percent(arc.difference)}, beyond "
+            f"{LATENCY_TOLERANCE * 100:g}%")
 
 
 def main(argv=None):
@@ -529,6 +913,7 @@ def main(argv=None):
         settings["work"].mkdir(parents=True, exist_ok=True)
         ours = read_block("ours", arguments.ours, arguments.ours_cells, settings)
         kit = None if check_only else read_block("kit", arguments.kit, arguments.kit_cells, settings)
+        checks = [] if check_only else latency_checks([ours, kit], settings)
     except ReportError as error:
         print(f"{PROGRAM}: {error}; nothing written", file=sys.stderr)
         return 2
@@ -548,7 +933,8 @@ def main(argv=None):
         return 0
 
     found = misses([ours, kit])
-    text = report(ours, kit, settings, found)
+    late = latency_misses(checks)
+    text = report(ours, kit, settings, found, checks, late)
     out = Path(arguments.out)
     partial = out.with_name(out.name + ".partial")
     partial.write_text(text)
@@ -556,9 +942,12 @@ def main(argv=None):
     for block, corner, load in found:
         print(f"{PROGRAM}: FAIL, {load.instance} ({load.cell}) in the block with {TITLES[block.name]} drives "
               f"{load.load:.6f} pF at {corner}, above its max_capacitance of {load.limit:.6f} pF")
-    if found:
+    for check, arc in late:
+        print(f"{PROGRAM}: FAIL, {arc_miss(check, arc)}")
+    if found or late:
         return 1
-    print(f"{PROGRAM}: wrote {out}; every listed instance is within its max_capacitance at {', '.join(CORNERS)}")
+    print(f"{PROGRAM}: wrote {out}; every listed instance is within its max_capacitance at {', '.join(CORNERS)}, "
+          f"and every clock arc within {LATENCY_TOLERANCE * 100:g}% of its Liberty table")
     return 0
 
 

@@ -1,5 +1,7 @@
 """Tests of tools/block_report.py on figures saved from one routed run of the register bank (tests/cases/block_report)."""
 
+import copy
+import functools
 import importlib.util
 import os
 import shutil
@@ -19,6 +21,7 @@ SPEC = importlib.util.spec_from_file_location("block_report", TOOL)
 block_report = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(block_report)
 ReportError = block_report.ReportError
+liberty = block_report.liberty
 
 
 def sta_text(corner):
@@ -59,6 +62,9 @@ class Setup:
         self.out = tmp_path / "block.md"
         self.libraries = tmp_path / "lib"
         self.libraries.mkdir()
+        for corner in CORNERS:
+            shutil.copy(CASES / f"liberty_widedrive__{corner}.txt", self.libraries / f"widedrive__{corner}.lib")
+            (self.libraries / f"sky130_fd_sc_hd__{corner}.lib").write_text(kit_library(corner))
 
     def sta(self, block, corner):
         return self.work / f"{block}_{corner}.txt"
@@ -77,6 +83,11 @@ class Setup:
             command.append("--reuse")
         return subprocess.run(command, capture_output=True, text=True, timeout=120,
                               env=environment if environment is not None else dict(os.environ))
+
+
+def kit_library(corner):
+    # The saved paths hold our cells only, so the kit's Liberty needs its units and no cell.
+    return f'library ("sky130_fd_sc_hd__{corner}") {{\n    time_unit : "1ns";\n    capacitive_load_unit (1, "pf");\n}}\n'
 
 
 @pytest.fixture
@@ -130,6 +141,215 @@ def test_missing_or_garbled_figure_fails(start, new, message):
 def test_line_after_the_end_fails():
     with pytest.raises(ReportError, match="after the end line"):
         block_report.parse_sta(sta_text("tt_025C_1v80") + "instances 44\n", "tt", "tt_025C_1v80")
+
+
+# the clock path
+
+LEAF = "clock_arc u_clk2_2 "
+MIDDLE = "clock_arc u_clk1_1 "
+
+
+def test_saved_clock_path_parses():
+    path = block_report.parse_sta(sta_text("ss_100C_1v60"), "ss", "ss_100C_1v60").clock_path
+    assert (path.port, path.edge, path.source_latency) == ("clk", "rise", 0.0)
+    assert [(arc.instance, arc.cell, arc.edge) for arc in path.arcs] == [
+        ("u_clk0_0", "widedrive__clkbuf_16", "rise"), ("u_clk1_1", "widedrive__clkinv_16", "fall"),
+        ("u_clk2_2", "widedrive__clkinv_16", "rise")]
+    leaf = path.arcs[-1]
+    assert (leaf.input_pin, leaf.output_pin, leaf.transition, leaf.load, leaf.effective, leaf.delay) == (
+        "A", "Y", 0.079926, 0.253926, 0.215050, 0.120257)
+    assert [(wire.start, wire.end) for wire in path.wires] == [
+        ("clk", "u_clk0_0/A"), ("u_clk0_0/X", "u_clk1_1/A"), ("u_clk1_1/Y", "u_clk2_2/A"),
+        ("u_clk2_2/Y", "mem[16][7]$_SDFFE_PN0P_/CLK")]
+    assert sum(wire.delay for wire in path.wires) == pytest.approx(0.033995, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, new, message", [
+    (MIDDLE, None, "clock path step 4 is a wire where the other kind belongs"),
+    ("clock_wire u_clk2_2/Y", None, "the clock path ends at u_clk2_2/Y, not at mem[16][7]$_SDFFE_PN0P_/CLK"),
+    ("clock_source", None, "a clock path step before the clock_source line"),
+    ("clock_source", "clock_source clk rise 0.000000\nclock_source clk rise 0.000000", "a second clock_source line"),
+    ("clock_source", "clock_source clk up 0.000000", "the clock edge is 'up'"),
+    (LEAF, "clock_arc u_clk2_2 widedrive__clkinv_16 A Y 0.07992b 0.253926 0.215050 0.120257 rise",
+     "the input transition of u_clk2_2 is '0.07992b'"),
+    (LEAF, "clock_arc u_clk2_2 widedrive__clkinv_16 A Y 0.079926 0.253926 0.120257 rise",
+     "expected instance, cell, from pin, to pin"),
+    (LEAF, "clock_arc u_clk2_2 widedrive__clkinv_16 A Y 0.079926 0.253926 0.215050 0.120257 up",
+     "the output edge of u_clk2_2 is 'up'"),
+    (LEAF, "clock_arc u_clk2_2 widedrive__clkinv_16 A Y 0.079926 0.253926 0.215050 0 rise", "out of range"),
+    (LEAF, "clock_arc u_clk2_2 widedrive__clkinv_16 A Y 0.079926 0.507852 0.215050 0.120257 rise",
+     "loads u_clk2_2 with 0.507852 pF, above its load line of 0.253926 pF"),
+    (LEAF, "clock_arc u_clk2_2 widedrive__clkinv_16 A Y 0.079926 0.253926 0.430100 0.120257 rise",
+     "the effective load of u_clk2_2, 0.4301 pF, is above its total load"),
+    (MIDDLE, "clock_arc u_clk1_0 widedrive__clkinv_16 A Y 0.076578 0.088147 0.085067 0.097734 fall",
+     "the clock arc of u_clk1_0 starts at A, but the path is at u_clk1_1/A"),
+    ("clock_wire u_clk0_0/X", "clock_wire u_clk0_0/A u_clk1_1/A 0.001389",
+     "the clock wire to u_clk1_1/A starts at u_clk0_0/A, but the path is at u_clk0_0/X"),
+    ("clock_wire u_clk0_0/X", "clock_wire u_clk0_0/X u_clk1_1/A -0.001389", "below zero"),
+    ("clock_wire u_clk2_2/Y", "clock_wire u_clk2_2/Y mem[16][7]$_SDFFE_PN0P_/CLK 0.029468",
+     "adds up to 0.406481 ns, not to the latency of 0.406381 ns"),
+])
+def test_missing_or_garbled_clock_path_fails(start, new, message):
+    text = replace_line(sta_text("ss_100C_1v60"), start, new)
+    with pytest.raises(ReportError, match=message.replace("[", r"\[").replace("$", r"\$").replace("(", r"\(")):
+        block_report.parse_sta(text, "ss", "ss_100C_1v60")
+
+
+# the clock arcs against the Liberty tables
+
+@functools.lru_cache(maxsize=None)
+def saved_libraries(corner):
+    return tuple(block_report.read_libraries([CASES / f"liberty_widedrive__{corner}.txt"], {}))
+
+
+def saved_path(corner, text=None):
+    return block_report.parse_sta(text or sta_text(corner), corner, corner).clock_path
+
+
+def saved_check(corner, text=None):
+    timing = block_report.parse_sta(text or sta_text(corner), corner, corner)
+    return block_report.check_latency("ours", corner, timing, saved_libraries(corner), corner)
+
+
+def small_table(index_2="1, 2", values='"1, 2", "3, 5"'):
+    library = liberty.parse(f"""library (small) {{
+        cell (small) {{ pin (Y) {{ timing () {{ related_pin : "A";
+            cell_rise (t) {{ index_1 ("0.1, 0.2"); index_2 ("{index_2}"); values ({values}); }} }} }} }} }}""")
+    group = library.child("cell").child("pin").child("timing").child("cell_rise")
+    return liberty.Table(group)
+
+
+@pytest.mark.parametrize("transition, load, value", [
+    (0.1, 1, 1), (0.2, 2, 5), (0.1, 2, 2), (0.15, 1.5, 2.75),
+    (0.0, 1, -1), (0.3, 3, 11), (0.15, 0.0, 0.5),
+])
+def test_interpolation_inside_and_outside_the_grid(transition, load, value):
+    assert block_report.interpolate(small_table(), transition, load) == pytest.approx(value, abs=1e-12)
+
+
+@pytest.mark.parametrize("value, side", [(0.0005, ["load below the grid"]), (0.0006, []), (1.0354700, []),
+                                         (1.0354701, ["load above the grid"])])
+def test_side_of_the_grid(value, side):
+    points = block_report.liberty.numbers(["0.0006, 0.0017851100, 1.0354700000"], "index")
+    assert block_report.grid_side(points, value, "load") == side
+
+
+def test_table_of_one_load_fails():
+    with pytest.raises(ReportError, match="does not rise through two points"):
+        block_report.interpolate(small_table("1", '"1", "3"'), 0.15, 1)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_saved_arcs_match_their_tables(corner):
+    check = saved_check(corner)
+    assert [arc.table for arc in check.arcs] == ["cell_rise", "cell_fall", "cell_rise"]
+    for arc in check.arcs:
+        assert abs(arc.difference) < 2e-5, arc.arc.instance
+        assert arc.met()
+    assert check.timer == pytest.approx(sum(arc.arc.delay for arc in check.arcs), abs=3e-6)
+
+
+def test_saved_leaf_arc_by_its_table():
+    check = saved_check("ss_100C_1v60")
+    assert check.arcs[-1].liberty_delay == pytest.approx(0.120257, abs=1e-6)
+    assert check.latency == 0.406381 and check.wires == pytest.approx(0.033995, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("fraction, met", [(0.99, True), (1.01, False)])
+def test_arc_just_inside_and_just_past_the_tolerance(sign, fraction, met):
+    check = saved_check("ss_100C_1v60")
+    arc = check.arcs[-1]
+    arc.arc.delay = arc.liberty_delay / (1 + sign * fraction * block_report.LATENCY_TOLERANCE)
+    assert arc.difference == pytest.approx(sign * fraction * block_report.LATENCY_TOLERANCE, rel=1e-9)
+    assert arc.met() is met
+    assert block_report.latency_misses([check]) == ([] if met else [(check, arc)])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_swapped_edge_fails_at_every_saved_arc(corner):
+    libraries = saved_libraries(corner)
+    for arc in saved_path(corner).arcs:
+        swapped = copy.copy(arc)
+        swapped.edge = "fall" if arc.edge == "rise" else "rise"
+        check = block_report.check_arc(libraries, swapped)
+        assert check.table == block_report.TABLES[swapped.edge]
+        assert not check.met(), arc.instance
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_doubled_load_fails_at_every_saved_arc(corner):
+    libraries = saved_libraries(corner)
+    for arc in saved_path(corner).arcs:
+        doubled = copy.copy(arc)
+        doubled.effective *= 2
+        assert not block_report.check_arc(libraries, doubled).met(), arc.instance
+        # the total load in place of the effective capacitance fails as well
+        assert not block_report.within_tolerance(block_report.check_arc(libraries, arc).total_load, arc.delay)
+
+
+def test_edge_against_the_cells_sense_fails():
+    text = replace_line(sta_text("tt_025C_1v80"), MIDDLE,
+                        "clock_arc u_clk1_1 widedrive__clkinv_16 A Y 0.058397 0.088457 0.083739 0.062432 rise")
+    with pytest.raises(ReportError, match=r"u_clk1_1 \(widedrive__clkinv_16, negative_unate\) gives a rise edge "
+                                          "for a rise edge at A"):
+        saved_check("tt_025C_1v80", text)
+
+
+def test_clock_path_ending_on_a_falling_edge_fails():
+    # a path of two arcs, the buffer and one inverter, reaching the clock pin on a falling edge
+    text = sta_text("tt_025C_1v80")
+    for start in (LEAF, "clock_wire u_clk1_1/Y"):
+        text = replace_line(text, start, None)
+    text = replace_line(text, "clock_wire u_clk2_2/Y", "clock_wire u_clk1_1/Y mem[16][7]$_SDFFE_PN0P_/CLK 0.123757")
+    with pytest.raises(ReportError, match="with a fall edge, but the latency is of the rising edge"):
+        saved_check("tt_025C_1v80", text)
+
+
+@pytest.mark.parametrize("first, second, instance", [(0.0002, -0.0001, "u_clk0_0"), (0.0001, -0.0002, "u_clk1_1")])
+def test_largest_arc_difference_of_the_table(first, second, instance):
+    check = saved_check("tt_025C_1v80")
+    for arc, difference in zip(check.arcs, (first, second, 0.0)):
+        arc.liberty_delay = arc.arc.delay * (1 + difference)
+    row = block_report.latency_rows([check])[2]
+    assert row.startswith("| ours | tt_025C_1v80 | 0.294722 | 0.034664 | 0.260058 |")
+    assert row.endswith(f"({instance}) |")
+
+
+def test_cell_in_no_liberty_file_fails(tmp_path):
+    kit = tmp_path / "kit.lib"
+    kit.write_text(kit_library("tt_025C_1v80"))
+    libraries = block_report.read_libraries([kit], {})
+    with pytest.raises(ReportError, match="0 Liberty files of .*kit.lib hold widedrive__clkbuf_16, not one"):
+        block_report.check_latency("ours", "tt_025C_1v80", block_report.parse_sta(sta_text("tt_025C_1v80"), "tt",
+                                   "tt_025C_1v80"), libraries, "tt")
+
+
+def test_cell_in_two_liberty_files_fails():
+    libraries = saved_libraries("tt_025C_1v80") * 2
+    with pytest.raises(ReportError, match="2 Liberty files of .* hold widedrive__clkbuf_16, not one"):
+        block_report.check_arc(libraries, saved_path("tt_025C_1v80").arcs[0])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns"', 'time_unit : "1ps"', "the units are not 1ns and 1pf"),
+    ('capacitive_load_unit(1.0000000000, "pf")', 'capacitive_load_unit(1.0000000000, "ff")',
+     "the units are not 1ns and 1pf"),
+    ("cell_fall", "cell_fell", "has 0 groups cell_fall"),
+    ('variable_1 : "input_net_transition";\n        variable_2 : "total_output_net_capacitance";',
+     'variable_1 : "total_output_net_capacitance";\n        variable_2 : "input_net_transition";', "is indexed by"),
+    ('timing_sense : "negative_unate"', 'timing_sense : "non_unate"', "is non_unate, so the edge of u_clk1_1 cannot"),
+    ('related_pin : "A"', 'related_pin : "B"', "has 0 timing groups from A to X"),
+])
+def test_wrong_or_missing_liberty_fails(tmp_path, old, new, message):
+    text = (CASES / "liberty_widedrive__tt_025C_1v80.txt").read_text()
+    assert old in text
+    path = tmp_path / "widedrive__tt_025C_1v80.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ReportError, match=message):
+        libraries = block_report.read_libraries([path], {})
+        block_report.check_latency("ours", "tt_025C_1v80", block_report.parse_sta(sta_text("tt_025C_1v80"), "tt",
+                                   "tt_025C_1v80"), libraries, "tt")
 
 
 # the flow's own figures
@@ -262,6 +482,65 @@ def test_worst_slack_of_the_report_follows_the_corner(setup):
             in setup.out.read_text())
 
 
+def test_latency_section_of_the_report(setup):
+    completed = setup.tool()
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    assert "every clock arc within 0.05% of its Liberty table" in completed.stdout
+    lines = setup.out.read_text().splitlines()
+    assert "## Clock latency against the Liberty tables" in lines
+    assert ("| ours | ss_100C_1v60 | 0.406381 | 0.033995 | 0.372386 | 0.372385 | -0.0005 | "
+            "-0.0005% (u_clk1_1) |") in lines
+    assert ("| kit's | ff_n40C_1v95 | 0.238107 | 0.034745 | 0.203362 | 0.203363 | +0.0006 | "
+            "+0.0004% (u_clk0_0) |") in lines
+    sentences = next(line for line in lines if line.startswith("We compare arc by arc"))
+    assert "Each arc must be within 0.05% of OpenSTA's delay." in sentences
+    assert ("The other edge's table lies at least 1.93% from OpenSTA's delay at every arc (closest at u_clk2_2 "
+            "with our cells at ff_n40C_1v95)") in sentences
+    assert "Look-ups outside the grid are extrapolated, for u_clk0_0 (input transition below the grid)." in sentences
+    assert "## Misses" not in lines
+
+
+# clock arcs
+
+@pytest.mark.parametrize("block", ["ours", "kit"])
+def test_clock_arc_off_its_table_fails(setup, block):
+    # the leaf's effective load 1% low, which the table turns into 0.4% less delay
+    setup.edit_sta(block, "ss_100C_1v60", LEAF,
+                   "clock_arc u_clk2_2 widedrive__clkinv_16 A Y 0.079926 0.253926 0.212900 0.120257 rise")
+    output = failed(setup.tool(), 1)
+    title = "our cells" if block == "ours" else "the kit's cells"
+    assert (f"FAIL, the clock arc of u_clk2_2 (widedrive__clkinv_16, {title}) at ss_100C_1v60 takes 0.120257 ns in "
+            "OpenSTA, but cell_rise gives ") in output
+    assert output.count("FAIL") == 1
+    text = setup.out.read_text()
+    assert "## Misses" in text.splitlines()
+    assert f"- the clock arc of u_clk2_2 (widedrive__clkinv_16, {title}) at ss_100C_1v60 takes" in text
+    assert "beyond 0.05%" in text
+
+
+def test_missing_clock_arc_stops_the_report(setup):
+    setup.edit_sta("kit", "ff_n40C_1v95", MIDDLE, None)
+    output = failed(setup.tool())
+    assert "kit_ff_n40C_1v95.txt: clock path step 4 is a wire where the other kind belongs; nothing written" in output
+    assert not setup.out.exists()
+
+
+def test_garbled_clock_arc_stops_the_report(setup):
+    setup.edit_sta("ours", "tt_025C_1v80", LEAF,
+                   "clock_arc u_clk2_2 widedrive__clkinv_16 A Y 0.053117 0.264102 0.214007 0.09O764 rise")
+    output = failed(setup.tool())
+    assert "the delay of u_clk2_2 is '0.09O764'" in output
+    assert not setup.out.exists()
+
+
+def test_swapped_edge_stops_the_report(setup):
+    setup.edit_sta("ours", "ff_n40C_1v95", LEAF,
+                   "clock_arc u_clk2_2 widedrive__clkinv_16 A Y 0.040618 0.267942 0.210171 0.075505 fall")
+    output = failed(setup.tool())
+    assert "gives a fall edge for a fall edge at A" in output
+    assert not setup.out.exists()
+
+
 # max_capacitance
 
 @pytest.mark.parametrize("block", ["ours", "kit"])
@@ -343,14 +622,7 @@ def fake_openroad(tmp_path, body):
     return path
 
 
-def with_libraries(setup):
-    for corner in CORNERS:
-        (setup.libraries / f"sky130_fd_sc_hd__{corner}.lib").write_text("")
-        (setup.libraries / f"widedrive__{corner}.lib").write_text("")
-
-
 def test_failing_openroad_stops_the_report(setup):
-    with_libraries(setup)
     program = fake_openroad(setup.tmp, 'print("Error: sta.tcl, 40 cannot read 6_final.odb")\nsys.exit(1)\n')
     output = failed(setup.tool("--openroad", str(program), reuse=False))
     assert "openroad failed on ours at tt_025C_1v80 (exit 1): Error: sta.tcl, 40 cannot read 6_final.odb" in output
@@ -358,7 +630,6 @@ def test_failing_openroad_stops_the_report(setup):
 
 
 def test_openroad_without_figures_stops_the_report(setup):
-    with_libraries(setup)
     program = fake_openroad(setup.tmp, "sys.exit(0)\n")
     output = failed(setup.tool("--openroad", str(program), reuse=False))
     assert "openroad wrote no" in output and "ours_tt_025C_1v80.txt for ours at tt_025C_1v80" in output
@@ -366,7 +637,6 @@ def test_openroad_without_figures_stops_the_report(setup):
 
 def test_openroad_gets_the_corner_and_files(setup):
     # the fake copies the saved figures of its corner, so the report is the saved one
-    with_libraries(setup)
     program = fake_openroad(setup.tmp, f"""
 import shutil
 assert sys.argv[1:3] == ["-no_init", "-exit"] and sys.argv[3].endswith("block/sta.tcl"), sys.argv
@@ -385,12 +655,12 @@ shutil.copy(os.path.join({str(CASES)!r}, f"sta_{{corner}}.txt"), os.environ["BLO
 
 
 def test_missing_openroad_stops_the_report(setup):
-    with_libraries(setup)
     output = failed(setup.tool("--openroad", str(setup.tmp / "no_such_openroad"), reuse=False))
     assert "no such program" in output
 
 
 def test_missing_liberty_stops_the_report(setup):
+    (setup.libraries / "sky130_fd_sc_hd__tt_025C_1v80.lib").unlink()
     output = failed(setup.tool(reuse=False))
     assert "sky130_fd_sc_hd__tt_025C_1v80.lib: no Liberty file" in output
 
