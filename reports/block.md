@@ -30,6 +30,23 @@ The worst setup slack over the three corners is -0.222 ns at ss_100C_1v60 with o
 
 Every instance of the listed cells drives no more than its max_capacitance at every corner.
 
+## Clock latency against the Liberty tables
+
+At each corner block/sta.tcl follows the rising clock edge in the setup analysis to the flip-flop clock pin with the greatest latency. For every cell arc on the way it prints the input transition, the total load and the effective capacitance that OpenSTA's delay calculator found for the arc's edge (report_dcalc), and the arc's delay and output edge. We look up cell_rise or cell_fall, by the output edge, in the Liberty file of the corner at that transition and effective capacitance, bilinearly and with the end intervals extended outside the grid, as the timer does. OpenSTA's figure is the latency less its source latency and wire delays, which is the sum of its arc delays.
+
+We compare arc by arc and not the sums, because an error in one arc could hide in the sum. Each arc must be within 0.05% of OpenSTA's delay. The largest difference here is -0.0010% (u_clk1_1 with our cells at tt_025C_1v80), about the rounding of the printed figures to six decimals. The other edge's table lies at least 0.23% from OpenSTA's delay at every arc (closest at u_clk2_3 with the kit's cells at tt_025C_1v80), so a swapped cell_rise and cell_fall fails everywhere, and a doubled effective load moves an arc by at least 26.3% (u_clk0_0 with our cells at ss_100C_1v60). Look-ups outside the grid are extrapolated, for u_clk0_0 (input transition below the grid).
+
+The recomputation takes the effective capacitance and not the total load, because the wire resistance of the leaf nets shields much of their far capacitance. The leaf inverter's effective capacitance is 41% to 74% of its total load, and at the total loads the recomputed sums would be 7.6% to 21.6% above OpenSTA's.
+
+| block | corner | latency (ns) | wires (ns) | OpenSTA, cell arcs (ns) | Liberty recomputation (ns) | difference (ps) | largest arc difference |
+|---|---|---:|---:|---:|---:|---:|---|
+| ours | tt_025C_1v80 | 0.310088 | 0.077574 | 0.232514 | 0.232514 | -0.0005 | -0.0010% (u_clk1_1) |
+| ours | ss_100C_1v60 | 0.419141 | 0.074530 | 0.344611 | 0.344610 | -0.0008 | +0.0004% (u_clk0_0) |
+| ours | ff_n40C_1v95 | 0.255454 | 0.078515 | 0.176939 | 0.176938 | -0.0007 | -0.0005% (u_clk0_0) |
+| kit's | tt_025C_1v80 | 0.435582 | 0.077627 | 0.357955 | 0.357954 | -0.0007 | -0.0002% (u_clk0_0) |
+| kit's | ss_100C_1v60 | 0.693147 | 0.075105 | 0.618042 | 0.618041 | -0.0007 | -0.0003% (u_clk1_1) |
+| kit's | ff_n40C_1v95 | 0.325373 | 0.078679 | 0.246694 | 0.246693 | -0.0007 | +0.0003% (u_clk2_3) |
+
 ## Block with our cells
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
