@@ -1,0 +1,336 @@
+"""Tests of tools/tap_distance.py on dumps and on ODBs that openroad makes from small DEFs."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+TOOL = ROOT / "tools" / "tap_distance.py"
+CASES = ROOT / "tests" / "cases" / "tap_distance"
+LEF = ROOT / "views" / "lef"
+
+sys.path.insert(0, str(ROOT / "tools"))
+
+import tap_distance  # noqa: E402
+
+KIT_WORST = "worst of the kit's cells: _1_ (sky130_fd_sc_hd__inv_1) is 6.540 um from tap TAP_0 in row ROW_0"
+PASS_TWO = ("taps: PASS (2 instances within 14 um of a tap in every unithd row they cover, 1 of them ours, "
+            "2 taps in 2 unithd rows)")
+FAIL_ONE = ("taps: FAIL (1 of 2 instances beyond 14 um of a tap in a unithd row they cover, 1 of 1 of ours, "
+            "2 taps in 2 unithd rows)")
+
+
+def report(case, **options):
+    path = CASES / case
+    return tap_distance.report(path.read_text(), source=str(path), **options)
+
+
+def run(odb, *options, **keywords):
+    return subprocess.run([sys.executable, str(TOOL), str(odb), *options],
+                          capture_output=True, text=True, timeout=400, cwd=ROOT, **keywords)
+
+
+def fake_openroad(folder, body):
+    script = folder / "openroad"
+    script.write_text(f"#!/bin/sh\n{body}\n")
+    script.chmod(0o755)
+    return {**os.environ, "PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"}
+
+
+# double-height cell
+def test_double_height_cell_with_a_tap_in_each_row_passes():
+    code, lines = report("pass.tsv")
+    assert code == 0
+    assert lines == [
+        "worst of our cells: u_inv (widedrive__inv_8) is 5.150 um from tap TAP_0 in row ROW_0",
+        KIT_WORST,
+        PASS_TWO,
+    ]
+
+
+@pytest.mark.parametrize("case, distance", [("upper_inside.tsv", "13.999"), ("upper_limit.tsv", "14.000")])
+def test_upper_tap_within_the_distance_passes(case, distance):
+    code, lines = report(case)
+    assert code == 0
+    assert lines == [
+        f"worst of our cells: u_inv (widedrive__inv_8) is {distance} um from tap TAP_1 in row ROW_1",
+        KIT_WORST,
+        PASS_TWO,
+    ]
+
+
+def test_upper_tap_just_past_the_distance_fails():
+    code, lines = report("upper_past.tsv")
+    assert code == 1
+    beyond = "u_inv (widedrive__inv_8) is 14.001 um from tap TAP_1 in row ROW_1"
+    assert lines == [f"worst of our cells: {beyond}", KIT_WORST, f"beyond: {beyond}", FAIL_ONE]
+
+
+def test_upper_row_without_a_tap_fails():
+    # the lower row holds two taps, one of them under the cell
+    code, lines = report("upper_none.tsv")
+    assert code == 1
+    beyond = "u_inv (widedrive__inv_8) has no tap in row ROW_1"
+    assert lines == [f"worst of our cells: {beyond}", KIT_WORST, f"beyond: {beyond}", FAIL_ONE]
+
+
+def test_checkerboard_takes_the_nearer_tap_on_either_side():
+    code, lines = report("checkerboard.tsv")
+    assert code == 0
+    assert lines == [
+        "worst of our cells: u_a (widedrive__inv_8) is 8.750 um from tap TAP_2_29900 in row ROW_2",
+        "worst of the kit's cells: _c_ (sky130_fd_sc_hd__inv_1) is 10.560 um from tap TAP_0_29900 in row ROW_0",
+        "taps: PASS (3 instances within 14 um of a tap in every unithd row they cover, 1 of them ours, "
+        "8 taps in 4 unithd rows)",
+    ]
+
+
+# worst of each group
+@pytest.mark.parametrize("case", ["unequal.tsv", "unequal_reversed.tsv"])
+def test_worst_is_the_greater_distance_in_either_order(case):
+    code, lines = report(case)
+    assert code == 0
+    assert lines == [
+        "worst of our cells: u_far (widedrive__inv_8) is 11.770 um from tap TAP_0 in row ROW_0",
+        "worst of the kit's cells: _far_ (sky130_fd_sc_hd__nand2_1) is 8.770 um from tap TAP_0 in row ROW_0",
+        "taps: PASS (4 instances within 14 um of a tap in every unithd row they cover, 2 of them ours, "
+        "2 taps in 2 unithd rows)",
+    ]
+
+
+@pytest.mark.parametrize("case", ["unequal.tsv", "unequal_reversed.tsv"])
+def test_instances_beyond_are_listed_greatest_first_in_either_order(case):
+    code, lines = report(case, distance_um=5)
+    assert code == 1
+    assert lines[2:] == [
+        "beyond: u_far (widedrive__inv_8) is 11.770 um from tap TAP_0 in row ROW_0",
+        "beyond: _far_ (sky130_fd_sc_hd__nand2_1) is 8.770 um from tap TAP_0 in row ROW_0",
+        "beyond: u_near (widedrive__buf_8) is 7.380 um from tap TAP_1 in row ROW_1",
+        "taps: FAIL (3 of 4 instances beyond 5 um of a tap in a unithd row they cover, 2 of 2 of ours, "
+        "2 taps in 2 unithd rows)",
+    ]
+
+
+def test_at_most_twenty_instances_are_listed_with_the_count():
+    code, lines = report("many_beyond.tsv")
+    assert code == 1
+    listed = [line for line in lines if line.startswith("beyond: ")]
+    assert listed == [f"beyond: _far_{k}_ (sky130_fd_sc_hd__inv_1) is {20.46 + k:.3f} um from tap TAP_0 in row ROW_0"
+                      for k in range(24, 4, -1)]
+    assert lines[-1] == ("taps: FAIL (25 of 27 instances beyond 14 um of a tap in a unithd row they cover, "
+                         "0 of 1 of ours, 20 listed, 2 taps in 2 unithd rows)")
+
+
+# what is judged
+def test_fill_and_decap_are_skipped():
+    code, lines = report("fill_and_decap.tsv")
+    assert code == 0
+    assert lines[-1] == PASS_TWO
+
+
+def test_decap_is_judged_when_only_fill_is_skipped():
+    code, lines = report("fill_and_decap.tsv", skip_prefixes=["sky130_fd_sc_hd__fill_"])
+    assert code == 1
+    assert lines[2:] == [
+        "beyond: FILLER_1 (sky130_fd_sc_hd__decap_4) is 25.690 um from tap TAP_1 in row ROW_1",
+        "taps: FAIL (1 of 3 instances beyond 14 um of a tap in a unithd row they cover, 0 of 1 of ours, "
+        "2 taps in 2 unithd rows)",
+    ]
+
+
+def test_unplaced_instances_are_counted_and_not_judged():
+    code, lines = report("unplaced.tsv")
+    assert code == 0
+    assert lines[-1] == ("taps: PASS (2 instances within 14 um of a tap in every unithd row they cover, "
+                         "1 of them ours, 2 more not placed and not judged, 2 taps in 2 unithd rows)")
+
+
+def test_instance_on_no_row_fails():
+    code, lines = report("off_rows.tsv")
+    assert code == 1
+    assert lines[1:] == [
+        "worst of the kit's cells: _2_ (sky130_fd_sc_hd__inv_1) covers no unithd row",
+        "beyond: _2_ (sky130_fd_sc_hd__inv_1) covers no unithd row",
+        "taps: FAIL (1 of 3 instances beyond 14 um of a tap in a unithd row they cover, 0 of 1 of ours, "
+        "2 taps in 2 unithd rows)",
+    ]
+
+
+def test_other_tap_master_leaves_no_tap():
+    with pytest.raises(tap_distance.InputError, match="no placed sky130_fd_sc_hd__tap_1"):
+        report("pass.tsv", tap="sky130_fd_sc_hd__tap_1")
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"distance_um": 0}, "the distance 0 um is not a positive number"),
+    ({"distance_um": float("nan")}, "the distance nan um is not a positive number"),
+    ({"skip_prefixes": [""]}, "an empty skip prefix would leave out every master"),
+    ({"skip_prefixes": ["sky130_fd_sc_hd__", "widedrive__"]}, "no placed instance besides"),
+])
+def test_options_that_leave_nothing_to_judge_cannot_be_judged(options, message):
+    with pytest.raises(tap_distance.InputError, match=message):
+        report("pass.tsv", **options)
+
+
+# unreadable dumps
+@pytest.mark.parametrize("case, message", [
+    ("garbled_coordinate.tsv", "line 8: '14000.5' is not an integer"),
+    ("garbled_fields.tsv", "line 8: expected name, master, four coordinates and status"),
+    ("garbled_row.tsv", "line 4: expected name, site, y, height and the x range"),
+    ("garbled_status.tsv", "line 8: u_inv has placement status FIXED"),
+    ("cut_short.tsv", "no end line; the dump is cut short"),
+    ("cut_mid_line.tsv", "line 9: expected name, master, four coordinates and status"),
+    ("end_miscount.tsv", "line 10: the end line counts 3 rows and 5 instances and the dump holds 3 and 4"),
+    ("empty.tsv", "no units line"),
+    ("nothing.tsv", "no unithd row"),
+    ("no_unithd_row.tsv", "no unithd row"),
+    ("no_tap.tsv", "no placed sky130_fd_sc_hd__tapvpwrvgnd_1"),
+    ("unplaced_taps.tsv", "no placed sky130_fd_sc_hd__tapvpwrvgnd_1"),
+])
+def test_garbled_or_empty_dump_cannot_be_judged(case, message):
+    with pytest.raises(tap_distance.InputError) as error:
+        report(case)
+    assert message in str(error.value)
+
+
+# command line
+def test_missing_odb_exits_2(tmp_path):
+    completed = run(tmp_path / "absent.odb")
+    assert completed.returncode == 2
+    assert completed.stdout == ""
+    assert f"{tmp_path / 'absent.odb'}: no such file" in completed.stderr
+
+
+def test_openroad_not_found_exits_2(tmp_path):
+    odb = tmp_path / "block.odb"
+    odb.write_text("")
+    completed = run(odb, env={**os.environ, "PATH": str(tmp_path)})
+    assert completed.returncode == 2
+    assert completed.stdout == ""
+    assert "openroad not found" in completed.stderr
+
+
+def test_openroad_failing_exits_2(tmp_path):
+    odb = tmp_path / "block.odb"
+    odb.write_text("not a database\n")
+    completed = run(odb)
+    assert completed.returncode == 2
+    assert completed.stdout == ""
+    assert "openroad exited" in completed.stderr
+    assert "not an OpenDB Database" in completed.stderr
+
+
+def test_openroad_time_out_exits_2(tmp_path, monkeypatch, capsys):
+    odb = tmp_path / "block.odb"
+    odb.write_text("")
+    monkeypatch.setenv("PATH", fake_openroad(tmp_path, "exec sleep 30")["PATH"])
+    monkeypatch.setattr(tap_distance, "TIMEOUT", 1)
+    assert tap_distance.main([str(odb)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"openroad did not dump {odb} within 1 s" in captured.err
+
+
+def test_openroad_writing_no_dump_exits_2(tmp_path):
+    odb = tmp_path / "block.odb"
+    odb.write_text("")
+    completed = run(odb, env=fake_openroad(tmp_path, "exit 0"))
+    assert completed.returncode == 2
+    assert "wrote no dump" in completed.stderr
+
+
+@pytest.mark.parametrize("case, code, message", [
+    ("pass.tsv", 0, None),
+    ("upper_past.tsv", 1, None),
+    ("cut_short.tsv", 2, "no end line; the dump is cut short"),
+    ("garbled_fields.tsv", 2, "line 8: expected name, master, four coordinates and status"),
+    ("empty.tsv", 2, "no units line"),
+    ("no_tap.tsv", 2, "no placed sky130_fd_sc_hd__tapvpwrvgnd_1"),
+    ("no_unithd_row.tsv", 2, "no unithd row"),
+])
+def test_exit_code_follows_the_dump(tmp_path, case, code, message):
+    # the dump's path is the sixth argument of openroad -python -no_init -exit DUMP ODB OUT
+    odb = tmp_path / "block.odb"
+    odb.write_text("")
+    completed = run(odb, env=fake_openroad(tmp_path, f'cp "{CASES / case}" "$6"'))
+    assert completed.returncode == code, completed.stderr
+    if message:
+        assert completed.stdout == ""
+        assert completed.stderr.startswith(f"tap_distance: dump of {odb}")
+        assert message in completed.stderr
+    else:
+        assert completed.stderr == ""
+        assert completed.stdout.splitlines() == report(case)[1]
+
+
+def test_options_reach_the_judging(tmp_path):
+    odb = tmp_path / "block.odb"
+    odb.write_text("")
+    environment = fake_openroad(tmp_path, f'cp "{CASES / "fill_and_decap.tsv"}" "$6"')
+    completed = run(odb, "--distance-um", "5.2", "--skip-prefix", "sky130_fd_sc_hd__fill_", env=environment)
+    assert completed.returncode == 1, completed.stderr
+    assert completed.stdout.splitlines()[-1] == (
+        "taps: FAIL (2 of 3 instances beyond 5.2 um of a tap in a unithd row they cover, 0 of 1 of ours, "
+        "2 taps in 2 unithd rows)")
+    completed = run(odb, "--tap", "sky130_fd_sc_hd__tap_1", env=environment)
+    assert completed.returncode == 2
+    assert completed.stderr == f"tap_distance: dump of {odb}: no placed sky130_fd_sc_hd__tap_1\n"
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--distance-um", "-14"], "the distance -14 um is not a positive number"),
+    (["--skip-prefix", ""], "an empty skip prefix would leave out every master"),
+])
+def test_bad_options_exit_2_before_the_dump(tmp_path, options, message):
+    odb = tmp_path / "block.odb"
+    odb.write_text("")
+    completed = run(odb, *options, env=fake_openroad(tmp_path, "exit 1"))
+    assert completed.returncode == 2
+    assert completed.stderr == f"tap_distance: {message}\n"
+
+
+# ODBs from DEF
+def make_odb(tmp_path, definition):
+    flow = os.environ.get("FLOW_HOME")
+    assert flow, "FLOW_HOME is not set; the integration test reads the platform's LEFs from it"
+    platform = Path(flow) / "platforms" / "sky130hd" / "lef"
+    lefs = [platform / "sky130_fd_sc_hd.tlef", platform / "sky130_fd_sc_hd_merged.lef",
+            LEF / "widedrive_site.lef", LEF / "widedrive__inv_8.lef"]
+    for lef in lefs:
+        assert lef.is_file(), f"{lef} is missing"
+    odb = tmp_path / (Path(definition).stem + ".odb")
+    script = tmp_path / "make_odb.tcl"
+    script.write_text("".join(f"read_lef {{{lef}}}\n" for lef in lefs)
+                      + f"read_def {{{CASES / definition}}}\nwrite_db {{{odb}}}\n")
+    made = subprocess.run(["openroad", "-no_init", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=300)
+    assert made.returncode == 0, made.stdout + made.stderr
+    assert odb.is_file()
+    return odb
+
+
+def test_odb_with_a_tap_in_each_row_passes(tmp_path):
+    completed = run(make_odb(tmp_path, "taps_pass.def"))
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stdout.splitlines() == [
+        "worst of our cells: u_inv (widedrive__inv_8) is 8.050 um from tap TAP_1 in row ROW_1",
+        "worst of the kit's cells: _1_ (sky130_fd_sc_hd__inv_1) is 5.980 um from tap TAP_0 in row ROW_0",
+        "taps: PASS (2 instances within 14 um of a tap in every unithd row they cover, 1 of them ours, "
+        "2 taps in 2 unithd rows)",
+    ]
+
+
+def test_odb_with_the_upper_tap_too_far_fails(tmp_path):
+    completed = run(make_odb(tmp_path, "taps_fail.def"))
+    assert completed.returncode == 1, completed.stderr
+    beyond = "u_inv (widedrive__inv_8) is 14.490 um from tap TAP_1 in row ROW_1"
+    assert completed.stdout.splitlines() == [
+        f"worst of our cells: {beyond}",
+        "worst of the kit's cells: _1_ (sky130_fd_sc_hd__inv_1) is 5.980 um from tap TAP_0 in row ROW_0",
+        f"beyond: {beyond}",
+        "taps: FAIL (1 of 2 instances beyond 14 um of a tap in a unithd row they cover, 1 of 1 of ours, "
+        "2 taps in 2 unithd rows)",
+    ]
