@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Distance from every placed cell of an ODB to the nearest well tap in each unithd row that it covers."""
+"""Distance from every placed cell of an ODB to the nearest tap of each well of every unithd row that it covers."""
 
 import argparse
 import bisect
@@ -27,15 +27,20 @@ LISTED = 20
 PLACED = {"PLACED", "FIRM", "LOCKED", "COVER"}
 STATUSES = PLACED | {"NONE", "UNPLACED", "SUGGESTED"}
 
+# wells of a unithd row from its bottom to its top
+WELLS = {"R0": ("p-well", "n-well"), "MX": ("n-well", "p-well")}
+ORIENTATIONS = {"R0", "R90", "R180", "R270", "MY", "MYR90", "MX", "MXR90"}
+
 
 class InputError(Exception):
     pass
 
 
 class Row:
-    def __init__(self, name, site, y, height, x_min, x_max):
+    def __init__(self, name, site, orientation, y, height, x_min, x_max):
         self.name = name
         self.site = site
+        self.orientation = orientation
         self.y_min = y
         self.y_max = y + height
         self.x_min = x_min
@@ -70,12 +75,14 @@ class Instance:
 
 
 class Finding:
-    """An instance in one row that it covers; distances are kept doubled so that centres stay integers."""
+    """An instance and one well of a row that it covers; distances are kept doubled so that centres stay integers."""
 
-    def __init__(self, instance, row=None, tap=None, doubled=None):
+    def __init__(self, instance, row=None, well=None, tap=None, tap_row=None, doubled=None):
         self.instance = instance
         self.row = row
+        self.well = well
         self.tap = tap
+        self.tap_row = tap_row
         self.doubled = doubled
 
     def beyond(self, doubled_limit):
@@ -85,9 +92,11 @@ class Finding:
         where = f"{self.instance.name} ({self.instance.master})"
         if self.row is None:
             return f"{where} covers no {SITE} row"
+        well = f"the {self.well} of row {self.row.name}"
         if self.tap is None:
-            return f"{where} has no tap in row {self.row.name}"
-        return f"{where} is {self.doubled / 2 / units:.3f} um from tap {self.tap.name} in row {self.row.name}"
+            return f"{where} has no tap for {well}"
+        through = f" in row {self.tap_row.name}" if self.tap_row is not self.row else ""
+        return f"{where} is {self.doubled / 2 / units:.3f} um from tap {self.tap.name}{through} for {well}"
 
 
 class Verdict:
@@ -139,18 +148,20 @@ def parse_dump(text, source="dump"):
             if units <= 0:
                 raise InputError(f"{where}: units must be positive")
         elif record == "row":
-            if len(fields) != 7:
-                raise InputError(f"{where}: expected name, site, y, height and the x range")
-            name, site = fields[1], fields[2]
+            if len(fields) != 8:
+                raise InputError(f"{where}: expected name, site, orientation, y, height and the x range")
+            name, site, orientation = fields[1:4]
             if not name or not site:
                 raise InputError(f"{where}: empty row name or site")
             if name in row_names:
                 raise InputError(f"{where}: row {name} is listed twice")
-            y, height, x_min, x_max = (parse_integer(field, where) for field in fields[3:7])
+            if orientation not in ORIENTATIONS:
+                raise InputError(f"{where}: row {name} has orientation {orientation!r}, which OpenDB does not write")
+            y, height, x_min, x_max = (parse_integer(field, where) for field in fields[4:8])
             if height <= 0 or x_max <= x_min:
                 raise InputError(f"{where}: row {name} is empty")
             row_names.add(name)
-            rows.append(Row(name, site, y, height, x_min, x_max))
+            rows.append(Row(name, site, orientation, y, height, x_min, x_max))
         elif record == "instance":
             if len(fields) != 8:
                 raise InputError(f"{where}: expected name, master, four coordinates and status")
@@ -205,15 +216,18 @@ def judge(units, rows, instances, tap=TAP, distance_um=DISTANCE_UM, skip_prefixe
     site_rows = [row for row in rows if row.site == SITE]
     if not site_rows:
         raise InputError(f"no {SITE} row")
+    for row in site_rows:
+        if row.orientation not in WELLS:
+            raise InputError(f"{SITE} row {row.name} has orientation {row.orientation}, not R0 or MX")
     taps = [instance for instance in instances if instance.master == tap and instance.placed]
     if not taps:
         raise InputError(f"no placed {tap}")
 
-    row_taps = {}
+    row_taps = {row.name: [instance for instance in taps if instance.covers(row)] for row in site_rows}
+    well_taps = {}
     for row in site_rows:
-        covering = sorted((instance for instance in taps if instance.covers(row)),
-                          key=lambda instance: instance.doubled_centre)
-        row_taps[row.name] = ([instance.doubled_centre for instance in covering], covering)
+        for well in WELLS[row.orientation]:
+            well_taps[row.name, well] = pool(row, well, site_rows, row_taps)
 
     findings = []
     unplaced = 0
@@ -227,8 +241,9 @@ def judge(units, rows, instances, tap=TAP, distance_um=DISTANCE_UM, skip_prefixe
         if not covered:
             findings.append(Finding(instance))
             continue
-        in_rows = [nearest(instance, row, *row_taps[row.name]) for row in covered]
-        findings.append(min(in_rows, key=order))
+        in_wells = [nearest(instance, row, well, *well_taps[row.name, well])
+                    for row in covered for well in ("n-well", "p-well")]
+        findings.append(min(in_wells, key=order))
 
     if not findings:
         raise InputError("no placed instance besides the taps and the skipped masters")
@@ -237,14 +252,34 @@ def judge(units, rows, instances, tap=TAP, distance_um=DISTANCE_UM, skip_prefixe
     return Verdict(findings, doubled_limit, site_rows, taps, unplaced)
 
 
-def nearest(instance, row, centres, covering):
+def pool(row, well, site_rows, row_taps):
+    """Centres, taps and their rows for one well: the row's own taps and those of the rows that share the well."""
+    bottom, top = WELLS[row.orientation]
+    # a touching row of the same orientation meets this well with the other kind, so it shares nothing
+    if well == bottom:
+        sharing = [other for other in site_rows
+                   if other.y_max == row.y_min and WELLS[other.orientation][1] == well]
+    else:
+        sharing = [other for other in site_rows
+                   if other.y_min == row.y_max and WELLS[other.orientation][0] == well]
+
+    found = {}
+    for source in [row] + sharing:
+        for instance in row_taps[source.name]:
+            found.setdefault(instance.name, (instance.doubled_centre, instance, source))
+    entries = sorted(found.values(), key=lambda entry: (entry[0], entry[1].name))
+    return [entry[0] for entry in entries], entries
+
+
+def nearest(instance, row, well, centres, entries):
     if not centres:
-        return Finding(instance, row)
+        return Finding(instance, row, well)
     centre = instance.doubled_centre
     index = bisect.bisect_left(centres, centre)
     candidates = [position for position in (index - 1, index) if 0 <= position < len(centres)]
     best = min(candidates, key=lambda position: abs(centres[position] - centre))
-    return Finding(instance, row, covering[best], abs(centres[best] - centre))
+    _, tap, tap_row = entries[best]
+    return Finding(instance, row, well, tap, tap_row, abs(centres[best] - centre))
 
 
 def report(text, tap=TAP, distance_um=DISTANCE_UM, skip_prefixes=SKIP_PREFIXES, source="dump"):
@@ -265,8 +300,9 @@ def report(text, tap=TAP, distance_um=DISTANCE_UM, skip_prefixes=SKIP_PREFIXES, 
     unplaced = f", {verdict.unplaced} more not placed and not judged" if verdict.unplaced else ""
     taps = f"{len(verdict.taps)} taps in {len(verdict.rows)} {SITE} rows"
     if verdict.passed:
-        lines.append(f"taps: PASS ({len(verdict.findings)} instances within {distance_um:g} um of a tap in every "
-                     f"{SITE} row they cover, {ours} of them ours{unplaced}, {taps})")
+        judged = f"{len(verdict.findings)} instance{'s' if len(verdict.findings) != 1 else ''}"
+        lines.append(f"taps: PASS ({judged} within {distance_um:g} um of a tap for both wells of every {SITE} row "
+                     f"they cover, {ours} of them ours{unplaced}, {taps})")
         return 0, lines
 
     beyond = verdict.beyond
@@ -274,7 +310,7 @@ def report(text, tap=TAP, distance_um=DISTANCE_UM, skip_prefixes=SKIP_PREFIXES, 
     listed = f", {LISTED} listed" if len(beyond) > LISTED else ""
     ours_beyond = sum(finding.instance.ours for finding in beyond)
     lines.append(f"taps: FAIL ({len(beyond)} of {len(verdict.findings)} instances beyond {distance_um:g} um of a tap "
-                 f"in a {SITE} row they cover, {ours_beyond} of {ours} of ours{listed}{unplaced}, {taps})")
+                 f"for a well of a {SITE} row they cover, {ours_beyond} of {ours} of ours{listed}{unplaced}, {taps})")
     return 1, lines
 
 

@@ -26,7 +26,7 @@ def main(arguments):
     rows = 0
     for row in block.getRows():
         box = row.getBBox()
-        fields = ["row", row.getName(), row.getSite().getName(),
+        fields = ["row", row.getName(), row.getSite().getName(), row.getOrient(),
                   box.yMin(), box.yMax() - box.yMin(), box.xMin(), box.xMax()]
         lines.append("\t".join(str(field) for field in fields))
         rows += 1
