@@ -127,6 +127,7 @@ block: block-rtl
 	block/flow.sh $(CURDIR)/$(BLOCK)/flow $(CURDIR)/$(BLOCK)/rtl $(CURDIR)/views/lef
 	cp $(BLOCK)/flow/$(BLOCK_RESULTS)/6_final.odb $(BLOCK)/flow/$(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
 	$(PY) tools/corner_pairs.py $(BLOCK)/6_final.odb --config $(CONFIG)
+	$(PY) tools/tap_distance.py $(BLOCK)/6_final.odb
 	$(PY) tools/block_report.py --ours $(BLOCK)/flow --ours-cells $(BLOCK)/rtl/cells.txt --work $(BLOCK)/loads
 
 # design review R20: the floor plan with widedrive__clkinv_16 two sites wider still holds its
@@ -136,6 +137,7 @@ block-wide: block-rtl
 	$(PY) block/widen_lef.py --cell widedrive__clkinv_16 --sites 2 --out build/block_wide/lef
 	block/flow.sh $(CURDIR)/build/block_wide/flow $(CURDIR)/$(BLOCK)/rtl $(CURDIR)/build/block_wide/lef place
 	$(PY) tools/corner_pairs.py build/block_wide/flow/$(BLOCK_RESULTS)/3_place.odb --config $(CONFIG)
+	$(PY) tools/tap_distance.py build/block_wide/flow/$(BLOCK_RESULTS)/3_place.odb
 
 # the same RTL with the kit's cells in the places of ours, and reports/block.md; not part of check
 block-kit:

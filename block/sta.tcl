@@ -116,7 +116,8 @@ foreach line [split $path_report "\n"] {
     if {![info exists clock_edge] || ![info exists source_latency] || $clock_source ne ""} {
       error "block/sta.tcl: the clock path to [lindex $latest 1] starts at $port out of order"
     }
-    set clock_source [list $port [dict get $edges $edge] $source_latency]
+    # the port's delay is that of its driving cell in the constraints
+    set clock_source [list $port [dict get $edges $edge] [expr {$source_latency + [block_finite "the delay of $port" $delay]}]]
     set previous [list port $port $slew $edge]
   } elseif {[regexp "^\\s*($number)\\s+($number)\\s+($number)\\s+(\\^|v)\\s+(\\S+)\\s+\\((\\S+)\\)\$" \
                $line -> slew delay time edge pin cell]} {
@@ -235,7 +236,7 @@ puts $handle "clock_latency_min_pin [lindex $earliest 1]"
 puts $handle [format "clock_latency_max_ns %.6f" [lindex $latest 0]]
 puts $handle "clock_latency_max_pin [lindex $latest 1]"
 puts $handle [format "clock_skew_ns %.6f" [expr {[lindex $latest 0] - [lindex $earliest 0]}]]
-puts $handle "# clock path to clock_latency_max_pin: clock port, its edge and the source latency in ns"
+puts $handle "# clock path to clock_latency_max_pin: clock port, its edge, and the source latency with the port's driving cell in ns"
 puts $handle "clock_source [lindex $clock_source 0] [lindex $clock_source 1] [format %.6f [lindex $clock_source 2]]"
 puts $handle "# wire: from pin, to pin and delay in ns; arc: instance, cell, from pin, to pin, input transition in ns,"
 puts $handle "# total and effective load in pF, delay in ns and output edge"

@@ -834,8 +834,8 @@ def report(ours, kit, settings, found, checks, late):
         "calculator found for the arc's edge (report_dcalc), and the arc's delay and output edge. We look up "
         "cell_rise or cell_fall, by the output edge, in the Liberty file of the corner at that transition and "
         "effective capacitance, bilinearly and with the end intervals extended outside the grid, as the timer does. "
-        "OpenSTA's figure is the latency less its source latency and wire delays, which is the "
-        "sum of its arc delays.",
+        "OpenSTA's figure is the latency less its source latency, the delay of the clock port's driving cell "
+        "and the wire delays, which is the sum of its arc delays.",
         "",
         *latency_sentences(checks),
         "",

@@ -18,7 +18,7 @@ The four central cells are built, sized and characterised: widedrive__inv_8, wid
 | `make tspc-fmax` | fmax_mhz through each of the four clock cells and the supply at the three corners, and the 32-bit register's fmax_ideal_mhz against the short register's; adds them to reports/tspc.md |
 | `make block` | writes the register bank's RTL from the configured cells (`make block-rtl`), places and routes it with OpenROAD-flow-scripts into build/block, and checks its corner pairs of our cells with tools/corner_pairs.py; signoff's routed check reads build/block/6_final.odb and 6_final.gds (doc/using.md) |
 | `make block-wide` | the same floor plan and placement with widedrive__clkinv_16 two sites wider in its LEF, and the corner-pair check on it |
-| `make block-kit` | the same RTL with the kit's cells in the places of ours, into build/block_kit; `make block-report` then writes reports/block.md from both; neither is part of `make check` |
+| `make block-kit` | the same RTL with the kit's cells in the places of ours, into build/block_kit; `make block-report` then writes reports/block.md from both, with the clock latency of each block recomputed arc by arc from the Liberty tables; neither is part of `make check` |
 | `make tspc-crosscheck` | each kind of bench figure that signoff does not simulate again, at one point, against a hand figure or a second simulation; writes reports/tspc_crosscheck.md |
 
 Each command starts with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
@@ -32,7 +32,7 @@ The project's own checks run inside `make check`, each also as a target of its o
 | `make check-balance` | the clock cells' rise_transition against fall_transition in the committed tt Liberty, at every load of the middle input transition, within 10% of the larger (doc/sizing_notes.md, "Clock cells"), with tools/clock_balance.py; a miss passes only as its row in signoff/pending with the worst figure |
 | `make check-lib` | what signoff does not simulate again, against a deck of its own (tools/lib_crosscheck.py; figures in reports/lib_crosscheck.md): rise_power and fall_power each at the middle grid point at tt within 5%, max_capacitance at every corner (the slowest transition within 2% of 1.5 ns there and above it at 5% more load), and each Verilog delay against the table entry that it names |
 | `make check-sizing` | the sizing study's figures of each chosen cell at the middle grid point against the committed tt Liberty, one by one (delays and transitions within 2%, input capacitance and energy per edge within 10%), and its chosen entries against cells/sizing.toml, with tools/sizing_liberty.py (figures in reports/sizing_liberty.md) |
-| `make block` (its checks) | the corner pairs of our cells in build/block/6_final.odb, each of the four kinds with every configured cell in one (tools/corner_pairs.py, design review R4 and R20), the kit's taps within 14 um of every placed cell in each row it covers (tools/tap_distance.py), and every instance of our cells inside its max_capacitance at the three corners (tools/block_report.py with block/sta.tcl) |
+| `make block` (its checks) | the corner pairs of our cells in build/block/6_final.odb, each of the four kinds with every configured cell in one (tools/corner_pairs.py, design review R4 and R20), a kit tap within 14 um of every placed cell for each well of each row that it covers, counting the taps of the row that shares that well (tools/tap_distance.py), and every instance of our cells inside its max_capacitance at the three corners (tools/block_report.py with block/sta.tcl) |
 
 ## Tools the machine must have
 
