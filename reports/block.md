@@ -3,7 +3,7 @@
 
 The register bank holds 32 words of 8 bits (block/make_regbank.py). Its clock tree, word enables and clear are instances of our cells, and OpenROAD-flow-scripts places and routes it on sky130hd. The comparison block is the same RTL with the kit's cell of the same name in each of those places. The clock period is 10 ns (block/constraint.sdc). The clock tree is in the RTL, so CTS is skipped and the clock is propagated through it. Our block fixes its corner pairs near the core's middle (block/corner_pairs.tcl), and the kit's block, whose cells are one row high, leaves every cell to the placer.
 
-Both blocks were run at commit 93d529c on 2026-12-20, on a machine with 8 cores. The timing comes from block/sta.tcl, which reads each block's 6_final.odb, 6_final.sdc and 6_final.spef with the kit's Liberty and ours at each corner. The SPEF is the flow's own extraction at its one RC corner, and it is used at all three Liberty corners. The cell count, core area, utilisation and wirelength are the flow's own figures (6_report.json and 5_2_route.json), and the instances of each listed cell are those of the synthesis report (synth_stat.txt). The routed block must hold the same number of each. The flow itself reads the tt Liberty only, so its repair works at tt and not at the other corners.
+Both blocks were run at commit fda4d3b on 2026-12-20, on a machine with 8 cores. The timing comes from block/sta.tcl, which reads each block's 6_final.odb, 6_final.sdc and 6_final.spef with the kit's Liberty and ours at each corner. The SPEF is the flow's own extraction at its one RC corner, and it is used at all three Liberty corners. The cell count, core area, utilisation and wirelength are the flow's own figures (6_report.json and 5_2_route.json), and the instances of each listed cell are those of the synthesis report (synth_stat.txt). The routed block must hold the same number of each. The flow itself reads the tt Liberty only, so its repair works at tt and not at the other corners.
 
 Clock latency is the arrival of the rising clock edge at a flip-flop's clock pin, in the setup analysis, and the skew is the greatest latency less the least. The load of an instance is the capacitance that its output drives in the routed block, wire and pins, against the max_capacitance of its cell in the Liberty file of the corner.
 
@@ -24,7 +24,7 @@ The worst setup slack over the three corners is -0.222 ns at ss_100C_1v60 with o
 | setup slack (ns) | 2.709 | 2.885 | -0.222 | -0.004 | 3.951 | 4.039 |
 | setup total negative slack (ns) | 0.000 | 0.000 | -0.610 | -0.004 | 0.000 | 0.000 |
 | hold slack (ns) | 0.522 | 0.531 | 1.023 | 1.040 | 0.323 | 0.332 |
-| clock latency, greatest (ns) | 0.310 | 0.436 | 0.419 | 0.693 | 0.255 | 0.325 |
+| clock latency, greatest (ns) | 0.381 | 0.477 | 0.544 | 0.772 | 0.305 | 0.353 |
 | clock skew (ns) | 0.061 | 0.062 | 0.060 | 0.065 | 0.061 | 0.063 |
 | largest load / max_capacitance | 15.3% | 13.7% | 33.9% | 21.1% | 13.9% | 10.7% |
 
@@ -32,20 +32,20 @@ Every instance of the listed cells drives no more than its max_capacitance at ev
 
 ## Clock latency against the Liberty tables
 
-At each corner block/sta.tcl follows the rising clock edge in the setup analysis to the flip-flop clock pin with the greatest latency. For every cell arc on the way it prints the input transition, the total load and the effective capacitance that OpenSTA's delay calculator found for the arc's edge (report_dcalc), and the arc's delay and output edge. We look up cell_rise or cell_fall, by the output edge, in the Liberty file of the corner at that transition and effective capacitance, bilinearly and with the end intervals extended outside the grid, as the timer does. OpenSTA's figure is the latency less its source latency and wire delays, which is the sum of its arc delays.
+At each corner block/sta.tcl follows the rising clock edge in the setup analysis to the flip-flop clock pin with the greatest latency. For every cell arc on the way it prints the input transition, the total load and the effective capacitance that OpenSTA's delay calculator found for the arc's edge (report_dcalc), and the arc's delay and output edge. We look up cell_rise or cell_fall, by the output edge, in the Liberty file of the corner at that transition and effective capacitance, bilinearly and with the end intervals extended outside the grid, as the timer does. OpenSTA's figure is the latency less its source latency, the delay of the clock port's driving cell and the wire delays, which is the sum of its arc delays.
 
-We compare arc by arc and not the sums, because an error in one arc could hide in the sum. Each arc must be within 0.05% of OpenSTA's delay. The largest difference here is -0.0010% (u_clk1_1 with our cells at tt_025C_1v80), about the rounding of the printed figures to six decimals. The other edge's table lies at least 0.23% from OpenSTA's delay at every arc (closest at u_clk2_3 with the kit's cells at tt_025C_1v80), so a swapped cell_rise and cell_fall fails everywhere, and a doubled effective load moves an arc by at least 26.3% (u_clk0_0 with our cells at ss_100C_1v60). Look-ups outside the grid are extrapolated, for u_clk0_0 (input transition below the grid).
+We compare arc by arc and not the sums, because an error in one arc could hide in the sum. Each arc must be within 0.05% of OpenSTA's delay. The largest difference here is -0.0008% (u_clk2_2 with our cells at tt_025C_1v80), about the rounding of the printed figures to six decimals. The other edge's table lies at least 0.23% from OpenSTA's delay at every arc (closest at u_clk2_3 with the kit's cells at tt_025C_1v80), so a swapped cell_rise and cell_fall fails everywhere, and a doubled effective load moves an arc by at least 20.8% (u_clk0_0 with our cells at ss_100C_1v60). Every look-up lies inside its grid.
 
-The recomputation takes the effective capacitance and not the total load, because the wire resistance of the leaf nets shields much of their far capacitance. The leaf inverter's effective capacitance is 41% to 74% of its total load, and at the total loads the recomputed sums would be 7.6% to 21.6% above OpenSTA's.
+The recomputation takes the effective capacitance and not the total load, because the wire resistance of the leaf nets shields much of their far capacitance. The leaf inverter's effective capacitance is 41% to 74% of its total load, and at the total loads the recomputed sums would be 7.2% to 20.0% above OpenSTA's.
 
 | block | corner | latency (ns) | wires (ns) | OpenSTA, cell arcs (ns) | Liberty recomputation (ns) | difference (ps) | largest arc difference |
 |---|---|---:|---:|---:|---:|---:|---|
-| ours | tt_025C_1v80 | 0.310088 | 0.077574 | 0.232514 | 0.232514 | -0.0005 | -0.0010% (u_clk1_1) |
-| ours | ss_100C_1v60 | 0.419141 | 0.074530 | 0.344611 | 0.344610 | -0.0008 | +0.0004% (u_clk0_0) |
-| ours | ff_n40C_1v95 | 0.255454 | 0.078515 | 0.176939 | 0.176938 | -0.0007 | -0.0005% (u_clk0_0) |
-| kit's | tt_025C_1v80 | 0.435582 | 0.077627 | 0.357955 | 0.357954 | -0.0007 | -0.0002% (u_clk0_0) |
-| kit's | ss_100C_1v60 | 0.693147 | 0.075105 | 0.618042 | 0.618041 | -0.0007 | -0.0003% (u_clk1_1) |
-| kit's | ff_n40C_1v95 | 0.325373 | 0.078679 | 0.246694 | 0.246693 | -0.0007 | +0.0003% (u_clk2_3) |
+| ours | tt_025C_1v80 | 0.380815 | 0.077241 | 0.253560 | 0.253560 | -0.0001 | -0.0008% (u_clk2_2) |
+| ours | ss_100C_1v60 | 0.543596 | 0.074200 | 0.386030 | 0.386029 | -0.0010 | -0.0004% (u_clk2_2) |
+| ours | ff_n40C_1v95 | 0.305041 | 0.078176 | 0.190676 | 0.190675 | -0.0005 | -0.0006% (u_clk0_0) |
+| kit's | tt_025C_1v80 | 0.477327 | 0.077492 | 0.373055 | 0.373054 | -0.0007 | -0.0005% (u_clk1_1) |
+| kit's | ss_100C_1v60 | 0.771788 | 0.074970 | 0.650367 | 0.650367 | -0.0005 | -0.0002% (u_clk1_1) |
+| kit's | ff_n40C_1v95 | 0.352863 | 0.078543 | 0.255291 | 0.255291 | -0.0001 | -0.0006% (u_clk1_1) |
 
 ## Block with our cells
 
@@ -55,8 +55,8 @@ The recomputation takes the effective capacitance and not the total load, becaus
 | setup total negative slack (ns) | 0.000 | -0.610 | 0.000 |
 | hold slack (ns) | 0.522 | 1.023 | 0.323 |
 | hold total negative slack (ns) | 0.000 | 0.000 | 0.000 |
-| clock latency, least (ns) | 0.249 | 0.360 | 0.194 |
-| clock latency, greatest (ns) | 0.310 | 0.419 | 0.255 |
+| clock latency, least (ns) | 0.320 | 0.484 | 0.244 |
+| clock latency, greatest (ns) | 0.381 | 0.544 | 0.305 |
 | clock skew (ns) | 0.061 | 0.060 | 0.061 |
 
 | cell | instances | largest load at tt (pF) | max_capacitance tt / ss / ff (pF) | largest load / max_capacitance |
@@ -74,8 +74,8 @@ The recomputation takes the effective capacitance and not the total load, becaus
 | setup total negative slack (ns) | 0.000 | -0.004 | 0.000 |
 | hold slack (ns) | 0.531 | 1.040 | 0.332 |
 | hold total negative slack (ns) | 0.000 | 0.000 | 0.000 |
-| clock latency, least (ns) | 0.374 | 0.628 | 0.263 |
-| clock latency, greatest (ns) | 0.436 | 0.693 | 0.325 |
+| clock latency, least (ns) | 0.416 | 0.706 | 0.290 |
+| clock latency, greatest (ns) | 0.477 | 0.772 | 0.353 |
 | clock skew (ns) | 0.062 | 0.065 | 0.063 |
 
 | cell | instances | largest load at tt (pF) | max_capacitance tt / ss / ff (pF) | largest load / max_capacitance |
