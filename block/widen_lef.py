@@ -7,15 +7,18 @@ import shutil
 import sys
 from pathlib import Path
 
-SITE_UM = 0.46
+SIZE = re.compile(r"^(\s*SIZE\s+)(\d+\.\d+)(\s+BY\s+\d+\.\d+\s*;)", re.M)
 
 
-def widen(text, sites):
-    pattern = re.compile(r"^(\s*SIZE\s+)(\d+\.\d+)(\s+BY\s+\d+\.\d+\s*;)", re.M)
-    matches = pattern.findall(text)
+def size(text):
+    matches = SIZE.findall(text)
     if len(matches) != 1:
         raise ValueError(f"expected one SIZE statement, found {len(matches)}")
-    return pattern.sub(lambda m: f"{m.group(1)}{float(m.group(2)) + sites * SITE_UM:.3f}{m.group(3)}", text)
+    return float(matches[0][1])
+
+
+def widen(text, sites, site_width):
+    return SIZE.sub(lambda m: f"{m.group(1)}{float(m.group(2)) + sites * site_width:.3f}{m.group(3)}", text)
 
 
 def main(argv=None):
@@ -26,14 +29,15 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     source = args.lef / f"{args.cell}.lef"
-    if not source.is_file():
-        print(f"widen_lef: {source}: no such file", file=sys.stderr)
-        return 1
+    site = args.lef / "widedrive_site.lef"
     try:
-        text = widen(source.read_text(), args.sites)
-    except ValueError as error:
-        print(f"widen_lef: {source}: {error}", file=sys.stderr)
+        site_width = size(site.read_text())
+        text = source.read_text()
+        size(text)
+    except (OSError, ValueError) as error:
+        print(f"widen_lef: {error}", file=sys.stderr)
         return 1
+    text = widen(text, args.sites, site_width)
     args.out.mkdir(parents=True, exist_ok=True)
     for lef in args.lef.glob("*.lef"):
         shutil.copy(lef, args.out / lef.name)

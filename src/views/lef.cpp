@@ -79,7 +79,7 @@ std::string lef_view(const BuiltCell& built, const std::string& generator_line)
         if (!l)
             continue;
         bool signal = signals.count(ns.net) > 0;
-        if (inputs.count(ns.net) && ns.shape.layer.name != layer::met1.name)
+        if (inputs.count(ns.net) && !(ns.shape.layer == layer::met1))
             signal = inputs_seen.insert(ns.net).second;
         if (signal)
             pin_shapes[ns.net][l].push_back(ns.shape.rect);
