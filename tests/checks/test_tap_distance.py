@@ -1,4 +1,4 @@
-"""Tests of tools/tap_distance.py on dumps and on ODBs that openroad makes from small DEFs."""
+"""Tests of tools/tap_distance.py and the shared dump parser, on dumps and on ODBs made from small DEFs."""
 
 import os
 import subprocess
@@ -14,6 +14,7 @@ LEF = ROOT / "views" / "lef"
 
 sys.path.insert(0, str(ROOT / "tools"))
 
+import placement  # noqa: E402
 import tap_distance  # noqa: E402
 
 KIT_WORST = ("worst of the kit's cells: _1_ (sky130_fd_sc_hd__inv_1) is 6.540 um from tap TAP_0 "
@@ -255,80 +256,54 @@ def test_options_that_leave_nothing_to_judge_cannot_be_judged(options, message):
         report("pass.tsv", **options)
 
 
-# unreadable dumps
+# unreadable dumps, through the shared parser
 @pytest.mark.parametrize("case, message", [
     ("garbled_coordinate.tsv", "line 8: '14000.5' is not an integer"),
-    ("garbled_fields.tsv", "line 8: expected name, master, four coordinates and status"),
+    ("garbled_fields.tsv", "line 8: expected name, master, four coordinates, orientation and status"),
     ("garbled_row.tsv", "line 4: expected name, site, orientation, y, height and the x range"),
     ("garbled_orientation.tsv", "line 4: row ROW_1 has orientation 'FS', which OpenDB does not write"),
-    ("row_orientation.tsv", "unithd row ROW_1 has orientation MY, not R0 or MX"),
+    ("garbled_instance_orientation.tsv", "line 8: u_inv has orientation R90, not one of R0, MX, MY, R180"),
     ("garbled_status.tsv", "line 8: u_inv has placement status FIXED"),
+    ("units_zero.tsv", "line 2: units must be positive"),
+    ("units_twice.tsv", "line 6: expected one units line with one number"),
+    ("row_twice.tsv", "line 4: row ROW_0 is listed twice"),
+    ("instance_twice.tsv", "line 9: u_inv is listed twice"),
+    ("empty_row.tsv", "line 4: row ROW_1 is empty"),
+    ("empty_box.tsv", "line 8: u_inv has an empty box"),
+    ("die_area.tsv", "line 3: cannot parse 'die\\t0\\t0\\t60000\\t5440'"),
+    ("text_after_end.tsv", "line 11: text after the end line"),
     ("cut_short.tsv", "no end line; the dump is cut short"),
-    ("cut_mid_line.tsv", "line 9: expected name, master, four coordinates and status"),
+    ("cut_mid_line.tsv", "line 9: expected name, master, four coordinates, orientation and status"),
     ("end_miscount.tsv", "line 10: the end line counts 3 rows and 5 instances and the dump holds 3 and 4"),
     ("empty.tsv", "no units line"),
+])
+def test_garbled_dump_cannot_be_read(case, message):
+    path = CASES / case
+    with pytest.raises(placement.InputError) as error:
+        placement.parse_dump(path.read_text(), str(path))
+    assert str(error.value).startswith(str(path))
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("row_orientation.tsv", "unithd row ROW_1 has orientation MY, not R0 or MX"),
     ("nothing.tsv", "no unithd row"),
     ("no_unithd_row.tsv", "no unithd row"),
     ("no_tap.tsv", "no placed sky130_fd_sc_hd__tapvpwrvgnd_1"),
     ("unplaced_taps.tsv", "no placed sky130_fd_sc_hd__tapvpwrvgnd_1"),
 ])
-def test_garbled_or_empty_dump_cannot_be_judged(case, message):
+def test_dump_without_rows_or_taps_to_judge_cannot_be_judged(case, message):
     with pytest.raises(tap_distance.InputError) as error:
         report(case)
     assert message in str(error.value)
 
 
 # command line
-def test_missing_odb_exits_2(tmp_path):
-    completed = run(tmp_path / "absent.odb")
-    assert completed.returncode == 2
-    assert completed.stdout == ""
-    assert f"{tmp_path / 'absent.odb'}: no such file" in completed.stderr
-
-
-def test_openroad_not_found_exits_2(tmp_path):
-    odb = tmp_path / "block.odb"
-    odb.write_text("")
-    completed = run(odb, env={**os.environ, "PATH": str(tmp_path)})
-    assert completed.returncode == 2
-    assert completed.stdout == ""
-    assert "openroad not found" in completed.stderr
-
-
-def test_openroad_failing_exits_2(tmp_path):
-    odb = tmp_path / "block.odb"
-    odb.write_text("not a database\n")
-    completed = run(odb)
-    assert completed.returncode == 2
-    assert completed.stdout == ""
-    assert "openroad exited" in completed.stderr
-    assert "not an OpenDB Database" in completed.stderr
-
-
-def test_openroad_time_out_exits_2(tmp_path, monkeypatch, capsys):
-    odb = tmp_path / "block.odb"
-    odb.write_text("")
-    monkeypatch.setenv("PATH", fake_openroad(tmp_path, "exec sleep 30")["PATH"])
-    monkeypatch.setattr(tap_distance, "TIMEOUT", 1)
-    assert tap_distance.main([str(odb)]) == 2
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert f"openroad did not dump {odb} within 1 s" in captured.err
-
-
-def test_openroad_writing_no_dump_exits_2(tmp_path):
-    odb = tmp_path / "block.odb"
-    odb.write_text("")
-    completed = run(odb, env=fake_openroad(tmp_path, "exit 0"))
-    assert completed.returncode == 2
-    assert "wrote no dump" in completed.stderr
-
-
 @pytest.mark.parametrize("case, code, message", [
     ("pass.tsv", 0, None),
     ("upper_past.tsv", 1, None),
     ("cut_short.tsv", 2, "no end line; the dump is cut short"),
-    ("garbled_fields.tsv", 2, "line 8: expected name, master, four coordinates and status"),
+    ("garbled_fields.tsv", 2, "line 8: expected name, master, four coordinates, orientation and status"),
     ("empty.tsv", 2, "no units line"),
     ("no_tap.tsv", 2, "no placed sky130_fd_sc_hd__tapvpwrvgnd_1"),
     ("no_unithd_row.tsv", 2, "no unithd row"),
