@@ -2,50 +2,21 @@
 """Corner pairs of our double-height cells in a placed or routed ODB."""
 
 import argparse
-import re
-import subprocess
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
+from placement import InputError, parse_dump, run_dump
+
 PROGRAM = "corner_pairs"
-DUMP = Path(__file__).resolve().parent / "corner_pairs_dump.py"
 TIMEOUT = 300
-STACK_FRAME = re.compile(r"\s*\d+# ")
 
 KINDS = [("rise", "N"), ("fall", "N"), ("rise", "FN"), ("fall", "FN")]
 FLIPS = {"R0": "N", "MX": "N", "MY": "FN", "R180": "FN"}
-PLACED = {"PLACED", "FIRM", "LOCKED", "COVER"}
-STATUSES = PLACED | {"NONE", "UNPLACED", "SUGGESTED"}
 
 
-class InputError(Exception):
-    pass
-
-
-class Instance:
-    def __init__(self, name, master, x_min, y_min, x_max, y_max, orient, status="PLACED"):
-        self.name = name
-        self.master = master
-        self.x_min = x_min
-        self.y_min = y_min
-        self.x_max = x_max
-        self.y_max = y_max
-        self.orient = orient
-        self.status = status
-
-    @property
-    def flip(self):
-        return FLIPS[self.orient]
-
-    @property
-    def height(self):
-        return self.y_max - self.y_min
-
-    @property
-    def placed(self):
-        return self.status in PLACED
+def flip(instance):
+    return FLIPS[instance.orientation]
 
 
 class Pair:
@@ -53,7 +24,7 @@ class Pair:
         self.left = left
         self.right = right
         self.diagonal = diagonal
-        self.flip = left.flip
+        self.flip = flip(left)
 
     @property
     def kind(self):
@@ -64,8 +35,8 @@ class Pair:
 
     def text(self, units):
         x, y = self.corner()
-        return (f"pair {self.diagonal} {self.flip}: {self.left.name} ({self.left.master} {self.left.orient}) "
-                f"and {self.right.name} ({self.right.master} {self.right.orient}) "
+        return (f"pair {self.diagonal} {self.flip}: {self.left.name} ({self.left.master} {self.left.orientation}) "
+                f"and {self.right.name} ({self.right.master} {self.right.orientation}) "
                 f"meet at ({x / units:.3f}, {y / units:.3f}) um")
 
 
@@ -78,70 +49,6 @@ class Verdict:
     @property
     def passed(self):
         return not self.missing_kinds and not self.lonely_cells
-
-
-# dump
-def parse_dump(text, source="dump"):
-    """Units and instances of a dump, which must close with an end line that counts them."""
-    units = None
-    instances = []
-    names = set()
-    ended = False
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        where = f"{source} line {number}"
-        if ended:
-            raise InputError(f"{where}: text after the end line")
-        fields = line.split("\t")
-        record = fields[0]
-
-        if record == "units":
-            if units is not None or len(fields) != 2:
-                raise InputError(f"{where}: expected one units line with one number")
-            units = parse_integer(fields[1], where)
-            if units <= 0:
-                raise InputError(f"{where}: units must be positive")
-        elif record == "instance":
-            if len(fields) != 9:
-                raise InputError(f"{where}: expected name, master, four coordinates, orientation and status")
-            name, master = fields[1], fields[2]
-            if not name or not master:
-                raise InputError(f"{where}: empty name or master")
-            if name in names:
-                raise InputError(f"{where}: {name} is listed twice")
-            x_min, y_min, x_max, y_max = (parse_integer(field, where) for field in fields[3:7])
-            if x_max <= x_min or y_max <= y_min:
-                raise InputError(f"{where}: {name} has an empty box")
-            orient, status = fields[7], fields[8]
-            if orient not in FLIPS:
-                raise InputError(f"{where}: {name} has orientation {orient}, not one of {', '.join(FLIPS)}")
-            if status not in STATUSES:
-                raise InputError(f"{where}: {name} has placement status {status}")
-            names.add(name)
-            instances.append(Instance(name, master, x_min, y_min, x_max, y_max, orient, status))
-        elif record == "end":
-            if len(fields) != 2:
-                raise InputError(f"{where}: expected end and a count")
-            count = parse_integer(fields[1], where)
-            if count != len(instances):
-                raise InputError(f"{where}: the end line counts {count} instances and the dump holds {len(instances)}")
-            ended = True
-        else:
-            raise InputError(f"{where}: cannot parse {line!r}")
-
-    if units is None:
-        raise InputError(f"{source}: no units line")
-    if not ended:
-        raise InputError(f"{source}: no end line; the dump is cut short")
-    return units, instances
-
-
-def parse_integer(text, where):
-    try:
-        return int(text)
-    except ValueError:
-        raise InputError(f"{where}: {text!r} is not an integer")
 
 
 # judging
@@ -157,7 +64,7 @@ def find_pairs(instances):
         if not left.placed:
             continue
         for right in by_left_edge.get(left.x_max, []):
-            if right.height != left.height or right.flip != left.flip:
+            if right.height != left.height or flip(right) != flip(left):
                 continue
             if right.y_min == left.y_max:
                 pairs.append(Pair(left, right, "rise"))
@@ -183,7 +90,7 @@ def judge(instances, cells):
 
 def report(text, cells, source="dump"):
     """Exit code and printed lines for a dump; raises InputError where it cannot judge."""
-    units, instances = parse_dump(text, source)
+    units, _, instances = parse_dump(text, source)
     verdict = judge(instances, cells)
     lines = [pair.text(units) for pair in verdict.pairs]
     counts = ", ".join(
@@ -226,29 +133,6 @@ def unique(cells):
     return seen
 
 
-def dump(odb_path, cells, openroad, timeout):
-    if not Path(odb_path).is_file():
-        raise InputError(f"{odb_path}: no such file")
-    with tempfile.TemporaryDirectory(prefix="corner_pairs.") as folder:
-        out = Path(folder) / "instances.tsv"
-        command = [openroad, "-python", "-no_init", "-exit", str(DUMP), str(odb_path), str(out), ",".join(cells)]
-        try:
-            completed = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
-        except FileNotFoundError:
-            raise InputError(f"{openroad} not found")
-        except subprocess.TimeoutExpired:
-            raise InputError(f"{openroad} did not dump {odb_path} within {timeout:g} s")
-        if completed.returncode != 0:
-            # openroad closes a crash with its stack trace, which says less than the lines before it
-            said = [line for line in (completed.stdout + completed.stderr).splitlines()
-                    if line.strip() and not STACK_FRAME.match(line)]
-            tail = "\n".join(said[-5:])
-            raise InputError(f"{openroad} exited {completed.returncode} on {odb_path}\n{tail}")
-        if not out.is_file():
-            raise InputError(f"{openroad} exited 0 on {odb_path} and wrote no dump")
-        return out.read_text()
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("odb")
@@ -267,7 +151,7 @@ def main(argv=None):
         cells = unique(cells)
         if not cells:
             raise InputError("the cell list is empty")
-        text = dump(arguments.odb, cells, arguments.openroad, arguments.timeout)
+        text = run_dump(arguments.odb, arguments.openroad, arguments.timeout)
         code, lines = report(text, cells, f"dump of {arguments.odb}")
     except InputError as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)

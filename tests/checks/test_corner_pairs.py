@@ -1,4 +1,4 @@
-"""Tests of tools/corner_pairs.py on instance lists and on ODBs that openroad makes from small DEFs."""
+"""Tests of tools/corner_pairs.py and the shared dump runner, on dumps and on ODBs made from small DEFs."""
 
 import os
 import subprocess
@@ -46,7 +46,7 @@ def run(odb, *options, **keywords):
                           capture_output=True, text=True, timeout=400, cwd=ROOT, **keywords)
 
 
-# instance lists
+# dumps
 @pytest.mark.parametrize("case", ["pass.tsv", "pass_reversed.tsv"])
 def test_pair_of_each_kind_passes_in_either_order(case):
     code, lines = report(case)
@@ -117,18 +117,11 @@ def test_only_listed_cells_make_pairs():
     assert lines[-1] == "corner pairs: FAIL (no fall N pair, no rise FN pair) with 2 pairs among 6 instances"
 
 
-@pytest.mark.parametrize("case, message", [
-    ("garbled_coordinate.tsv", "line 5: '35420.5' is not an integer"),
-    ("garbled_fields.tsv", "line 5: expected name, master, four coordinates, orientation and status"),
-    ("garbled_orientation.tsv", "line 5: fall_n_left has orientation R90, not one of R0, MX, MY, R180"),
-    ("cut_short.tsv", "no end line; the dump is cut short"),
-    ("end_miscount.tsv", "line 11: the end line counts 9 instances and the dump holds 8"),
-    ("nothing.tsv", "no units line"),
-    ("empty.tsv", "no instance of widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16, widedrive__clkinv_16"),
-])
-def test_garbled_or_empty_list_cannot_be_judged(case, message):
+def test_dump_without_listed_cells_cannot_be_judged():
+    # the shared parser's own failures are tested in test_tap_distance.py
+    message = "no instance of widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16, widedrive__clkinv_16"
     with pytest.raises(corner_pairs.InputError) as error:
-        report(case)
+        report("empty.tsv")
     assert message in str(error.value)
 
 
@@ -137,7 +130,7 @@ def test_empty_cell_list_cannot_be_judged():
         report("pass.tsv", [])
 
 
-# command line
+# command line and the shared dump runner
 def test_missing_odb_exits_2(tmp_path):
     completed = run(tmp_path / "absent.odb", "--cells", ",".join(CELLS))
     assert completed.returncode == 2
@@ -162,6 +155,20 @@ def test_openroad_failing_exits_2(tmp_path):
     assert completed.stdout == ""
     assert "openroad exited" in completed.stderr
     assert "not an OpenDB Database" in completed.stderr
+
+
+def test_openroad_failing_shows_its_last_lines_without_the_stack_trace(tmp_path):
+    odb = tmp_path / "block.odb"
+    odb.write_text("")
+    crashing = tmp_path / "openroad"
+    crashing.write_text("#!/bin/sh\nfor line in 1 2 3 4 5 6; do echo \"said $line\"; done\n"
+                        "echo ' 0# frame zero' >&2\necho ' 1# frame one' >&2\nexit 134\n")
+    crashing.chmod(0o755)
+    completed = run(odb, "--cells", ",".join(CELLS), "--openroad", str(crashing))
+    assert completed.returncode == 2
+    assert completed.stdout == ""
+    assert completed.stderr == (f"corner_pairs: {crashing} exited 134 on {odb}\n"
+                                "said 2\nsaid 3\nsaid 4\nsaid 5\nsaid 6\n")
 
 
 def test_openroad_time_out_exits_2(tmp_path):
