@@ -1,6 +1,5 @@
-"""Tests of tools/corner_pairs.py and the shared dump runner, on dumps and on ODBs made from small DEFs."""
+"""Tests of tools/corner_pairs.py and the shared dump runner, on dumps and on ODBs made from placement cases."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,11 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 TOOL = ROOT / "tools" / "corner_pairs.py"
 CASES = ROOT / "tests" / "cases" / "corner_pairs"
-LEF = ROOT / "views" / "lef"
 
 sys.path.insert(0, str(ROOT / "tools"))
 
 import corner_pairs  # noqa: E402
+import placement_cases  # noqa: E402
 
 CELLS = ["widedrive__inv_8", "widedrive__buf_8", "widedrive__clkbuf_16", "widedrive__clkinv_16"]
 
@@ -52,6 +51,11 @@ def test_pair_of_each_kind_passes_in_either_order(case):
     code, lines = report(case)
     assert code == 0
     assert lines == PASS_PAIRS + [PASS_LINE]
+
+
+def test_rows_change_nothing():
+    # the instances of pass.tsv on four widedrive_dbl rows
+    assert report("pairs.tsv") == report("pass.tsv")
 
 
 @pytest.mark.parametrize("case, kind", [
@@ -202,32 +206,23 @@ def test_unreadable_config_exits_2(tmp_path):
     assert "[library] cells is not a list of names" in completed.stderr
 
 
-# ODBs from DEF
-def make_odb(tmp_path, definition):
-    flow = os.environ.get("FLOW_HOME")
-    assert flow, "FLOW_HOME is not set; the integration test reads the platform's tech LEF from it"
-    tech = Path(flow) / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd.tlef"
-    assert tech.is_file(), f"{tech} is missing"
-    lefs = [tech, LEF / "widedrive_site.lef"] + [LEF / f"{cell}.lef" for cell in CELLS]
-    odb = tmp_path / (Path(definition).stem + ".odb")
-    script = tmp_path / "make_odb.tcl"
-    script.write_text("".join(f"read_lef {{{lef}}}\n" for lef in lefs)
-                      + f"read_def {{{CASES / definition}}}\nwrite_db {{{odb}}}\n")
-    made = subprocess.run(["openroad", "-no_init", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=300)
-    assert made.returncode == 0, made.stdout + made.stderr
-    assert odb.is_file()
+# ODBs from placement cases
+def make_odb(tmp_path, case):
+    lefs = ([placement_cases.kit_lef("sky130_fd_sc_hd.tlef"), placement_cases.our_lef("widedrive_site.lef")]
+            + [placement_cases.our_lef(f"{cell}.lef") for cell in CELLS])
+    odb = placement_cases.make_odb(tmp_path, CASES / case, lefs)
+    assert placement_cases.dump_contents(odb) == placement_cases.case_contents(CASES / case)
     return odb
 
 
 def test_odb_with_pairs_of_each_kind_passes(tmp_path):
-    completed = run(make_odb(tmp_path, "pairs.def"), "--config", "signoff/widedrive.toml")
+    completed = run(make_odb(tmp_path, "pairs.tsv"), "--config", "signoff/widedrive.toml")
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout.splitlines() == PASS_PAIRS + [PASS_LINE]
 
 
 def test_odb_without_flipped_pairs_fails(tmp_path):
-    completed = run(make_odb(tmp_path, "no_fn_pairs.def"), "--config", "signoff/widedrive.toml")
+    completed = run(make_odb(tmp_path, "no_fn_pairs.tsv"), "--config", "signoff/widedrive.toml")
     assert completed.returncode == 1, completed.stderr
     assert completed.stdout.splitlines() == PASS_PAIRS[:2] + [
         "corner pairs: FAIL (no rise FN pair, no fall FN pair, widedrive__inv_8 in no pair) "

@@ -1,4 +1,4 @@
-"""Tests of tools/tap_distance.py and the shared dump parser, on dumps and on ODBs made from small DEFs."""
+"""Tests of tools/tap_distance.py and the shared dump parser, on dumps and on ODBs made from placement cases."""
 
 import os
 import subprocess
@@ -10,11 +10,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 TOOL = ROOT / "tools" / "tap_distance.py"
 CASES = ROOT / "tests" / "cases" / "tap_distance"
-LEF = ROOT / "views" / "lef"
 
 sys.path.insert(0, str(ROOT / "tools"))
 
 import placement  # noqa: E402
+import placement_cases  # noqa: E402
 import tap_distance  # noqa: E402
 
 KIT_WORST = ("worst of the kit's cells: _1_ (sky130_fd_sc_hd__inv_1) is 6.540 um from tap TAP_0 "
@@ -352,28 +352,17 @@ def test_bad_options_exit_2_before_the_dump(tmp_path, options, message):
     assert completed.stderr == f"tap_distance: {message}\n"
 
 
-# ODBs from DEF
-def make_odb(tmp_path, definition):
-    flow = os.environ.get("FLOW_HOME")
-    assert flow, "FLOW_HOME is not set; the integration test reads the platform's LEFs from it"
-    platform = Path(flow) / "platforms" / "sky130hd" / "lef"
-    lefs = [platform / "sky130_fd_sc_hd.tlef", platform / "sky130_fd_sc_hd_merged.lef",
-            LEF / "widedrive_site.lef", LEF / "widedrive__inv_8.lef"]
-    for lef in lefs:
-        assert lef.is_file(), f"{lef} is missing"
-    odb = tmp_path / (Path(definition).stem + ".odb")
-    script = tmp_path / "make_odb.tcl"
-    script.write_text("".join(f"read_lef {{{lef}}}\n" for lef in lefs)
-                      + f"read_def {{{CASES / definition}}}\nwrite_db {{{odb}}}\n")
-    made = subprocess.run(["openroad", "-no_init", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=300)
-    assert made.returncode == 0, made.stdout + made.stderr
-    assert odb.is_file()
+# ODBs from placement cases
+def make_odb(tmp_path, case):
+    lefs = [placement_cases.kit_lef("sky130_fd_sc_hd.tlef"), placement_cases.kit_lef("sky130_fd_sc_hd_merged.lef"),
+            placement_cases.our_lef("widedrive_site.lef"), placement_cases.our_lef("widedrive__inv_8.lef")]
+    odb = placement_cases.make_odb(tmp_path, CASES / case, lefs)
+    assert placement_cases.dump_contents(odb) == placement_cases.case_contents(CASES / case)
     return odb
 
 
 def test_odb_with_a_tap_in_each_row_passes(tmp_path):
-    completed = run(make_odb(tmp_path, "taps_pass.def"))
+    completed = run(make_odb(tmp_path, "taps_pass.tsv"))
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout.splitlines() == [
         "worst of our cells: u_inv (widedrive__inv_8) is 8.050 um from tap TAP_1 for the p-well of row ROW_1",
@@ -384,7 +373,7 @@ def test_odb_with_a_tap_in_each_row_passes(tmp_path):
 
 
 def test_odb_with_the_upper_tap_too_far_fails(tmp_path):
-    completed = run(make_odb(tmp_path, "taps_fail.def"))
+    completed = run(make_odb(tmp_path, "taps_fail.tsv"))
     assert completed.returncode == 1, completed.stderr
     beyond = "u_inv (widedrive__inv_8) is 14.490 um from tap TAP_1 for the p-well of row ROW_1"
     assert completed.stdout.splitlines() == [
