@@ -1,6 +1,5 @@
-"""Tests of tools/corner_pairs.py on instance lists and on ODBs that openroad makes from small DEFs."""
+"""Tests of tools/corner_pairs.py and the shared dump runner, on dumps and on ODBs made from placement cases."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,11 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 TOOL = ROOT / "tools" / "corner_pairs.py"
 CASES = ROOT / "tests" / "cases" / "corner_pairs"
-LEF = ROOT / "views" / "lef"
 
 sys.path.insert(0, str(ROOT / "tools"))
 
 import corner_pairs  # noqa: E402
+import placement_cases  # noqa: E402
 
 CELLS = ["widedrive__inv_8", "widedrive__buf_8", "widedrive__clkbuf_16", "widedrive__clkinv_16"]
 
@@ -46,12 +45,17 @@ def run(odb, *options, **keywords):
                           capture_output=True, text=True, timeout=400, cwd=ROOT, **keywords)
 
 
-# instance lists
+# dumps
 @pytest.mark.parametrize("case", ["pass.tsv", "pass_reversed.tsv"])
 def test_pair_of_each_kind_passes_in_either_order(case):
     code, lines = report(case)
     assert code == 0
     assert lines == PASS_PAIRS + [PASS_LINE]
+
+
+def test_rows_change_nothing():
+    # the instances of pass.tsv on four widedrive_dbl rows
+    assert report("pairs.tsv") == report("pass.tsv")
 
 
 @pytest.mark.parametrize("case, kind", [
@@ -117,18 +121,11 @@ def test_only_listed_cells_make_pairs():
     assert lines[-1] == "corner pairs: FAIL (no fall N pair, no rise FN pair) with 2 pairs among 6 instances"
 
 
-@pytest.mark.parametrize("case, message", [
-    ("garbled_coordinate.tsv", "line 5: '35420.5' is not an integer"),
-    ("garbled_fields.tsv", "line 5: expected name, master, four coordinates, orientation and status"),
-    ("garbled_orientation.tsv", "line 5: fall_n_left has orientation R90, not one of R0, MX, MY, R180"),
-    ("cut_short.tsv", "no end line; the dump is cut short"),
-    ("end_miscount.tsv", "line 11: the end line counts 9 instances and the dump holds 8"),
-    ("nothing.tsv", "no units line"),
-    ("empty.tsv", "no instance of widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16, widedrive__clkinv_16"),
-])
-def test_garbled_or_empty_list_cannot_be_judged(case, message):
+def test_dump_without_listed_cells_cannot_be_judged():
+    # the shared parser's own failures are tested in test_tap_distance.py
+    message = "no instance of widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16, widedrive__clkinv_16"
     with pytest.raises(corner_pairs.InputError) as error:
-        report(case)
+        report("empty.tsv")
     assert message in str(error.value)
 
 
@@ -137,7 +134,7 @@ def test_empty_cell_list_cannot_be_judged():
         report("pass.tsv", [])
 
 
-# command line
+# command line and the shared dump runner
 def test_missing_odb_exits_2(tmp_path):
     completed = run(tmp_path / "absent.odb", "--cells", ",".join(CELLS))
     assert completed.returncode == 2
@@ -162,6 +159,20 @@ def test_openroad_failing_exits_2(tmp_path):
     assert completed.stdout == ""
     assert "openroad exited" in completed.stderr
     assert "not an OpenDB Database" in completed.stderr
+
+
+def test_openroad_failing_shows_its_last_lines_without_the_stack_trace(tmp_path):
+    odb = tmp_path / "block.odb"
+    odb.write_text("")
+    crashing = tmp_path / "openroad"
+    crashing.write_text("#!/bin/sh\nfor line in 1 2 3 4 5 6; do echo \"said $line\"; done\n"
+                        "echo ' 0# frame zero' >&2\necho ' 1# frame one' >&2\nexit 134\n")
+    crashing.chmod(0o755)
+    completed = run(odb, "--cells", ",".join(CELLS), "--openroad", str(crashing))
+    assert completed.returncode == 2
+    assert completed.stdout == ""
+    assert completed.stderr == (f"corner_pairs: {crashing} exited 134 on {odb}\n"
+                                "said 2\nsaid 3\nsaid 4\nsaid 5\nsaid 6\n")
 
 
 def test_openroad_time_out_exits_2(tmp_path):
@@ -195,32 +206,23 @@ def test_unreadable_config_exits_2(tmp_path):
     assert "[library] cells is not a list of names" in completed.stderr
 
 
-# ODBs from DEF
-def make_odb(tmp_path, definition):
-    flow = os.environ.get("FLOW_HOME")
-    assert flow, "FLOW_HOME is not set; the integration test reads the platform's tech LEF from it"
-    tech = Path(flow) / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd.tlef"
-    assert tech.is_file(), f"{tech} is missing"
-    lefs = [tech, LEF / "widedrive_site.lef"] + [LEF / f"{cell}.lef" for cell in CELLS]
-    odb = tmp_path / (Path(definition).stem + ".odb")
-    script = tmp_path / "make_odb.tcl"
-    script.write_text("".join(f"read_lef {{{lef}}}\n" for lef in lefs)
-                      + f"read_def {{{CASES / definition}}}\nwrite_db {{{odb}}}\n")
-    made = subprocess.run(["openroad", "-no_init", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=300)
-    assert made.returncode == 0, made.stdout + made.stderr
-    assert odb.is_file()
+# ODBs from placement cases
+def make_odb(tmp_path, case):
+    lefs = ([placement_cases.kit_lef("sky130_fd_sc_hd.tlef"), placement_cases.our_lef("widedrive_site.lef")]
+            + [placement_cases.our_lef(f"{cell}.lef") for cell in CELLS])
+    odb = placement_cases.make_odb(tmp_path, CASES / case, lefs)
+    assert placement_cases.dump_contents(odb) == placement_cases.case_contents(CASES / case)
     return odb
 
 
 def test_odb_with_pairs_of_each_kind_passes(tmp_path):
-    completed = run(make_odb(tmp_path, "pairs.def"), "--config", "signoff/widedrive.toml")
+    completed = run(make_odb(tmp_path, "pairs.tsv"), "--config", "signoff/widedrive.toml")
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout.splitlines() == PASS_PAIRS + [PASS_LINE]
 
 
 def test_odb_without_flipped_pairs_fails(tmp_path):
-    completed = run(make_odb(tmp_path, "no_fn_pairs.def"), "--config", "signoff/widedrive.toml")
+    completed = run(make_odb(tmp_path, "no_fn_pairs.tsv"), "--config", "signoff/widedrive.toml")
     assert completed.returncode == 1, completed.stderr
     assert completed.stdout.splitlines() == PASS_PAIRS[:2] + [
         "corner pairs: FAIL (no rise FN pair, no fall FN pair, widedrive__inv_8 in no pair) "

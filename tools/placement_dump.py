@@ -1,4 +1,4 @@
-"""Rows and instances of an ODB, for tools/tap_distance.py; runs under openroad -python."""
+"""Rows and instances of an ODB, for tools/placement.py; runs under openroad -python."""
 
 import sys
 
@@ -7,7 +7,7 @@ import odb
 
 def main(arguments):
     if len(arguments) != 2:
-        print("usage: openroad -python -no_init -exit tap_distance_dump.py ODB OUT", file=sys.stderr)
+        print("usage: openroad -python -no_init -exit placement_dump.py ODB OUT", file=sys.stderr)
         return 3
     odb_path, out_path = arguments
 
@@ -16,10 +16,10 @@ def main(arguments):
     chip = database.getChip()
     block = chip.getBlock() if chip else None
     if block is None:
-        print(f"tap_distance_dump: {odb_path} holds no block", file=sys.stderr)
+        print(f"placement_dump: {odb_path} holds no block", file=sys.stderr)
         return 3
 
-    lines = [f"# Written by openroad -python tools/tap_distance_dump.py {odb_path}",
+    lines = [f"# Written by openroad -python tools/placement_dump.py {odb_path}",
              f"units\t{block.getDbUnitsPerMicron()}"]
 
     # rows
@@ -36,7 +36,8 @@ def main(arguments):
     for instance in block.getInsts():
         box = instance.getBBox()
         fields = ["instance", instance.getName(), instance.getMaster().getName(),
-                  box.xMin(), box.yMin(), box.xMax(), box.yMax(), instance.getPlacementStatus()]
+                  box.xMin(), box.yMin(), box.xMax(), box.yMax(),
+                  instance.getOrient(), instance.getPlacementStatus()]
         lines.append("\t".join(str(field) for field in fields))
         instances += 1
 
