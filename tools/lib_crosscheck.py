@@ -33,8 +33,8 @@ PASSIVE_CORNERS = ("typ", "low", "high")
 # apart at tt.
 POWER_TOLERANCE = 0.05
 
-# max_capacitance: the slowest transition there within 2% of max_transition, and past it
-# with 5% more load
+# max_capacitance: at the sharpest input transition of index_1, the slower output transition
+# there within 2% of max_transition, and past it with 5% more load
 TRANSITION_TOLERANCE = 0.02
 LOAD_STEP = 0.05
 
@@ -267,11 +267,12 @@ def cell_view(library, cell, path):
     return view
 
 
-def largest_transition(view, where):
-    last = [view.timing[kind].index_1[-1] for kind in ("rise_transition", "fall_transition")]
-    if not math.isclose(*last, rel_tol=1e-6):
-        raise CheckError(f"{where}: rise_transition and fall_transition end index_1 at {last[0]:g} and {last[1]:g} ns")
-    return last[0]
+def sharpest_transition(view, where):
+    first = [view.timing[kind].index_1[0] for kind in ("rise_transition", "fall_transition")]
+    if not math.isclose(*first, rel_tol=1e-6):
+        raise CheckError(
+            f"{where}: rise_transition and fall_transition start index_1 at {first[0]:g} and {first[1]:g} ns")
+    return first[0]
 
 
 def middle(index, where):
@@ -349,7 +350,7 @@ def power_instances(view, where):
 
 
 def max_capacitance_instances(view, where):
-    transition = largest_transition(view, where)
+    transition = sharpest_transition(view, where)
     instances = []
     for role, load in (("at max_capacitance", view.max_capacitance),
                        ("above max_capacitance", view.max_capacitance * (1 + LOAD_STEP))):

@@ -27,7 +27,6 @@ namespace {
 
 constexpr double ns = 1e-9;
 constexpr double pf = 1e-12;
-constexpr double max_transition_ns = 1.5;
 constexpr int max_rounds = 4;
 // trial loads around the first guess of max_capacitance, from the kit cell's tables,
 // 15.7% apart and spanning a factor of six up and down from it
@@ -141,7 +140,7 @@ struct Job {
     int round = 0;
     DeckPlan plan;
     CellTiming timing;
-    std::vector<LoadPoint> points;  // slowest transition (ns) against load (pF) at the largest input transition
+    std::vector<LoadPoint> points;  // slower transition (ns) against load (pF) at the sharpest input transition
     double cpu = 0, wall = 0;
 };
 
@@ -267,7 +266,7 @@ bool take_round(Job& job, const std::string& cell, const Corner& corner, const P
             const double load = vdd * m.at(SweepNames::load_charge_rise(s, l));
             t.rise_power.values[i][j] = (rise - load - leak * window) / pf;
             t.fall_power.values[i][j] = (fall - leak * window) / pf;
-            if (i == last)
+            if (i == static_cast<int>(max_capacitance_row))
                 job.points.push_back({grid.index_2[j], std::max(rise_transition, fall_transition)});
 
             // input capacitance at the middle input transition and the lightest load
@@ -335,13 +334,9 @@ std::vector<std::string> characterise(const CharacteriseOptions& options)
             job.plan.sweeps = grid_sweeps(*job.kit, options.finer);
 
             // first guess of max_capacitance from the kit cell's own transitions
-            const std::size_t last = grid.index_1.size() - 1;
-            std::vector<LoadPoint> kit_points;
-            for (std::size_t j = 0; j < grid.index_2.size(); ++j)
-                kit_points.push_back({grid.index_2[j], std::max(job.kit->rise_transition.values[last][j],
-                                                                job.kit->fall_transition.values[last][j])});
-            const double guess = estimate_crossing(kit_points, max_transition_ns);
-            for (auto& sweep : trial_sweeps(grid.index_1[last], trial_loads(guess, first_factors), guess,
+            const double guess = table_crossing(job.kit->rise_transition, job.kit->fall_transition,
+                                                max_capacitance_row, max_transition_ns);
+            for (auto& sweep : trial_sweeps(grid.index_1[max_capacitance_row], trial_loads(guess, first_factors), guess,
                                             grid.index_2.size(), options.finer))
                 job.plan.sweeps.push_back(std::move(sweep));
             jobs.push_back(std::move(job));
@@ -376,7 +371,7 @@ std::vector<std::string> characterise(const CharacteriseOptions& options)
             const double guess = estimate_crossing(job.points, max_transition_ns);
             const auto& grid = job.kit->cell_rise;
             job.plan.leakage = false;
-            job.plan.sweeps = trial_sweeps(grid.index_1.back(), trial_loads(guess, later_factors), guess,
+            job.plan.sweeps = trial_sweeps(grid.index_1[max_capacitance_row], trial_loads(guess, later_factors), guess,
                                            grid.index_2.size(), options.finer);
             ++job.round;
             queue.push_back(&job);

@@ -1,7 +1,9 @@
 #include "maxcap.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace wd {
 
@@ -50,6 +52,30 @@ double estimate_crossing(std::vector<LoadPoint> points, double target)
     if (!(load > 0))
         load = above ? points.front().load / 2 : points.back().load * 2;
     return load;
+}
+
+std::vector<LoadPoint> slower_transitions(const LibertyTable& rise, const LibertyTable& fall, std::size_t row)
+{
+    if (row >= rise.values.size() || row >= fall.values.size())
+        throw std::invalid_argument("the tables have no row " + std::to_string(row));
+    const auto& up = rise.values[row];
+    const auto& down = fall.values[row];
+    bool same = up.size() == rise.index_2.size() && down.size() == rise.index_2.size() &&
+                fall.index_2.size() == rise.index_2.size();
+    // the kit prints one grid with different rounding from table to table
+    for (std::size_t j = 0; same && j < rise.index_2.size(); ++j)
+        same = std::abs(fall.index_2[j] / rise.index_2[j] - 1) < 1e-5;
+    if (!same)
+        throw std::invalid_argument("the rise and fall tables are not on one load index");
+    std::vector<LoadPoint> points;
+    for (std::size_t j = 0; j < rise.index_2.size(); ++j)
+        points.push_back({rise.index_2[j], std::max(up[j], down[j])});
+    return points;
+}
+
+double table_crossing(const LibertyTable& rise, const LibertyTable& fall, std::size_t row, double target)
+{
+    return estimate_crossing(slower_transitions(rise, fall, row), target);
 }
 
 std::vector<double> trial_loads(double estimate, const std::vector<double>& factors)

@@ -96,6 +96,19 @@ def test_max_capacitance_limits(at, above, missed):
     assert all("1.5 ns" in str(result) for result in results)
 
 
+def test_max_capacitance_runs_at_the_sharpest_input():
+    specs = check.max_capacitance_instances(view(), "small.lib")
+    assert [spec["transition_ns"] for spec in specs] == [0.01] * 4
+    assert sorted({spec["role"] for spec in specs}) == ["above max_capacitance", "at max_capacitance"]
+
+
+def test_tables_starting_at_different_transitions_fail(tmp_path):
+    old = 'rise_transition ("del_1_7_7") {\n                    index_1("0.0100000000'
+    path = edited(tmp_path, old, old.replace("0.0100000000", "0.0200000000"))
+    with pytest.raises(check.CheckError, match="start index_1 at 0.01 and 0.02 ns|start index_1 at 0.02 and 0.01 ns"):
+        check.max_capacitance_instances(view(path), "edited.lib")
+
+
 # specify
 
 def specify(**changes):
@@ -263,14 +276,14 @@ def test_ss_deck(tmp_path):
     assert f".include {folder / MODELS['ss'][-1]}" in lines and ".temp 100" in lines
     assert f".include {INV_8}" in lines and "set num_threads=1" in lines
 
-    # the largest input transition, 1.5 ns from 20% to 80%, is a 2.5 ns ramp
-    assert "vin_0 in_0 0 pwl(0 0 0.1n 0 2.6n 1.6)" in lines
-    assert "vin_1 in_1 0 pwl(0 1.6 0.1n 1.6 2.6n 0)" in lines
+    # the sharpest input transition, 0.01 ns from 20% to 80%, is a 16.7 ps ramp
+    assert "vin_0 in_0 0 pwl(0 0 0.1n 0 0.116666667n 1.6)" in lines
+    assert "vin_1 in_1 0 pwl(0 1.6 0.1n 1.6 0.116666667n 0)" in lines
     assert "x_0 in_0 0 0 supply_0 supply_0 out_0 widedrive__inv_8" in lines
     assert "c_0 out_0 0 1.035471p" in lines and "c_2 out_2 0 1.08724455p" in lines
     assert "meas tran slew_0 trig v(out_0) val=1.28 fall=1 targ v(out_0) val=0.32 fall=1" in lines
     assert "meas tran slew_1 trig v(out_1) val=0.32 rise=1 targ v(out_1) val=1.28 rise=1" in lines
-    assert end == pytest.approx(0.1 + 2.5 + 10 * 1.5)
+    assert end == pytest.approx(0.1 + 0.01 / 0.6 + 10 * 1.5)
 
 
 def test_power_instances_at_the_middle_point(tmp_path):

@@ -12,6 +12,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -174,6 +175,86 @@ TEST(MaxCapacitance, EstimateBeyondThePoints)
     // a flat end doubles the heaviest load
     EXPECT_NEAR(estimate_crossing({{0.5, 1.0}, {1.0, 1.0}}, 1.5), 2.0, 1e-12);
     EXPECT_THROW(estimate_crossing({{1.0, 1.0}}, 1.5), std::invalid_argument);
+}
+
+// The kit's stated max_capacitance of a cell's output, and its transition tables
+struct KitLimit {
+    double stated = 0;
+    LibertyTable rise, fall;
+};
+
+KitLimit kit_limit(const LibertyGroup& library, const std::string& cell, const std::string& output)
+{
+    const LibertyGroup* group = library.find("cell", cell);
+    if (!group)
+        throw LibertyError("no cell " + cell);
+    const LibertyGroup& timing = only_timing_arc(*group, cell);
+    return {group->child("pin", output).number("max_capacitance"), read_table(timing.child("rise_transition"), cell),
+            read_table(timing.child("fall_transition"), cell)};
+}
+
+// Design review R22: our rule, applied to the kit's own tables, gives the kit's stated figure.
+// At tt and ff the kit states the last load of its grid, which the sharp input does not
+// bring to 1.5 ns, so there the rule may only lie past it.
+TEST(MaxCapacitance, KitTablesGiveTheKitsFigure)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    int inside = 0;
+    for (const std::string corner : {"tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"}) {
+        const LibertyGroup library = read_liberty(kit_liberty_path(pdk_root(), corner));
+        for (const std::string cell : {"sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__clkinv_16"}) {
+            SCOPED_TRACE(cell + " at " + corner);
+            const KitLimit kit = kit_limit(library, cell, "Y");
+            const double rule = table_crossing(kit.rise, kit.fall, max_capacitance_row, max_transition_ns);
+            const double last_load = kit.rise.index_2.back();
+            if (kit.stated < last_load * (1 - 1e-5)) {
+                ++inside;
+                EXPECT_NEAR(rule / kit.stated, 1, 0.02);
+            } else {
+                EXPECT_LT(slower_transitions(kit.rise, kit.fall, max_capacitance_row).back().transition,
+                          max_transition_ns);
+                EXPECT_GE(rule, kit.stated * (1 - 1e-5));
+            }
+        }
+    }
+    // the three cells at ss
+    EXPECT_EQ(inside, 3);
+}
+
+// The old rule, at the largest input transition, gives about half the kit's figure at ss
+TEST(MaxCapacitance, LargestInputMissesTheKitsFigure)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    const LibertyGroup library = read_liberty(kit_liberty_path(pdk_root(), "ss_100C_1v60"));
+    for (const std::string cell : {"sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__clkinv_16"}) {
+        SCOPED_TRACE(cell);
+        const KitLimit kit = kit_limit(library, cell, "Y");
+        const std::size_t largest = kit.rise.index_1.size() - 1;
+        ASSERT_NE(largest, max_capacitance_row);
+        const double old_rule = table_crossing(kit.rise, kit.fall, largest, max_transition_ns);
+        EXPECT_GT(std::abs(old_rule / kit.stated - 1), 0.02);
+        EXPECT_LT(old_rule, 0.6 * kit.stated);
+    }
+}
+
+TEST(MaxCapacitance, SlowerEdgeOfEachLoad)
+{
+    // the slower edge is taken at each load, whichever table holds it
+    const LibertyTable rise{{0.01, 1.5}, {0.1, 1.0}, {{0.2, 2.0}, {9, 9}}};
+    const LibertyTable fall{{0.01, 1.5}, {0.1, 1.0}, {{0.5, 1.0}, {9, 9}}};
+    const auto points = slower_transitions(rise, fall, 0);
+    ASSERT_EQ(points.size(), 2u);
+    EXPECT_DOUBLE_EQ(points[0].transition, 0.5);
+    EXPECT_DOUBLE_EQ(points[1].transition, 2.0);
+    EXPECT_NEAR(table_crossing(rise, fall, 0, 1.5), 0.1 + 0.9 * (1.0 / 1.5), 1e-12);
+    EXPECT_NEAR(table_crossing(fall, rise, 0, 1.5), 0.1 + 0.9 * (1.0 / 1.5), 1e-12);
+
+    // a missing row or a second load index is refused
+    EXPECT_THROW(slower_transitions(rise, fall, 2), std::invalid_argument);
+    const LibertyTable other{{0.01, 1.5}, {0.1, 1.2}, {{0.5, 1.0}, {9, 9}}};
+    EXPECT_THROW(slower_transitions(rise, other, 0), std::invalid_argument);
+    const LibertyTable short_row{{0.01, 1.5}, {0.1, 1.0}, {{0.5}, {9, 9}}};
+    EXPECT_THROW(slower_transitions(rise, short_row, 0), std::invalid_argument);
 }
 
 // configuration and kit

@@ -120,7 +120,7 @@ library ("widedrive__ff_n40C_1v95") {
                         "0.3353562124, 0.3337939368, 0.3283729563, 0.3121546113, 0.2771842863, 0.2206654863, 0.1524471326");
                 }
             }
-            max_capacitance : 1.4130506347;
+            max_capacitance : 1.4694858874;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -245,7 +245,7 @@ library ("widedrive__ff_n40C_1v95") {
                         "0.4455329661, 0.4430751783, 0.4335696498, 0.4144263048, 0.3911345298, 0.3732416472, 0.3703653810");
                 }
             }
-            max_capacitance : 1.4206946779;
+            max_capacitance : 1.4675000333;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -370,7 +370,7 @@ library ("widedrive__ff_n40C_1v95") {
                         "0.2500980757, 0.2485266507, 0.2429712567, 0.2296408617, 0.2118998667, 0.1975439667, 0.1918903289");
                 }
             }
-            max_capacitance : 3.2410995336;
+            max_capacitance : 3.2460812999;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -495,7 +495,7 @@ library ("widedrive__ff_n40C_1v95") {
                         "0.6837278835, 0.6821053451, 0.6754474601, 0.6508145762, 0.5796335312, 0.4485135812, 0.3103325315");
                 }
             }
-            max_capacitance : 3.8280234271;
+            max_capacitance : 4.0074477766;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";

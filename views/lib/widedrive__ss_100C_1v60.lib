@@ -120,7 +120,7 @@ library ("widedrive__ss_100C_1v60") {
                         "0.1855954591, 0.1843269311, 0.1797150271, 0.1662907071, 0.1398934271, 0.1037750271, 0.0706967583");
                 }
             }
-            max_capacitance : 0.3773732776;
+            max_capacitance : 1.0533532246;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -245,7 +245,7 @@ library ("widedrive__ss_100C_1v60") {
                         "0.0897205070, 0.0889177470, 0.0865773150, 0.0830833950, 0.0804918750, 0.0807997174, 0.0770673147");
                 }
             }
-            max_capacitance : 1.0371950889;
+            max_capacitance : 1.0498105139;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -370,7 +370,7 @@ library ("widedrive__ss_100C_1v60") {
                         "0.1396504120, 0.1386617656, 0.1351177816, 0.1274683416, 0.1196113816, 0.1162323676, 0.1206805187");
                 }
             }
-            max_capacitance : 1.9268785624;
+            max_capacitance : 1.9386888469;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -495,7 +495,7 @@ library ("widedrive__ss_100C_1v60") {
                         "0.3612665481, 0.3598486889, 0.3536610572, 0.3315815372, 0.2777418572, 0.2007466572, 0.1415840770");
                 }
             }
-            max_capacitance : 0.8897047584;
+            max_capacitance : 1.9463805163;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";

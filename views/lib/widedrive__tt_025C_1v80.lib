@@ -120,7 +120,7 @@ library ("widedrive__tt_025C_1v80") {
                         "0.1661392659, 0.1649758710, 0.1612231590, 0.1512662790, 0.1326103590, 0.1063753590, 0.0807706870");
                 }
             }
-            max_capacitance : 1.2629949783;
+            max_capacitance : 1.3061438231;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -245,7 +245,7 @@ library ("widedrive__tt_025C_1v80") {
                         "0.2093285781, 0.2075873571, 0.2018075931, 0.1923106131, 0.1827157131, 0.1788354748, 0.1764870061");
                 }
             }
-            max_capacitance : 1.2773117667;
+            max_capacitance : 1.3038023355;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -370,7 +370,7 @@ library ("widedrive__tt_025C_1v80") {
                         "0.1426260845, 0.1416272645, 0.1384519385, 0.1318331585, 0.1243209394, 0.1203717394, 0.1198142117");
                 }
             }
-            max_capacitance : 2.8596419806;
+            max_capacitance : 2.8622591681;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -495,7 +495,7 @@ library ("widedrive__tt_025C_1v80") {
                         "0.3387975564, 0.3374938650, 0.3324575730, 0.3155564644, 0.2751488044, 0.2161250044, 0.1693484049");
                 }
             }
-            max_capacitance : 2.9408908623;
+            max_capacitance : 3.0501633117;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
