@@ -57,4 +57,6 @@ Each inverter's input sits in the lower gate band under the met1 jumpers of its 
 
 The flow's own `make lvs` fails on sky130hd as installed. The register bank is checked by `signoff run signoff/widedrive.toml` instead, whose routed check runs DRC and LVS on build/block/6_final.gds and 6_final.odb with our CDL for our cells. reports/block.md gives the bank's area, wirelength, slack and clock tree, beside the same RTL with the kit's cells in the places of ours.
 
-While the floor plan is being worked on, `signoff run --early` would judge a placed block's constraints and taps, but it refuses the library's configuration (a 'tool:' row on signoff/pending). `make block` runs tools/tap_distance.py on the finished database instead, which requires a kit tap within 14 um of the centre of every placed cell for the n-well and the p-well of each row that the cell covers, both rows for ours. A well counts the taps of its own row and of the neighbouring row that shares it, as the platform's checkerboard of taps does.
+The routed check judges DRC and LVS only. `signoff run --early` is made for a block's own configuration and refuses the library's, so the bank has no early check. Its taps are held by tools/tap_distance.py, which `make block` runs on build/block/6_final.odb and `make block-wide` on the widened copy's 3_place.odb. It requires a kit tap within 14 um of the centre of every placed cell for the n-well and the p-well of each row that the cell covers, both rows for ours. A well counts the taps of its own row and of the neighbouring row that shares it, as the platform's checkerboard of taps does.
+
+No check judges the bank's SDC (block/constraint.sdc). Its timing at the three corners is reported in reports/block.md and is not a pass mark. `make block` does hold every instance of our cells inside its max_capacitance at the three corners (tools/block_report.py).
