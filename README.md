@@ -30,7 +30,7 @@ The project's own checks run inside `make check`, each also as a target of its o
 | `make check-strap` | the extracted resistance between the output's two rows across the VPWR rail, in widedrive__inv_8 (below 300 ohm) and widedrive__clkbuf_16 (below 185 ohm), with tools/strap_resistance.py |
 | `make check-mag` | each views/mag/CELL.mag against build/gds/CELL.gds: Magic writes GDS from the view and KLayout compares every layer by XOR, with tools/check_mag.py |
 | `make check-balance` | the clock cells' rise_transition against fall_transition in the committed tt Liberty, at every load of the middle input transition, within 10% of the larger (doc/sizing_notes.md, "Clock cells"), with tools/clock_balance.py; a miss passes only as its row in signoff/pending with the worst figure |
-| `make check-lib` | what signoff does not simulate again, against a deck of its own (tools/lib_crosscheck.py; figures in reports/lib_crosscheck.md): rise_power and fall_power each at the middle grid point at tt within 5%, max_capacitance at every corner (the slowest transition within 2% of 1.5 ns there and above it at 5% more load), and each Verilog delay against the table entry that it names |
+| `make check-lib` | what signoff does not simulate again, against a deck of its own (tools/lib_crosscheck.py; figures in reports/lib_crosscheck.md): rise_power and fall_power each at the middle grid point at tt within 5%, max_capacitance at every corner (at the sharpest input transition, the slower output transition within 2% of 1.5 ns there and above it at 5% more load), and each Verilog delay against the table entry that it names |
 | `make check-sizing` | the sizing study's figures of each chosen cell at the middle grid point against the committed tt Liberty, one by one (delays and transitions within 2%, input capacitance and energy per edge within 10%), and its chosen entries against cells/sizing.toml, with tools/sizing_liberty.py (figures in reports/sizing_liberty.md) |
 | `make block` (its checks) | the corner pairs of our cells in build/block/6_final.odb, each of the four kinds with every configured cell in one (tools/corner_pairs.py, design review R4 and R20), a kit tap within 14 um of every placed cell for each well of each row that it covers, counting the taps of the row that shares that well (tools/tap_distance.py), and every instance of our cells inside its max_capacitance at the three corners (tools/block_report.py with block/sta.tcl) |
 

@@ -22,7 +22,7 @@ One ngspice process runs one cell at one corner, with one thread, and loads the 
 
 Every grid point gets one rising and one falling input edge. The time step that a point needs is a tenth of its faster output transition, and its window is its input ramp and the time its output takes to settle. The 49 points are sorted by the product of the two, and each run of seven becomes one transient, so that points of like speed share a transient. The transient runs for its longest window at its smallest step. A transient of one input transition and seven loads would run for the heavy load's settling time at the light load's time step. The settling time and the time step are estimated from the kit cell's own tables, which is safe because each window is checked: an output that ends a window more than 1% away from its rail stops the run.
 
-Two more transients at the largest input transition hold the trial loads for max_capacitance (below). The leakage comes from two operating points before the transients.
+Two more transients at the sharpest input transition of index_1 hold the trial loads for max_capacitance (below). The leakage comes from two operating points before the transients.
 
 Every measurement is echoed as `name = value`, and the characteriser reads them strictly. A name that is missing, printed twice, failed or unreadable stops the run with the cell, the corner and the grid point, and no Liberty file is written. An `Error` line from ngspice or a non-zero exit stops it too.
 
@@ -36,13 +36,15 @@ Every measurement is echoed as `name = value`, and the characteriser reads them 
 | fall_power | energy drawn from VPWR over the output's falling edge, less leakage |
 | rise_capacitance, fall_capacitance | the input's charge over the swing during A's rising or falling ramp, at the middle input transition and the lightest load; capacitance is their mean. Over a whole window the two would be equal, since A returns to where it started |
 | leakage_power | the power of every source of one instance at the operating point with A low and with A high; cell_leakage_power is their mean |
-| max_capacitance | the load at which the slower of the two output transitions reaches the library's max_transition of 1.5 ns, at the largest input transition (design review R12) |
+| max_capacitance | the load at which the slower of the two output transitions reaches the library's max_transition of 1.5 ns, at the sharpest input transition of index_1 (design review R22) |
 
 The energy of the rising edge is the kit's split otherwise: the kit books half of the load's C V^2 into each edge, so its fall_power is negative at large loads where ours is not. The sum of the two edges is the same in both, and that sum is what signoff's arcs check compares.
 
 The load's charge is subtracted as measured, not as C V^2, and both integrals run over the same time points. At ss the 5 pF load of widedrive__buf_8 takes about 150 times the cell's own energy, and a 1% shortfall of settling, or the integration error of a coarse step, would otherwise swamp the cell's own energy.
 
-max_capacitance is found by search. The kit cell's tables give a first guess, and fourteen trial loads from 0.6 to 4 times the guess, 15.7% apart, run at the largest input transition. The answer is interpolated between the two neighbouring loads that bracket 1.5 ns. Where no pair 16% apart brackets it, another process runs seven loads within 6% of a new guess, up to four rounds. The load can lie beyond the last point of the grid. At ff every cell can drive more than the grid's largest load within 1.5 ns, and a timing tool then extrapolates the tables.
+max_capacitance is taken with a sharp input, as the kit sets it. A slower input is already bounded by max_transition on the pin that drives it, so the load limit need not pay for it a second time. The kit's own tables at ss give 0.660 pF for inv_8, 1.134 pF for inv_16 and 1.467 pF for clkinv_16 by this rule, against its stated 0.661, 1.126 and 1.454 pF, and about half of each at the largest input transition of 5 ns. The unit tests `MaxCapacitance.KitTablesGiveTheKitsFigure` and `MaxCapacitance.LargestInputMissesTheKitsFigure` (tests/unit/test_characterise.cpp) apply our rule to the kit's tables at the three corners. At tt and ff the kit states the last load of its grid, where the sharp input has not yet reached 1.5 ns.
+
+max_capacitance is found by search. The kit cell's tables on the same row give a first guess, and fourteen trial loads from 0.6 to 4 times the guess, 15.7% apart, run at the sharpest input transition. The answer is interpolated between the two neighbouring loads that bracket 1.5 ns. Where no pair 16% apart brackets it, another process runs seven loads within 6% of a new guess, up to four rounds. The load can lie beyond the last point of the grid. At tt and ff inv_8, clkbuf_16 and clkinv_16 drive more than their grid's largest load within 1.5 ns, and a timing tool then extrapolates the tables. buf_8 takes the kit buf_8's grid, which runs to 5 pF at every corner.
 
 ## Checks on the tables
 

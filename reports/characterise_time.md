@@ -2,7 +2,7 @@
 
 The target is less than one CPU minute for one cell at one corner. Every cell and corner meets it. The slowest is widedrive__clkbuf_16 at ff with 44.0 s.
 
-The figures come from one run of `build/cmake/widedrive characterise --jobs 4` at commit e8b69d6, on an 8-core machine with nothing else running, on 2026-12-20. That run wrote the committed views/lib. Each figure is the CPU time of the ngspice process, as the characteriser records it in build/characterise/times.tsv, and it includes about 5 s of model loading. The run took 5.9 CPU minutes in all. This is a benchmark and not a timed test, so CI does not judge these figures. reports/ci_time.md gives the times of the CI run itself.
+The figures come from one run of `build/cmake/widedrive characterise --jobs 4` at commit e8b69d6, on an 8-core machine with nothing else running, on 2026-12-20. That run wrote views/lib as it stood at that commit. Since commit 6b799fa the max_capacitance trials run at the sharpest input transition of index_1 instead of the largest (design review R22), and this report has not been run again since. Each figure is the CPU time of the ngspice process, as the characteriser records it in build/characterise/times.tsv, and it includes about 5 s of model loading. The run took 5.9 CPU minutes in all. This is a benchmark and not a timed test, so CI does not judge these figures. reports/ci_time.md gives the times of the CI run itself.
 
 | cell | corner | CPU s | wall s | CPU s at `--finer 4` |
 |---|---|---:|---:|---:|
@@ -33,7 +33,7 @@ The time step is a tenth of the fastest output transition in a transient. To see
 | rise_power, all but the heaviest load | 2.6% | |
 | fall_power | 20% (0.014 pJ) | widedrive__buf_8 at ss, the heaviest load |
 | fall_power, all but the heaviest load | 3.1% | |
-| max_capacitance | 0.17% | |
+| max_capacitance | 0.17% | at the largest input transition, the rule before R22 |
 | input capacitance | 0.01% | |
 
 At the heaviest loads the energy of an edge is a small difference of large charges over a long window, so its error in pJ stays small while its share of the cell's own energy grows. signoff's arcs check holds every sampled delay and slew within 5% or 2 ps of its own simulation. In `signoff run signoff/widedrive.toml --only liberty,arcs,logic,rebuilt` on these tables, the largest gap that it printed was 0.5 ps, 0.50%, on the rising delay of widedrive__clkinv_16 at ff.
