@@ -1,8 +1,8 @@
-"""Figure tables of the drive bench, wiring cost and reports/drive.md."""
+"""Figure tables of the drive bench, our extracted delays against the kit's, and reports/drive.md."""
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 SIDES = ("ours", "kit")
@@ -22,6 +22,9 @@ COLUMNS = (
     ("energy_rise_fj", "E rise (fJ)", 1), ("energy_fall_fj", "E fall (fJ)", 1))
 NAMES = {figure: heading for figure, heading, decimals in COLUMNS}
 
+# edge of the output, as in the plan:drive rows of signoff/pending, and its delay
+EDGE_FIGURES = {"rise": "tplh_ps", "fall": "tphl_ps"}
+
 
 class TableError(Exception):
     pass
@@ -32,6 +35,7 @@ class Table:
     writer: str
     run: str
     rows: list
+    numbers: list = field(default_factory=list)
 
     def pairs(self):
         return list(dict.fromkeys(row["pair"] for row in self.rows))
@@ -41,6 +45,13 @@ class Table:
 
     def cell(self, pair, side):
         return self.side(pair, side, KINDS[0])[0]["cell"]
+
+    def line(self, row):
+        """The row's line in the file that it was read from, or None."""
+        for index, other in enumerate(self.rows):
+            if other is row:
+                return self.numbers[index] if index < len(self.numbers) else None
+        return None
 
 
 def number_text(value):
@@ -84,6 +95,7 @@ def read_table(path):
     if not lines or lines[0].split("\t") != list(FIELDS):
         raise TableError(f"{path}:2: the header is not {' '.join(FIELDS)}")
     rows = []
+    numbers = []
     for number, line in enumerate(lines[1:], start=3):
         fields = line.split("\t")
         if len(fields) != len(FIELDS):
@@ -91,75 +103,123 @@ def read_table(path):
         row = dict(zip(TEXT_FIELDS, fields))
         if row["side"] not in SIDES or row["netlist"] not in KINDS:
             raise TableError(f"{path}:{number}: unknown side {row['side']!r} or netlist {row['netlist']!r}")
-        for field, text in zip(NUMBER_FIELDS, fields[len(TEXT_FIELDS):]):
-            row[field] = finite(text, path, number)
+        for name, text in zip(NUMBER_FIELDS, fields[len(TEXT_FIELDS):]):
+            row[name] = finite(text, path, number)
         rows.append(row)
-    table = Table(writer, run, rows)
+        numbers.append(number)
+    table = Table(writer, run, rows, numbers)
     if not rows:
         raise TableError(f"{path}: no figures")
-
-    # every pair has both sides and both netlists, at the same loads
     for pair in table.pairs():
-        loads = None
-        for side in SIDES:
-            cells = {row["cell"] for netlist in KINDS for row in table.side(pair, side, netlist)}
-            if len(cells) != 1:
-                raise TableError(f"{path}: pair {pair} has {len(cells)} cells on side {side}, not one")
-            for netlist in KINDS:
-                found = [row["load_pf"] for row in table.side(pair, side, netlist)]
-                if loads is None:
-                    loads = found
-                if not found or found != loads:
-                    raise TableError(f"{path}: pair {pair}, {side} {netlist} netlist is not at the loads {loads}")
+        check_pair(table, pair, path)
     return table
+
+
+def check_pair(table, pair, path):
+    """Both sides and both netlists of a pair, each with one cell and at the same loads."""
+    first = table.line(next(row for row in table.rows if row["pair"] == pair))
+    groups = {(side, netlist): table.side(pair, side, netlist) for side in SIDES for netlist in KINDS}
+    for (side, netlist), rows in groups.items():
+        if not rows:
+            raise TableError(f"{path}:{first}: pair {pair} has no {side} {netlist} netlist")
+    for side in SIDES:
+        rows = groups[side, "extracted"] + groups[side, "schematic"]
+        other = next((row for row in rows if row["cell"] != rows[0]["cell"]), None)
+        if other:
+            raise TableError(f"{path}:{table.line(other)}: pair {pair} has cells {rows[0]['cell']} and "
+                             f"{other['cell']} on side {side}, not one")
+
+    # the longest list of loads is the reference, so that a missing line is named as missing
+    reference = max(([row["load_pf"] for row in rows] for rows in groups.values()), key=len)
+    for (side, netlist), rows in groups.items():
+        loads = [row["load_pf"] for row in rows]
+        if loads == reference:
+            continue
+        missing = [load for load in reference if load not in loads]
+        extra = [load for load in loads if load not in reference]
+        if missing:
+            fault = "lacks the load " + ", ".join(f"{load:g} pF" for load in missing)
+        elif extra:
+            fault = "has the load " + ", ".join(f"{load:g} pF" for load in extra) + " besides"
+        else:
+            fault = "repeats a load or holds them in another order"
+        raise TableError(f"{path}:{table.line(rows[0])}: pair {pair}, {side} {netlist} netlist is not at the loads "
+                         f"{' '.join(f'{load:g}' for load in reference)} pF; it {fault}")
+
+
+# ours against the kit's
+
+@dataclass
+class Point:
+    """Our extracted delay against the kit's at one load and output edge, in ps."""
+    cell: str
+    kit_cell: str
+    load_pf: float
+    edge: str
+    ours_ps: float
+    kit_ps: float
+    line: int = None
+
+    @property
+    def difference_ps(self):
+        return self.ours_ps - self.kit_ps
+
+    @property
+    def difference(self):
+        return self.difference_ps / self.kit_ps
+
+    @property
+    def slower(self):
+        return self.ours_ps > self.kit_ps
+
+    @property
+    def load_text(self):
+        return f"{self.load_pf:.4g}"
+
+
+def points(table, pair):
+    """Every load and edge of a pair, the loads in the table's order and the rise first."""
+    ours, kit = (table.side(pair, side, "extracted") for side in SIDES)
+    if [row["load_pf"] for row in ours] != [row["load_pf"] for row in kit]:
+        raise TableError(f"{pair}: our loads and the kit's differ")
+    result = []
+    for mine, theirs in zip(ours, kit):
+        for edge, figure in EDGE_FIGURES.items():
+            if not theirs[figure] > 0:
+                where = f"line {table.line(theirs)}, " if table.line(theirs) else ""
+                raise TableError(f"{where}{pair}: the kit's extracted {figure} at {theirs['load_pf']:.4g} pF "
+                                 "is not positive")
+            result.append(Point(mine["cell"], theirs["cell"], mine["load_pf"], edge, mine[figure], theirs[figure],
+                                table.line(mine)))
+    return result
+
+
+def worst(found):
+    """The point where ours is slowest against the kit's; of equal ones, the first."""
+    return max(found, key=lambda point: point.difference_ps)
 
 
 # wiring cost
 
-def load_wiring_cost(extracted, schematic):
-    """Extracted over schematic delay, less one, on the worse edge, as (cost, edge)."""
-    costs = []
-    for edge, figure in (("rise", "tplh_ps"), ("fall", "tphl_ps")):
-        if not schematic[figure] > 0:
-            raise TableError(
-                f"schematic {figure} of {schematic['cell']} at {schematic['load_pf']:g} pF is not positive")
-        costs.append((extracted[figure] / schematic[figure] - 1, edge))
-    return max(costs, key=lambda cost: cost[0])
+def wiring_cost(extracted, schematic, figure):
+    """Extracted less schematic delay in ps, and that as a fraction of the schematic delay."""
+    if extracted["load_pf"] != schematic["load_pf"]:
+        raise TableError(
+            f"extracted load {extracted['load_pf']:g} pF against schematic {schematic['load_pf']:g} pF")
+    if not schematic[figure] > 0:
+        raise TableError(
+            f"schematic {figure} of {schematic['cell']} at {schematic['load_pf']:g} pF is not positive")
+    loss = extracted[figure] - schematic[figure]
+    return loss, loss / schematic[figure]
 
 
-def load_costs(extracted_rows, schematic_rows):
-    """The wiring cost at each load, as a list of (load_pf, (cost, edge))."""
-    if not extracted_rows or len(extracted_rows) != len(schematic_rows):
-        raise TableError("the extracted and schematic figures are not at the same loads")
-    costs = []
-    for extracted, schematic in zip(extracted_rows, schematic_rows):
-        if extracted["load_pf"] != schematic["load_pf"]:
-            raise TableError(
-                f"extracted load {extracted['load_pf']:g} pF against schematic {schematic['load_pf']:g} pF")
-        costs.append((extracted["load_pf"], load_wiring_cost(extracted, schematic)))
-    return costs
-
-
-def cell_wiring_cost(extracted_rows, schematic_rows):
-    """The largest wiring cost over the loads, as (cost, edge, load_pf)."""
-    load, (cost, edge) = max(load_costs(extracted_rows, schematic_rows), key=lambda item: item[1][0])
-    return cost, edge, load
-
-
-def against_kit(table, pair):
-    """Per load: our wiring cost, the kit's, and whether ours is no larger, as a list of rows."""
-    costs = {}
-    for side in SIDES:
-        try:
-            costs[side] = load_costs(table.side(pair, side, "extracted"), table.side(pair, side, "schematic"))
-        except TableError as error:
-            raise TableError(f"{pair}, {side}: {error}")
-    if [load for load, cost in costs["ours"]] != [load for load, cost in costs["kit"]]:
-        raise TableError(f"{pair}: our loads and the kit's differ")
-    rows = []
-    for (load, ours), (_, kit) in zip(costs["ours"], costs["kit"]):
-        rows.append({"load_pf": load, "ours": ours, "kit": kit, "no_larger": ours[0] <= kit[0]})
-    return rows
+def wiring_costs(table, pair, side):
+    """Per load, the wiring cost of each edge, as a list of {edge: (ps, fraction)}."""
+    extracted, schematic = table.side(pair, side, "extracted"), table.side(pair, side, "schematic")
+    if len(extracted) != len(schematic):
+        raise TableError(f"{pair}, {side}: the extracted and schematic figures are not at the same loads")
+    return [{edge: wiring_cost(low, high, figure) for edge, figure in EDGE_FIGURES.items()}
+            for low, high in zip(extracted, schematic)]
 
 
 # cross-check table
@@ -207,41 +267,54 @@ def crosscheck_text(result):
 
 # report
 
+def signed(value):
+    """A signed figure to one decimal, with more where one would show a difference as zero."""
+    for digits in range(1, 5):
+        text = f"{value:+.{digits}f}"
+        if float(text) != 0 or value == 0:
+            return text
+    return f"{value:+.2g}"
+
+
 def cost_text(cost):
-    value, edge, load = cost
-    return f"{100 * value:+.1f}% at {load:.4g} pF ({edge})"
+    loss, fraction = cost
+    return f"{loss:+.1f} ps, {100 * fraction:+.1f}%"
 
 
 def pair_table(table, pair):
     lines = [
-        "| load (pF) | cell | " + " | ".join(heading for figure, heading, decimals in COLUMNS) + " | wiring cost |",
-        "|---:|---|" + "---:|" * len(COLUMNS) + "---:|",
+        "| load (pF) | cell | " + " | ".join(heading for figure, heading, decimals in COLUMNS) + " |",
+        "|---:|---|" + "---:|" * len(COLUMNS),
     ]
     sides = {side: (table.side(pair, side, "extracted"), table.side(pair, side, "schematic")) for side in SIDES}
     for index, load in enumerate(row["load_pf"] for row in sides["ours"][0]):
         for side in SIDES:
             extracted, schematic = (rows[index] for rows in sides[side])
-            cost, edge = load_wiring_cost(extracted, schematic)
             figures = " | ".join(
                 f"{extracted[figure]:.{decimals}f} / {schematic[figure]:.{decimals}f}"
                 for figure, heading, decimals in COLUMNS)
             first = f"{load:.4g}" if side == SIDES[0] else ""
-            lines.append(f"| {first} | {side} | {figures} | {100 * cost:+.1f}% {edge} |")
+            lines.append(f"| {first} | {side} | {figures} |")
     return "\n".join(lines)
 
 
 def comparison_table(table, pair):
-    rows = against_kit(table, pair)
+    found = points(table, pair)
+    costs = {side: wiring_costs(table, pair, side) for side in SIDES}
     lines = [
-        "| load (pF) | ours | kit | ours no larger |",
-        "|---:|---:|---:|---|",
+        "| load (pF) | edge | ours (ps) | kit (ps) | ours - kit (ps) | ours no slower | wiring cost, ours "
+        "| wiring cost, kit |",
+        "|---:|---|---:|---:|---:|---|---:|---:|",
     ]
-    for row in rows:
-        (ours, ours_edge), (kit, kit_edge) = row["ours"], row["kit"]
-        lines.append(f"| {row['load_pf']:.4g} | {100 * ours:+.1f}% {ours_edge} | {100 * kit:+.1f}% {kit_edge} "
-                     f"| {'yes' if row['no_larger'] else 'no'} |")
-    met = sum(row["no_larger"] for row in rows)
-    return "\n".join(lines), f"Ours is no larger at {met} of {len(rows)} loads."
+    for number, point in enumerate(found):
+        index = number // len(EDGE_FIGURES)
+        first = point.load_text if number % len(EDGE_FIGURES) == 0 else ""
+        lines.append(
+            f"| {first} | {point.edge} ({EDGE_FIGURES[point.edge][:4]}) | {point.ours_ps:.1f} | {point.kit_ps:.1f} "
+            f"| {signed(point.difference_ps)} | {'no' if point.slower else 'yes'} "
+            f"| {cost_text(costs['ours'][index][point.edge])} | {cost_text(costs['kit'][index][point.edge])} |")
+    slower = sum(point.slower for point in found)
+    return "\n".join(lines), f"Ours is slower at {slower} of {len(found)} points."
 
 
 def run_tables(table, level):
@@ -255,34 +328,28 @@ def run_tables(table, level):
             f"Input transition {transition:.1f} ps. Each entry gives the extracted netlist's figure and then "
             "the schematic's.", "",
             pair_table(table, pair), "",
-            f"Wiring cost of {ours} against {kit}, load by load, each on its worse edge. {count}", "",
+            f"Extracted delay of {ours} against {kit} at each load and output edge, and the wiring cost of each. "
+            f"{count}", "",
             comparison, ""]
     return lines
 
 
-def side_cost(table, cell):
-    rows = [row for row in table.rows if row["cell"] == cell]
-    if not rows:
-        return "not in that run"
-    pair, side = rows[0]["pair"], rows[0]["side"]
-    return cost_text(cell_wiring_cost(table.side(pair, side, "extracted"), table.side(pair, side, "schematic")))
+def worst_text(point):
+    return f"{signed(point.difference_ps)} ps ({signed(100 * point.difference)}%)"
 
 
-def summary(current, before):
-    heading = "| cell | area (um²) | wiring cost, this run |"
-    rule = "|---|---:|---|"
-    if before:
-        heading += " wiring cost, before the repair |"
-        rule += "---|"
-    lines = [heading, rule]
-    for pair in current.pairs():
-        for side in SIDES:
-            cell = current.cell(pair, side)
-            area = current.side(pair, side, "extracted")[0]["area_um2"]
-            line = f"| {cell} | {area:.2f} | {side_cost(current, cell)} |"
-            if before:
-                line += f" {side_cost(before, cell)} |"
-            lines.append(line)
+def summary(table):
+    lines = [
+        "| cell | kit cell | area ours, kit (um²) | slower points | worst, ours - kit | at |",
+        "|---|---|---:|---:|---:|---|",
+    ]
+    for pair in table.pairs():
+        found = points(table, pair)
+        point = worst(found)
+        areas = ", ".join(f"{table.side(pair, side, 'extracted')[0]['area_um2']:.2f}" for side in SIDES)
+        slower = sum(point.slower for point in found)
+        lines.append(f"| {point.cell} | {point.kit_cell} | {areas} | {slower} of {len(found)} | {worst_text(point)} "
+                     f"| {point.load_text} pF, {point.edge} |")
     return "\n".join(lines)
 
 
@@ -309,11 +376,19 @@ def markdown(current, check, before, writer, conditions):
         "The energy of an output edge (E rise, E fall) is what the VPWR source delivers over that window, less "
         "the leakage (the supply current averaged over the last tenth of the window, times the window), and on "
         "the rising output less C_load Vdd², which goes into the load. It can be negative on the falling output, "
-        "where charge that the input drives into the pfet gates flows back into VPWR. The wiring cost at a load "
-        "is the extracted delay over the schematic delay, less one, on the worse of the two edges, and a cell's "
-        "wiring cost is the largest over the loads. The area is the LEF SIZE.",
+        "where charge that the input drives into the pfet gates flows back into VPWR. The area is the LEF SIZE.",
         "",
-        summary(current, before),
+        "Each of our cells must be no slower than the kit's, both extracted, at every load and on both output edges "
+        "(rise is tplh and fall is tphl, so an inverter's rise follows its falling input). An equal delay is not "
+        "slower. Every load and edge where ours is slower needs its row in signoff/pending, and `make check-drive` "
+        "holds those rows to reports/drive.tsv. The wiring cost, the extracted delay less the schematic's, is "
+        "given in ps and in percent of the schematic delay for both cells and both edges. It is reported and not "
+        "judged, because a fast schematic makes the same loss a larger share.",
+        "",
+        "The summary gives the points where ours is slower, out of every load and edge, and the worst point, "
+        "where our delay less the kit's is largest (in ps and in percent of the kit's delay).",
+        "",
+        summary(current),
         "",
         "## This run",
         "",
@@ -338,6 +413,7 @@ def markdown(current, check, before, writer, conditions):
             lines += ["The figures before the repair (reports/drive_before.tsv) are those of this run, so they are "
                       "not repeated here.", ""]
         else:
-            lines += [f"These figures come from reports/drive_before.tsv, of the run {before.run}.", ""]
+            lines += [f"These figures come from reports/drive_before.tsv, of the run {before.run}.", "",
+                      summary(before), ""]
             lines += run_tables(before, "###")
     return "\n".join(lines).rstrip("\n") + "\n"

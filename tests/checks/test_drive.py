@@ -146,38 +146,23 @@ def test_unsettled_output_and_delay_out_of_window_stop():
         drive.instance_figures(dict(values, delay_infall=20e-9), TWO_LOADS[0], stimulus(), True, "inv")
 
 
-# wiring cost
+# ours against the kit's, and the wiring cost
 
 def delays(load, tplh, tphl, cell="widedrive__inv_8"):
     return {"cell": cell, "load_pf": load, "tplh_ps": tplh, "tphl_ps": tphl}
 
 
-def test_wiring_cost_takes_the_rise_when_it_is_worse():
-    cost, edge = report.load_wiring_cost(delays(0.08, 130.0, 88.0), delays(0.08, 100.0, 80.0))
-    assert (cost, edge) == (pytest.approx(0.30), "rise")
+def test_wiring_cost_in_ps_and_in_percent_of_the_schematic():
+    extracted, schematic = delays(0.08, 130.0, 88.0), delays(0.08, 100.0, 80.0)
+    assert report.wiring_cost(extracted, schematic, "tplh_ps") == (pytest.approx(30.0), pytest.approx(0.30))
+    assert report.wiring_cost(extracted, schematic, "tphl_ps") == (pytest.approx(8.0), pytest.approx(0.10))
 
 
-def test_wiring_cost_takes_the_fall_when_it_is_worse():
-    cost, edge = report.load_wiring_cost(delays(0.08, 110.0, 100.0), delays(0.08, 100.0, 80.0))
-    assert (cost, edge) == (pytest.approx(0.25), "fall")
-
-
-@pytest.mark.parametrize("order", ["largest first", "largest last"])
-def test_cell_wiring_cost_is_the_largest_load(order):
-    loads = [0.001, 0.01, 0.1]
-    extracted = [delays(0.001, 12.0, 10.0), delays(0.01, 21.0, 20.0), delays(0.1, 105.0, 100.0)]
-    schematic = [delays(0.001, 10.0, 10.0), delays(0.01, 20.0, 20.0), delays(0.1, 100.0, 100.0)]
-    if order == "largest last":
-        extracted.reverse()
-        schematic.reverse()
-        loads.reverse()
-    cost, edge, load = report.cell_wiring_cost(extracted, schematic)
-    assert (cost, edge, load) == (pytest.approx(0.2), "rise", 0.001)
-
-
-def test_wiring_cost_needs_matching_loads():
+def test_wiring_cost_needs_matching_loads_and_a_schematic_delay():
     with pytest.raises(report.TableError, match="against schematic"):
-        report.cell_wiring_cost([delays(0.01, 1, 1)], [delays(0.02, 1, 1)])
+        report.wiring_cost(delays(0.01, 1, 1), delays(0.02, 1, 1), "tplh_ps")
+    with pytest.raises(report.TableError, match="schematic tphl_ps of widedrive__inv_8 at 0.01 pF is not positive"):
+        report.wiring_cost(delays(0.01, 1, 1), delays(0.01, 1, 0), "tphl_ps")
 
 
 def pair_table(ours_delays, kit_delays):
@@ -190,25 +175,34 @@ def pair_table(ours_delays, kit_delays):
     return report.Table("tester", "run", rows)
 
 
-def test_against_kit_load_by_load():
+def test_points_compare_the_extracted_delays_edge_by_edge():
     table = pair_table(
-        [(0.01, (13.0, 10.0), (10.0, 10.0)), (0.1, (104.0, 110.0), (100.0, 100.0))],
-        [(0.01, (12.0, 10.0), (10.0, 10.0)), (0.1, (115.0, 100.0), (100.0, 100.0))])
-    rows = report.against_kit(table, INV.cell)
-    assert [row["load_pf"] for row in rows] == [0.01, 0.1]
-    assert rows[0]["ours"] == (pytest.approx(0.3), "rise") and rows[0]["kit"] == (pytest.approx(0.2), "rise")
-    assert rows[0]["no_larger"] is False
-    assert rows[1]["ours"] == (pytest.approx(0.1), "fall") and rows[1]["kit"] == (pytest.approx(0.15), "rise")
-    assert rows[1]["no_larger"] is True
+        [(0.01, (13.0, 10.0), (10.0, 10.0)), (0.1, (104.0, 110.001), (100.0, 100.0))],
+        [(0.01, (12.0, 10.0), (9.0, 8.0)), (0.1, (115.0, 110.0), (100.0, 100.0))])
+    found = report.points(table, INV.cell)
+    assert [(point.load_pf, point.edge) for point in found] == [(0.01, "rise"), (0.01, "fall"), (0.1, "rise"),
+                                                                (0.1, "fall")]
+    assert [point.slower for point in found] == [True, False, False, True]
+    assert found[0].difference_ps == pytest.approx(1.0) and found[0].difference == pytest.approx(1 / 12)
+    assert (found[0].cell, found[0].kit_cell) == (INV.cell, INV.kit)
+    assert report.worst(found) is found[0]
+
     text, count = report.comparison_table(table, INV.cell)
-    assert "| 0.01 | +30.0% rise | +20.0% rise | no |" in text
-    assert count == "Ours is no larger at 1 of 2 loads."
+    assert "| 0.01 | rise (tplh) | 13.0 | 12.0 | +1.0 | no | +3.0 ps, +30.0% | +3.0 ps, +33.3% |" in text
+    assert "|  | fall (tphl) | 10.0 | 10.0 | +0.0 | yes | +0.0 ps, +0.0% | +2.0 ps, +25.0% |" in text
+    assert "|  | fall (tphl) | 110.0 | 110.0 | +0.001 | no | +10.0 ps, +10.0% | +10.0 ps, +10.0% |" in text
+    assert count == "Ours is slower at 2 of 4 points."
 
 
-def test_against_kit_needs_the_same_loads():
+def test_points_need_the_same_loads():
     table = pair_table([(0.01, (13.0, 10.0), (10.0, 10.0))], [(0.02, (12.0, 10.0), (10.0, 10.0))])
     with pytest.raises(report.TableError, match="our loads and the kit's differ"):
-        report.against_kit(table, INV.cell)
+        report.points(table, INV.cell)
+
+
+def test_signed_figures_show_a_small_difference():
+    assert [report.signed(value) for value in (1.25, -8.46, 0.0, 0.001, -0.04, 2e-7)] == [
+        "+1.2", "-8.5", "+0.0", "+0.001", "-0.04", "+2e-07"]
 
 
 # cell list
@@ -445,7 +439,12 @@ def test_table_round_trip_and_strictness(tmp_path):
     with pytest.raises(report.TableError, match="'fast' is not a number"):
         report.read_table(path)
     path.write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(report.TableError, match="is not at the loads"):
+    with pytest.raises(report.TableError, match=r"drive\.tsv:9: pair widedrive__inv_8, kit schematic netlist is not "
+                                                r"at the loads 0\.01 0\.1 pF; it lacks the load 0\.1 pF"):
+        report.read_table(path)
+    path.write_text("\n".join(lines[:-1] + [lines[-1].replace(INV.kit, "sky130_fd_sc_hd__inv_4")]) + "\n")
+    says = r"drive\.tsv:10: pair widedrive__inv_8 has cells sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__inv_4 on side kit"
+    with pytest.raises(report.TableError, match=says):
         report.read_table(path)
     path.write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(report.TableError, match="does not name its writer and run"):
@@ -466,7 +465,13 @@ def test_report_names_the_run_and_renders_before_the_repair():
     assert "commit aaaaaaa" in before_part
     assert "| 0.01 | ours | 36.0 / 30.0 |" in after_part
     assert "| 0.01 | ours | 39.6 / 30.0 |" in before_part
-    assert "| widedrive__inv_8 | 17.52 | +20.0% at 0.01 pF (rise) | +32.0% at 0.01 pF (rise) |" in text
+    assert ("| widedrive__inv_8 | sky130_fd_sc_hd__inv_8 | 17.52, 11.26 | 0 of 4 | +0.0 ps (+0.0%) "
+            "| 0.01 pF, rise |") in after_part
+    assert ("| widedrive__inv_8 | sky130_fd_sc_hd__inv_8 | 17.52, 11.26 | 0 of 4 | +0.0 ps (+0.0%) "
+            "| 0.01 pF, rise |") in before_part
+    assert "| 0.01 | rise (tplh) | 36.0 | 36.0 | +0.0 | yes | +6.0 ps, +20.0% | +6.0 ps, +20.0% |" in after_part
+    assert "| 0.01 | rise (tplh) | 39.6 | 39.6 | +0.0 | yes | +9.6 ps, +32.0% | +9.6 ps, +32.0% |" in before_part
+    assert "no larger" not in text
 
 
 def test_report_of_the_same_run_does_not_repeat_it():
