@@ -19,7 +19,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 # the stages that run on one core, for the time a 2-core machine would take, and the projection
 # to the specification's 11 cells and 4 clock benches (design review R14, R17)
-TIME_REPORT := --characterise build/characterise/times.tsv --single-core check-py,check-strap,check-mag,check-balance,check-sizing \
+TIME_REPORT := --characterise build/characterise/times.tsv --single-core check-py,check-strap,check-mag,check-balance,check-sizing,check-drive \
   --benches build/signoff/widedrive --project $(words $(CELLS)),11,2,4 --per-cell extract,characterise,check-lib,signoff \
   --flow block=$(BLOCK)/flow/logs/sky130hd/regbank/base,block-wide=build/block_wide/flow/logs/sky130hd/regbank/base
 STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
@@ -114,6 +114,12 @@ check-lib:
 check-sizing:
 	$(PY) tools/sizing_liberty.py reports/sizing.tsv reports/sizing_candidates.tsv \
 	  views/lib/widedrive__tt_025C_1v80.lib cells/sizing.toml
+
+# design review R23: every load and edge where our extracted delay is above the kit cell's in the
+# committed drive report has its plan:drive row in signoff/pending, and no other such row is there
+.PHONY: check-drive
+check-drive:
+	$(PY) tools/drive_pending.py reports/drive.tsv signoff/pending
 
 # register bank from the configured cells, placed and routed by OpenROAD-flow-scripts; signoff's
 # routed check reads build/block/6_final.odb and 6_final.gds (doc/using.md)
@@ -210,6 +216,7 @@ check: deps
 	$(call STAGE,check-balance) $(MAKE) --no-print-directory check-balance
 	$(call STAGE,check-lib) $(MAKE) --no-print-directory check-lib
 	$(call STAGE,check-sizing) $(MAKE) --no-print-directory check-sizing
+	$(call STAGE,check-drive) $(MAKE) --no-print-directory check-drive
 	$(call STAGE,block) $(MAKE) --no-print-directory block
 	$(call STAGE,block-wide) $(MAKE) --no-print-directory block-wide
 	$(call STAGE,signoff) $(MAKE) --no-print-directory signoff

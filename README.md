@@ -12,7 +12,7 @@ The four central cells are built, sized and characterised: widedrive__inv_8, wid
 | `make lib` | extracts the cells, characterises them into the committed Liberty (views/lib), and writes the views again so that the Verilog delays follow |
 | `make check` | the test command: unit tests, a fresh build into build/views and build/gds, extraction, characterisation into build/lib, the project's own checks, the register bank (`make block` and `make block-wide`), then `signoff run signoff/widedrive.toml` whole |
 | `make size` | the sizing study: builds, extracts and simulates every candidate of benches/sizing/candidates.toml beside the kit's cells at tt, chooses one for each cell, and writes reports/sizing.md, its tables and cells/sizing.toml; not part of `make check` |
-| `make drive` | the drive bench: each of our cells beside the kit cell of the same name at tt, extracted and schematic, with a cross-check from waveforms; writes reports/drive.md and reports/drive.tsv, and is not part of `make check` |
+| `make drive` | the drive bench: each of our cells beside the kit cell of the same name at tt, extracted and schematic, with a cross-check from waveforms; reports/drive.md compares our extracted delay with the kit's on both edges at every load, with the wiring cost of both in ps and percent, and reports/drive.tsv holds the figures; not part of `make check` |
 | `make tspc-kit` | the TSPC load bench on our clock cells and the kit's clkbuf_16 and clkinv_16, extracted with rc, at the three corners through `signoff sim`; writes reports/tspc.md and reports/tspc.tsv, and is not part of `make check` |
 | `make tspc96` | the same bench on a 96-bit register with Cd = 4 Cs, for the four clock cells at tt; adds its figures to reports/tspc.md |
 | `make tspc-fmax` | fmax_mhz through each of the four clock cells and the supply at the three corners, and the 32-bit register's fmax_ideal_mhz against the short register's; adds them to reports/tspc.md |
@@ -32,6 +32,7 @@ The project's own checks run inside `make check`, each also as a target of its o
 | `make check-balance` | the clock cells' rise_transition against fall_transition in the committed tt Liberty, at every load of the middle input transition, within 10% of the larger (doc/sizing_notes.md, "Clock cells"), with tools/clock_balance.py; a miss passes only as its row in signoff/pending with the worst figure |
 | `make check-lib` | what signoff does not simulate again, against a deck of its own (tools/lib_crosscheck.py; figures in reports/lib_crosscheck.md): rise_power and fall_power each at the middle grid point at tt within 5%, max_capacitance at every corner (the slowest transition within 2% of 1.5 ns there and above it at 5% more load), and each Verilog delay against the table entry that it names |
 | `make check-sizing` | the sizing study's figures of each chosen cell at the middle grid point against the committed tt Liberty, one by one (delays and transitions within 2%, input capacitance and energy per edge within 10%), and its chosen entries against cells/sizing.toml, with tools/sizing_liberty.py (figures in reports/sizing_liberty.md) |
+| `make check-drive` | the loads and edges where our extracted delay in reports/drive.tsv is above the kit cell's (an equal delay is not slower), which must be exactly the plan:drive rows of signoff/pending, with tools/drive_pending.py (design review R23) |
 | `make block` (its checks) | the corner pairs of our cells in build/block/6_final.odb, each of the four kinds with every configured cell in one (tools/corner_pairs.py, design review R4 and R20), a kit tap within 14 um of every placed cell for each well of each row that it covers, counting the taps of the row that shares that well (tools/tap_distance.py), and every instance of our cells inside its max_capacitance at the three corners (tools/block_report.py with block/sta.tcl) |
 
 ## Tools the machine must have
