@@ -121,7 +121,7 @@ From reports/drive.md (before: commit 2127a40; after: commit 7c7faa2), at tt wit
 | 0.29 | 295.2, 281.9, 383.4 | 180.7, 178.4, 194.3 | +17.5% rise | +14.8% rise | +15.0% fall |
 | 1.035 | 890.8, 846.3, 1174.3 | 513.4, 506.5, 548.7 | +18.4% rise | +15.5% rise | +17.2% fall |
 
-Our falling delay is shorter than the kit's at every load, before and after, and at 0.29 pF it is 178.4 ps against 194.3 ps. The wiring cost is now no larger than the kit's at 0.29 and 1.035 pF. It is larger by 0.06 points at 0.0812 pF (13.64% against 13.58%) and by more at the four loads below. At 0.0005 pF ours is +225% against the kit's +82%: there the schematic falling delay is 5.5 ps, because neither schematic carries junction or wire capacitance, and the ratio mostly measures those. The miss is a row on signoff/pending. The sizing study, which runs its candidates through the same bench, may still close part of it (12 fingers of wn = 0.42 um make every edge strip a source).
+Our falling delay is shorter than the kit's at every load, before and after, and at 0.29 pF it is 178.4 ps against 194.3 ps. The wiring cost is now no larger than the kit's at 0.29 and 1.035 pF. It is larger by 0.06 points at 0.0812 pF (13.64% against 13.58%) and by more at the four loads below. At 0.0005 pF ours is +225% against the kit's +82%: there the schematic falling delay is 5.5 ps, because neither schematic carries junction or wire capacitance, and the ratio mostly measures those. This is no longer a miss, because the aim is now the extracted delay itself (design review R23). In the run at commit ed0663d (reports/drive.md) our inv_8 is faster than the kit's on both edges at every load, and by 8.5 ps at the least (17.5 against 26.0 ps on the falling output at 0.0005 pF).
 
 ## Width and input capacitance of the other cells
 
@@ -266,7 +266,7 @@ Each cell is faster than the kit's on both edges and has the smaller input capac
 
 The equal currents of the clock cells do not give equal transitions. The rise is the slower edge at every load, by 11.5% of the rise at 0.1055 pF and 15.9% at 0.4019 pF for clkbuf_16, and by 14.1% at 0.1402 pF and 17.5% at 0.5738 pF for clkinv_16. The pfet sources of a column reach VPWR through p-diffusion contacts of 585 ohm each, against 185 ohm for an n-diffusion contact, so the pull-up loses more of its current to extraction. The widths leave little room to balance them. wn is already at its least, 0.42 um, and wp can grow only from 1.165 to 1.205 um, where the lowest pfet contact's li1 still keeps li.3 from the gate bus. The sizing study therefore tried both fewer nfets than fingers and met1 tabs on the pfet sources (section "Sizing study").
 
-The wiring cost of clkbuf_16 is no larger than the kit's at every load. buf_8 and clkinv_16 have a larger wiring cost than the kit's at the four lightest loads, for the reason given for inv_8 in "Figures before and after". Both misses are on the pending list.
+After extraction each cell is held to the kit cell's extracted delay on both edges at every load (design review R23). In the run at commit ed0663d (reports/drive.md) none of the three is slower anywhere, so the pending list has no plan:drive row. clkinv_16 comes closest, with 104.2 ps against 113.4 ps on the falling output at 0.1402 pF. buf_8 and clkinv_16 lose fewer picoseconds to wiring than the kit's cells at every load, but a larger share of their shorter schematic delays at the lighter loads, for the reason given for inv_8 in "Figures before and after". The wiring cost is reported, not judged.
 
 ## Sizing study
 
