@@ -85,8 +85,8 @@ A second review read the plan for the other central cells, the characterisation 
    * - R12
      - high
      - max_capacitance at the last point of the kit's load grid claims far more than the cell can drive at ss. The extracted inv_8 gives a 3.67 ns rise at 2.23 pF with a 5 ns input, and reaches the 1.5 ns max_transition at about 0.40 pF.
-     - max_capacitance at each corner is the load at which the slower output transition, at the largest input transition of the grid, reaches 1.5 ns. The characteriser searches for it with trial loads at most 16% apart and interpolates between the two that bracket it (doc/characterisation.md). In the committed views/lib, widedrive__inv_8 gets 0.377 pF at ss.
-     - ``make check-lib`` (tools/lib_crosscheck.py), part of ``make check``: a deck of its own at that load and the largest input transition must give a transition within 2% of 1.5 ns, and more than 1.5 ns at 5% more load, for every cell at every corner. Its tests in tests/checks/test_lib_crosscheck.py hold cases just inside and just past both limits.
+     - max_capacitance at each corner is the load at which the slower output transition reaches 1.5 ns. The characteriser searches for it with trial loads at most 16% apart and interpolates between the two that bracket it (doc/characterisation.md). This fix first took the largest input transition of the grid, which gave widedrive__inv_8 0.377 pF at ss. R22 moved it to the sharpest input transition, as the kit sets it, and inv_8 now gets 1.053 pF at ss (views/lib from commit 6b799fa).
+     - ``make check-lib`` (tools/lib_crosscheck.py), part of ``make check``: a deck of its own at that load and the sharpest input transition must give a transition within 2% of 1.5 ns, and more than 1.5 ns at 5% more load, for every cell at every corner. Its tests in tests/checks/test_lib_crosscheck.py hold cases just inside and just past both limits, and refuse tables whose rise and fall transitions start index_1 at different points.
    * - R13
      - high
      - Once the Verilog delays and the Liberty come from extraction and characterisation, a fault copy that runs the whole build extracts and characterises again. ``signoff extract`` matches LVS first, so a copy with an LVS fault stops in its build and the fault counts as not caught. Each copy also costs about 12 CPU-minutes.
@@ -177,3 +177,38 @@ Four further cases were raised against the TSPC bench and the sizing study. C3 c
      - The fmax searches overrun the CPU budget. Each is 13 steps of 48 cycles, 624 cycles or 312 to 562 s, so four buffers at three corners take 62 to 112 CPU-minutes against 20 budgeted.
      - built
      - fmax_mhz moves to ``make tspc-fmax`` outside CI. fmax_ideal_mhz is found on a short register, compared once with the 32-bit register. The budget is restated in cycle counts, about 11 to 19 CPU-minutes for the benches. Given in doc/tspc_bench.md, section "Cost". reports/tspc.md holds fmax_mhz and the comparison of the short register with the 32-bit one, and reports/ci_time.md the measured cost in CI. Four flip-flops, as first planned, shifted 3% to 4% faster than the 32-bit register at every corner, more than one bisection step, so the short register was lengthened to eight, which gives the 32-bit register's figure exactly at all three corners (make tspc-fmax, run at commit 35384fc).
+
+Review of the seven remaining cells and of the library's stated figures
+-----------------------------------------------------------------------
+
+A fourth review measured the library at commit 77af6c7 and found R22 to R24 in its stated figures and rows. A reviewer then read the plan for the seven remaining cells, the 96-bit runs and the budget, and found R25 to R28. R22, R23, R24 and R28 were taken before any new cell. R25 to R27 come with the cells that they concern, which are on the pending list.
+
+.. list-table:: Findings of the review of the remaining cells and the stated figures
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R22
+     - high
+     - max_capacitance was taken at the largest input transition of index_1, 5 ns at ss, which is past max_transition. widedrive__inv_8 got 0.377 pF at ss against the kit inv_8's 0.661 pF. The kit's own tables give its stated figures by the same rule at the sharpest input and about half of them at the largest.
+     - max_capacitance is the load at which the slower output transition reaches 1.5 ns at the sharpest input transition of index_1 (``max_capacitance_row`` in src/characterise/maxcap.hpp). The characteriser's trial loads, its first guess and make check-lib's second deck all moved to that input. views/lib was characterised again at commit 6b799fa, and inv_8 gets 1.053 pF at ss.
+     - The unit test ``MaxCapacitance.KitTablesGiveTheKitsFigure`` (tests/unit/test_characterise.cpp) applies the project's rule to the kit's tables of inv_8, inv_16 and clkinv_16 at the three corners. At ss, where the kit's figure lies inside the grid, it agrees within 2%. At tt and ff the kit states the grid's last load and the rule lies past it. ``MaxCapacitance.LargestInputMissesTheKitsFigure`` shows the old rule more than 2% off (below 0.6 of the kit's figure) on the same tables at ss. ``make check-lib`` runs its second deck at the new load and the sharpest input for every cell at every corner, within 2% of 1.5 ns and above it at 5% more load (reports/lib_crosscheck.md).
+   * - R23
+     - medium
+     - The aim "wiring cost no larger than the kit's" punishes a fast schematic. At 0.0005 pF our inv_8 loses 12.0 ps to wiring on the fall and the kit's 11.7 ps, which reads +220% against +82% because our schematic fall is 5.5 ps against 14.3 ps, while our extracted fall is 17.5 ps against the kit's 26.0 ps.
+     - The aim is the extracted delay itself. At every load and on both edges, each of our cells must be no slower than the kit cell of the same name, both extracted with rc in the same bench. The wiring cost is reported in picoseconds and in percent, and is not an aim. The three percentage rows of plan:drive left the pending list.
+     - reports/drive.md from ``make drive`` at commit ed0663d sets our extracted tplh and tphl beside the kit cell's at every load, with the wiring cost of both in ps and in percent. It finds no load or edge where any of the four cells is slower. The closest is clkinv_16's falling output at 0.1402 pF, 104.2 ps against 113.4 ps. ``make check-drive`` (tools/drive_pending.py, part of ``make check``) holds the plan:drive rows of signoff/pending to exactly the slower points of reports/drive.tsv. tests/checks/test_drive_pending.py covers the worst point with unequal values in both orders, a point 0.001 ps slower, an equal point, a row with nothing under it, a point without a row, and missing or garbled tables. The check reads the committed table, which CI does not simulate again.
+   * - R24
+     - medium
+     - The plan named ``signoff run --early`` as the bank's early check of taps and constraints. The early mode is made for a block's own configuration and refuses the library's, so its 'tool:' row could never clear and would hold every release.
+     - The early check is dropped and its row retired. The routed check judges DRC and LVS, and tools/tap_distance.py holds the bank's taps. doc/using.md, section "Sign-off of a block", says that no check judges the bank's SDC, whose timing is reported only.
+     - tools/tap_distance.py in ``make block`` on build/block/6_final.odb and in ``make block-wide`` on the widened copy's 3_place.odb, both part of ``make check``, with the tests in tests/checks/test_tap_distance.py.
+   * - R28
+     - low
+     - 96-bit misses written as widedrive: rows would fail the sign-off, because ``make tspc96`` runs outside ``signoff run`` and no item fails under such a row.
+     - Each 96-bit figure that misses a row of the specification is a plan: row of signoff/pending with its figure and run. The kit's misses stay in reports/tspc.md.
+     - signoff/pending holds plan:tspc96:widedrive__clkbuf_16:slope (1.292) and plan:tspc96:widedrive__clkinv_16:slope (1.148) from ``make tspc96`` at commit 787c0a4 (reports/tspc.md, section "96-bit register at tt"). ``signoff run signoff/widedrive.toml`` in CI runs with those rows in place and reports no row without a failing item under it.
