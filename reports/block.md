@@ -3,7 +3,7 @@
 
 The register bank holds 32 words of 8 bits (block/make_regbank.py). Its clock tree, word enables and clear are instances of our cells, and OpenROAD-flow-scripts places and routes it on sky130hd. The comparison block is the same RTL with the kit's cell of the same name in each of those places. The clock period is 10 ns (block/constraint.sdc). The clock tree is in the RTL, so CTS is skipped and the clock is propagated through it. Our block fixes its corner pairs near the core's middle (block/corner_pairs.tcl), and the kit's block, whose cells are one row high, leaves every cell to the placer.
 
-Both blocks were run at commit fda4d3b on 2026-12-20, on a machine with 8 cores. The timing comes from block/sta.tcl, which reads each block's 6_final.odb, 6_final.sdc and 6_final.spef with the kit's Liberty and ours at each corner. The SPEF is the flow's own extraction at its one RC corner, and it is used at all three Liberty corners. The cell count, core area, utilisation and wirelength are the flow's own figures (6_report.json and 5_2_route.json), and the instances of each listed cell are those of the synthesis report (synth_stat.txt). The routed block must hold the same number of each. The flow itself reads the tt Liberty only, so its repair works at tt and not at the other corners.
+Both blocks were run at commit 9df5e92 on 2026-12-21, on a machine with 8 cores. The timing comes from block/sta.tcl, which reads each block's 6_final.odb, 6_final.sdc and 6_final.spef with the kit's Liberty and ours at each corner. The SPEF is the flow's own extraction at its one RC corner, and it is used at all three Liberty corners. The cell count, core area, utilisation and wirelength are the flow's own figures (6_report.json and 5_2_route.json), and the instances of each listed cell are those of the synthesis report (synth_stat.txt). The routed block must hold the same number of each. The flow itself reads the tt Liberty only, so its repair works at tt and not at the other corners.
 
 Clock latency is the arrival of the rising clock edge at a flip-flop's clock pin, in the setup analysis, and the skew is the greatest latency less the least. The load of an instance is the capacitance that its output drives in the routed block, wire and pins, against the max_capacitance of its cell in the Liberty file of the corner.
 
@@ -26,7 +26,7 @@ The worst setup slack over the three corners is -0.222 ns at ss_100C_1v60 with o
 | hold slack (ns) | 0.522 | 0.531 | 1.023 | 1.040 | 0.323 | 0.332 |
 | clock latency, greatest (ns) | 0.381 | 0.477 | 0.544 | 0.772 | 0.305 | 0.353 |
 | clock skew (ns) | 0.061 | 0.062 | 0.060 | 0.065 | 0.061 | 0.063 |
-| largest load / max_capacitance | 15.3% | 13.7% | 33.9% | 21.1% | 13.9% | 10.7% |
+| largest load / max_capacitance | 15.0% | 13.7% | 18.5% | 21.1% | 13.5% | 10.7% |
 
 Every instance of the listed cells drives no more than its max_capacitance at every corner.
 
@@ -61,10 +61,10 @@ The recomputation takes the effective capacitance and not the total load, becaus
 
 | cell | instances | largest load at tt (pF) | max_capacitance tt / ss / ff (pF) | largest load / max_capacitance |
 |---|---:|---:|---|---|
-| widedrive__buf_8 | 17 | 0.1959 (u_clr0_0) | 1.277 / 1.037 / 1.421 | 18.7% (u_clr0_0 at ss_100C_1v60) |
-| widedrive__clkbuf_16 | 1 | 0.0819 (u_clk0_0) | 2.860 / 1.927 / 3.241 | 4.2% (u_clk0_0 at ss_100C_1v60) |
-| widedrive__clkinv_16 | 6 | 0.2374 (u_clk2_2) | 2.941 / 0.890 / 3.828 | 25.5% (u_clk2_2 at ss_100C_1v60) |
-| widedrive__inv_8 | 24 | 0.1306 (u_clr1_0) | 1.263 / 0.377 / 1.413 | 33.9% (u_clr1_0 at ss_100C_1v60) |
+| widedrive__buf_8 | 17 | 0.1959 (u_clr0_0) | 1.304 / 1.050 / 1.468 | 18.5% (u_clr0_0 at ss_100C_1v60) |
+| widedrive__clkbuf_16 | 1 | 0.0819 (u_clk0_0) | 2.862 / 1.939 / 3.246 | 4.2% (u_clk0_0 at ss_100C_1v60) |
+| widedrive__clkinv_16 | 6 | 0.2374 (u_clk2_2) | 3.050 / 1.946 / 4.007 | 11.7% (u_clk2_2 at ss_100C_1v60) |
+| widedrive__inv_8 | 24 | 0.1306 (u_clr1_0) | 1.306 / 1.053 / 1.469 | 12.1% (u_clr1_0 at ss_100C_1v60) |
 
 ## Block with the kit's cells
 
