@@ -1,6 +1,5 @@
 #include "kit.hpp"
 
-#include <cmath>
 
 namespace wd {
 
@@ -31,16 +30,9 @@ std::map<std::string, KitTables> kit_tables_of(const LibertyGroup& library, cons
         k.cell_fall = read_table(timing.child("cell_fall"), source);
         k.rise_transition = read_table(timing.child("rise_transition"), source);
         k.fall_transition = read_table(timing.child("fall_transition"), source);
-        // the kit prints the same grid with different rounding from table to table
-        for (const auto* t : {&k.cell_fall, &k.rise_transition, &k.fall_transition}) {
-            bool same = t->index_1.size() == k.cell_rise.index_1.size() && t->index_2.size() == k.cell_rise.index_2.size();
-            for (std::size_t i = 0; same && i < t->index_1.size(); ++i)
-                same = std::abs(t->index_1[i] / k.cell_rise.index_1[i] - 1) < 1e-5;
-            for (std::size_t j = 0; same && j < t->index_2.size(); ++j)
-                same = std::abs(t->index_2[j] / k.cell_rise.index_2[j] - 1) < 1e-5;
-            if (!same)
+        for (const auto* t : {&k.cell_fall, &k.rise_transition, &k.fall_transition})
+            if (!same_index(k.cell_rise.index_1, t->index_1) || !same_index(k.cell_rise.index_2, t->index_2))
                 throw LibertyError(source + ": the tables of " + name + " have different grids");
-        }
         tables.emplace(name, std::move(k));
     }
     return tables;

@@ -1,7 +1,6 @@
 #include "maxcap.hpp"
 
 #include <algorithm>
-#include <cmath>
 #include <stdexcept>
 #include <string>
 
@@ -60,12 +59,8 @@ std::vector<LoadPoint> slower_transitions(const LibertyTable& rise, const Libert
         throw std::invalid_argument("the tables have no row " + std::to_string(row));
     const auto& up = rise.values[row];
     const auto& down = fall.values[row];
-    bool same = up.size() == rise.index_2.size() && down.size() == rise.index_2.size() &&
-                fall.index_2.size() == rise.index_2.size();
-    // the kit prints one grid with different rounding from table to table
-    for (std::size_t j = 0; same && j < rise.index_2.size(); ++j)
-        same = std::abs(fall.index_2[j] / rise.index_2[j] - 1) < 1e-5;
-    if (!same)
+    if (up.size() != rise.index_2.size() || down.size() != rise.index_2.size() ||
+        !same_index(rise.index_2, fall.index_2))
         throw std::invalid_argument("the rise and fall tables are not on one load index");
     std::vector<LoadPoint> points;
     for (std::size_t j = 0; j < rise.index_2.size(); ++j)

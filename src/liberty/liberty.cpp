@@ -3,6 +3,7 @@
 #include "geometry/errors.hpp"
 
 #include <cctype>
+#include <cmath>
 #include <cerrno>
 #include <cstdlib>
 
@@ -278,6 +279,16 @@ LibertyTable read_table(const LibertyGroup& group, const std::string& source)
             throw LibertyError(what + ": a row of " + std::to_string(row.size()) + " values for " +
                                std::to_string(table.index_2.size()) + " points of index_2");
     return table;
+}
+
+bool same_index(const std::vector<double>& first, const std::vector<double>& second)
+{
+    if (first.size() != second.size())
+        return false;
+    for (std::size_t k = 0; k < first.size(); ++k)
+        if (!(std::abs(second[k] / first[k] - 1) < 1e-5))
+            return false;
+    return true;
 }
 
 }  // namespace wd

@@ -333,6 +333,15 @@ TEST(KitGrid, MissingKitCellRefused)
 
 // Liberty
 
+TEST(Liberty, SameIndexAllowsTheKitsRounding)
+{
+    EXPECT_TRUE(same_index({0.0005, 1.03547}, {0.0005, 1.035471}));
+    EXPECT_TRUE(same_index({1.0}, {1.000009}));
+    EXPECT_FALSE(same_index({1.0}, {1.000011}));
+    EXPECT_FALSE(same_index({1.000011}, {1.0}));
+    EXPECT_FALSE(same_index({0.0005, 1.0}, {0.0005}));
+}
+
 TEST(Liberty, WrittenTablesReadBack)
 {
     const CellTiming cell = made_up_cell();
