@@ -8,7 +8,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "drive"))
 
+import drive  # noqa: E402
 import report  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 PROGRAM = "drive_pending"
 PREFIX = "plan:drive:"
@@ -25,11 +27,15 @@ def key(point):
 
 # drive table
 
-def table_points(path):
-    """Every point of the table by its key, and the points of each pair."""
+def table_points(path, cell_list=drive.CELL_LIST):
+    """Every point of the table by its key, and the points of each pair, our loads held to the cell list's scale."""
     try:
         table = report.read_table(path)
     except report.TableError as error:
+        raise CheckError(str(error))
+    try:
+        table.scales = drive.load_scales(drive.read_cell_list(cell_list))
+    except BenchError as error:
         raise CheckError(str(error))
     try:
         by_pair = {pair: report.points(table, pair) for pair in table.pairs()}
@@ -111,10 +117,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="the drive bench's figure table, reports/drive.tsv")
     parser.add_argument("pending", help="the pending list, signoff/pending")
+    parser.add_argument("--cells", default=drive.CELL_LIST, help="the drive bench's cell list (default %(default)s)")
     arguments = parser.parse_args(argv)
 
     try:
-        found, by_pair = table_points(arguments.table)
+        found, by_pair = table_points(arguments.table, arguments.cells)
         rows = pending_rows(arguments.pending)
     except CheckError as error:
         print(f"{PROGRAM}: FAIL {error}", file=sys.stderr)

@@ -67,9 +67,11 @@ class Pair:
     input: str
     output: str
     inverting: bool
+    load_scale: float = 1.0
 
 
 PAIR_KEYS = {"cell": str, "kit": str, "input": str, "output": str, "inverting": bool}
+PAIR_OPTIONAL = {"load_scale": float}
 
 
 def read_cell_list(path=CELL_LIST):
@@ -92,7 +94,7 @@ def read_cell_list(path=CELL_LIST):
     pairs = []
     for number, entry in enumerate(entries, start=1):
         where = f"{path}: pair {number}"
-        unknown = sorted(set(entry) - set(PAIR_KEYS))
+        unknown = sorted(set(entry) - set(PAIR_KEYS) - set(PAIR_OPTIONAL))
         if unknown:
             raise BenchError(f"{where}: unknown key {unknown[0]}")
         for key, kind in PAIR_KEYS.items():
@@ -100,10 +102,15 @@ def read_cell_list(path=CELL_LIST):
                 raise BenchError(f"{where}: missing key {key}")
             if not isinstance(entry[key], kind) or (kind is str and not entry[key].strip()):
                 raise BenchError(f"{where}: {key} must be a {'non-empty string' if kind is str else 'boolean'}")
-        pairs.append(Pair(**entry))
+        scale = entry.get("load_scale", 1.0)
+        if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not math.isfinite(scale) or scale < 1:
+            raise BenchError(f"{where}: load_scale must be a number of at least 1")
+        pairs.append(Pair(**dict(entry, load_scale=float(scale))))
 
-    names = [name for pair in pairs for name in (pair.cell, pair.kit)]
-    repeated = sorted({name for name in names if names.count(name) > 1})
+    # A kit cell may stand beside two of ours (the D16 beside our D16 and D24), but no cell
+    # of ours is listed twice or named as a kit cell.
+    ours = [pair.cell for pair in pairs]
+    repeated = sorted({name for name in ours if ours.count(name) > 1} | (set(ours) & {pair.kit for pair in pairs}))
     if repeated:
         raise BenchError(f"{path}: cell {repeated[0]} is listed twice")
     return pairs
@@ -288,13 +295,21 @@ class Stimulus:
         return start, start + self.window_ns
 
 
-def stimulus_for(tables, models):
+def stimulus_for(tables, models, load_scale=1.0):
+    """The stimulus on the kit cell's loads, each times load_scale. A D24 cell at 1.5 times the D16's loads
+    has about the D16's transitions there, so the windows stay the kit cell's."""
     ramp = tables.transition_ns / (tables.slew_high - tables.slew_low)
     window = math.ceil(SETTLE_FACTOR * tables.slowest_ns + ramp)
     return Stimulus(
         models=models, vdd=tables.vdd, temperature=tables.temperature,
         transition_ns=tables.transition_ns, ramp_ns=ramp, lead_ns=LEAD_NS, window_ns=float(window),
-        slew_low=tables.slew_low, slew_high=tables.slew_high, loads_pf=list(tables.loads_pf))
+        slew_low=tables.slew_low, slew_high=tables.slew_high,
+        loads_pf=[load * load_scale for load in tables.loads_pf])
+
+
+def pair_stimuli(pair, tables, models):
+    """The stimulus of each side of a pair: ours at load_scale times the kit cell's loads."""
+    return {"ours": stimulus_for(tables, models, pair.load_scale), "kit": stimulus_for(tables, models)}
 
 
 # netlists
@@ -489,7 +504,7 @@ class Job:
 def simulate_job(job):
     where = f"{job.cell}, {job.kind} netlist"
     ports, text = subckt(job.source, job.cell)
-    folder = spice_folder(RUNS / f"{job.cell}.{job.kind}")
+    folder = spice_folder(RUNS / f"{job.pair.cell}.{job.side}.{job.kind}")
     (folder / "netlist.spice").write_text(f"* {job.cell} from {job.source}\n" + text)
     (folder / "bench.sp").write_text(bench_deck(job.cell, job.kind, ports, job.pair, job.stimulus))
     output, _ = run_ngspice(folder, "bench.sp", where)
@@ -571,8 +586,8 @@ def shown(path):
 def kit_config_text(pairs, cell_list):
     lines = [f"# written by {PROGRAM} extract from {cell_list}; do not edit",
              "kind = \"cells\"", "kit = \"sky130\"", "", "[library]", "cells = []", "parasitics = \"rc\""]
-    for pair in pairs:
-        lines += ["", "[[cell]]", f"name = \"{pair.kit}\"", "parasitics = \"rc\""]
+    for kit in dict.fromkeys(pair.kit for pair in pairs):
+        lines += ["", "[[cell]]", f"name = \"{kit}\"", "parasitics = \"rc\""]
     return "\n".join(lines) + "\n"
 
 
@@ -584,7 +599,7 @@ def extract(cell_list):
     # A netlist left by an earlier run must not pass for this one, so each must be newer than the start.
     start = time.time() - 1
     for config, cells in ((OUR_CONFIG, [pair.cell for pair in pairs]),
-                          (KIT_CONFIG.relative_to(ROOT), [pair.kit for pair in pairs])):
+                          (KIT_CONFIG.relative_to(ROOT), list(dict.fromkeys(pair.kit for pair in pairs)))):
         command = ["signoff", "extract", str(config), *cells]
         print(" ".join(command), flush=True)
         try:
@@ -613,12 +628,12 @@ def simulate(cell_list):
     areas = {}
     for pair in pairs:
         check_built_views(pair)
-        stimulus = stimulus_for(kit_tables(kit / LIBERTY, pair.kit), models)
+        stimuli = pair_stimuli(pair, kit_tables(kit / LIBERTY, pair.kit), models)
         areas[pair.cell] = lef_area(ROOT / OUR_LEF.format(cell=pair.cell), pair.cell)
         areas[pair.kit] = lef_area(kit / KIT_LEF, pair.kit)
         for side in SIDES:
             for kind in KINDS:
-                jobs.append(Job(pair, side, kind, netlist_source(pair, side, kind, kit), stimulus))
+                jobs.append(Job(pair, side, kind, netlist_source(pair, side, kind, kit), stimuli[side]))
 
     print(f"simulating {len(jobs)} decks under {RUNS.relative_to(ROOT)}", flush=True)
     results = run_parallel(jobs, simulate_job)
@@ -646,6 +661,10 @@ def crosscheck(cell_list):
     print(f"wrote {CROSSCHECK.relative_to(ROOT)}")
 
 
+def load_scales(pairs):
+    return {pair.cell: pair.load_scale for pair in pairs if pair.load_scale != 1}
+
+
 def conditions(pairs, kit):
     stimuli = {pair.cell: stimulus_for(kit_tables(kit / LIBERTY, pair.kit), kit / MODELS) for pair in pairs}
     first = next(iter(stimuli.values()))
@@ -661,7 +680,9 @@ def conditions(pairs, kit):
 
 def render(cell_list):
     current = report.read_table(FIGURES)
-    stimuli, settings = conditions(read_cell_list(cell_list), kit_root())
+    pairs = read_cell_list(cell_list)
+    stimuli, settings = conditions(pairs, kit_root())
+    current.scales = load_scales(pairs)
     for pair in current.pairs():
         if pair not in stimuli:
             raise BenchError(f"{FIGURES} holds {pair}, which {cell_list} does not list")
@@ -675,6 +696,8 @@ def render(cell_list):
     if not all(row["agrees"] for row in check["rows"]):
         raise BenchError(f"{CROSSCHECK} holds a disagreement; the report is not written")
     before = report.read_table(BEFORE_TABLE) if BEFORE_TABLE.exists() else None
+    if before:
+        before.scales = current.scales
 
     REPORT_TABLE.write_text(FIGURES.read_text())
     REPORT.write_text(report.markdown(current, check, before, f"{PROGRAM} report", settings))

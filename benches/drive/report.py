@@ -25,6 +25,9 @@ NAMES = {figure: heading for figure, heading, decimals in COLUMNS}
 # edge of the output, as in the plan:drive rows of signoff/pending, and its delay
 EDGE_FIGURES = {"rise": "tplh_ps", "fall": "tphl_ps"}
 
+# Loads come back from tables of 7 significant digits.
+LOAD_TOLERANCE = 1e-6
+
 
 class TableError(Exception):
     pass
@@ -36,6 +39,8 @@ class Table:
     run: str
     rows: list
     numbers: list = field(default_factory=list)
+    # our loads over the kit cell's, by pair, where the cell list gives more than 1
+    scales: dict = field(default_factory=dict)
 
     def pairs(self):
         return list(dict.fromkeys(row["pair"] for row in self.rows))
@@ -45,6 +50,10 @@ class Table:
 
     def cell(self, pair, side):
         return self.side(pair, side, KINDS[0])[0]["cell"]
+
+    def load_scale(self, pair):
+        """Our loads over the kit cell's, 1 but for a cell held to a kit cell of a smaller drive."""
+        return self.scales.get(pair, 1.0)
 
     def line(self, row):
         """The row's line in the file that it was read from, or None."""
@@ -129,22 +138,32 @@ def check_pair(table, pair, path):
             raise TableError(f"{path}:{table.line(other)}: pair {pair} has cells {rows[0]['cell']} and "
                              f"{other['cell']} on side {side}, not one")
 
-    # the longest list of loads is the reference, so that a missing line is named as missing
-    reference = max(([row["load_pf"] for row in rows] for rows in groups.values()), key=len)
-    for (side, netlist), rows in groups.items():
-        loads = [row["load_pf"] for row in rows]
-        if loads == reference:
-            continue
-        missing = [load for load in reference if load not in loads]
-        extra = [load for load in loads if load not in reference]
-        if missing:
-            fault = "lacks the load " + ", ".join(f"{load:g} pF" for load in missing)
-        elif extra:
-            fault = "has the load " + ", ".join(f"{load:g} pF" for load in extra) + " besides"
-        else:
-            fault = "repeats a load or holds them in another order"
-        raise TableError(f"{path}:{table.line(rows[0])}: pair {pair}, {side} {netlist} netlist is not at the loads "
-                         f"{' '.join(f'{load:g}' for load in reference)} pF; it {fault}")
+    # Each side's netlists share their loads; the longest list is the reference, so that a missing
+    # line is named as missing.
+    for side in SIDES:
+        side_groups = {netlist: groups[side, netlist] for netlist in KINDS}
+        reference = max(([row["load_pf"] for row in rows] for rows in side_groups.values()), key=len)
+        for netlist, rows in side_groups.items():
+            loads = [row["load_pf"] for row in rows]
+            if loads == reference:
+                continue
+            raise TableError(f"{path}:{table.line(rows[0])}: pair {pair}, {side} {netlist} netlist is not at the "
+                             f"loads {' '.join(f'{load:g}' for load in reference)} pF; it {load_fault(loads, reference)}")
+
+    ours, theirs = (groups[side, "extracted"] for side in SIDES)
+    if len(ours) != len(theirs):
+        raise TableError(f"{path}:{table.line(ours[0])}: pair {pair} has {len(ours)} loads of ours and "
+                         f"{len(theirs)} of the kit cell's")
+
+
+def load_fault(loads, reference):
+    missing = [load for load in reference if load not in loads]
+    extra = [load for load in loads if load not in reference]
+    if missing:
+        return "lacks the load " + ", ".join(f"{load:g} pF" for load in missing)
+    if extra:
+        return "has the load " + ", ".join(f"{load:g} pF" for load in extra) + " besides"
+    return "repeats a load or holds them in another order"
 
 
 # ours against the kit's
@@ -159,6 +178,7 @@ class Point:
     ours_ps: float
     kit_ps: float
     line: int = None
+    kit_load_pf: float = None
 
     @property
     def difference_ps(self):
@@ -176,12 +196,30 @@ class Point:
     def load_text(self):
         return f"{self.load_pf:.4g}"
 
+    @property
+    def scaled(self):
+        return self.kit_load_pf is not None and not math.isclose(self.load_pf, self.kit_load_pf,
+                                                                  rel_tol=LOAD_TOLERANCE)
+
+    @property
+    def loads_text(self):
+        """Our load, and the kit cell's where it differs."""
+        return f"{self.load_text} (kit {self.kit_load_pf:.4g})" if self.scaled else self.load_text
+
 
 def points(table, pair):
-    """Every load and edge of a pair, the loads in the table's order and the rise first."""
+    """Every load and edge of a pair, the loads in the table's order and the rise first. The i-th load of ours
+    goes with the kit cell's i-th, which is smaller where our cell is held to a kit cell of a smaller drive."""
     ours, kit = (table.side(pair, side, "extracted") for side in SIDES)
-    if [row["load_pf"] for row in ours] != [row["load_pf"] for row in kit]:
-        raise TableError(f"{pair}: our loads and the kit's differ")
+    if len(ours) != len(kit) or not ours:
+        raise TableError(f"{pair}: {len(ours)} loads of ours and {len(kit)} of the kit cell's")
+    scale = table.load_scale(pair)
+    for mine, theirs in zip(ours, kit):
+        if not math.isclose(mine["load_pf"], scale * theirs["load_pf"], rel_tol=LOAD_TOLERANCE):
+            where = f"line {table.line(mine)}, " if table.line(mine) else ""
+            times = "the kit's" if scale == 1 else f"{scale:g} times the kit's"
+            raise TableError(f"{where}{pair}: our load {mine['load_pf']:g} pF is not {times} "
+                             f"{theirs['load_pf']:g} pF; our loads and the kit's differ")
     result = []
     for mine, theirs in zip(ours, kit):
         for edge, figure in EDGE_FIGURES.items():
@@ -190,7 +228,7 @@ def points(table, pair):
                 raise TableError(f"{where}{pair}: the kit's extracted {figure} at {theirs['load_pf']:.4g} pF "
                                  "is not positive")
             result.append(Point(mine["cell"], theirs["cell"], mine["load_pf"], edge, mine[figure], theirs[figure],
-                                table.line(mine)))
+                                table.line(mine), theirs["load_pf"]))
     return result
 
 
@@ -287,13 +325,14 @@ def pair_table(table, pair):
         "|---:|---|" + "---:|" * len(COLUMNS),
     ]
     sides = {side: (table.side(pair, side, "extracted"), table.side(pair, side, "schematic")) for side in SIDES}
-    for index, load in enumerate(row["load_pf"] for row in sides["ours"][0]):
+    scaled = not math.isclose(table.load_scale(pair), 1, rel_tol=LOAD_TOLERANCE)
+    for index in range(len(sides["ours"][0])):
         for side in SIDES:
             extracted, schematic = (rows[index] for rows in sides[side])
             figures = " | ".join(
                 f"{extracted[figure]:.{decimals}f} / {schematic[figure]:.{decimals}f}"
                 for figure, heading, decimals in COLUMNS)
-            first = f"{load:.4g}" if side == SIDES[0] else ""
+            first = f"{extracted['load_pf']:.4g}" if side == SIDES[0] or scaled else ""
             lines.append(f"| {first} | {side} | {figures} |")
     return "\n".join(lines)
 
@@ -308,7 +347,7 @@ def comparison_table(table, pair):
     ]
     for number, point in enumerate(found):
         index = number // len(EDGE_FIGURES)
-        first = point.load_text if number % len(EDGE_FIGURES) == 0 else ""
+        first = point.loads_text if number % len(EDGE_FIGURES) == 0 else ""
         lines.append(
             f"| {first} | {point.edge} ({EDGE_FIGURES[point.edge][:4]}) | {point.ours_ps:.1f} | {point.kit_ps:.1f} "
             f"| {signed(point.difference_ps)} | {'no' if point.slower else 'yes'} "
@@ -323,10 +362,14 @@ def run_tables(table, level):
         ours, kit = table.cell(pair, "ours"), table.cell(pair, "kit")
         transition = table.side(pair, "ours", "extracted")[0]["transition_ps"]
         comparison, count = comparison_table(table, pair)
+        scale = table.load_scale(pair)
+        held = ("" if math.isclose(scale, 1, rel_tol=LOAD_TOLERANCE) else
+                f" The kit has no cell of our drive, so {ours} drives {scale:g} times each load of {kit} and is "
+                "compared with it at its own load.")
         lines += [
             f"{level} {ours} beside {kit}", "",
             f"Input transition {transition:.1f} ps. Each entry gives the extracted netlist's figure and then "
-            "the schematic's.", "",
+            f"the schematic's.{held}", "",
             pair_table(table, pair), "",
             f"Extracted delay of {ours} against {kit} at each load and output edge, and the wiring cost of each. "
             f"{count}", "",
@@ -349,7 +392,7 @@ def summary(table):
         areas = ", ".join(f"{table.side(pair, side, 'extracted')[0]['area_um2']:.2f}" for side in SIDES)
         slower = sum(point.slower for point in found)
         lines.append(f"| {point.cell} | {point.kit_cell} | {areas} | {slower} of {len(found)} | {worst_text(point)} "
-                     f"| {point.load_text} pF, {point.edge} |")
+                     f"| {point.loads_text} pF, {point.edge} |")
     return "\n".join(lines)
 
 
@@ -380,7 +423,9 @@ def markdown(current, check, before, writer, conditions):
         "",
         "Each of our cells must be no slower than the kit's, both extracted, at every load and on both output edges "
         "(rise is tplh and fall is tphl, so an inverter's rise follows its falling input). An equal delay is not "
-        "slower. Every load and edge where ours is slower needs its row in signoff/pending, and `make check-drive` "
+        "slower. A D24 cell, for which the kit has no cell, drives 1.5 times each load of the kit's D16 and is "
+        "held to the D16 at the original load. Every load and edge where ours is slower needs its row in "
+        "signoff/pending (named by our load), and `make check-drive` "
         "holds those rows to reports/drive.tsv. The wiring cost, the extracted delay less the schematic's, is "
         "given in ps and in percent of the schematic delay for both cells and both edges. It is reported and not "
         "judged, because a fast schematic makes the same loss a larger share.",

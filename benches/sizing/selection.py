@@ -30,7 +30,8 @@ class Rule:
     nearest: str
     clock: bool
     output_fingers: int | None = None
-    drive_factor: float = 1.0
+    # A D24 cell is held to 1.5 times the kit's D16: its loads, currents and input capacitance.
+    scale: float = 1.0
 
 
 @dataclass
@@ -83,21 +84,33 @@ def balance(rows):
     return worst
 
 
-def wiring_cost(extracted, schematic):
-    """The largest extracted over schematic delay, less one, over the loads and both edges, as (fraction, load_pf, edge)."""
+def wiring_losses(extracted, schematic):
+    """Extracted less schematic delay at each load and edge, as (ps, fraction of the schematic delay, load_pf, edge)."""
     if not extracted or len(extracted) != len(schematic):
         raise SelectionError("the extracted and schematic figures are not at the same loads")
-    worst = None
+    losses = []
     for built, drawn in zip(extracted, schematic):
         if not same_load(built["load_pf"], drawn["load_pf"]):
             raise SelectionError(f"extracted load {built['load_pf']:g} pF against schematic {drawn['load_pf']:g} pF")
         for edge, figure in (("rise", "tplh_ps"), ("fall", "tphl_ps")):
             if not drawn[figure] > 0:
                 raise SelectionError(f"schematic {figure} at {drawn['load_pf']:g} pF is not positive")
-            cost = built[figure] / drawn[figure] - 1
-            if worst is None or cost > worst[0]:
-                worst = (cost, built["load_pf"], edge)
-    return worst
+            loss = built[figure] - drawn[figure]
+            losses.append((loss, loss / drawn[figure], built["load_pf"], edge))
+    return losses
+
+
+def wiring_cost(extracted, schematic):
+    """The largest extracted over schematic delay, less one, over the loads and both edges, as (fraction, load_pf, edge);
+    of equal ones, the first."""
+    loss, fraction, load, edge = max(wiring_losses(extracted, schematic), key=lambda found: found[1])
+    return fraction, load, edge
+
+
+def wiring_loss(extracted, schematic):
+    """The largest extracted less schematic delay over the loads and both edges, as (ps, load_pf, edge)."""
+    loss, fraction, load, edge = max(wiring_losses(extracted, schematic), key=lambda found: found[0])
+    return loss, load, edge
 
 
 def slower_edge(rise, fall):
@@ -114,7 +127,7 @@ def check_rows(rows, loads, who, netlist):
     found = [row.get("load_pf") for row in rows]
     if len(found) != len(loads) or not all(
             isinstance(load, (int, float)) and same_load(load, want) for load, want in zip(found, loads)):
-        raise SelectionError(f"{who}: the {netlist} figures are at the loads {found}, not the kit's {loads}")
+        raise SelectionError(f"{who}: the {netlist} figures are at the loads {found}, not {loads}")
     for row in rows:
         for name in FIGURES:
             value = row.get(name)
@@ -141,7 +154,7 @@ def check_candidate(rule, candidate, kit):
     who = f"{rule.cell} candidate {candidate.candidate}"
     if candidate.cell != rule.cell:
         raise SelectionError(f"{who} is a result of {candidate.cell}")
-    loads = [row["load_pf"] for row in kit.extracted]
+    loads = [rule.scale * row["load_pf"] for row in kit.extracted]
     check_rows(candidate.extracted, loads, who, "extracted")
     check_rows(candidate.schematic, loads, who, "schematic")
     for name in ("sites", "area_um2", "pull_down_ua", "pull_up_ua"):
@@ -172,14 +185,14 @@ def refusals(rule, candidate, kit):
 
     # drive
     for name, edge in (("pull_down_ua", "pull-down"), ("pull_up_ua", "pull-up")):
-        ours, need = getattr(candidate, name), rule.drive_factor * getattr(kit, name)
+        ours, need = getattr(candidate, name), rule.scale * getattr(kit, name)
         if ours < need:
             ours_text, need_text = shown(ours, need, 0)
-            if rule.drive_factor == 1:
+            if rule.scale == 1:
                 reasons.append((DRIVE, f"{edge} {ours_text} uA under the kit's {need_text} uA"))
             else:
                 reasons.append((DRIVE, f"{edge} {ours_text} uA under {need_text} uA "
-                                       f"({rule.drive_factor:g} times the kit's {getattr(kit, name):.0f} uA)"))
+                                       f"({rule.scale:g} times the kit's {getattr(kit, name):.0f} uA)"))
 
     # width
     if candidate.sites > MAX_SITES:
@@ -187,9 +200,13 @@ def refusals(rule, candidate, kit):
 
     # input capacitance at the middle load
     ours, theirs = input_capacitance(middle(candidate.extracted)), input_capacitance(middle(kit.extracted))
-    if ours > theirs:
-        ours_text, theirs_text = shown(ours, theirs, 2)
-        reasons.append((INPUT, f"input capacitance {ours_text} fF over the kit's {theirs_text} fF"))
+    if ours > rule.scale * theirs:
+        ours_text, theirs_text = shown(ours, rule.scale * theirs, 2)
+        if rule.scale == 1:
+            reasons.append((INPUT, f"input capacitance {ours_text} fF over the kit's {theirs_text} fF"))
+        else:
+            reasons.append((INPUT, f"input capacitance {ours_text} fF over {theirs_text} fF "
+                                   f"({rule.scale:g} times the kit's {theirs:.2f} fF)"))
 
     # output fingers
     fingers = candidate.entry.get("fingers")

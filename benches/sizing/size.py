@@ -503,12 +503,14 @@ def run_pool(tasks, jobs):
 
 def simulate_all(trials, cells, stimuli, jobs):
     """Both netlists and the saturation deck of every trial that was built; a failed ngspice run
-    fails a candidate and stops the study on a kit cell."""
+    fails a candidate and stops the study on a kit cell. The kit and nearest cells drive the kit cell's
+    loads, and a candidate those times the pair's load_scale."""
     tasks, owners = [], []
     for trial in trials:
         if trial.error:
             continue
-        pair, stimulus = cells[trial.cell].pair, stimuli[trial.cell]
+        pair = cells[trial.cell].pair
+        stimulus = stimuli[trial.cell]["kit" if trial.reference else "ours"]
         for kind in KINDS:
             tasks.append(lambda trial=trial, kind=kind, pair=pair, stimulus=stimulus:
                          guarded(trial, lambda: simulate(trial, kind, pair, stimulus)))
@@ -564,7 +566,7 @@ def run(list_path, chosen_cells, chosen_candidates, jobs):
     if not GENERATOR.is_file():
         raise BenchError(f"{GENERATOR} does not exist; run `make fresh` first")
     identity = drive.run_identity((REPORT, REPORT_FIGURES, REPORT_CANDIDATES, SIZING))
-    stimuli = {cell.name: drive.stimulus_for(drive.kit_tables(kit / drive.LIBERTY, cell.kit), models)
+    stimuli = {cell.name: drive.pair_stimuli(cell.pair, drive.kit_tables(kit / drive.LIBERTY, cell.kit), models)
                for cell in cells}
     by_name = {cell.name: cell for cell in cells}
     started = time.monotonic()
@@ -907,7 +909,8 @@ def render(list_path):
         raise BenchError(f"{COST} is of the run {cost_run}, and {CANDIDATES} of {identity}")
     check_complete(cells, candidates, study)
 
-    rules = [select.Rule(cell.name, cell.kit, cell.nearest, cell.clock, cell.output_fingers) for cell in cells]
+    rules = [select.Rule(cell.name, cell.kit, cell.nearest, cell.clock, cell.output_fingers, cell.pair.load_scale)
+             for cell in cells]
     results = {cell.name: [select.Result(**fields) for owner, fields in study if owner == cell.name]
                for cell in cells}
     kit_lef = drive.kit_root() / drive.KIT_LEF

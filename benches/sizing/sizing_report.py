@@ -6,7 +6,7 @@ import tomllib
 
 from selection import (
     BALANCE_LIMIT, MAX_SITES, TIE_PS, balance, check_rows, input_capacitance, mean_delay, middle, shown,
-    slower_edge, split, verdict, wiring_cost)
+    slower_edge, split, verdict, wiring_cost, wiring_loss)
 
 WRITER = "benches/sizing/size.py report"
 TOTAL = "total"
@@ -17,13 +17,15 @@ COLUMNS = (
     ("tplh_ps", "tplh (ps)", 1), ("tphl_ps", "tphl (ps)", 1), ("rise_ps", "rise (ps)", 1), ("fall_ps", "fall (ps)", 1),
     ("cin_ff", "Cin (fF)", 2), ("energy_rise_fj", "E rise (fJ)", 1), ("energy_fall_fj", "E fall (fJ)", 1))
 
-# name, heading, figure of a row, unit, decimals and the greatest ratio to the kit cell that the project aims at
+# name, heading, figure of a row, unit, decimals, the greatest ratio to the kit cell that the project aims at,
+# and whether the kit's figure is taken times the rule's scale
 AIMS = (
-    ("delay", "delay, worse edge", lambda row: max(row["tplh_ps"], row["tphl_ps"]), "ps", 1, 0.8),
+    ("delay", "delay, worse edge", lambda row: max(row["tplh_ps"], row["tphl_ps"]), "ps", 1, 0.8, False),
     ("output transition", "output transition, worse edge", lambda row: max(row["rise_ps"], row["fall_ps"]), "ps",
-     1, 0.7),
-    ("input capacitance", "input capacitance", input_capacitance, "fF", 2, 1.0),
-    ("energy", "energy, rise and fall", lambda row: row["energy_rise_fj"] + row["energy_fall_fj"], "fJ", 1, 1.0),
+     1, 0.7, False),
+    ("input capacitance", "input capacitance", input_capacitance, "fF", 2, 1.0, True),
+    ("energy", "energy, rise and fall", lambda row: row["energy_rise_fj"] + row["energy_fall_fj"], "fJ", 1, 1.0,
+     True),
 )
 AREA_AIM = 1.25
 
@@ -64,7 +66,8 @@ def balance_text(rows):
 
 def cost_text(extracted, schematic):
     fraction, load, edge = wiring_cost(extracted, schematic)
-    return f"{100 * fraction:+.1f}% {edge}"
+    loss, loss_load, loss_edge = wiring_loss(extracted, schematic)
+    return f"{loss:+.1f} ps {loss_edge}, {100 * fraction:+.1f}% {edge}"
 
 
 def kept_count(choice):
@@ -123,24 +126,26 @@ def beside_table(rule, chosen, kit, nearest):
     return "\n".join(lines)
 
 
-def aim_rows(chosen, kit):
-    """Each aim as (name, heading, ours, kit's, unit, decimals, ratio, greatest ratio)."""
+def aim_rows(chosen, kit, scale=1.0):
+    """Each aim as (name, heading, ours, kit's, unit, decimals, ratio, greatest ratio); the kit's input
+    capacitance, energy and area are taken times the scale."""
     ours, theirs = middle(chosen.extracted), middle(kit.extracted)
     rows = []
-    for name, heading, figure, unit, decimals, limit in AIMS:
+    for name, heading, figure, unit, decimals, limit, scaled in AIMS:
         if not figure(theirs) > 0:
             raise ReportError(f"{kit.cell}: the kit's {name} is {figure(theirs):g} {unit}, so no ratio can be taken")
-        rows.append((name, heading, figure(ours), figure(theirs), unit, decimals, figure(ours) / figure(theirs),
-                     limit))
-    rows.append(("area", "area", chosen.area_um2, kit.area_um2, "um²", 2, chosen.area_um2 / kit.area_um2,
-                 AREA_AIM))
+        reference = figure(theirs) * (scale if scaled else 1)
+        rows.append((name, heading, figure(ours), reference, unit, decimals, figure(ours) / reference, limit))
+    area = kit.area_um2 * scale
+    rows.append(("area", "area", chosen.area_um2, area, "um²", 2, chosen.area_um2 / area, AREA_AIM))
     return rows
 
 
-def aim_table(chosen, kit):
-    lines = ["| figure | ours | kit's | ours over the kit's | aim | met |", "|---|---:|---:|---:|---|---|"]
+def aim_table(chosen, kit, scale=1.0):
+    kits = "kit's" if scale == 1 else f"kit's, times {scale:g} where it scales"
+    lines = [f"| figure | ours | {kits} | ours over the kit's | aim | met |", "|---|---:|---:|---:|---|---|"]
     missed = []
-    for name, heading, ours, theirs, unit, decimals, ratio, limit in aim_rows(chosen, kit):
+    for name, heading, ours, theirs, unit, decimals, ratio, limit in aim_rows(chosen, kit, scale):
         ratio_text, limit_text = shown(ratio, limit, 2)
         met = ratio <= limit
         if not met:
@@ -175,11 +180,13 @@ def cell_section(rule, results, choice):
         raise ReportError(f"{rule.cell}: the chosen candidate {chosen.candidate} is not among the results")
     row = middle(kit.extracted)
     kept = kept_count(choice)
+    load = (f"{row['load_pf']:g} pF" if rule.scale == 1 else
+            f"{rule.scale * row['load_pf']:g} pF for ours and {row['load_pf']:g} pF for the kit cell")
 
     lines = [
         f"## {rule.cell}", "",
         f"The kit cell is {kit.cell}. The input transition is {row['transition_ps']:.1f} ps and the middle load "
-        f"{row['load_pf']:g} pF. The figures are those of the extracted netlist at the middle load, and the wiring "
+        f"{load}. The figures are those of the extracted netlist at the middle load, and the wiring "
         f"cost and the balance are the worst over the loads. {kept} of {len(candidates)} candidates are kept.", "",
         candidate_table(choice, candidates), "",
         f"The chosen candidate is {chosen.candidate}, here beside the kit cell"
@@ -187,7 +194,7 @@ def cell_section(rule, results, choice):
            else ", which is also the nearest cell that the specification names."), "",
         beside_table(rule, chosen, kit, nearest), ""]
 
-    table, missed = aim_table(chosen, kit)
+    table, missed = aim_table(chosen, kit, rule.scale)
     lines += ["Its ratios to the kit cell against the project's aims:", "", table, ""]
     if missed:
         names = missed[0] if len(missed) == 1 else ", ".join(missed[:-1]) + " and " + missed[-1]
@@ -250,9 +257,11 @@ def rule_text(rules):
         f"6. A clock cell's rise and fall transitions differ by at most {BALANCE_LIMIT:.0%} of the larger at every "
         "load.", ""]
     for rule in rules:
-        if rule.drive_factor != 1:
-            lines += [f"{rule.cell} is held to {rule.drive_factor:g} times the currents of {rule.kit}, because the "
-                      "kit has no cell of its drive.", ""]
+        if rule.scale != 1:
+            lines += [f"The kit has no cell of the drive of {rule.cell}, so it is held to {rule.kit} at {rule.scale:g} "
+                      f"times each of its loads, with {rule.scale:g} times its currents and at most {rule.scale:g} "
+                      "times its input capacitance. Its delays are compared with the kit cell's at the kit cell's "
+                      "own load.", ""]
     lines += [
         f"Among the kept candidates, the least mean of tplh and tphl at the middle load wins. Means within "
         f"{TIE_PS:g} ps of the least are a tie, which goes to the smaller area and then to the candidate listed "
@@ -281,9 +290,10 @@ def markdown(run, rules, results, choices, cost):
         "the stimulus of the cell being sized.",
         "",
         "The delays, the 20% to 80% output transitions, the input capacitance and the energy per edge are those "
-        "of reports/drive.md. The wiring cost at a load is the extracted delay over the schematic delay, less "
-        "one, on the worse edge. The balance at a load is the difference of the rise and fall transitions over "
-        "the larger, named by the slower edge. Both are the worst over the loads in the tables below.",
+        "of reports/drive.md. The wiring cost at a load is the extracted delay less the schematic delay, in ps, "
+        "and that over the schematic delay, in percent, each on the worse edge. The balance at a load is the "
+        "difference of the rise and fall transitions over the larger, named by the slower edge. Each is the worst "
+        "over the loads in the tables below, so the two figures of the wiring cost may come from different loads.",
         "",
     ]
     lines += rule_text(rules)

@@ -200,6 +200,60 @@ def test_points_need_the_same_loads():
         report.points(table, INV.cell)
 
 
+def scaled_table(ours_loads, kit_loads, scale):
+    rows = []
+    for side, cell, loads in (("ours", "widedrive__inv_24", ours_loads), ("kit", "sky130_fd_sc_hd__inv_16", kit_loads)):
+        for kind in ("extracted", "schematic"):
+            for load in loads:
+                rows.append(delays(load, 20.0, 30.0, cell=cell) | {"pair": "widedrive__inv_24", "side": side,
+                                                                    "netlist": kind})
+    return report.Table("tester", "run", rows, scales={"widedrive__inv_24": scale})
+
+
+def test_a_d24_cell_is_compared_at_its_scaled_load():
+    table = scaled_table([0.0015, 0.15], [0.001, 0.1], 1.5)
+    found = report.points(table, "widedrive__inv_24")
+    assert [point.loads_text for point in found] == ["0.0015 (kit 0.001)"] * 2 + ["0.15 (kit 0.1)"] * 2
+    assert [point.load_text for point in found[::2]] == ["0.0015", "0.15"]
+    assert all(not point.slower for point in found)
+    text, count = report.comparison_table(table, "widedrive__inv_24")
+    assert "| 0.0015 (kit 0.001) | rise (tplh) |" in text
+
+
+@pytest.mark.parametrize("ours, scale", [
+    ([0.001, 0.1], 1.5),                      # run at the kit's loads
+    ([0.0015, 0.15], 1.0),                    # scaled where the list gives none
+    ([0.0015, 0.15 * (1 + 2e-6)], 1.5),       # just past the tolerance at the last load
+])
+def test_loads_off_the_scale_are_refused(ours, scale):
+    with pytest.raises(report.TableError, match="our loads and the kit's differ"):
+        report.points(scaled_table(ours, [0.001, 0.1], scale), "widedrive__inv_24")
+
+
+def test_loads_within_the_tolerance_are_taken():
+    found = report.points(scaled_table([0.0015, 0.15 * (1 + 5e-7)], [0.001, 0.1], 1.5), "widedrive__inv_24")
+    assert len(found) == 4
+
+
+def test_the_stimulus_of_our_side_carries_the_scale():
+    tables = drive.KitTables("sky130_fd_sc_hd__inv_16", [0.01, 0.1, 1.5], [0.001, 0.1], 0.5, 0.2, 0.8, 1.8, 25.0)
+    pair = drive.Pair("widedrive__inv_24", "sky130_fd_sc_hd__inv_16", "A", "Y", True, 1.5)
+    stimuli = drive.pair_stimuli(pair, tables, Path("/unused/models"))
+    assert stimuli["ours"].loads_pf == pytest.approx([0.0015, 0.15])
+    assert stimuli["kit"].loads_pf == pytest.approx([0.001, 0.1])
+    assert stimuli["ours"].window_ns == stimuli["kit"].window_ns
+
+
+def test_a_kit_cell_may_stand_beside_two_of_ours(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(PAIR_TEXT + "inverting = true\n"
+                    + PAIR_TEXT.replace("\"a\"", "\"c\"") + "inverting = true\nload_scale = 1.5\n")
+    pairs = drive.read_cell_list(path)
+    assert [(pair.cell, pair.kit, pair.load_scale) for pair in pairs] == [("a", "b", 1.0), ("c", "b", 1.5)]
+    assert drive.load_scales(pairs) == {"c": 1.5}
+    assert drive.kit_config_text(pairs, "cells.toml").count("[[cell]]") == 1
+
+
 def test_signed_figures_show_a_small_difference():
     assert [report.signed(value) for value in (1.25, -8.46, 0.0, 0.001, -0.04, 2e-7)] == [
         "+1.2", "-8.5", "+0.0", "+0.001", "-0.04", "+2e-07"]
@@ -228,6 +282,13 @@ PAIR_TEXT = "[[pair]]\ncell = \"a\"\nkit = \"b\"\ninput = \"A\"\noutput = \"Y\"\
     (PAIR_TEXT + "inverting = true\ncorner = \"tt\"\n", "unknown key corner"),
     (PAIR_TEXT.replace("\"a\"", "\"\""), "cell must be a non-empty string"),
     ("title = \"x\"\n", "unknown key title"),
+    (PAIR_TEXT + "inverting = true\nload_scale = 0.99\n", "load_scale must be a number of at least 1"),
+    (PAIR_TEXT + "inverting = true\nload_scale = \"1.5\"\n", "load_scale must be a number"),
+    (PAIR_TEXT + "inverting = true\nload_scale = true\n", "load_scale must be a number"),
+    (PAIR_TEXT + "inverting = true\n" + PAIR_TEXT.replace("\"b\"", "\"c\"") + "inverting = true\n",
+     "cell a is listed twice"),
+    (PAIR_TEXT + "inverting = true\n" + PAIR_TEXT.replace("\"a\"", "\"c\"").replace("\"b\"", "\"a\"")
+     + "inverting = true\n", "cell a is listed twice"),
 ])
 def test_unreadable_cell_list(tmp_path, text, says):
     path = tmp_path / "cells.toml"

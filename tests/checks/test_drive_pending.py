@@ -26,8 +26,8 @@ LISTED = [
 ]
 
 
-def run(table, pending):
-    return subprocess.run([sys.executable, str(TOOL), str(table), str(pending)],
+def run(table, pending, *options):
+    return subprocess.run([sys.executable, str(TOOL), str(table), str(pending), *options],
                           capture_output=True, text=True, timeout=60)
 
 
@@ -53,7 +53,7 @@ def test_case_files_say_what_they_are():
     for path in sorted(CASES.iterdir()):
         first = path.read_text().splitlines()[0]
         assert first.startswith("#") and "test case" in first, path.name
-        broken = path.name not in ("figures.tsv", "pending")
+        broken = path.name not in ("figures.tsv", "pending", "d24.tsv", "d24_cells.toml")
         assert ("deliberate test case" in first) == broken, path.name
 
 
@@ -231,3 +231,35 @@ def test_kit_delay_of_zero_fails(tmp_path, pending):
     assert completed.returncode == 1
     assert (f"{path}: line 7, widedrive__inv_8: the kit's extracted tplh_ps at 0.0005 pF is not positive"
             in completed.stderr)
+
+
+# a D24 cell beside the kit's D16 at 1.5 times its loads
+
+D24_ROW = "plan:drive:widedrive__inv_24:fall:0.00075pF"
+
+
+def test_a_d24_row_is_named_by_our_load(pending):
+    completed = run(CASES / "d24.tsv", pending(D24_ROW), "--cells", str(CASES / "d24_cells.toml"))
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    found = cells(completed)["widedrive__inv_24"]
+    assert (found["slower"], found["points"], found["load"], found["edge"]) == (1, 4, "0.00075", "fall")
+
+
+def test_a_d24_slower_point_without_its_row_fails(pending):
+    completed = run(CASES / "d24.tsv", pending(), "--cells", str(CASES / "d24_cells.toml"))
+    assert completed.returncode == 1
+    assert f"has no row {D24_ROW}" in completed.stdout
+
+
+def test_a_d24_table_read_without_its_scale_fails(pending, tmp_path):
+    unscaled = tmp_path / "cells.toml"
+    unscaled.write_text((CASES / "d24_cells.toml").read_text().replace("load_scale = 1.5\n", ""))
+    completed = run(CASES / "d24.tsv", pending(D24_ROW), "--cells", str(unscaled))
+    assert completed.returncode == 1
+    assert "our loads and the kit's differ" in completed.stderr
+
+
+def test_a_missing_cell_list_fails(pending, tmp_path):
+    completed = run(CASES / "d24.tsv", pending(D24_ROW), "--cells", str(tmp_path / "nothing.toml"))
+    assert completed.returncode == 1
+    assert "cannot read the cell list" in completed.stderr

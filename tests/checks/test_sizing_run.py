@@ -266,7 +266,7 @@ def test_simulate_all_records_a_crash_as_the_candidates_error(tmp_path, fake_ngs
     monkeypatch.setenv("FAKE_FAULT", ":crash")
     cells, _ = size.read_candidate_list(CASE_LIST)
     trial = inverter_trial(tmp_path)
-    size.simulate_all([trial], {cell.name: cell for cell in cells}, {"widedrive__inv_8": stimulus()}, 2)
+    size.simulate_all([trial], {cell.name: cell for cell in cells}, {"widedrive__inv_8": {"ours": stimulus(), "kit": stimulus()}}, 2)
     assert trial.error.startswith("simulate: ") and trial.transients == 2
     assert trial.result()["extracted"] == [] and trial.result()["pull_down_ua"] is None
 

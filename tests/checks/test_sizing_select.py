@@ -170,12 +170,35 @@ def test_equal_drive_is_kept():
     assert selection.judge(INV, candidate("equal", down=2400.0, up=1100.0), kit(down=2400.0, up=1100.0)) == []
 
 
-def test_a_drive_factor_raises_the_bound():
-    rule = Rule("widedrive__clkbuf_24", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__clkbuf_16", clock=False,
-                drive_factor=1.5)
-    weak = Result(rule.cell, "weak", dict(INV_ENTRY), "", 6, 15.0, 3599.0, 1650.0, rows(), rows())
-    assert selection.judge(rule, weak, kit(rule, down=2400.0, up=1100.0)) == [
+D24 = Rule("widedrive__inv_24", "sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__inv_16", clock=False, scale=1.5)
+SCALED = [1.5 * load for load in LOADS]
+
+
+def test_a_scale_raises_the_drive_bound():
+    weak = Result(D24.cell, "weak", dict(INV_ENTRY), "", 6, 15.0, 3599.0, 1650.0, rows(loads=SCALED),
+                  rows(loads=SCALED))
+    assert selection.judge(D24, weak, kit(D24, down=2400.0, up=1100.0)) == [
         "pull-down 3599 uA under 3600 uA (1.5 times the kit's 2400 uA)"]
+
+
+@pytest.mark.parametrize("cin, reasons", [
+    (11.01, []),
+    (11.02, ["input capacitance 11.02 fF over 11.01 fF (1.5 times the kit's 7.34 fF)"]),
+])
+def test_a_scale_raises_the_input_capacitance_bound(cin, reasons):
+    ours = Result(D24.cell, "ours", dict(INV_ENTRY), "", 16, 40.0, 3600.0, 1650.0, rows(cin=cin, loads=SCALED),
+                  rows(cin=cin, loads=SCALED))
+    assert selection.judge(D24, ours, kit(D24, down=2400.0, up=1100.0, cin=7.34)) == reasons
+
+
+def test_a_scaled_cell_must_run_at_the_scaled_loads():
+    unscaled = Result(D24.cell, "unscaled", dict(INV_ENTRY), "", 16, 40.0, 3600.0, 1650.0, rows(), rows())
+    with pytest.raises(SelectionError, match="figures are at the loads"):
+        selection.judge(D24, unscaled, kit(D24))
+    plain = Result(INV.cell, "scaled", dict(INV_ENTRY), "", 6, 15.0, 2500.0, 1500.0, rows(loads=SCALED),
+                   rows(loads=SCALED))
+    with pytest.raises(SelectionError, match="figures are at the loads"):
+        selection.judge(INV, plain, kit())
 
 
 def test_thirty_sites_are_refused_and_twenty_nine_kept():
@@ -286,6 +309,15 @@ def test_wiring_cost_is_the_worst_edge_and_load(order):
     assert cost == (pytest.approx(0.3), 0.01, "fall")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_wiring_loss_in_ps_is_the_worst_edge_and_load(order):
+    extracted = [delays(0.001, 12.0, 10.0), delays(0.01, 20.0, 26.0), delays(0.1, 105.0, 107.5)]
+    schematic = [delays(0.001, 10.0, 10.0), delays(0.01, 20.0, 20.0), delays(0.1, 100.0, 100.0)]
+    assert selection.wiring_loss(extracted[::order], schematic[::order]) == (pytest.approx(7.5), 0.1, "fall")
+    assert selection.wiring_cost(extracted[::order], schematic[::order]) == (pytest.approx(0.3), 0.01, "fall")
+    assert sizing_report.cost_text(extracted, schematic) == "+7.5 ps fall, +30.0% fall"
+
+
 def test_wiring_cost_on_unequal_loads_stops():
     with pytest.raises(SelectionError, match="extracted load 0.01 pF against schematic 0.02 pF"):
         selection.wiring_cost([delays(0.01, 1.0, 1.0)], [delays(0.02, 1.0, 1.0)])
@@ -337,6 +369,21 @@ def test_the_report_states_the_aims_that_are_missed():
     assert "| delay, worse edge (ps) | 99.0 | 160.0 | 0.62 | at most 0.8 | yes |" in text
     assert "| area (um²) | 15.01 | 11.26 | 1.33 | at most 1.25 | no |" in text
     assert "lower misses the aim for area." in text
+
+
+def test_a_scaled_cell_takes_the_kit_figures_times_its_scale():
+    chosen = Result(D24.cell, "chosen", dict(INV_ENTRY), "", 16, 30.0, 3600.0, 1650.0, rows(cin=11.0, loads=SCALED),
+                    rows(cin=11.0, loads=SCALED))
+    table, missed = sizing_report.aim_table(chosen, kit(D24, cin=7.34, area=20.0), D24.scale)
+    assert "| figure | ours | kit's, times 1.5 where it scales |" in table
+    # delays against the kit's own; input capacitance 11.00 against 1.5 times 7.34; area 30 against 1.5 times 20
+    assert "| delay, worse edge (ps) | 100.0 | 160.0 | 0.62 | at most 0.8 | yes |" in table
+    assert "| input capacitance (fF) | 11.00 | 11.01 | 0.999 | at most 1 | yes |" in table
+    assert "| area (um²) | 30.00 | 30.00 | 1.00 | at most 1.25 | yes |" in table
+    assert missed == []
+    text = "\n".join(sizing_report.rule_text([INV, D24]))
+    assert "held to sky130_fd_sc_hd__inv_16 at 1.5 times each of its loads" in text
+    assert "widedrive__inv_8" not in text
 
 
 @pytest.mark.parametrize("tplh, tphl, ratio, met", [
