@@ -101,6 +101,11 @@ std::vector<Sweep> grid_sweeps(const KitTables& kit, double finer)
     return sweeps;
 }
 
+double first_max_capacitance(const KitTables& kit)
+{
+    return table_crossing(kit.rise_transition, kit.fall_transition, max_capacitance_row, max_transition_ns);
+}
+
 namespace {
 
 // Trial loads at one input transition. Their transitions are taken to scale with the
@@ -299,13 +304,14 @@ std::vector<std::string> characterise(const CharacteriseOptions& options)
         throw std::runtime_error("PDK_ROOT is not set");
     const SignoffLibrary library = read_signoff_library(options.config);
 
-    // the kit's grids, one Liberty file per corner
-    std::vector<std::string> kit_names;
-    for (const auto& cell : library.cells)
-        kit_names.push_back(kit_cell_name(cell));
+    for (const auto& name : library.cells)
+        if (!find_library_cell(name))
+            throw InputError(options.config, 0, "unknown cell " + name);
+
+    // each cell's grid from the kit, one Liberty file per corner
     std::vector<std::map<std::string, KitTables>> kit;
     for (const auto& corner : library.corners)
-        kit.push_back(read_kit_tables(kit_liberty_path(options.pdk_root, corner.name), kit_names));
+        kit.push_back(read_reference_tables(kit_liberty_path(options.pdk_root, corner.name), library.cells));
 
     std::vector<Job> jobs;
     for (std::size_t k = 0; k < library.corners.size(); ++k) {
@@ -313,12 +319,10 @@ std::vector<std::string> characterise(const CharacteriseOptions& options)
         for (std::size_t c = 0; c < library.cells.size(); ++c) {
             const std::string& name = library.cells[c];
             const LibraryCell* known = find_library_cell(name);
-            if (!known)
-                throw InputError(options.config, 0, "unknown cell " + name);
             Job job;
             job.cell = c;
             job.corner = k;
-            job.kit = &kit[k].at(kit_names[c]);
+            job.kit = &kit[k].at(name);
             const fs::path netlist = fs::absolute(fs::path(options.netlists) / (name + ".spice"));
             job.ports = read_cell_ports(netlist.string(), name, known->function == Function::inverter);
             job.folder = fs::path(options.work) / name / corner.name;
@@ -333,9 +337,7 @@ std::vector<std::string> characterise(const CharacteriseOptions& options)
             const auto& grid = job.kit->cell_rise;
             job.plan.sweeps = grid_sweeps(*job.kit, options.finer);
 
-            // first guess of max_capacitance from the kit cell's own transitions
-            const double guess = table_crossing(job.kit->rise_transition, job.kit->fall_transition,
-                                                max_capacitance_row, max_transition_ns);
+            const double guess = first_max_capacitance(*job.kit);
             for (auto& sweep : trial_sweeps(grid.index_1[max_capacitance_row], trial_loads(guess, first_factors), guess,
                                             grid.index_2.size(), options.finer))
                 job.plan.sweeps.push_back(std::move(sweep));

@@ -8,9 +8,12 @@
 
 namespace wd {
 
-// The 49 points of a kit cell's grid, sorted by their window times their time step and
-// cut into transients of one row's length each. `finer` divides the time step.
+// The 49 points of a cell's grid from the kit, sorted by their window times their time
+// step and cut into transients of one row's length each. `finer` divides the time step.
 std::vector<Sweep> grid_sweeps(const KitTables& kit, double finer);
+
+// The first guess of max_capacitance, from the kit's transitions on our cell's grid
+double first_max_capacitance(const KitTables& kit);
 
 struct CharacteriseOptions {
     std::string config = "signoff/widedrive.toml";

@@ -1,4 +1,5 @@
 #include "build.hpp"
+#include "cells/sizing.hpp"
 #include "characterise/characterise.hpp"
 #include "characterise/config.hpp"
 #include "characterise/deck.hpp"
@@ -300,10 +301,54 @@ TEST(SignoffLibrary, CornerWithoutLibertyRefused)
     EXPECT_THROW(read_signoff_library((dir / "signoff/bad.toml").string()), InputError);
 }
 
+TEST(KitReference, SameNameUpToD16)
+{
+    for (const std::string name : {"inv_4", "inv_16", "clkbuf_16", "clkinv_16"}) {
+        const KitReference reference = kit_reference("widedrive__" + name);
+        EXPECT_EQ(reference.cell, "sky130_fd_sc_hd__" + name);
+        EXPECT_EQ(reference.load_factor, 1.0) << name;
+    }
+}
+
+TEST(KitReference, D24TakesTheKitsD16)
+{
+    const KitReference inverter = kit_reference("widedrive__inv_24");
+    EXPECT_EQ(inverter.cell, "sky130_fd_sc_hd__inv_16");
+    EXPECT_EQ(inverter.load_factor, 1.5);
+    const KitReference clock = kit_reference("widedrive__clkbuf_24");
+    EXPECT_EQ(clock.cell, "sky130_fd_sc_hd__clkbuf_16");
+    EXPECT_EQ(clock.load_factor, 1.5);
+}
+
+TEST(KitReference, UnknownCellRefused)
+{
+    for (const std::string name : {"widedrive__inv_32", "widedrive__nand2_1", "sky130_fd_sc_hd__inv_8", "inv_8", ""}) {
+        try {
+            kit_reference(name);
+            ADD_FAILURE() << name << ": no error";
+        } catch (const std::invalid_argument& e) {
+            EXPECT_NE(std::string(e.what()).find("unknown cell " + name + ":"), std::string::npos) << e.what();
+        }
+    }
+}
+
+// every cell of the library, built yet or not, finds its kit cell in the kit's tt file
+TEST(KitReference, EveryLibraryCellFoundInTheKit)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    std::vector<std::string> names;
+    for (const auto& cell : library_cells())
+        names.push_back(cell.name);
+    ASSERT_EQ(names.size(), 11u);
+    const auto tables = read_reference_tables(kit_liberty_path(pdk_root(), "tt_025C_1v80"), names);
+    EXPECT_EQ(tables.size(), names.size());
+    for (const auto& cell : library_cells())
+        EXPECT_EQ(kit_reference(cell.name).load_factor, cell.drive == 24 ? 1.5 : 1.0) << cell.name;
+}
+
 TEST(KitGrid, TakenFromTheKitCellOfTheSameName)
 {
     ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
-    EXPECT_EQ(kit_cell_name("widedrive__clkbuf_16"), "sky130_fd_sc_hd__clkbuf_16");
     const auto kit = read_kit_tables(kit_liberty_path(pdk_root(), "tt_025C_1v80"), {"sky130_fd_sc_hd__inv_8"});
     const LibertyTable& grid = kit.at("sky130_fd_sc_hd__inv_8").cell_rise;
     ASSERT_EQ(grid.index_1.size(), 7u);
