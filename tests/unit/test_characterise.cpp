@@ -19,6 +19,7 @@
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 using namespace wd;
 namespace fs = std::filesystem;
@@ -369,6 +370,106 @@ TEST(KitGrid, TakenFromTheKitCellOfTheSameName)
     EXPECT_EQ(seen.size(), 49u);
 }
 
+namespace {
+
+const std::string kit_d16 = cases + "/kit_d16.lib";
+
+void expect_scaled(const LibertyTable& scaled, const LibertyTable& kit, double factor)
+{
+    EXPECT_EQ(scaled.index_1, kit.index_1);
+    ASSERT_EQ(scaled.index_2.size(), kit.index_2.size());
+    for (std::size_t j = 0; j < kit.index_2.size(); ++j)
+        EXPECT_DOUBLE_EQ(scaled.index_2[j], factor * kit.index_2[j]);
+    EXPECT_EQ(scaled.values, kit.values);
+}
+
+}  // namespace
+
+// A D24 cell drives 1.5 times each load of the kit D16's grid, in about the D16's time at
+// the original load.
+TEST(KitGrid, D24TakesTheD16sLoadsTimesOneAndAHalf)
+{
+    const auto kit = read_kit_tables(kit_d16, {"sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__clkbuf_16"});
+    const auto ours = read_reference_tables(
+        kit_d16, {"widedrive__inv_16", "widedrive__inv_24", "widedrive__clkbuf_16", "widedrive__clkbuf_24"});
+    for (const auto& [cell, kit_cell, factor] :
+         {std::tuple<std::string, std::string, double>{"widedrive__inv_16", "sky130_fd_sc_hd__inv_16", 1.0},
+          {"widedrive__inv_24", "sky130_fd_sc_hd__inv_16", 1.5},
+          {"widedrive__clkbuf_16", "sky130_fd_sc_hd__clkbuf_16", 1.0},
+          {"widedrive__clkbuf_24", "sky130_fd_sc_hd__clkbuf_16", 1.5}}) {
+        SCOPED_TRACE(cell);
+        const KitTables& grid = ours.at(cell);
+        const KitTables& d16 = kit.at(kit_cell);
+        expect_scaled(grid.cell_rise, d16.cell_rise, factor);
+        expect_scaled(grid.cell_fall, d16.cell_fall, factor);
+        expect_scaled(grid.rise_transition, d16.rise_transition, factor);
+        expect_scaled(grid.fall_transition, d16.fall_transition, factor);
+        // the transition tables print the grid rounded, and still count as the same grid
+        EXPECT_NE(grid.cell_rise.index_2.back(), grid.rise_transition.index_2.back());
+        EXPECT_TRUE(same_index(grid.cell_rise.index_2, grid.rise_transition.index_2));
+    }
+    EXPECT_DOUBLE_EQ(ours.at("widedrive__inv_24").cell_rise.index_2.front(), 0.00075);
+    EXPECT_DOUBLE_EQ(ours.at("widedrive__inv_24").cell_rise.index_2.back(), 2.5227495);
+    EXPECT_DOUBLE_EQ(ours.at("widedrive__clkbuf_24").cell_rise.index_2.back(), 2.2975305);
+}
+
+TEST(KitGrid, D24SweepsKeepTheD16sWindows)
+{
+    const auto ours = read_reference_tables(kit_d16, {"widedrive__inv_16", "widedrive__inv_24"});
+    const auto d16 = grid_sweeps(ours.at("widedrive__inv_16"), 1);
+    const auto d24 = grid_sweeps(ours.at("widedrive__inv_24"), 1);
+    ASSERT_EQ(d24.size(), d16.size());
+    for (std::size_t s = 0; s < d16.size(); ++s) {
+        SCOPED_TRACE("sweep " + std::to_string(s));
+        EXPECT_DOUBLE_EQ(d24[s].settle, d16[s].settle);
+        EXPECT_DOUBLE_EQ(d24[s].step_max, d16[s].step_max);
+        EXPECT_EQ(d24[s].slews, d16[s].slews);
+        ASSERT_EQ(d24[s].loads.size(), d16[s].loads.size());
+        for (std::size_t l = 0; l < d16[s].loads.size(); ++l) {
+            EXPECT_EQ(d24[s].points[l].row, d16[s].points[l].row);
+            EXPECT_EQ(d24[s].points[l].column, d16[s].points[l].column);
+            EXPECT_DOUBLE_EQ(d24[s].loads[l], 1.5 * d16[s].loads[l]);
+        }
+    }
+}
+
+// inv_16's slower edge crosses 1.5 ns inside the grid, clkbuf_16's past its last load
+TEST(KitGrid, FirstMaxCapacitanceScalesWithTheLoads)
+{
+    const auto ours = read_reference_tables(
+        kit_d16, {"widedrive__inv_16", "widedrive__inv_24", "widedrive__clkbuf_16", "widedrive__clkbuf_24"});
+    const double inverter = 0.0289986 + (1.5 - 0.05) * (1.68183 - 0.0289986) / (1.85 - 0.05);
+    const double clock = 0.0276739 + (1.5 - 0.045) * (1.53169 - 0.0276739) / (1.35 - 0.045);
+    EXPECT_NEAR(first_max_capacitance(ours.at("widedrive__inv_16")), inverter, 1e-12);
+    EXPECT_NEAR(first_max_capacitance(ours.at("widedrive__inv_24")), 1.5 * inverter, 1e-12);
+    EXPECT_NEAR(first_max_capacitance(ours.at("widedrive__clkbuf_16")), clock, 1e-12);
+    EXPECT_NEAR(first_max_capacitance(ours.at("widedrive__clkbuf_24")), 1.5 * clock, 1e-12);
+}
+
+TEST(KitGrid, RealD16GridsScaled)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    for (const std::string corner : {"tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"}) {
+        const std::string path = kit_liberty_path(pdk_root(), corner);
+        const auto kit = read_kit_tables(path, {"sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__clkbuf_16"});
+        const auto ours = read_reference_tables(path, {"widedrive__inv_24", "widedrive__clkbuf_24"});
+        using Pair = std::pair<std::string, std::string>;
+        for (const auto& [cell, kit_cell] : {Pair{"widedrive__inv_24", "sky130_fd_sc_hd__inv_16"},
+                                             Pair{"widedrive__clkbuf_24", "sky130_fd_sc_hd__clkbuf_16"}}) {
+            SCOPED_TRACE(cell + " at " + corner);
+            expect_scaled(ours.at(cell).cell_rise, kit.at(kit_cell).cell_rise, 1.5);
+            EXPECT_NEAR(first_max_capacitance(ours.at(cell)) / first_max_capacitance(kit.at(kit_cell)), 1.5, 1e-12);
+        }
+    }
+
+    // the kit's timing tables at tt end inv_16's grid at 1.68183 pF and clkbuf_16's at 1.53169 pF
+    const auto tt = read_reference_tables(kit_liberty_path(pdk_root(), "tt_025C_1v80"),
+                                          {"widedrive__inv_24", "widedrive__clkbuf_24"});
+    EXPECT_DOUBLE_EQ(tt.at("widedrive__inv_24").cell_rise.index_2.front(), 0.00075);
+    EXPECT_DOUBLE_EQ(tt.at("widedrive__inv_24").cell_rise.index_2.back(), 2.522745);
+    EXPECT_DOUBLE_EQ(tt.at("widedrive__clkbuf_24").cell_rise.index_2.back(), 2.297535);
+}
+
 TEST(KitGrid, MissingKitCellRefused)
 {
     ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
@@ -539,6 +640,27 @@ TEST_P(SpoiledRun, StopsNamingCellCornerAndPoint)
               std::string::npos)
         << message;
     EXPECT_FALSE(fs::exists(dir / "lib")) << "a Liberty file was written";
+}
+
+TEST(Characterise, UnknownCellRefused)
+{
+    const fs::path dir = fs::temp_directory_path() / "widedrive_unknown_cell";
+    fs::remove_all(dir);
+    fs::create_directories(dir / "signoff");
+    std::ofstream(dir / "signoff/library.toml") << "[library]\ncells = [\"widedrive__inv_32\"]\n"
+                                                    "[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\n"
+                                                    "vdd = 1.8\ntemp = 25\nlib = [\"lib/x.lib\"]\n";
+    CharacteriseOptions options;
+    options.config = (dir / "signoff/library.toml").string();
+    options.work = (dir / "work").string();
+    options.pdk_root = (dir / "nokit").string();
+    try {
+        characterise(options);
+        FAIL() << "no error";
+    } catch (const InputError& e) {
+        EXPECT_NE(std::string(e.what()).find("unknown cell widedrive__inv_32"), std::string::npos) << e.what();
+    }
+    EXPECT_FALSE(fs::exists(dir / "work"));
 }
 
 INSTANTIATE_TEST_SUITE_P(Characterise, SpoiledRun, ::testing::Values("missing", "failed", "garbled"));
