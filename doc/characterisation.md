@@ -14,6 +14,8 @@ The corners come from the signoff configuration, which takes them from the speci
 
 index_1 (input transition) and index_2 (load) of a cell are those of the kit's cell of the same name at the same corner, read from the kit's Liberty file, so that our tables and the kit's can be read side by side. widedrive__buf_8 at ss therefore runs up to a 5 ns input transition and a 5 pF load.
 
+The kit stops at D16, so widedrive__inv_24 and widedrive__clkbuf_24 take the grid of sky130_fd_sc_hd__inv_16 and sky130_fd_sc_hd__clkbuf_16 with every load of index_2 multiplied by 1.5, and index_1 unchanged. At tt the last load of inv_24 is therefore 2.522745 pF against the kit inv_16's 1.68183 pF. A cell with 1.5 times the current drives 1.5 times the load in about the same time, so the kit D16's delays and transitions at a grid point still size the windows of the same point on the scaled grid, and the first guess of max_capacitance from the D16's tables grows by 1.5 with the loads. The kit cell and the factor follow from the drive in the library table (src/cells/sizing.cpp), and a cell that is not in that table is refused.
+
 Delays are taken at 50% of the supply, transitions from 20% to 80%, and the input is a straight ramp whose 20% to 80% time is the table's input transition, so the whole ramp lasts the transition over 0.6. The units are the kit's: ns, pF, pJ for the energy of an edge (the kit's mW times ns) and nW for leakage.
 
 ## The deck
