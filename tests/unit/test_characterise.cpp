@@ -646,13 +646,11 @@ TEST(Characterise, UnknownCellRefused)
 {
     const fs::path dir = fs::temp_directory_path() / "widedrive_unknown_cell";
     fs::remove_all(dir);
-    fs::create_directories(dir / "signoff");
-    std::ofstream(dir / "signoff/library.toml") << "[library]\ncells = [\"widedrive__inv_32\"]\n"
-                                                    "[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\n"
-                                                    "vdd = 1.8\ntemp = 25\nlib = [\"lib/x.lib\"]\n";
     CharacteriseOptions options;
-    options.config = (dir / "signoff/library.toml").string();
+    options.config = cases + "/unknown_cell.toml";
+    options.netlists = cases;
     options.work = (dir / "work").string();
+    options.out = (dir / "lib").string();
     options.pdk_root = (dir / "nokit").string();
     try {
         characterise(options);
@@ -661,6 +659,66 @@ TEST(Characterise, UnknownCellRefused)
         EXPECT_NE(std::string(e.what()).find("unknown cell widedrive__inv_32"), std::string::npos) << e.what();
     }
     EXPECT_FALSE(fs::exists(dir / "work"));
+}
+
+namespace {
+
+// The values of the `alter c_N = V` lines of a deck, in order: every load of every sweep
+std::vector<double> deck_loads(const fs::path& deck)
+{
+    std::ifstream in(deck);
+    std::vector<double> loads;
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind("alter c_", 0) == 0)
+            loads.push_back(std::stod(line.substr(line.find('=') + 1)));
+    return loads;
+}
+
+std::vector<std::string> deck_lines(const fs::path& deck, const std::string& start)
+{
+    std::ifstream in(deck);
+    std::vector<std::string> lines;
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind(start, 0) == 0)
+            lines.push_back(line);
+    return lines;
+}
+
+}  // namespace
+
+// The decks of inv_16 and inv_24 from the real kit's inv_16: the same transients, with
+// every grid and trial load of inv_24 1.5 times that of inv_16
+TEST(Characterise, D24DeckLoadsTheD16sTimesOneAndAHalf)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    const fs::path dir = fs::temp_directory_path() / "widedrive_d24_deck";
+    fs::remove_all(dir);
+    CharacteriseOptions options;
+    options.config = cases + "/d16_d24.toml";
+    options.netlists = cases;
+    options.lef = cases;
+    options.work = (dir / "work").string();
+    options.out = (dir / "lib").string();
+    options.pdk_root = pdk_root();
+    options.ngspice = cases + "/fake_ngspice.py";
+    // both decks are written before the first crash stops the run
+    options.jobs = 2;
+    setenv("FAKE_FAULT", ":crash", 1);
+    EXPECT_THROW(characterise(options), std::runtime_error);
+    unsetenv("FAKE_FAULT");
+
+    const fs::path d16 = dir / "work/widedrive__inv_16/tt_025C_1v80/deck.sp";
+    const fs::path d24 = dir / "work/widedrive__inv_24/tt_025C_1v80/deck.sp";
+    const auto loads_16 = deck_loads(d16), loads_24 = deck_loads(d24);
+    // 49 grid points and 14 trial loads
+    ASSERT_EQ(loads_16.size(), 63u);
+    ASSERT_EQ(loads_24.size(), loads_16.size());
+    for (std::size_t k = 0; k < loads_16.size(); ++k)
+        EXPECT_NEAR(loads_24[k] / loads_16[k], 1.5, 1e-5) << "load " << k;
+    EXPECT_EQ(deck_lines(d24, "tran "), deck_lines(d16, "tran "));
+    EXPECT_EQ(deck_lines(d24, "alter @vi_"), deck_lines(d16, "alter @vi_"));
 }
 
 INSTANTIATE_TEST_SUITE_P(Characterise, SpoiledRun, ::testing::Values("missing", "failed", "garbled"));
