@@ -1,4 +1,5 @@
 #include "build.hpp"
+#include "cells/sizing.hpp"
 #include "characterise/characterise.hpp"
 #include "characterise/config.hpp"
 #include "characterise/deck.hpp"
@@ -18,6 +19,7 @@
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 using namespace wd;
 namespace fs = std::filesystem;
@@ -300,10 +302,54 @@ TEST(SignoffLibrary, CornerWithoutLibertyRefused)
     EXPECT_THROW(read_signoff_library((dir / "signoff/bad.toml").string()), InputError);
 }
 
+TEST(KitReference, SameNameUpToD16)
+{
+    for (const std::string name : {"inv_4", "inv_16", "clkbuf_16", "clkinv_16"}) {
+        const KitReference reference = kit_reference("widedrive__" + name);
+        EXPECT_EQ(reference.cell, "sky130_fd_sc_hd__" + name);
+        EXPECT_EQ(reference.load_factor, 1.0) << name;
+    }
+}
+
+TEST(KitReference, D24TakesTheKitsD16)
+{
+    const KitReference inverter = kit_reference("widedrive__inv_24");
+    EXPECT_EQ(inverter.cell, "sky130_fd_sc_hd__inv_16");
+    EXPECT_EQ(inverter.load_factor, 1.5);
+    const KitReference clock = kit_reference("widedrive__clkbuf_24");
+    EXPECT_EQ(clock.cell, "sky130_fd_sc_hd__clkbuf_16");
+    EXPECT_EQ(clock.load_factor, 1.5);
+}
+
+TEST(KitReference, UnknownCellRefused)
+{
+    for (const std::string name : {"widedrive__inv_32", "widedrive__nand2_1", "sky130_fd_sc_hd__inv_8", "inv_8", ""}) {
+        try {
+            kit_reference(name);
+            ADD_FAILURE() << name << ": no error";
+        } catch (const std::invalid_argument& e) {
+            EXPECT_NE(std::string(e.what()).find("unknown cell " + name + ":"), std::string::npos) << e.what();
+        }
+    }
+}
+
+// every cell of the library, built yet or not, finds its kit cell in the kit's tt file
+TEST(KitReference, EveryLibraryCellFoundInTheKit)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    std::vector<std::string> names;
+    for (const auto& cell : library_cells())
+        names.push_back(cell.name);
+    ASSERT_EQ(names.size(), 11u);
+    const auto tables = read_reference_tables(kit_liberty_path(pdk_root(), "tt_025C_1v80"), names);
+    EXPECT_EQ(tables.size(), names.size());
+    for (const auto& cell : library_cells())
+        EXPECT_EQ(kit_reference(cell.name).load_factor, cell.drive == 24 ? 1.5 : 1.0) << cell.name;
+}
+
 TEST(KitGrid, TakenFromTheKitCellOfTheSameName)
 {
     ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
-    EXPECT_EQ(kit_cell_name("widedrive__clkbuf_16"), "sky130_fd_sc_hd__clkbuf_16");
     const auto kit = read_kit_tables(kit_liberty_path(pdk_root(), "tt_025C_1v80"), {"sky130_fd_sc_hd__inv_8"});
     const LibertyTable& grid = kit.at("sky130_fd_sc_hd__inv_8").cell_rise;
     ASSERT_EQ(grid.index_1.size(), 7u);
@@ -322,6 +368,106 @@ TEST(KitGrid, TakenFromTheKitCellOfTheSameName)
             seen.insert({p.row, p.column});
     }
     EXPECT_EQ(seen.size(), 49u);
+}
+
+namespace {
+
+const std::string kit_d16 = cases + "/kit_d16.lib";
+
+void expect_scaled(const LibertyTable& scaled, const LibertyTable& kit, double factor)
+{
+    EXPECT_EQ(scaled.index_1, kit.index_1);
+    ASSERT_EQ(scaled.index_2.size(), kit.index_2.size());
+    for (std::size_t j = 0; j < kit.index_2.size(); ++j)
+        EXPECT_DOUBLE_EQ(scaled.index_2[j], factor * kit.index_2[j]);
+    EXPECT_EQ(scaled.values, kit.values);
+}
+
+}  // namespace
+
+// A D24 cell drives 1.5 times each load of the kit D16's grid, in about the D16's time at
+// the original load.
+TEST(KitGrid, D24TakesTheD16sLoadsTimesOneAndAHalf)
+{
+    const auto kit = read_kit_tables(kit_d16, {"sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__clkbuf_16"});
+    const auto ours = read_reference_tables(
+        kit_d16, {"widedrive__inv_16", "widedrive__inv_24", "widedrive__clkbuf_16", "widedrive__clkbuf_24"});
+    for (const auto& [cell, kit_cell, factor] :
+         {std::tuple<std::string, std::string, double>{"widedrive__inv_16", "sky130_fd_sc_hd__inv_16", 1.0},
+          {"widedrive__inv_24", "sky130_fd_sc_hd__inv_16", 1.5},
+          {"widedrive__clkbuf_16", "sky130_fd_sc_hd__clkbuf_16", 1.0},
+          {"widedrive__clkbuf_24", "sky130_fd_sc_hd__clkbuf_16", 1.5}}) {
+        SCOPED_TRACE(cell);
+        const KitTables& grid = ours.at(cell);
+        const KitTables& d16 = kit.at(kit_cell);
+        expect_scaled(grid.cell_rise, d16.cell_rise, factor);
+        expect_scaled(grid.cell_fall, d16.cell_fall, factor);
+        expect_scaled(grid.rise_transition, d16.rise_transition, factor);
+        expect_scaled(grid.fall_transition, d16.fall_transition, factor);
+        // the transition tables print the grid rounded, and still count as the same grid
+        EXPECT_NE(grid.cell_rise.index_2.back(), grid.rise_transition.index_2.back());
+        EXPECT_TRUE(same_index(grid.cell_rise.index_2, grid.rise_transition.index_2));
+    }
+    EXPECT_DOUBLE_EQ(ours.at("widedrive__inv_24").cell_rise.index_2.front(), 0.00075);
+    EXPECT_DOUBLE_EQ(ours.at("widedrive__inv_24").cell_rise.index_2.back(), 2.5227495);
+    EXPECT_DOUBLE_EQ(ours.at("widedrive__clkbuf_24").cell_rise.index_2.back(), 2.2975305);
+}
+
+TEST(KitGrid, D24SweepsKeepTheD16sWindows)
+{
+    const auto ours = read_reference_tables(kit_d16, {"widedrive__inv_16", "widedrive__inv_24"});
+    const auto d16 = grid_sweeps(ours.at("widedrive__inv_16"), 1);
+    const auto d24 = grid_sweeps(ours.at("widedrive__inv_24"), 1);
+    ASSERT_EQ(d24.size(), d16.size());
+    for (std::size_t s = 0; s < d16.size(); ++s) {
+        SCOPED_TRACE("sweep " + std::to_string(s));
+        EXPECT_DOUBLE_EQ(d24[s].settle, d16[s].settle);
+        EXPECT_DOUBLE_EQ(d24[s].step_max, d16[s].step_max);
+        EXPECT_EQ(d24[s].slews, d16[s].slews);
+        ASSERT_EQ(d24[s].loads.size(), d16[s].loads.size());
+        for (std::size_t l = 0; l < d16[s].loads.size(); ++l) {
+            EXPECT_EQ(d24[s].points[l].row, d16[s].points[l].row);
+            EXPECT_EQ(d24[s].points[l].column, d16[s].points[l].column);
+            EXPECT_DOUBLE_EQ(d24[s].loads[l], 1.5 * d16[s].loads[l]);
+        }
+    }
+}
+
+// inv_16's slower edge crosses 1.5 ns inside the grid, clkbuf_16's past its last load
+TEST(KitGrid, FirstMaxCapacitanceScalesWithTheLoads)
+{
+    const auto ours = read_reference_tables(
+        kit_d16, {"widedrive__inv_16", "widedrive__inv_24", "widedrive__clkbuf_16", "widedrive__clkbuf_24"});
+    const double inverter = 0.0289986 + (1.5 - 0.05) * (1.68183 - 0.0289986) / (1.85 - 0.05);
+    const double clock = 0.0276739 + (1.5 - 0.045) * (1.53169 - 0.0276739) / (1.35 - 0.045);
+    EXPECT_NEAR(first_max_capacitance(ours.at("widedrive__inv_16")), inverter, 1e-12);
+    EXPECT_NEAR(first_max_capacitance(ours.at("widedrive__inv_24")), 1.5 * inverter, 1e-12);
+    EXPECT_NEAR(first_max_capacitance(ours.at("widedrive__clkbuf_16")), clock, 1e-12);
+    EXPECT_NEAR(first_max_capacitance(ours.at("widedrive__clkbuf_24")), 1.5 * clock, 1e-12);
+}
+
+TEST(KitGrid, RealD16GridsScaled)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    for (const std::string corner : {"tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"}) {
+        const std::string path = kit_liberty_path(pdk_root(), corner);
+        const auto kit = read_kit_tables(path, {"sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__clkbuf_16"});
+        const auto ours = read_reference_tables(path, {"widedrive__inv_24", "widedrive__clkbuf_24"});
+        using Pair = std::pair<std::string, std::string>;
+        for (const auto& [cell, kit_cell] : {Pair{"widedrive__inv_24", "sky130_fd_sc_hd__inv_16"},
+                                             Pair{"widedrive__clkbuf_24", "sky130_fd_sc_hd__clkbuf_16"}}) {
+            SCOPED_TRACE(cell + " at " + corner);
+            expect_scaled(ours.at(cell).cell_rise, kit.at(kit_cell).cell_rise, 1.5);
+            EXPECT_NEAR(first_max_capacitance(ours.at(cell)) / first_max_capacitance(kit.at(kit_cell)), 1.5, 1e-12);
+        }
+    }
+
+    // the kit's timing tables at tt end inv_16's grid at 1.68183 pF and clkbuf_16's at 1.53169 pF
+    const auto tt = read_reference_tables(kit_liberty_path(pdk_root(), "tt_025C_1v80"),
+                                          {"widedrive__inv_24", "widedrive__clkbuf_24"});
+    EXPECT_DOUBLE_EQ(tt.at("widedrive__inv_24").cell_rise.index_2.front(), 0.00075);
+    EXPECT_DOUBLE_EQ(tt.at("widedrive__inv_24").cell_rise.index_2.back(), 2.522745);
+    EXPECT_DOUBLE_EQ(tt.at("widedrive__clkbuf_24").cell_rise.index_2.back(), 2.297535);
 }
 
 TEST(KitGrid, MissingKitCellRefused)
@@ -494,6 +640,85 @@ TEST_P(SpoiledRun, StopsNamingCellCornerAndPoint)
               std::string::npos)
         << message;
     EXPECT_FALSE(fs::exists(dir / "lib")) << "a Liberty file was written";
+}
+
+TEST(Characterise, UnknownCellRefused)
+{
+    const fs::path dir = fs::temp_directory_path() / "widedrive_unknown_cell";
+    fs::remove_all(dir);
+    CharacteriseOptions options;
+    options.config = cases + "/unknown_cell.toml";
+    options.netlists = cases;
+    options.work = (dir / "work").string();
+    options.out = (dir / "lib").string();
+    options.pdk_root = (dir / "nokit").string();
+    try {
+        characterise(options);
+        FAIL() << "no error";
+    } catch (const InputError& e) {
+        EXPECT_NE(std::string(e.what()).find("unknown cell widedrive__inv_32"), std::string::npos) << e.what();
+    }
+    EXPECT_FALSE(fs::exists(dir / "work"));
+}
+
+namespace {
+
+// The values of the `alter c_N = V` lines of a deck, in order: every load of every sweep
+std::vector<double> deck_loads(const fs::path& deck)
+{
+    std::ifstream in(deck);
+    std::vector<double> loads;
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind("alter c_", 0) == 0)
+            loads.push_back(std::stod(line.substr(line.find('=') + 1)));
+    return loads;
+}
+
+std::vector<std::string> deck_lines(const fs::path& deck, const std::string& start)
+{
+    std::ifstream in(deck);
+    std::vector<std::string> lines;
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind(start, 0) == 0)
+            lines.push_back(line);
+    return lines;
+}
+
+}  // namespace
+
+// The decks of inv_16 and inv_24 from the real kit's inv_16: the same transients, with
+// every grid and trial load of inv_24 1.5 times that of inv_16
+TEST(Characterise, D24DeckLoadsTheD16sTimesOneAndAHalf)
+{
+    ASSERT_FALSE(pdk_root().empty()) << "PDK_ROOT is not set";
+    const fs::path dir = fs::temp_directory_path() / "widedrive_d24_deck";
+    fs::remove_all(dir);
+    CharacteriseOptions options;
+    options.config = cases + "/d16_d24.toml";
+    options.netlists = cases;
+    options.lef = cases;
+    options.work = (dir / "work").string();
+    options.out = (dir / "lib").string();
+    options.pdk_root = pdk_root();
+    options.ngspice = cases + "/fake_ngspice.py";
+    // both decks are written before the first crash stops the run
+    options.jobs = 2;
+    setenv("FAKE_FAULT", ":crash", 1);
+    EXPECT_THROW(characterise(options), std::runtime_error);
+    unsetenv("FAKE_FAULT");
+
+    const fs::path d16 = dir / "work/widedrive__inv_16/tt_025C_1v80/deck.sp";
+    const fs::path d24 = dir / "work/widedrive__inv_24/tt_025C_1v80/deck.sp";
+    const auto loads_16 = deck_loads(d16), loads_24 = deck_loads(d24);
+    // 49 grid points and 14 trial loads
+    ASSERT_EQ(loads_16.size(), 63u);
+    ASSERT_EQ(loads_24.size(), loads_16.size());
+    for (std::size_t k = 0; k < loads_16.size(); ++k)
+        EXPECT_NEAR(loads_24[k] / loads_16[k], 1.5, 1e-5) << "load " << k;
+    EXPECT_EQ(deck_lines(d24, "tran "), deck_lines(d16, "tran "));
+    EXPECT_EQ(deck_lines(d24, "alter @vi_"), deck_lines(d16, "alter @vi_"));
 }
 
 INSTANTIATE_TEST_SUITE_P(Characterise, SpoiledRun, ::testing::Values("missing", "failed", "garbled"));
