@@ -47,7 +47,7 @@ const LibertyGroup& only_timing_arc(const LibertyGroup& cell, const std::string&
 LibertyTable read_table(const LibertyGroup& group, const std::string& source);
 
 // Two indexes of one grid. The kit prints the same grid with different rounding from
-// table to table, so points within 1e-5 of each other count as equal.
+// table to table, so points whose ratio is within 1e-5 of one count as equal.
 bool same_index(const std::vector<double>& first, const std::vector<double>& second);
 
 // The numbers of one quoted list such as "0.01, 0.02"

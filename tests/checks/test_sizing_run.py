@@ -71,10 +71,17 @@ def test_case_list_with_its_defaults():
 def test_project_list_holds_every_cell():
     cells, candidates = size.read_candidate_list()
     assert [cell.name for cell in cells] == [
-        "widedrive__inv_8", "widedrive__buf_8", "widedrive__clkbuf_16", "widedrive__clkinv_16"]
+        "widedrive__inv_8", "widedrive__buf_8", "widedrive__clkbuf_16", "widedrive__clkinv_16",
+        "widedrive__inv_4", "widedrive__inv_16", "widedrive__inv_24"]
     counts = {cell.name: sum(candidate.cell == cell.name for candidate in candidates) for cell in cells}
     assert counts == {"widedrive__inv_8": 8, "widedrive__buf_8": 8, "widedrive__clkbuf_16": 9,
-                      "widedrive__clkinv_16": 13}
+                      "widedrive__clkinv_16": 13, "widedrive__inv_4": 6, "widedrive__inv_16": 6,
+                      "widedrive__inv_24": 6}
+    scales = {cell.name: cell.pair.load_scale for cell in cells}
+    assert scales["widedrive__inv_24"] == 1.5
+    assert {cell.kit for cell in cells if cell.name in ("widedrive__inv_16", "widedrive__inv_24")} == {
+        "sky130_fd_sc_hd__inv_16"}
+    assert all(scale == 1 for name, scale in scales.items() if name != "widedrive__inv_24")
 
 
 def test_sizing_file_leaves_defaults_out():
@@ -107,7 +114,7 @@ REFUSALS = [
     (case_text("clock = false", "clock = \"no\""), "clock must be a boolean"),
     (case_text("output_fingers = 16", "output_fingers = 16.0"), "output_fingers must be a whole number"),
     (case_text('name = "widedrive__clkbuf_16"', 'name = "widedrive__inv_8"'), "the cell is listed twice"),
-    (case_text('name = "widedrive__clkbuf_16"', 'name = "widedrive__inv_4"'), "has no pair for it"),
+    (case_text('name = "widedrive__clkbuf_16"', 'name = "widedrive__inv_32"'), "has no pair for it"),
     (case_text('kit = "sky130_fd_sc_hd__inv_8"', 'kit = "sky130_fd_sc_hd__inv_4"'),
      "is not sky130_fd_sc_hd__inv_8, the drive bench's kit cell"),
     (case_text(FIRST_INVERTER, FIRST_INVERTER + "corner = \"tt\"\n"),
@@ -165,8 +172,8 @@ def test_cell_and_candidate_filters():
     assert [candidate.name for candidate in size.select_candidates(chosen, candidates, [])] == ["n14"]
     with pytest.raises(BenchError, match="no candidate present among those of widedrive__clkbuf_16"):
         size.select_candidates(chosen, candidates, ["present"])
-    with pytest.raises(BenchError, match="cell widedrive__inv_4 is not in the candidate list"):
-        size.select_cells(cells, ["widedrive__inv_4"])
+    with pytest.raises(BenchError, match="cell widedrive__inv_32 is not in the candidate list"):
+        size.select_cells(cells, ["widedrive__inv_32"])
 
 
 # build and extraction
