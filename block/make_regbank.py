@@ -8,14 +8,21 @@ the list, so a cell that is added to the list is placed and routed without editi
 """
 
 import argparse
+import re
 import sys
 import tomllib
+from decimal import Decimal
 from pathlib import Path
 
 TOP = "widedrive_regbank"
 WORDS = 32
 BITS = 8
 CLEAR_BRANCHES = 8
+
+# Every double-height row sees a tap column every 13.8 um at the same x, so the two cells
+# of a corner pair share one gap between taps (design review R25).
+SITE_WIDTH = Decimal("0.46")
+PAIR_SITES = 29
 
 # every cell of the specification, with its output pin and whether it inverts
 KNOWN = {
@@ -96,6 +103,52 @@ def check_cells(cells):
     repeated = sorted({cell for cell in cells if cells.count(cell) > 1})
     if repeated:
         raise PlanError(f"cell {', '.join(repeated)} is listed twice")
+
+
+def cell_sites(folder, cell):
+    """The width of a cell in sites, from the SIZE of its MACRO in FOLDER/CELL.lef."""
+    path = Path(folder) / f"{cell}.lef"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise PlanError(f"{path}: no LEF of {cell}")
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlanError(f"{path}: cannot read the LEF of {cell} ({error})")
+
+    inside = found = False
+    sizes = []
+    for number, line in enumerate(lines, 1):
+        words = line.split("#")[0].split()
+        if words[:2] == ["MACRO", cell]:
+            inside = found = True
+        elif words[:2] == ["END", cell]:
+            inside = False
+        elif inside and words and words[0] == "SIZE":
+            sizes.append((number, " ".join(words)))
+    if not found:
+        raise PlanError(f"{path}: no MACRO {cell}")
+    if not sizes:
+        raise PlanError(f"{path}: MACRO {cell} has no SIZE")
+    if len(sizes) > 1:
+        numbers = ", ".join(str(number) for number, _ in sizes)
+        raise PlanError(f"{path}: MACRO {cell} has a SIZE on each of lines {numbers}")
+
+    number, text = sizes[0]
+    match = re.fullmatch(r"SIZE (\d+(?:\.\d+)?) BY (\d+(?:\.\d+)?) ;", text)
+    if not match:
+        raise PlanError(f"{path} line {number}: garbled SIZE of {cell} ({text!r})")
+    width = Decimal(match.group(1))
+    if width <= 0:
+        raise PlanError(f"{path} line {number}: {cell} is {match.group(1)} um wide")
+    sites = width / SITE_WIDTH
+    if sites != sites.to_integral_value():
+        raise PlanError(f"{path} line {number}: {cell} is {match.group(1)} um wide, "
+                        f"not a whole number of {SITE_WIDTH} um sites")
+    return int(sites)
+
+
+def read_sites(folder, cells):
+    return {cell: cell_sites(folder, cell) for cell in cells}
 
 
 def clock_levels(cells):
@@ -188,49 +241,54 @@ class Bank:
     def actual(self, cell):
         return KIT[cell] if self.kit else cell
 
-    def pairs(self):
-        """Corner pairs of the floor plan, one of each diagonal and flip at least, every cell in one.
+    def pairs(self, sites):
+        """Corner pairs of the floor plan from the cells' widths in sites: one of each diagonal and
+        flip at least, every cell in one, and no instance in two.
 
-        Each pair is placed apart from the others: two cells side by side on neighbouring rows must
-        fit between two tap columns, and a chain of three would not.
+        Both cells of a pair must fit in one gap between tap columns, so the widest cell goes
+        with the narrowest, the next widest with the next narrowest, and so on.
         """
-        cells = self.ordered_cells()
-        used = set()
+        missing = [cell for cell in self.cells if cell not in sites]
+        if missing:
+            raise PlanError(f"no width for {', '.join(missing)}")
+        spare = {cell: [instance for instance in self.instances if instance.cell == cell] for cell in self.cells}
+        widest_first = sorted(self.cells, key=lambda cell: (-sites[cell], cell))
+
+        # an odd cell out takes a second instance of the narrowest cell that has one
+        slots = list(widest_first)
+        if len(slots) % 2:
+            second = next((cell for cell in reversed(widest_first) if len(spare[cell]) > 1), None)
+            if second is None:
+                raise PlanError("the block has too few instances for a corner pair of every cell")
+            slots = sorted(slots + [second], key=lambda cell: (-sites[cell], cell))
+
+        pairs = []
+        for index in range(len(slots) // 2):
+            pairs.append((spare[slots[index]].pop(0), spare[slots[-1 - index]].pop(0)))
+
+        # more pairs of the narrowest instances left, up to one of each kind
+        while len(pairs) < len(PAIR_KINDS):
+            left_over = sorted((instance for cell in widest_first for instance in spare[cell]),
+                               key=lambda instance: sites[instance.cell])
+            if len(left_over) < 2:
+                raise PlanError("the block has too few instances for corner pairs in both diagonals and both flips")
+            narrow, wide = left_over[:2]
+            spare[narrow.cell].remove(narrow)
+            spare[wide.cell].remove(wide)
+            pairs.append((wide, narrow))
+
+        left, right = max(pairs, key=lambda pair: sites[pair[0].cell] + sites[pair[1].cell])
+        total = sites[left.cell] + sites[right.cell]
+        if total > PAIR_SITES:
+            raise PlanError(f"{left.cell} ({sites[left.cell]} sites) and {right.cell} ({sites[right.cell]} sites) "
+                            f"make a corner pair of {total} sites, but a pair must fit the {PAIR_SITES} sites "
+                            f"({PAIR_SITES * SITE_WIDTH} um) between two tap columns")
+
         rows = []
-        position = 0
-        misses = 0
-        while position < len(cells) or len(rows) < len(PAIR_KINDS):
-            left = self.first_unused(cells[position % len(cells)], used)
-            right = None
-            if left:
-                for step in range(1, len(cells) + 1):
-                    right = self.first_unused(cells[(position + step) % len(cells)], used | {left.name})
-                    if right:
-                        break
-            position += 1
-            if right is None:
-                misses += 1
-                if misses > len(cells):
-                    raise PlanError("the block has too few instances for corner pairs in both diagonals and both flips")
-                continue
-            misses = 0
-            used |= {left.name, right.name}
-            diagonal, flip = PAIR_KINDS[len(rows) % len(PAIR_KINDS)]
+        for index, (left, right) in enumerate(pairs):
+            diagonal, flip = PAIR_KINDS[index % len(PAIR_KINDS)]
             rows.append((left.name, right.name, diagonal, flip))
         return rows
-
-    def ordered_cells(self):
-        seen = []
-        for instance in self.instances:
-            if instance.cell not in seen:
-                seen.append(instance.cell)
-        return seen
-
-    def first_unused(self, cell, used):
-        for instance in self.instances:
-            if instance.cell == cell and instance.name not in used:
-                return instance
-        return None
 
     def verilog(self, config_name):
         lines = [
@@ -277,15 +335,16 @@ class Bank:
         return "\n".join(lines) + "\n"
 
 
-def write(bank, out, config_name):
-    out.mkdir(parents=True, exist_ok=True)
+def write(bank, out, config_name, sites=None):
     verilog = bank.verilog(config_name)
-    pairs = [] if bank.kit else bank.pairs()
+    pairs = [] if bank.kit else bank.pairs(sites)
+    cells = sorted({bank.actual(instance.cell) for instance in bank.instances})
+
+    out.mkdir(parents=True, exist_ok=True)
     (out / f"{TOP}.v").write_text(verilog)
     plan = ["# Written by block/make_regbank.py; left cell, right cell, diagonal, flip"]
     plan += ["\t".join(row) for row in pairs]
     (out / "pairs.tsv").write_text("\n".join(plan) + "\n")
-    cells = sorted({bank.actual(instance.cell) for instance in bank.instances})
     (out / "cells.txt").write_text("\n".join(cells) + "\n")
 
 
@@ -294,6 +353,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/widedrive.toml")
     parser.add_argument("--cells", help="comma-separated list in place of the configuration's")
     parser.add_argument("--kit", action="store_true", help="the kit's cells in the places of ours")
+    parser.add_argument("--lef", default=Path("views/lef"), type=Path, metavar="FOLDER",
+                        help="our cells' LEF, for the widths of the corner pairs")
     parser.add_argument("--out", required=True, type=Path)
     args = parser.parse_args(argv)
     try:
@@ -302,7 +363,8 @@ def main(argv=None):
         else:
             cells = read_cells(args.config)
         bank = Bank(cells, kit=args.kit)
-        write(bank, args.out, args.config)
+        sites = None if args.kit else read_sites(args.lef, cells)
+        write(bank, args.out, args.config, sites)
     except PlanError as error:
         print(f"make_regbank: {error}; nothing written", file=sys.stderr)
         return 1

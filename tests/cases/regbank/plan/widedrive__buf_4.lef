@@ -1,0 +1,15 @@
+# written by no tool, a test case of block/make_regbank.py: widedrive__buf_4 4 sites wide, a made-up width within the plan's range, with no pins
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO widedrive__buf_4
+  CLASS CORE ;
+  FOREIGN widedrive__buf_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE widedrive_dbl ;
+END widedrive__buf_4
+
+END LIBRARY

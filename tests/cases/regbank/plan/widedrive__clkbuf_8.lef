@@ -1,0 +1,15 @@
+# written by no tool, a test case of block/make_regbank.py: widedrive__clkbuf_8 8 sites wide, a made-up width within the plan's range, with no pins
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO widedrive__clkbuf_8
+  CLASS CORE ;
+  FOREIGN widedrive__clkbuf_8 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE widedrive_dbl ;
+END widedrive__clkbuf_8
+
+END LIBRARY
