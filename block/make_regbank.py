@@ -39,16 +39,19 @@ KNOWN = {
     "widedrive__clkinv_16": ("Y", True),
 }
 
-# the kit's cell in the same place, for the comparison block
+# the kit's cell in the same place, for the comparison block; the kit has no inv_24 or
+# clkbuf_24, so its inv_16 and clkbuf_16 stand in
 KIT = {
     "widedrive__inv_4": "sky130_fd_sc_hd__inv_4",
     "widedrive__inv_8": "sky130_fd_sc_hd__inv_8",
     "widedrive__inv_16": "sky130_fd_sc_hd__inv_16",
+    "widedrive__inv_24": "sky130_fd_sc_hd__inv_16",
     "widedrive__buf_4": "sky130_fd_sc_hd__buf_4",
     "widedrive__buf_8": "sky130_fd_sc_hd__buf_8",
     "widedrive__buf_16": "sky130_fd_sc_hd__buf_16",
     "widedrive__clkbuf_8": "sky130_fd_sc_hd__clkbuf_8",
     "widedrive__clkbuf_16": "sky130_fd_sc_hd__clkbuf_16",
+    "widedrive__clkbuf_24": "sky130_fd_sc_hd__clkbuf_16",
     "widedrive__clkinv_16": "sky130_fd_sc_hd__clkinv_16",
 }
 

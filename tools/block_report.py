@@ -12,8 +12,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "block"))
 
 import liberty  # noqa: E402
+from make_regbank import KIT  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PROGRAM = "block_report"
@@ -775,6 +777,20 @@ def latency_sentences(checks):
     ]
 
 
+# the kit's cells that take the place of ours of another size
+def stand_in_sentences(our_cells, kit_cells):
+    sentences = []
+    for cell in sorted(our_cells):
+        kit_cell = KIT.get(cell)
+        if kit_cell is None or kit_cell not in kit_cells:
+            continue
+        mine = cell.removeprefix("widedrive__")
+        theirs = kit_cell.removeprefix("sky130_fd_sc_hd__")
+        if mine != theirs:
+            sentences.append(f"The kit has no {mine}, so its {theirs} takes that place.")
+    return sentences
+
+
 def summary_sentences(ours, kit):
     sentences = []
     for label, key in (("setup", "setup_slack_ns"), ("hold", "hold_slack_ns")):
@@ -785,6 +801,17 @@ def summary_sentences(ours, kit):
     return " ".join(sentences)
 
 
+def design_paragraph(settings, our_cells, kit_cells):
+    stand_ins = "".join(sentence + " " for sentence in stand_in_sentences(our_cells, kit_cells))
+    return ("The register bank holds 32 words of 8 bits (block/make_regbank.py). Its clock tree, word enables and "
+            "clear are instances of our cells, and OpenROAD-flow-scripts places and routes it on "
+            f"{settings['platform']}. The comparison block is the same RTL with the kit's cell of the same name "
+            f"in each of those places. {stand_ins}The clock period is {settings['period']:g} ns "
+            "(block/constraint.sdc). The clock tree is in the RTL, so CTS is skipped and the clock is propagated "
+            "through it. Our block fixes its corner pairs near the core's middle (block/corner_pairs.tcl), and the "
+            "kit's block, whose cells are one row high, leaves every cell to the placer.")
+
+
 def report(ours, kit, settings, found, checks, late):
     first = (f"<!-- Written by tools/block_report.py from the flow runs in {settings['runs']['ours']} and "
              f"{settings['runs']['kit']}; do not edit. -->")
@@ -792,13 +819,7 @@ def report(ours, kit, settings, found, checks, late):
         first,
         "# Register bank: our cells beside the kit's",
         "",
-        "The register bank holds 32 words of 8 bits (block/make_regbank.py). Its clock tree, word enables and "
-        "clear are instances of our cells, and OpenROAD-flow-scripts places and routes it on "
-        f"{settings['platform']}. The comparison block is the same RTL with the kit's cell of the same name "
-        f"in each of those places. The clock period is {settings['period']:g} ns (block/constraint.sdc). The "
-        "clock tree is in the RTL, so CTS is skipped and the clock is propagated through it. Our block fixes "
-        "its corner pairs near the core's middle (block/corner_pairs.tcl), and the kit's block, whose cells "
-        "are one row high, leaves every cell to the placer.",
+        design_paragraph(settings, ours.counts, kit.counts),
         "",
         f"Both blocks were run at commit {settings['commit']} on {settings['date']}, on a machine with "
         f"{settings['cores']} cores. The timing comes from block/sta.tcl, which reads each block's 6_final.odb, "

@@ -472,6 +472,35 @@ def test_report_from_saved_figures(setup):
             "28.5% (u_clk2_2 at ss_100C_1v60) |") in lines
     assert "## Block with our cells" in lines and "## Block with the kit's cells" in lines
     assert "## Misses" not in lines
+    assert "The kit has no" not in text
+
+
+def written_cells(tmp_path, name, *options):
+    out = tmp_path / name
+    subprocess.run([sys.executable, str(ROOT / "block" / "make_regbank.py"), "--cells", ",".join(block_report.KIT),
+                    "--out", str(out), *options], check=True, capture_output=True, cwd=ROOT)
+    return block_report.read_cells(out / "cells.txt")
+
+
+def test_kit_16_stands_in_for_our_24(tmp_path):
+    ours = written_cells(tmp_path, "ours", "--lef", str(ROOT / "tests" / "cases" / "regbank" / "plan"))
+    kit = written_cells(tmp_path, "kit", "--kit")
+    paragraph = block_report.design_paragraph({"platform": "sky130hd", "period": 10.0}, ours, kit)
+    assert ("with the kit's cell of the same name in each of those places. The kit has no clkbuf_24, so its "
+            "clkbuf_16 takes that place. The kit has no inv_24, so its inv_16 takes that place. The clock period "
+            "is 10 ns") in paragraph
+
+
+@pytest.mark.parametrize("ours, kit, sentences", [
+    (["widedrive__inv_24", "widedrive__inv_8"], ["sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__inv_8"],
+     ["The kit has no inv_24, so its inv_16 takes that place."]),
+    (["widedrive__clkbuf_24", "widedrive__clkbuf_16"], ["sky130_fd_sc_hd__clkbuf_16"],
+     ["The kit has no clkbuf_24, so its clkbuf_16 takes that place."]),
+    (["widedrive__inv_16", "widedrive__clkbuf_16"], ["sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__clkbuf_16"], []),
+    (["widedrive__inv_24"], ["sky130_fd_sc_hd__inv_8"], []),
+])
+def test_stand_in_only_where_both_blocks_list_it(ours, kit, sentences):
+    assert block_report.stand_in_sentences(ours, kit) == sentences
 
 
 def test_worst_slack_of_the_report_follows_the_corner(setup):

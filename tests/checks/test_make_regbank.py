@@ -291,6 +291,20 @@ def test_kit_block_needs_no_widths(tmp_path):
     assert [line for line in (out / "pairs.tsv").read_text().splitlines() if not line.startswith("#")] == []
 
 
+def test_kit_block_puts_its_16_in_the_places_of_our_24(tmp_path):
+    result, out = run(tmp_path, "--cells", ",".join(ELEVEN), "--kit")
+    assert result.returncode == 0, result.stderr
+    kit = {name: cell for cell, name in instances((out / "widedrive_regbank.v").read_text())}
+    ours = {name: cell for cell, name in instances(make_regbank.Bank(ELEVEN).verilog("x"))}
+    assert {ours[name] for name in ours if kit[name] == "sky130_fd_sc_hd__inv_16"} == {
+        "widedrive__inv_16", "widedrive__inv_24"}
+    assert {ours[name] for name in ours if kit[name] == "sky130_fd_sc_hd__clkbuf_16"} == {
+        "widedrive__clkbuf_16", "widedrive__clkbuf_24"}
+    listed = (out / "cells.txt").read_text().split()
+    assert "sky130_fd_sc_hd__inv_16" in listed and "sky130_fd_sc_hd__clkbuf_16" in listed
+    assert not any(cell.endswith("_24") for cell in listed)
+
+
 def test_polarity_of_enables_and_clear():
     verilog = make_regbank.Bank(CENTRAL).verilog("x")
     # word 0 through buf_8 is asserted high, word 1 through inv_8 low; the clear leaves inv_8
