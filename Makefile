@@ -124,7 +124,7 @@ check-drive:
 # register bank from the configured cells, placed and routed by OpenROAD-flow-scripts; signoff's
 # routed check reads build/block/6_final.odb and 6_final.gds (doc/using.md)
 block-rtl:
-	$(PY) block/make_regbank.py --config $(CONFIG) --out $(BLOCK)/rtl
+	$(PY) block/make_regbank.py --config $(CONFIG) --lef views/lef --out $(BLOCK)/rtl
 
 block: block-rtl
 	@[ -f $(FLOW_HOME)/Makefile ] || { echo "FLOW_HOME=$(FLOW_HOME) holds no OpenROAD-flow-scripts Makefile"; exit 1; }
@@ -137,11 +137,13 @@ block: block-rtl
 	$(PY) tools/block_report.py --ours $(BLOCK)/flow --ours-cells $(BLOCK)/rtl/cells.txt --work $(BLOCK)/loads
 
 # design review R20: the floor plan with widedrive__clkinv_16 two sites wider still holds its
-# corner pairs after placement
-block-wide: block-rtl
+# corner pairs after placement. The pairs are written again from the widened LEF, so that the
+# writer holds each pair to 29 sites in this copy too (R25).
+block-wide:
 	rm -rf build/block_wide
 	$(PY) block/widen_lef.py --cell widedrive__clkinv_16 --sites 2 --out build/block_wide/lef
-	block/flow.sh $(CURDIR)/build/block_wide/flow $(CURDIR)/$(BLOCK)/rtl $(CURDIR)/build/block_wide/lef place
+	$(PY) block/make_regbank.py --config $(CONFIG) --lef build/block_wide/lef --out build/block_wide/rtl
+	block/flow.sh $(CURDIR)/build/block_wide/flow $(CURDIR)/build/block_wide/rtl $(CURDIR)/build/block_wide/lef place
 	$(PY) tools/corner_pairs.py build/block_wide/flow/$(BLOCK_RESULTS)/3_place.odb --config $(CONFIG)
 	$(PY) tools/tap_distance.py build/block_wide/flow/$(BLOCK_RESULTS)/3_place.odb
 

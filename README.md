@@ -16,9 +16,9 @@ The four central cells are built, sized and characterised: widedrive__inv_8, wid
 | `make tspc-kit` | the TSPC load bench on our clock cells and the kit's clkbuf_16 and clkinv_16, extracted with rc, at the three corners through `signoff sim`; writes reports/tspc.md and reports/tspc.tsv, and is not part of `make check` |
 | `make tspc96` | the same bench on a 96-bit register with Cd = 4 Cs, for the four clock cells at tt; adds its figures to reports/tspc.md |
 | `make tspc-fmax` | fmax_mhz through each of the four clock cells and the supply at the three corners, and the 32-bit register's fmax_ideal_mhz against the short register's; adds them to reports/tspc.md |
-| `make block` | writes the register bank's RTL from the configured cells (`make block-rtl`), places and routes it with OpenROAD-flow-scripts into build/block, and checks its corner pairs of our cells with tools/corner_pairs.py; signoff's routed check reads build/block/6_final.odb and 6_final.gds (doc/using.md) |
-| `make block-wide` | the same floor plan and placement with widedrive__clkinv_16 two sites wider in its LEF, and the corner-pair check on it |
-| `make block-kit` | the same RTL with the kit's cells in the places of ours, into build/block_kit; `make block-report` then writes reports/block.md from both, with the clock latency of each block recomputed arc by arc from the Liberty tables; neither is part of `make check` |
+| `make block` | writes the register bank's RTL and its corner pairs from the configured cells and the widths in views/lef (`make block-rtl`), places and routes it with OpenROAD-flow-scripts into build/block, and checks its corner pairs of our cells with tools/corner_pairs.py; signoff's routed check reads build/block/6_final.odb and 6_final.gds (doc/using.md) |
+| `make block-wide` | the same floor plan and placement with widedrive__clkinv_16 two sites wider in its LEF, with the RTL and corner pairs written again from the widened LEF into build/block_wide/rtl, and the corner-pair check on it |
+| `make block-kit` | the same RTL with the kit's cells in the places of ours (its inv_16 and clkbuf_16 for our inv_24 and clkbuf_24, which the kit lacks), into build/block_kit; `make block-report` then writes reports/block.md from both, with the clock latency of each block recomputed arc by arc from the Liberty tables; neither is part of `make check` |
 | `make tspc-crosscheck` | each kind of bench figure that signoff does not simulate again, at one point, against a hand figure or a second simulation; writes reports/tspc_crosscheck.md |
 
 Each command starts with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.

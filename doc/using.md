@@ -34,6 +34,8 @@ DONT_USE_CELLS keeps synthesis and the resizer from choosing our cells on their 
 
 Our cells hold no well taps. The platform's tapcell.tcl places the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 every 14 um, alternating between the two rows of a pair, so a double-height cell sees a tap column about every 13.8 um. The widest cell the generator makes is 29 sites, which fits between two tap columns. The kit's fill cells close the rows as usual.
 
+The register bank fixes pairs of our cells corner to corner on neighbouring double-height rows (block/corner_pairs.tcl). The tap columns stand at the same x on every such row, so the two cells of a pair share one gap and may measure at most 29 sites together. block/make_regbank.py reads each cell's width from the SIZE in its LEF (`--lef`, views/lef by default) and pairs the widest cell with the narrowest, the next widest with the next narrowest, and so on. It stops and writes nothing when a pair would be wider than 29 sites, or when a LEF is missing or gives no whole number of sites. `make block-wide` writes its pairs again from the widened LEF.
+
 ## Keeping our instances
 
 The resizer removes or resizes buffers that it thinks it can do without. A PRE_FLOORPLAN_TCL script marks our instances dont_touch (block/dont_touch.tcl). OpenROAD's global_connect skips dont_touch instances, so the same script first joins their VPWR, VPB, VGND and VNB to the supplies. Without that the block's LVS finds our cells' supplies open.
