@@ -19,13 +19,13 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 # the stages that run on one core, for the time a 2-core machine would take, and the projection
 # to the specification's 11 cells and 4 clock benches (design review R14, R17)
-TIME_REPORT := --characterise build/characterise/times.tsv --single-core check-py,check-strap,check-mag,check-balance,check-sizing,check-drive \
+TIME_REPORT := --characterise build/characterise/times.tsv --single-core check-strap,check-mag,check-balance,check-sizing,check-drive \
   --benches build/signoff/widedrive --project $(words $(CELLS)),11,2,4 --per-cell extract,characterise,check-lib,signoff \
   --flow block=$(BLOCK)/flow/logs/sky130hd/regbank/base,block-wide=build/block_wide/flow/logs/sky130hd/regbank/base
 STAGE = $(PY) tools/stage_time.py $(TIMES) $(1) --
 
 # Debian packages the project needs; the EDA tools come with the machine
-APT_PACKAGES := cmake g++ make libtomlplusplus-dev libgtest-dev python3-pytest python3-numpy
+APT_PACKAGES := cmake g++ make libtomlplusplus-dev libgtest-dev python3-pytest python3-pytest-xdist python3-numpy
 TOOLS := signoff magic netgen klayout ngspice openroad yosys iverilog vvp
 
 .PHONY: all deps generator views fresh unit check-py extract lib characterise check-strap check-mag check-lib check-sizing signoff pending check
@@ -72,7 +72,7 @@ unit: generator
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
 check-py:
-	$(PY) -m pytest -q tests/checks
+	$(PY) -m pytest -q -n $(JOBS) tests/checks
 
 extract: fresh
 	signoff extract $(CONFIG) $(CELLS)

@@ -70,13 +70,14 @@ def read_characterisation(path):
 
 
 BENCH_CPU = re.compile(r"^bench_cpu_s = (\S+)$")
+SIGNOFF_RUN = "signoff run"
 
 
 def run_label(relative):
     """The signoff run that a bench folder belongs to, from its path under the run's folder."""
     parts = relative.parts
     if not parts:
-        return "signoff run"
+        return SIGNOFF_RUN
     if parts[0] == "faults" and len(parts) >= 2:
         return "clean copy" if parts[1].startswith("clean") else f"fault {parts[1]}"
     return "/".join(parts)
@@ -301,7 +302,9 @@ class Projection:
     """A library of more cells and more clock benches than the run had.
 
     Stages whose work grows with the cell count scale by planned cells over built cells, the
-    signoff stage without its benches. The benches scale by planned clock benches over run ones."""
+    signoff stage without its benches. The benches of signoff's own run scale by planned clock
+    benches over run ones. A fault's bench runs are counted as measured, because the faults are a
+    fixed list whose bench rows run one bench each, whatever the count of benches."""
 
     def __init__(self, cells_built, cells_planned, benches_run, benches_planned, per_cell):
         if min(cells_built, cells_planned, benches_run, benches_planned) <= 0:
@@ -315,6 +318,7 @@ class Projection:
         cell_scale = self.cells[1] / self.cells[0] - 1
         bench_scale = self.benches[1] / self.benches[0] - 1
         bench_cpu = sum(b[3] for b in benches)
+        scaled_cpu = sum(b[3] for b in benches if b[0] == SIGNOFF_RUN)
         rows = []
         for stage in stages:
             name, _, cpu, _ = stage
@@ -329,7 +333,7 @@ class Projection:
                 base = own / SMALL_MACHINE_CORES
             rows.append((f"{name}, {self.cells[1]} cells", base * cell_scale))
         rows.append((f"clock benches, {self.benches[1]} of them",
-                     bench_cpu / SMALL_MACHINE_CORES * bench_scale))
+                     scaled_cpu / SMALL_MACHINE_CORES * bench_scale))
         return rows
 
 
@@ -351,8 +355,9 @@ def projection_text(stages, single_core, benches, projection, flows=()):
     return "\n".join([
         f"The library will have {planned} cells and {wanted} clock benches, against the {built} cells and {run} "
         f"benches of this run. Each stage that works cell by cell ({', '.join(sorted(projection.per_cell))}) is "
-        f"scaled by {planned}/{built}, the signoff stage without its benches, and the benches' CPU by "
-        f"{wanted}/{run}. {block}",
+        f"scaled by {planned}/{built}, the signoff stage without its benches, and the CPU of the benches in "
+        f"signoff's own run by {wanted}/{run}. A fault's bench runs are counted as measured, because the faults "
+        f"are a fixed list and a bench row's fault runs its one bench whatever the count of benches. {block}",
         "",
         *rows,
         "",

@@ -206,22 +206,34 @@ def projected(tmp_path, signoff_cpu, project="4,11,2,4"):
 
 def test_projection_scales_cells_and_benches(tmp_path):
     # measured: 120/2 + 600/2 = 360 s. Cells 11/4: (120/2) * 7/4 = 105 s and ((600 - 180)/2) * 7/4 = 367.5 s.
-    # Benches 4/2: 180/2 * 1 = 90 s. Projected 922.5 s = 15.375 minutes.
+    # Benches 4/2: the signoff run's 120 s over 2 times 1 = 60 s; the fault's 60 s is not scaled.
+    # Projected 892.5 s = 14.875 minutes.
     result = projected(tmp_path, 600.0)
     assert result.returncode == 0, result.stderr
     assert "| characterise, 11 cells | 1.75 |" in result.stdout
     assert "| signoff, 11 cells | 6.12 |" in result.stdout
-    assert "| clock benches, 4 of them | 1.50 |" in result.stdout
-    assert "| projected sum | 15.38 |" in result.stdout
+    assert "| clock benches, 4 of them | 1.00 |" in result.stdout
+    assert "| projected sum | 14.88 |" in result.stdout
 
 
 def test_projection_just_past_60_minutes_is_over(tmp_path):
-    # signoff CPU s gives 60 + s/2 + 105 + (s - 180)/2 * 7/4 + 90 = 97.5 + 1.375 s seconds;
-    # s = 2546 gives 3598.25 s and s = 2549 gives 3602.4 s
-    inside = projected(tmp_path / "inside", 2546.0)
-    assert "projected sum | 59.97 |" in inside.stdout and "within the 60 minutes" in inside.stdout.split("projected sum is")[1]
-    past = projected(tmp_path / "past", 2549.0)
-    assert "projected sum | 60.04 |" in past.stdout and "over the 60 minutes" in past.stdout.split("projected sum is")[1]
+    # signoff CPU s gives 60 + s/2 + 105 + (s - 180)/2 * 7/4 + 60 = 67.5 + 1.375 s seconds;
+    # s = 2567 gives 3597.125 s and s = 2570 gives 3601.25 s
+    inside = projected(tmp_path / "inside", 2567.0)
+    assert "projected sum | 59.95 |" in inside.stdout and "within the 60 minutes" in inside.stdout.split("projected sum is")[1]
+    past = projected(tmp_path / "past", 2570.0)
+    assert "projected sum | 60.02 |" in past.stdout and "over the 60 minutes" in past.stdout.split("projected sum is")[1]
+
+
+def test_only_the_signoff_runs_benches_scale(tmp_path):
+    # the fault's run made heavier than both of signoff's together leaves the projected benches alone
+    folder = bench_folder(tmp_path)
+    bench_log(folder / "faults" / "tspc_slow_clock_edge" / "run", "tspc_clkbuf_16", "tt_025C_1v80", "bench_cpu_s = 600\n")
+    table = tmp_path / "times.tsv"
+    table.write_text("signoff\t120.0\t1200.0\t0\n")
+    result = run(REPORT, table, "--print", "--benches", folder, "--project", "4,4,2,4", "--per-cell", "signoff")
+    assert result.returncode == 0, result.stderr
+    assert "| clock benches, 4 of them | 1.00 |" in result.stdout
 
 
 def test_projection_needs_counts_and_bench_logs(tmp_path):

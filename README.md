@@ -21,7 +21,7 @@ The four central cells are built, sized and characterised: widedrive__inv_8, wid
 | `make block-kit` | the same RTL with the kit's cells in the places of ours (its inv_16 and clkbuf_16 for our inv_24 and clkbuf_24, which the kit lacks), into build/block_kit; `make block-report` then writes reports/block.md from both, with the clock latency of each block recomputed arc by arc from the Liberty tables; neither is part of `make check` |
 | `make tspc-crosscheck` | each kind of bench figure that signoff does not simulate again, at one point, against a hand figure or a second simulation; writes reports/tspc_crosscheck.md |
 
-Each command starts with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
+Each command starts with `make deps`, which installs the Debian packages that the project uses (cmake, g++, libtomlplusplus-dev, libgtest-dev, python3-pytest, python3-pytest-xdist, python3-numpy) when it runs as root, and otherwise names the missing ones and stops. CI runs `bash .ci/run`, which calls `make check`.
 
 The project's own checks run inside `make check`, each also as a target of its own:
 
