@@ -126,6 +126,17 @@ def beside_table(rule, chosen, kit, nearest):
     return "\n".join(lines)
 
 
+def drive_text(rule, chosen, kit):
+    """The chosen candidate's saturation currents against the bound of the rule, and its width."""
+    times = "" if rule.scale == 1 else f"{rule.scale:g} times "
+    bounds = f"{rule.scale * kit.pull_down_ua:.0f} and {rule.scale * kit.pull_up_ua:.0f} uA"
+    if rule.scale != 1:
+        bounds += f", from the kit cell's {kit.pull_down_ua:.0f} and {kit.pull_up_ua:.0f} uA"
+    return (f"{chosen.candidate} sinks {chosen.pull_down_ua:.0f} uA and sources {chosen.pull_up_ua:.0f} uA at "
+            f"Vgs = Vds = 1.8 V, against at least {times}the kit cell's ({bounds}), and is {chosen.sites} sites "
+            f"wide of the {MAX_SITES} allowed.")
+
+
 def aim_rows(chosen, kit, scale=1.0):
     """Each aim as (name, heading, ours, kit's, unit, decimals, ratio, greatest ratio); the kit's input
     capacitance, energy and area are taken times the scale."""
@@ -193,6 +204,8 @@ def cell_section(rule, results, choice):
         + (" and the nearest cell that the specification names." if nearest is not kit
            else ", which is also the nearest cell that the specification names."), "",
         beside_table(rule, chosen, kit, nearest), ""]
+
+    lines += [drive_text(rule, chosen, kit), ""]
 
     table, missed = aim_table(chosen, kit, rule.scale)
     lines += ["Its ratios to the kit cell against the project's aims:", "", table, ""]

@@ -381,6 +381,12 @@ def test_a_scaled_cell_takes_the_kit_figures_times_its_scale():
     assert "| input capacitance (fF) | 11.00 | 11.01 | 0.999 | at most 1 | yes |" in table
     assert "| area (um²) | 30.00 | 30.00 | 1.00 | at most 1.25 | yes |" in table
     assert missed == []
+    assert sizing_report.drive_text(D24, chosen, kit(D24, down=2400.0, up=1100.0)) == (
+        "chosen sinks 3600 uA and sources 1650 uA at Vgs = Vds = 1.8 V, against at least 1.5 times the kit cell's "
+        "(3600 and 1650 uA, from the kit cell's 2400 and 1100 uA), and is 16 sites wide of the 29 allowed.")
+    assert sizing_report.drive_text(INV, candidate("plain"), kit()) == (
+        "plain sinks 2500 uA and sources 1500 uA at Vgs = Vds = 1.8 V, against at least the kit cell's "
+        "(2400 and 1100 uA), and is 6 sites wide of the 29 allowed.")
     text = "\n".join(sizing_report.rule_text([INV, D24]))
     assert "held to sky130_fd_sc_hd__inv_16 at 1.5 times each of its loads" in text
     assert "widedrive__inv_8" not in text

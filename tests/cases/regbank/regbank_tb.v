@@ -1,4 +1,4 @@
-// Register bank testbench: writes every word, reads it back, clears, and checks that a word
+// Written by no tool. Register bank testbench: writes every word, reads it back, clears, and checks that a word
 // without its enable keeps its data.
 `timescale 1ns / 1ps
 module regbank_tb;
