@@ -42,6 +42,9 @@ RULES = ROOT / "tech" / "sky130.rules"
 SITE_UM = 0.46
 BUILD_TIMEOUT_S = 300
 EXTRACT_TIMEOUT_S = 900
+# A guard against a hung ngspice only. The kit's extracted buf_16 on buf_8's 77 ns windows took
+# more than 900 s of one core on this machine.
+SIMULATE_TIMEOUT_S = 3600
 REFERENCES = ("kit", "nearest")
 KINDS = drive.KINDS
 
@@ -356,7 +359,8 @@ def simulate(trial, kind, pair, stimulus):
     folder = spice.spice_folder(trial.folder / kind)
     (folder / "netlist.spice").write_text(f"* {trial.name} from {source}\n" + text)
     (folder / "bench.sp").write_text(drive.bench_deck(trial.name, kind, ports, pair, stimulus, f"{PROGRAM} run"))
-    output, cpu = spice.run_ngspice(folder, "bench.sp", f"{trial.where}, {trial.name}, {kind} netlist")
+    output, cpu = spice.run_ngspice(folder, "bench.sp", f"{trial.where}, {trial.name}, {kind} netlist",
+                                    SIMULATE_TIMEOUT_S)
     try:
         values = drive.read_measurements(output, trial.name, kind, stimulus.loads_pf)
         rows = []

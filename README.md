@@ -2,7 +2,7 @@
 
 widedrive is a library of double-height inverters, buffers and clock buffers for SKY130. A cell spans two 2.72 um sky130_fd_sc_hd rows and sits in an ordinary hd block beside the kit's cells, taps and fill. The output stage is folded across both rows and shares its p diffusion across the middle VPWR rail, which gives short gate fingers with a contact in each row and a short output strap. The cells are written by a C++17 generator from a sizing file, so every view of a cell comes from one source.
 
-The four central cells are built, sized and characterised: widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16. The sizing study chose each one from a list of candidates against its extracted netlist, beside the kit cell of the same name (reports/sizing.md and doc/sizing_notes.md, "Sizing study"). clkinv_16 still misses the clock cells' 10% rule for equal rise and fall transitions. Their NLDM Liberty at three corners is in views/lib, and each Verilog model carries path delays from the typical tables. A register bank of 32 eight-bit words, with its clock tree and its enable and clear fanout made of these cells, is placed and routed with OpenROAD-flow-scripts in every `make check` (doc/using.md, reports/block.md). The clock cells drive the TSPC load bench under signoff at every corner, with the kit's clock cells measured beside them outside CI (doc/tspc_bench.md, reports/tspc.md). Both clock cells miss the bench's bound on the ground glitch while shifting at 500 MHz, as the kit's clock cells do at tt and ff. The other seven cells of the first release and their benches are on the pending list, signoff/pending.
+Seven of the eleven cells of the first release are built, sized and characterised: the four central cells widedrive__inv_8, widedrive__buf_8, widedrive__clkbuf_16 and widedrive__clkinv_16, and the inverters widedrive__inv_4, widedrive__inv_16 and widedrive__inv_24. The sizing study chose each one from a list of candidates against its extracted netlist, beside the kit cell of the same name (reports/sizing.md and doc/sizing_notes.md, "Sizing study"). The kit has no D24, so inv_24 is held to 1.5 times the kit's inv_16 at 1.5 times its loads. clkinv_16 still misses the clock cells' 10% rule for equal rise and fall transitions. Their NLDM Liberty at three corners is in views/lib, and each Verilog model carries path delays from the typical tables. A register bank of 32 eight-bit words, with its clock tree and its enable and clear fanout made of these cells, is placed and routed with OpenROAD-flow-scripts in every `make check` (doc/using.md, reports/block.md). The clock cells drive the TSPC load bench under signoff at every corner, with the kit's clock cells measured beside them outside CI (doc/tspc_bench.md, reports/tspc.md). Both clock cells miss the bench's bound on the ground glitch while shifting at 500 MHz, as the kit's clock cells do at tt and ff. The other four cells of the first release (buf_4, buf_16, clkbuf_8 and clkbuf_24) and their benches are on the pending list, signoff/pending.
 
 ## Commands
 
