@@ -51,7 +51,7 @@ The design review of the plan raised eleven findings, R1 to R11. Each is kept he
      - medium
      - The widest cells cannot be placed. OpenROAD puts a tap every 13.8 um along a row pair, and 31-site and 32-site double-height cells failed detailed placement with DPL-0036. clkbuf_24 at the density of clkbuf_16 would need 32 sites.
      - The greatest cell width is 29 sites, in the template and in every sizing candidate.
-     - The generator unit tests ``BadInput.ThirtySitesRefused`` and ``BadInput.BufferOfThirtySitesRefused`` (tests/unit/test_bad_input.cpp). The register bank places every configured cell between the kit's tap columns in ``make block``, part of ``make check``. Today that is the four central cells, of 6 to 12 sites. The widest cells come with the seven cells still on the pending list, and block/make_regbank.py places them without a change.
+     - The generator unit tests ``BadInput.ThirtySitesRefused`` and ``BadInput.BufferOfThirtySitesRefused`` (tests/unit/test_bad_input.cpp). The register bank places every configured cell between the kit's tap columns in ``make block``, part of ``make check``. Today that is seven cells, of 5 to 17 sites. The pairs of the floor plan must fit between two tap columns together, which R25 below adds.
    * - R9
      - medium
      - The block cannot come first if its RTL names all eleven cells. Before the seven non-central cells exist it cannot link, so the routed check fails and the central cells cannot gate CI alone.
@@ -181,7 +181,7 @@ Four further cases were raised against the TSPC bench and the sizing study. C3 c
 Review of the seven remaining cells and of the library's stated figures
 -----------------------------------------------------------------------
 
-A fourth review measured the library at commit 77af6c7 and found R22 to R24 in its stated figures and rows. A reviewer then read the plan for the seven remaining cells, the 96-bit runs and the budget, and found R25 to R28. R22, R23, R24 and R28 were taken before any new cell. R25 to R27 come with the cells that they concern, which are on the pending list.
+A fourth review measured the library at commit 77af6c7 and found R22 to R24 in its stated figures and rows. A reviewer then read the plan for the seven remaining cells, the 96-bit runs and the budget, and found R25 to R28. R22, R23, R24 and R28 were taken before any new cell. R25 came with the inverters inv_4, inv_16 and inv_24. R26 and R27 come with the clock buffers that they concern, which are on the pending list.
 
 .. list-table:: Findings of the review of the remaining cells and the stated figures
    :header-rows: 1
@@ -207,6 +207,11 @@ A fourth review measured the library at commit 77af6c7 and found R22 to R24 in i
      - The plan named ``signoff run --early`` as the bank's early check of taps and constraints. The early mode is made for a block's own configuration and refuses the library's, so its 'tool:' row could never clear and would hold every release.
      - The early check is dropped and its row retired. The routed check judges DRC and LVS, and tools/tap_distance.py holds the bank's taps. doc/using.md, section "Sign-off of a block", says that no check judges the bank's SDC, whose timing is reported only.
      - tools/tap_distance.py in ``make block`` on build/block/6_final.odb and in ``make block-wide`` on the widened copy's 3_place.odb, both part of ``make check``, with the tests in tests/checks/test_tap_distance.py.
+   * - R25
+     - high
+     - With eleven cells the corner pairs cannot be placed. Every double-height row sees a tap column every 13.8 um at the same x, so the two cells of a diagonal pair share one 29-site gap. The register bank's writer paired cells by instance order, which puts buf_16 with inv_24 or clkbuf_24 with clkinv_16, 31 to 34 sites, and the floor plan stops.
+     - A pair measures at most 29 sites, in the widened copy too. block/make_regbank.py reads each cell's width from the SIZE of its LEF and pairs the widest cell with the narrowest, then inward. It stops with nothing written when a pair would be wider than 29 sites, or when a LEF is missing, has no SIZE for the cell, or gives no whole number of sites. ``make block-wide`` writes its RTL and pairs again from the widened LEF.
+     - tests/checks/test_make_regbank.py refuses a pair of 30 sites and takes one of 29, stops with nothing written on a missing LEF, a LEF without SIZE, another cell's MACRO, a garbled SIZE and a width of part of a site, and pairs all eleven cells at the plan's widths (tests/cases/regbank) within 29 sites, inv_24 with a 4-site cell, with the widths in both orders. ``make block`` with the seven cells built at commit b7d9a42 paired inv_24 (17 sites) with inv_4 (5 sites) and placed and routed every pair; tools/corner_pairs.py found each of the four kinds with all seven cells in a pair, and ``signoff run --only routed`` passed on that block. ``make block-wide`` placed the pairs written from the widened LEF, where clkinv_16 is 13 sites.
    * - R28
      - low
      - 96-bit misses written as widedrive: rows would fail the sign-off, because ``make tspc96`` runs outside ``signoff run`` and no item fails under such a row.

@@ -289,22 +289,36 @@ A finger whose nfet is left out is still a finger, one gate in one row, so clkbu
 
 ### What it chose
 
-The run at commit a4d8fe5 (reports/sizing.md) chose these entries. The figures are from the extracted netlist at the middle load of the kit cell's index_2. "Before" is the candidate that repeats the hand-sized entry, in the same run.
+The run at commit e7735b8 (reports/sizing.md) chose these entries. Its uncommitted changes were the study's longer time limit for ngspice and the entries of the three new inverters, both committed in b7d9a42. The figures are from the extracted netlist at the middle load of the kit cell's index_2. "Before" is the candidate that repeats the hand-sized entry, in the same run. The first run of the study, at commit a4d8fe5, chose the same four entries. Since then the inverters' input has gained an mcon and a met1 pad (doc/using.md, "Pin access"), which adds about 0.2 fF to inv_8 and clkinv_16.
 
 | cell | before | chosen | mean delay before, after (ps) | worst balance before, after | input capacitance before, after (fF) |
 |---|---|---|---|---|---|
-| widedrive__inv_8 | 10 x (0.465, 0.825), both gate bands | the same, lower gate band only | 59.2, 58.8 | not judged | 18.89, 18.31 |
+| widedrive__inv_8 | 10 x (0.465, 0.825), both gate bands | the same, lower gate band only | 59.3, 58.9 | not judged | 19.09, 18.50 |
 | widedrive__buf_8 | 10 x (0.465, 0.825), first 4 x (0.465, 0.655), both gate bands | the same, lower gate band only | 169.0, 168.3 | not judged | 6.83, 6.80 |
 | widedrive__clkbuf_16 | 16 x (0.42, 1.165), first 3 x (0.42, 1.165) | 16 fingers on 14 nfets, first 4 x (0.42, 0.995) | 152.2, 139.9 | 17.2%, 5.8% | 6.59, 7.96 |
-| widedrive__clkinv_16 | 16 x (0.42, 1.165) | 20 fingers on 14 nfets | 55.0, 55.4 | 20.7%, 13.8% | 34.78, 39.61 |
+| widedrive__clkinv_16 | 16 x (0.42, 1.165) | 20 fingers on 14 nfets | 55.0, 55.5 | 20.6%, 13.8% | 34.97, 39.80 |
 
-The inverter and buffer gain little, because the hand sizing had already used the input capacitance that the rule allows. Every inv_8 candidate with 11 or 12 fingers is refused for its input capacitance (19.3 to 19.7 fF against the kit's 19.16 fF). Contacting the gates in the lower band only takes 0.58 fF off inv_8's input and makes it 0.4 ps faster on the mean, so at this finger length the upper contact row costs more in capacitance than it saves in gate resistance. The met1 tabs on the pfet sources moved no delay by more than 0.5 ps in any cell, and the worst balance by 0.7 points (clkinv_16 at 20 fingers) and 1.4 points (clkbuf_16 at 15 nfets), not enough to bring a refused candidate within 10%, so no tab is chosen.
+The inverter and buffer gain little, because the hand sizing had already used the input capacitance that the rule allows. Every inv_8 candidate with 11 or 12 fingers is refused for its input capacitance (19.51 to 19.91 fF against the kit's 19.16 fF). Contacting the gates in the lower band only takes 0.59 fF off inv_8's input and makes it 0.4 ps faster on the mean, so at this finger length the upper contact row costs more in capacitance than it saves in gate resistance. The met1 tabs on the pfet sources moved no delay by more than 0.5 ps in any cell, and the worst balance by 0.7 points (clkinv_16 at 20 fingers) and 1.4 points (clkbuf_16 at 15 nfets), not enough to bring a refused candidate within 10%, so no tab is chosen.
 
 clkbuf_16 balances once 2 of its 16 output fingers carry no nfet. With 15 nfets it is 11.9% apart, with 14 nfets 8.0%, and the larger first stage of 4 fingers at 0.995 um pfets, which the input capacitance allows (7.96 fF against the kit's 8.17 fF), brings it to 5.8% and the mean delay from 151.5 to 139.9 ps. 13 nfets of 0.42 um would balance better (6.3%) but sink 2809 uA, under the kit's 2966 uA.
 
 clkinv_16 does not balance. At the lightest loads the rise is the slower edge, and at the heaviest the fall, as soon as the nfets are few enough to slow it. The rise at 0.0005 pF stays between 26.8 and 27.6 ps for every candidate from 16 to 22 pfets, so the pfet count moves only the heavy loads. We read this as the pfet drains' own capacitance, which grows with their current. 16 nfets under 20 pfets are 1.8% apart at 2.348 pF but 16.7% at 0.0005 pF. 14 nfets under 20 pfets split the difference, 13.6% rise-slower at 0.0005 pF and 13.8% fall-slower at 2.348 pF, and that is the best-balanced candidate. The kit's clkinv_16, with pfet_01v8_hvt, is 5.8% apart at 0.0005 pF in the same bench. The miss stays on the pending list with its figure.
 
 The chosen cells have no more input capacitance than the kit cells of the same name, and their delay on the worse edge is 0.76 (inv_8), 0.83 (buf_8), 0.82 (clkbuf_16) and 0.72 (clkinv_16) times the kit cell's. reports/sizing.md sets each beside the kit cell of the same name and the nearest cell, with the project's aims for delay, transition, input capacitance, energy and area, and names the aims that each cell misses.
+
+### Inverters from D4 to D24
+
+inv_4, inv_16 and inv_24 start from inv_8, whose study settled the finger widths (0.465 and 0.825 um), the lower-band gate contacts and the met1 strap. Each list scales inv_8's finger count by drive, 10 fingers for a D8, and tries one or two more fingers at narrower widths, both gate bands, and met1 tabs on the pfet sources. inv_4 also tries 4 fingers with 1 um pfets. inv_4 is held to the kit's inv_4 and inv_16 to the kit's inv_16. The kit has no D24, so inv_24 drives 1.5 times each load of the kit inv_16's index and must give 1.5 times its saturation currents within 1.5 times its input capacitance. The nearest cell that the specification names is inv_16 for all three.
+
+The same run at commit e7735b8 chose these entries.
+
+| cell | chosen | sites | pull-down, pull-up (uA) | bound (uA) | input capacitance ours, bound (fF) | mean delay ours, kit's (ps) |
+|---|---|---:|---|---|---|---|
+| widedrive__inv_4 | 5 x (0.465, 0.825), lower gate band, met1 source tabs | 5 | 1209, 770 | 1185, 535 | 9.53, 9.60 | 68.0, 85.7 |
+| widedrive__inv_16 | 20 x (0.465, 0.825), lower gate band | 11 | 4836, 3081 | 4738, 2140 | 36.66, 37.96 | 49.4, 69.0 |
+| widedrive__inv_24 | 31 x (0.465, 0.785), lower gate band | 17 | 7496, 4556 | 7108, 3210 | 55.54, 56.93 | 50.3, 69.0 |
+
+As for inv_8, the input capacitance decides. Both gate bands add 0.2 fF to inv_4 and 1.2 fF to inv_16, which refuses the first and costs the second 0.4 ps, and the 6-finger inv_4, the 24-finger inv_16 and the 36-finger inv_24 are refused for input capacitance only 0.05 to 0.16 fF over their bounds. The 4-finger inv_4 sinks 967 uA against the kit's 1185 uA and is refused for its drive. The met1 tabs gain 0.1 ps in inv_4, which is more than the 0.05 ps of a tie, and nothing in inv_16. inv_24 at 31 fingers with 0.785 um pfets is 0.1 ps faster than at 30 with 0.825 um, one site wider, and its odd last column carries its lower finger only. At 17 sites it pairs with the 5-site inv_4 in the register bank's corner pairs, 22 sites together against the 29 between two tap columns (design review R25).
 
 ### Cost
 
