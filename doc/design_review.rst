@@ -201,7 +201,7 @@ A fourth review measured the library at commit 77af6c7 and found R22 to R24 in i
      - medium
      - The aim "wiring cost no larger than the kit's" punishes a fast schematic. At 0.0005 pF our inv_8 loses 12.0 ps to wiring on the fall and the kit's 11.7 ps, which reads +220% against +82% because our schematic fall is 5.5 ps against 14.3 ps, while our extracted fall is 17.5 ps against the kit's 26.0 ps.
      - The aim is the extracted delay itself. At every load and on both edges, each of our cells must be no slower than the kit cell of the same name, both extracted with rc in the same bench. The wiring cost is reported in picoseconds and in percent, and is not an aim. The three percentage rows of plan:drive left the pending list.
-     - reports/drive.md from ``make drive`` at commit ed0663d sets our extracted tplh and tphl beside the kit cell's at every load, with the wiring cost of both in ps and in percent. It finds no load or edge where any of the four cells is slower. The closest is clkinv_16's falling output at 0.1402 pF, 104.2 ps against 113.4 ps. ``make check-drive`` (tools/drive_pending.py, part of ``make check``) holds the plan:drive rows of signoff/pending to exactly the slower points of reports/drive.tsv. tests/checks/test_drive_pending.py covers the worst point with unequal values in both orders, a point 0.001 ps slower, an equal point, a row with nothing under it, a point without a row, and missing or garbled tables. The check reads the committed table, which CI does not simulate again.
+     - reports/drive.md from ``make drive`` at commit b7d9a42 sets our extracted tplh and tphl beside the kit cell's at every load, with the wiring cost of both in ps and in percent. It finds no load or edge where any of the seven cells is slower, inv_24 at 1.5 times the loads of the kit's inv_16 included (tests/checks/test_drive.py holds loads off that scale, just past its tolerance, to a failure). The closest is clkinv_16's falling output at 0.1402 pF, 104.2 ps against 113.4 ps. ``make check-drive`` (tools/drive_pending.py, part of ``make check``) holds the plan:drive rows of signoff/pending to exactly the slower points of reports/drive.tsv. tests/checks/test_drive_pending.py covers the worst point with unequal values in both orders, a point 0.001 ps slower, an equal point, a row with nothing under it, a point without a row, and missing or garbled tables. The check reads the committed table, which CI does not simulate again.
    * - R24
      - medium
      - The plan named ``signoff run --early`` as the bank's early check of taps and constraints. The early mode is made for a block's own configuration and refuses the library's, so its 'tool:' row could never clear and would hold every release.

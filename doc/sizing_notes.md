@@ -266,7 +266,7 @@ Each cell is faster than the kit's on both edges and has the smaller input capac
 
 The equal currents of the clock cells do not give equal transitions. The rise is the slower edge at every load, by 11.5% of the rise at 0.1055 pF and 15.9% at 0.4019 pF for clkbuf_16, and by 14.1% at 0.1402 pF and 17.5% at 0.5738 pF for clkinv_16. The pfet sources of a column reach VPWR through p-diffusion contacts of 585 ohm each, against 185 ohm for an n-diffusion contact, so the pull-up loses more of its current to extraction. The widths leave little room to balance them. wn is already at its least, 0.42 um, and wp can grow only from 1.165 to 1.205 um, where the lowest pfet contact's li1 still keeps li.3 from the gate bus. The sizing study therefore tried both fewer nfets than fingers and met1 tabs on the pfet sources (section "Sizing study").
 
-After extraction each cell is held to the kit cell's extracted delay on both edges at every load (design review R23). In the run at commit ed0663d (reports/drive.md) none of the three is slower anywhere, so the pending list has no plan:drive row. clkinv_16 comes closest, with 104.2 ps against 113.4 ps on the falling output at 0.1402 pF. buf_8 and clkinv_16 lose fewer picoseconds to wiring than the kit's cells at every load, but a larger share of their shorter schematic delays at the lighter loads, for the reason given for inv_8 in "Figures before and after". The wiring cost is reported, not judged.
+After extraction each cell is held to the kit cell's extracted delay on both edges at every load (design review R23). In the run at commit b7d9a42 (reports/drive.md) none of the seven cells is slower anywhere, so the pending list has no plan:drive row. inv_24 there drives 1.5 times each load of the kit inv_16's index and is held to the kit's inv_16 at the original load. clkinv_16 comes closest, with 104.2 ps against 113.4 ps on the falling output at 0.1402 pF. buf_8 and clkinv_16 lose fewer picoseconds to wiring than the kit's cells at every load, but a larger share of their shorter schematic delays at the lighter loads, for the reason given for inv_8 in "Figures before and after". The wiring cost is reported, not judged.
 
 ## Sizing study
 

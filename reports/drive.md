@@ -1,13 +1,13 @@
-<!-- Written by benches/drive/drive.py report from one `make drive` run (commit ed0663d, 2026-12-21 01:08 UTC, ngspice-45, 8 cores); do not edit. -->
+<!-- Written by benches/drive/drive.py report from one `make drive` run (commit b7d9a42 + changes, 2026-12-21 05:57 UTC, ngspice-45, 8 cores); do not edit. -->
 # Drive of the cells beside the kit's
 
-This run: commit ed0663d, 2026-12-21 01:08 UTC, ngspice-45, 8 cores.
+This run: commit b7d9a42 + changes, 2026-12-21 05:57 UTC, ngspice-45, 8 cores.
 
-Each of our cells is simulated beside the kit cell of the same name, both as the rc netlist that `signoff extract` writes and as its schematic (views/cdl for ours, the kit's sky130_fd_sc_hd.spice for the kit's). The corner is tt of sky130.lib.spice at 25 C and 1.8 V. The input is a straight ramp whose 20% to 80% time is the middle transition of the kit cell's first cell_rise table in the tt Liberty, so that its rail-to-rail time is the transition over 0.6. Every load of that table's index_2 is a capacitor on an instance of its own, with its own input source and VPWR source (which also feeds VPB). One transient gives a rising and then a falling input ramp, and each edge has a window of 16 ns for widedrive__inv_8, 77 ns for widedrive__buf_8, 16 ns for widedrive__clkbuf_16, 16 ns for widedrive__clkinv_16 from the start of its ramp.
+Each of our cells is simulated beside the kit cell of the same name, both as the rc netlist that `signoff extract` writes and as its schematic (views/cdl for ours, the kit's sky130_fd_sc_hd.spice for the kit's). The corner is tt of sky130.lib.spice at 25 C and 1.8 V. The input is a straight ramp whose 20% to 80% time is the middle transition of the kit cell's first cell_rise table in the tt Liberty, so that its rail-to-rail time is the transition over 0.6. Every load of that table's index_2 is a capacitor on an instance of its own, with its own input source and VPWR source (which also feeds VPB). One transient gives a rising and then a falling input ramp, and each edge has a window of 16 ns for widedrive__inv_8, 77 ns for widedrive__buf_8, 16 ns for widedrive__clkbuf_16, 16 ns for widedrive__clkinv_16, 16 ns for widedrive__inv_4, 16 ns for widedrive__inv_16, 16 ns for widedrive__inv_24 from the start of its ramp.
 
 Delays are taken at 50% of the supply and output transitions from 20% to 80%. The input capacitance is the charge that the input source delivers over an edge's window, divided by the supply. The energy of an output edge (E rise, E fall) is what the VPWR source delivers over that window, less the leakage (the supply current averaged over the last tenth of the window, times the window), and on the rising output less C_load Vdd², which goes into the load. It can be negative on the falling output, where charge that the input drives into the pfet gates flows back into VPWR. The area is the LEF SIZE.
 
-Each of our cells must be no slower than the kit's, both extracted, at every load and on both output edges (rise is tplh and fall is tphl, so an inverter's rise follows its falling input). An equal delay is not slower. Every load and edge where ours is slower needs its row in signoff/pending, and `make check-drive` holds those rows to reports/drive.tsv. The wiring cost, the extracted delay less the schematic's, is given in ps and in percent of the schematic delay for both cells and both edges. It is reported and not judged, because a fast schematic makes the same loss a larger share.
+Each of our cells must be no slower than the kit's, both extracted, at every load and on both output edges (rise is tplh and fall is tphl, so an inverter's rise follows its falling input). An equal delay is not slower. A D24 cell, for which the kit has no cell, drives 1.5 times each load of the kit's D16 and is held to the D16 at the original load. Every load and edge where ours is slower needs its row in signoff/pending (named by our load), and `make check-drive` holds those rows to reports/drive.tsv. The wiring cost, the extracted delay less the schematic's, is given in ps and in percent of the schematic delay for both cells and both edges. It is reported and not judged, because a fast schematic makes the same loss a larger share.
 
 The summary gives the points where ours is slower, out of every load and edge, and the worst point, where our delay less the kit's is largest (in ps and in percent of the kit's delay).
 
@@ -17,6 +17,9 @@ The summary gives the points where ours is slower, out of every load and edge, a
 | widedrive__buf_8 | sky130_fd_sc_hd__buf_8 | 22.52, 15.01 | 0 of 14 | -35.7 ps (-27.8%) | 0.0005 pF, rise |
 | widedrive__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | 30.03, 25.02 | 0 of 14 | -27.9 ps (-21.0%) | 0.0005 pF, rise |
 | widedrive__clkinv_16 | sky130_fd_sc_hd__clkinv_16 | 27.53, 30.03 | 0 of 14 | -9.2 ps (-8.1%) | 0.1402 pF, fall |
+| widedrive__inv_4 | sky130_fd_sc_hd__inv_4 | 12.51, 6.26 | 0 of 14 | -8.2 ps (-31.0%) | 0.0005 pF, fall |
+| widedrive__inv_16 | sky130_fd_sc_hd__inv_16 | 27.53, 20.02 | 0 of 14 | -11.8 ps (-42.1%) | 0.0005 pF, fall |
+| widedrive__inv_24 | sky130_fd_sc_hd__inv_16 | 42.54, 20.02 | 0 of 14 | -11.6 ps (-41.4%) | 0.00075 (kit 0.0005) pF, fall |
 
 ## This run
 
@@ -179,6 +182,126 @@ Extracted delay of widedrive__clkinv_16 against sky130_fd_sc_hd__clkinv_16 at ea
 |  | fall (tphl) | 257.1 | 272.2 | -15.1 | yes | +27.7 ps, +12.1% | +31.7 ps, +13.2% |
 | 2.348 | rise (tplh) | 705.6 | 929.0 | -223.4 | yes | +99.8 ps, +16.5% | +143.5 ps, +18.3% |
 |  | fall (tphl) | 877.8 | 920.3 | -42.5 | yes | +93.2 ps, +11.9% | +110.2 ps, +13.6% |
+
+### widedrive__inv_4 beside sky130_fd_sc_hd__inv_4
+
+Input transition 122.5 ps. Each entry gives the extracted netlist's figure and then the schematic's.
+
+| load (pF) | cell | tplh (ps) | tphl (ps) | rise (ps) | fall (ps) | Cin rise (fF) | Cin fall (fF) | E rise (fJ) | E fall (fJ) |
+|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0.0005 | ours | 41.5 / 27.6 | 18.2 / 6.5 | 30.2 / 20.4 | 21.7 / 15.0 | 9.54 / 8.01 | 9.53 / 7.99 | 27.2 / 21.9 | -6.8 / -7.9 |
+|  | kit | 60.1 / 46.0 | 26.4 / 15.5 | 32.1 / 24.1 | 22.7 / 16.8 | 9.60 / 8.21 | 9.60 / 8.23 | 23.2 / 18.3 | -7.7 / -9.1 |
+| 0.001613 | ours | 45.7 / 32.7 | 21.6 / 10.8 | 33.8 / 24.5 | 24.1 / 17.8 | 9.53 / 7.99 | 9.53 / 8.00 | 27.1 / 21.7 | -6.9 / -8.2 |
+|  | kit | 65.3 / 52.1 | 30.3 / 20.0 | 35.6 / 27.8 | 25.0 / 19.5 | 9.61 / 8.24 | 9.60 / 8.22 | 23.3 / 18.4 | -7.6 / -9.0 |
+| 0.005202 | ours | 57.1 / 45.7 | 30.9 / 21.3 | 42.7 / 35.1 | 30.2 / 25.1 | 9.54 / 7.99 | 9.53 / 8.00 | 26.8 / 21.2 | -7.0 / -8.7 |
+|  | kit | 78.7 / 67.0 | 40.4 / 31.1 | 44.8 / 37.5 | 31.1 / 26.3 | 9.60 / 8.24 | 9.60 / 8.22 | 23.4 / 18.4 | -7.2 / -8.7 |
+| 0.01678 | ours | 83.5 / 73.3 | 52.5 / 44.0 | 62.8 / 56.0 | 45.2 / 40.2 | 9.53 / 8.00 | 9.53 / 8.00 | 26.4 / 20.6 | -6.7 / -8.7 |
+|  | kit | 108.6 / 97.0 | 62.8 / 53.8 | 70.8 / 59.3 | 45.6 / 40.1 | 9.60 / 8.22 | 9.60 / 8.23 | 23.9 / 18.7 | -6.3 / -7.9 |
+| 0.05412 | ours | 140.3 / 126.8 | 96.3 / 87.2 | 130.8 / 113.6 | 79.7 / 70.4 | 9.53 / 7.99 | 9.53 / 8.00 | 26.6 / 20.4 | -5.7 / -7.8 |
+|  | kit | 188.9 / 166.7 | 106.5 / 95.6 | 179.2 / 148.0 | 82.3 / 69.4 | 9.60 / 8.22 | 9.60 / 8.23 | 25.0 / 19.6 | -4.9 / -6.6 |
+| 0.1746 | ours | 315.6 / 284.2 | 200.5 / 182.7 | 391.9 / 344.2 | 212.2 / 182.6 | 9.53 / 7.99 | 9.53 / 8.00 | 27.4 / 21.0 | -4.8 / -7.0 |
+|  | kit | 445.8 / 389.4 | 219.3 / 192.6 | 548.7 / 463.8 | 229.8 / 186.7 | 9.60 / 8.22 | 9.60 / 8.23 | 26.3 / 20.8 | -4.1 / -5.7 |
+| 0.5631 | ours | 880.2 / 791.8 | 534.8 / 486.6 | 1242.3 / 1101.3 | 672.9 / 583.9 | 9.53 / 7.99 | 9.53 / 8.00 | 27.9 / 21.6 | -4.3 / -6.5 |
+|  | kit | 1270.1 / 1105.0 | 582.6 / 504.6 | 1740.5 / 1482.5 | 728.4 / 597.0 | 9.60 / 8.22 | 9.60 / 8.23 | 27.0 / 21.6 | -3.7 / -5.4 |
+
+Extracted delay of widedrive__inv_4 against sky130_fd_sc_hd__inv_4 at each load and output edge, and the wiring cost of each. Ours is slower at 0 of 14 points.
+
+| load (pF) | edge | ours (ps) | kit (ps) | ours - kit (ps) | ours no slower | wiring cost, ours | wiring cost, kit |
+|---:|---|---:|---:|---:|---|---:|---:|
+| 0.0005 | rise (tplh) | 41.5 | 60.1 | -18.6 | yes | +13.9 ps, +50.5% | +14.1 ps, +30.8% |
+|  | fall (tphl) | 18.2 | 26.4 | -8.2 | yes | +11.7 ps, +179.8% | +10.9 ps, +70.2% |
+| 0.001613 | rise (tplh) | 45.7 | 65.3 | -19.6 | yes | +13.0 ps, +39.7% | +13.1 ps, +25.2% |
+|  | fall (tphl) | 21.6 | 30.3 | -8.7 | yes | +10.8 ps, +99.6% | +10.2 ps, +51.0% |
+| 0.005202 | rise (tplh) | 57.1 | 78.7 | -21.6 | yes | +11.4 ps, +24.9% | +11.7 ps, +17.5% |
+|  | fall (tphl) | 30.9 | 40.4 | -9.5 | yes | +9.5 ps, +44.5% | +9.3 ps, +29.7% |
+| 0.01678 | rise (tplh) | 83.5 | 108.6 | -25.2 | yes | +10.2 ps, +13.9% | +11.6 ps, +11.9% |
+|  | fall (tphl) | 52.5 | 62.8 | -10.3 | yes | +8.6 ps, +19.5% | +9.0 ps, +16.8% |
+| 0.05412 | rise (tplh) | 140.3 | 188.9 | -48.6 | yes | +13.5 ps, +10.6% | +22.2 ps, +13.3% |
+|  | fall (tphl) | 96.3 | 106.5 | -10.2 | yes | +9.0 ps, +10.3% | +10.9 ps, +11.4% |
+| 0.1746 | rise (tplh) | 315.6 | 445.8 | -130.2 | yes | +31.4 ps, +11.0% | +56.3 ps, +14.5% |
+|  | fall (tphl) | 200.5 | 219.3 | -18.8 | yes | +17.8 ps, +9.7% | +26.7 ps, +13.9% |
+| 0.5631 | rise (tplh) | 880.2 | 1270.1 | -390.0 | yes | +88.3 ps, +11.2% | +165.2 ps, +14.9% |
+|  | fall (tphl) | 534.8 | 582.6 | -47.7 | yes | +48.2 ps, +9.9% | +78.0 ps, +15.5% |
+
+### widedrive__inv_16 beside sky130_fd_sc_hd__inv_16
+
+Input transition 122.5 ps. Each entry gives the extracted netlist's figure and then the schematic's.
+
+| load (pF) | cell | tplh (ps) | tphl (ps) | rise (ps) | fall (ps) | Cin rise (fF) | Cin fall (fF) | E rise (fJ) | E fall (fJ) |
+|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0.0005 | ours | 39.1 / 25.7 | 16.3 / 4.9 | 28.1 / 18.5 | 20.0 / 13.7 | 36.66 / 31.98 | 36.65 / 31.95 | 104.2 / 88.1 | -27.1 / -30.9 |
+|  | kit | 61.1 / 43.5 | 28.1 / 13.7 | 32.1 / 22.4 | 23.9 / 15.4 | 37.96 / 32.86 | 37.95 / 32.90 | 91.4 / 73.4 | -30.5 / -36.4 |
+| 0.001935 | ours | 40.7 / 27.5 | 17.5 / 6.4 | 29.1 / 20.4 | 21.2 / 15.0 | 36.68 / 32.03 | 36.66 / 31.95 | 103.9 / 87.7 | -27.4 / -31.5 |
+|  | kit | 63.0 / 45.9 | 29.5 / 15.4 | 33.3 / 24.0 | 24.7 / 16.7 | 37.96 / 32.84 | 37.95 / 32.92 | 91.4 / 73.3 | -30.4 / -36.4 |
+| 0.007492 | ours | 46.2 / 33.8 | 22.0 / 11.7 | 33.8 / 25.2 | 24.2 / 18.3 | 36.66 / 31.92 | 36.66 / 31.99 | 103.1 / 86.5 | -28.3 / -32.9 |
+|  | kit | 69.7 / 53.4 | 34.4 / 21.0 | 37.8 / 28.8 | 27.7 / 20.0 | 37.95 / 32.95 | 37.96 / 32.88 | 91.5 / 73.5 | -29.9 / -36.0 |
+| 0.029 | ours | 63.2 / 51.7 | 35.7 / 26.2 | 47.1 / 39.6 | 33.3 / 28.2 | 36.66 / 31.94 | 36.65 / 31.97 | 101.5 / 84.2 | -29.1 / -35.2 |
+|  | kit | 89.2 / 73.6 | 48.9 / 36.1 | 51.3 / 41.9 | 36.7 / 29.2 | 37.96 / 32.89 | 37.95 / 32.91 | 92.3 / 73.9 | -28.0 / -34.2 |
+| 0.1122 | ours | 104.7 / 92.2 | 69.5 / 59.8 | 84.1 / 71.4 | 58.0 / 50.8 | 36.66 / 31.98 | 36.66 / 31.98 | 100.4 / 81.6 | -26.3 / -33.7 |
+|  | kit | 138.9 / 118.4 | 83.2 / 69.2 | 109.8 / 83.6 | 63.2 / 49.9 | 37.95 / 32.89 | 37.95 / 32.90 | 95.4 / 76.2 | -23.1 / -29.5 |
+| 0.4345 | ours | 228.1 / 198.0 | 147.1 / 131.1 | 263.0 / 215.7 | 144.8 / 117.7 | 36.66 / 31.98 | 36.66 / 31.98 | 102.9 / 82.9 | -21.7 / -29.0 |
+|  | kit | 318.6 / 267.7 | 166.5 / 139.7 | 377.5 / 290.9 | 172.6 / 119.1 | 37.96 / 32.90 | 37.95 / 32.90 | 100.8 / 81.2 | -18.6 / -24.1 |
+| 1.682 | ours | 705.6 / 605.6 | 424.3 / 375.1 | 990.7 / 823.4 | 538.5 / 436.5 | 36.66 / 31.98 | 36.66 / 31.98 | 105.6 / 86.0 | -19.3 / -26.4 |
+|  | kit | 1008.0 / 842.5 | 478.1 / 390.1 | 1417.7 / 1108.6 | 646.1 / 446.4 | 37.96 / 32.90 | 37.95 / 32.90 | 104.2 / 85.8 | -16.8 / -21.7 |
+
+Extracted delay of widedrive__inv_16 against sky130_fd_sc_hd__inv_16 at each load and output edge, and the wiring cost of each. Ours is slower at 0 of 14 points.
+
+| load (pF) | edge | ours (ps) | kit (ps) | ours - kit (ps) | ours no slower | wiring cost, ours | wiring cost, kit |
+|---:|---|---:|---:|---:|---|---:|---:|
+| 0.0005 | rise (tplh) | 39.1 | 61.1 | -22.0 | yes | +13.4 ps, +52.3% | +17.6 ps, +40.4% |
+|  | fall (tphl) | 16.3 | 28.1 | -11.8 | yes | +11.4 ps, +234.8% | +14.4 ps, +105.5% |
+| 0.001935 | rise (tplh) | 40.7 | 63.0 | -22.3 | yes | +13.2 ps, +47.8% | +17.1 ps, +37.3% |
+|  | fall (tphl) | 17.5 | 29.5 | -12.0 | yes | +11.1 ps, +171.7% | +14.1 ps, +91.3% |
+| 0.007492 | rise (tplh) | 46.2 | 69.7 | -23.5 | yes | +12.4 ps, +36.7% | +16.3 ps, +30.5% |
+|  | fall (tphl) | 22.0 | 34.4 | -12.4 | yes | +10.3 ps, +88.2% | +13.4 ps, +64.0% |
+| 0.029 | rise (tplh) | 63.2 | 89.2 | -26.1 | yes | +11.5 ps, +22.2% | +15.6 ps, +21.2% |
+|  | fall (tphl) | 35.7 | 48.9 | -13.2 | yes | +9.5 ps, +36.1% | +12.8 ps, +35.3% |
+| 0.1122 | rise (tplh) | 104.7 | 138.9 | -34.2 | yes | +12.5 ps, +13.6% | +20.5 ps, +17.4% |
+|  | fall (tphl) | 69.5 | 83.2 | -13.6 | yes | +9.8 ps, +16.3% | +14.0 ps, +20.2% |
+| 0.4345 | rise (tplh) | 228.1 | 318.6 | -90.6 | yes | +30.1 ps, +15.2% | +51.0 ps, +19.0% |
+|  | fall (tphl) | 147.1 | 166.5 | -19.4 | yes | +16.0 ps, +12.2% | +26.8 ps, +19.2% |
+| 1.682 | rise (tplh) | 705.6 | 1008.0 | -302.4 | yes | +100.0 ps, +16.5% | +165.5 ps, +19.6% |
+|  | fall (tphl) | 424.3 | 478.1 | -53.8 | yes | +49.2 ps, +13.1% | +88.0 ps, +22.6% |
+
+### widedrive__inv_24 beside sky130_fd_sc_hd__inv_16
+
+Input transition 122.5 ps. Each entry gives the extracted netlist's figure and then the schematic's. The kit has no cell of our drive, so widedrive__inv_24 drives 1.5 times each load of sky130_fd_sc_hd__inv_16 and is compared with it at its own load.
+
+| load (pF) | cell | tplh (ps) | tphl (ps) | rise (ps) | fall (ps) | Cin rise (fF) | Cin fall (fF) | E rise (fJ) | E fall (fJ) |
+|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0.00075 | ours | 40.5 / 26.2 | 16.5 / 4.4 | 28.6 / 18.4 | 20.3 / 13.4 | 55.55 / 48.10 | 55.54 / 48.07 | 158.1 / 131.1 | -39.1 / -45.3 |
+| 0.0005 | kit | 61.1 / 43.5 | 28.1 / 13.7 | 32.1 / 22.4 | 23.9 / 15.4 | 37.96 / 32.86 | 37.95 / 32.90 | 91.4 / 73.4 | -30.5 / -36.4 |
+| 0.002903 | ours | 42.0 / 28.1 | 17.7 / 6.0 | 29.9 / 20.4 | 21.4 / 15.0 | 55.57 / 48.18 | 55.55 / 48.08 | 157.7 / 130.6 | -39.6 / -46.1 |
+| 0.001935 | kit | 63.0 / 45.9 | 29.5 / 15.4 | 33.3 / 24.0 | 24.7 / 16.7 | 37.96 / 32.84 | 37.95 / 32.92 | 91.4 / 73.3 | -30.4 / -36.4 |
+| 0.01124 | ours | 47.7 / 34.4 | 22.2 / 11.2 | 34.5 / 25.5 | 24.3 / 18.2 | 55.53 / 48.06 | 55.52 / 48.13 | 156.4 / 128.7 | -41.1 / -48.3 |
+| 0.007492 | kit | 69.7 / 53.4 | 34.4 / 21.0 | 37.8 / 28.8 | 27.7 / 20.0 | 37.95 / 32.95 | 37.96 / 32.88 | 91.5 / 73.5 | -29.9 / -36.0 |
+| 0.0435 | ours | 65.0 / 52.4 | 35.7 / 25.5 | 48.5 / 39.8 | 33.2 / 27.9 | 55.54 / 48.04 | 55.52 / 48.11 | 153.9 / 125.4 | -42.8 / -51.7 |
+| 0.029 | kit | 89.2 / 73.6 | 48.9 / 36.1 | 51.3 / 41.9 | 36.7 / 29.2 | 37.96 / 32.89 | 37.95 / 32.91 | 92.3 / 73.9 | -28.0 / -34.2 |
+| 0.1684 | ours | 107.4 / 93.0 | 69.2 / 58.5 | 88.1 / 71.9 | 58.0 / 50.0 | 55.54 / 48.13 | 55.53 / 48.12 | 152.2 / 121.6 | -38.8 / -49.4 |
+| 0.1122 | kit | 138.9 / 118.4 | 83.2 / 69.2 | 109.8 / 83.6 | 63.2 / 49.9 | 37.95 / 32.89 | 37.95 / 32.90 | 95.4 / 76.2 | -23.1 / -29.5 |
+| 0.6517 | ours | 236.9 / 200.2 | 145.5 / 128.2 | 279.6 / 218.9 | 145.1 / 114.5 | 55.54 / 48.11 | 55.53 / 48.12 | 156.0 / 123.6 | -32.1 / -42.6 |
+| 0.4345 | kit | 318.6 / 267.7 | 166.5 / 139.7 | 377.5 / 290.9 | 172.6 / 119.1 | 37.96 / 32.90 | 37.95 / 32.90 | 100.8 / 81.2 | -18.6 / -24.1 |
+| 2.523 | ours | 738.6 / 613.4 | 417.3 / 364.3 | 1052.1 / 835.6 | 538.9 / 422.5 | 55.54 / 48.11 | 55.53 / 48.12 | 159.9 / 128.5 | -28.8 / -38.9 |
+| 1.682 | kit | 1008.0 / 842.5 | 478.1 / 390.1 | 1417.7 / 1108.6 | 646.1 / 446.4 | 37.96 / 32.90 | 37.95 / 32.90 | 104.2 / 85.8 | -16.8 / -21.7 |
+
+Extracted delay of widedrive__inv_24 against sky130_fd_sc_hd__inv_16 at each load and output edge, and the wiring cost of each. Ours is slower at 0 of 14 points.
+
+| load (pF) | edge | ours (ps) | kit (ps) | ours - kit (ps) | ours no slower | wiring cost, ours | wiring cost, kit |
+|---:|---|---:|---:|---:|---|---:|---:|
+| 0.00075 (kit 0.0005) | rise (tplh) | 40.5 | 61.1 | -20.6 | yes | +14.2 ps, +54.3% | +17.6 ps, +40.4% |
+|  | fall (tphl) | 16.5 | 28.1 | -11.6 | yes | +12.1 ps, +276.8% | +14.4 ps, +105.5% |
+| 0.002903 (kit 0.001935) | rise (tplh) | 42.0 | 63.0 | -21.0 | yes | +14.0 ps, +49.7% | +17.1 ps, +37.3% |
+|  | fall (tphl) | 17.7 | 29.5 | -11.8 | yes | +11.7 ps, +196.0% | +14.1 ps, +91.3% |
+| 0.01124 (kit 0.007492) | rise (tplh) | 47.7 | 69.7 | -22.1 | yes | +13.2 ps, +38.5% | +16.3 ps, +30.5% |
+|  | fall (tphl) | 22.2 | 34.4 | -12.3 | yes | +11.0 ps, +98.6% | +13.4 ps, +64.0% |
+| 0.0435 (kit 0.029) | rise (tplh) | 65.0 | 89.2 | -24.3 | yes | +12.6 ps, +24.0% | +15.6 ps, +21.2% |
+|  | fall (tphl) | 35.7 | 48.9 | -13.2 | yes | +10.2 ps, +40.1% | +12.8 ps, +35.3% |
+| 0.1684 (kit 0.1122) | rise (tplh) | 107.4 | 138.9 | -31.5 | yes | +14.3 ps, +15.4% | +20.5 ps, +17.4% |
+|  | fall (tphl) | 69.2 | 83.2 | -14.0 | yes | +10.7 ps, +18.3% | +14.0 ps, +20.2% |
+| 0.6517 (kit 0.4345) | rise (tplh) | 236.9 | 318.6 | -81.7 | yes | +36.7 ps, +18.3% | +51.0 ps, +19.0% |
+|  | fall (tphl) | 145.5 | 166.5 | -21.0 | yes | +17.3 ps, +13.5% | +26.8 ps, +19.2% |
+| 2.523 (kit 1.682) | rise (tplh) | 738.6 | 1008.0 | -269.4 | yes | +125.2 ps, +20.4% | +165.5 ps, +19.6% |
+|  | fall (tphl) | 417.3 | 478.1 | -60.8 | yes | +53.0 ps, +14.5% | +88.0 ps, +22.6% |
 
 ### Cross-check
 
