@@ -215,14 +215,21 @@ def make_odb(tmp_path, case):
     return odb
 
 
+def central_config(tmp_path):
+    """A configuration of the four cells that the placement cases hold."""
+    config = tmp_path / "central.toml"
+    config.write_text("[library]\ncells = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]\n")
+    return config
+
+
 def test_odb_with_pairs_of_each_kind_passes(tmp_path):
-    completed = run(make_odb(tmp_path, "pairs.tsv"), "--config", "signoff/widedrive.toml")
+    completed = run(make_odb(tmp_path, "pairs.tsv"), "--config", central_config(tmp_path))
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout.splitlines() == PASS_PAIRS + [PASS_LINE]
 
 
 def test_odb_without_flipped_pairs_fails(tmp_path):
-    completed = run(make_odb(tmp_path, "no_fn_pairs.tsv"), "--config", "signoff/widedrive.toml")
+    completed = run(make_odb(tmp_path, "no_fn_pairs.tsv"), "--config", central_config(tmp_path))
     assert completed.returncode == 1, completed.stderr
     assert completed.stdout.splitlines() == PASS_PAIRS[:2] + [
         "corner pairs: FAIL (no rise FN pair, no fall FN pair, widedrive__inv_8 in no pair) "

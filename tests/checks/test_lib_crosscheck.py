@@ -310,7 +310,8 @@ def test_project_configuration(monkeypatch):
     assert [corner.name for corner in corners] == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
     assert corners[1] == dataclasses.replace(SS, lib=Path("views/lib/widedrive__ss_100C_1v60.lib"))
     assert (corners[0].res, corners[2].res, corners[2].vdd) == ("typ", "low", 1.95)
-    assert cells == ["widedrive__inv_8", "widedrive__buf_8", "widedrive__clkbuf_16", "widedrive__clkinv_16"]
+    assert cells == ["widedrive__inv_8", "widedrive__buf_8", "widedrive__clkbuf_16", "widedrive__clkinv_16",
+                     "widedrive__inv_4", "widedrive__inv_16", "widedrive__inv_24"]
     assert verilog == "views/verilog/{cell}.v"
 
 

@@ -264,8 +264,9 @@ TEST(MaxCapacitance, SlowerEdgeOfEachLoad)
 TEST(SignoffLibrary, ReadsTheProjectsCellsAndCorners)
 {
     const SignoffLibrary library = read_signoff_library(source_dir + "/signoff/widedrive.toml");
-    ASSERT_EQ(library.cells.size(), 4u);
+    ASSERT_EQ(library.cells.size(), 7u);
     EXPECT_EQ(library.cells.front(), "widedrive__inv_8");
+    EXPECT_EQ(library.cells.back(), "widedrive__inv_24");
     ASSERT_EQ(library.corners.size(), 3u);
     const Corner& ss = library.corners[1];
     EXPECT_EQ(ss.name, "ss_100C_1v60");
