@@ -302,9 +302,9 @@ The inverter and buffer gain little, because the hand sizing had already used th
 
 clkbuf_16 balances once 2 of its 16 output fingers carry no nfet. With 15 nfets it is 11.9% apart, with 14 nfets 8.0%, and the larger first stage of 4 fingers at 0.995 um pfets, which the input capacitance allows (7.96 fF against the kit's 8.17 fF), brings it to 5.8% and the mean delay from 151.5 to 139.9 ps. 13 nfets of 0.42 um would balance better (6.3%) but sink 2809 uA, under the kit's 2966 uA.
 
-clkinv_16 does not balance. At the lightest loads the rise is the slower edge, and at the heaviest the fall, as soon as the nfets are few enough to slow it. The rise at 0.0005 pF stays between 26.8 and 27.6 ps for every candidate from 16 to 22 pfets, so the pfet count moves only the heavy loads. We read this as the pfet drains' own capacitance, which grows with their current. 16 nfets under 20 pfets are 1.8% apart at 2.348 pF but 16.7% at 0.0005 pF. 14 nfets under 20 pfets split the difference, 13.6% rise-slower at 0.0005 pF and 13.8% fall-slower at 2.348 pF, and that is the best-balanced candidate. The kit's clkinv_16, with pfet_01v8_hvt, is 5.8% apart at 0.0005 pF in the same bench. The miss stays on the pending list with its figure.
+clkinv_16 does not balance. At the lightest loads the rise is the slower edge, and at the heaviest the fall, as soon as the nfets are few enough to slow it. The rise at 0.0005 pF stays between 26.9 and 27.7 ps for every candidate from 16 to 22 pfets, so the pfet count moves only the heavy loads. We read this as the pfet drains' own capacitance, which grows with their current. 16 nfets under 20 pfets are 1.8% apart at 2.348 pF but 16.5% at 0.0005 pF. 14 nfets under 20 pfets split the difference, 13.6% rise-slower at 0.0005 pF and 13.8% fall-slower at 2.348 pF, and that is the best-balanced candidate. The kit's clkinv_16, with pfet_01v8_hvt, is 5.8% apart at 0.0005 pF in the same bench. The miss stays on the pending list with its figure.
 
-The chosen cells have no more input capacitance than the kit cells of the same name, and their delay on the worse edge is 0.76 (inv_8), 0.83 (buf_8), 0.82 (clkbuf_16) and 0.72 (clkinv_16) times the kit cell's. reports/sizing.md sets each beside the kit cell of the same name and the nearest cell, with the project's aims for delay, transition, input capacitance, energy and area, and names the aims that each cell misses.
+The chosen cells have no more input capacitance than the kit cells of the same name, and their delay on the worse edge is 0.76 (inv_8), 0.83 (buf_8), 0.82 (clkbuf_16) and 0.73 (clkinv_16) times the kit cell's, and 0.77 (inv_4), 0.71 (inv_16) and 0.73 (inv_24, against the kit's inv_16 at two thirds of its load). reports/sizing.md sets each beside the kit cell of the same name and the nearest cell, with the project's aims for delay, transition, input capacitance, energy and area, and names the aims that each cell misses.
 
 ### Inverters from D4 to D24
 
