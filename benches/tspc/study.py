@@ -587,12 +587,12 @@ def markdown(tables, writer):
         corners = table.corners()
         lines += [
             f"Run: {table.run}.", "",
-            "fmax_mhz is the highest frequency at which the 32-bit register shifts every bit right when clocked "
-            "through the cell and the supply model (Cd 2.25 pF, the least series resistance). Each step runs "
-            "the 500 MHz run's deck at its frequency for the flush and 16 more cycles, and samples every output "
-            "where an input edge starts, from the first cycle after the flush. The search is that of "
-            "fmax_ideal_mhz, eight coarse frequencies from 1 GHz, then five bisections. It is reported only. "
-            "Each entry gives fmax_mhz and, in parentheses, the last bisection step.", "",
+            "fmax_mhz is the highest frequency at which the 32-bit register shifts every bit right for the "
+            "bench's data pattern when clocked through the cell and the supply model (Cd 2.25 pF, the least "
+            "series resistance). Each step runs the 500 MHz run's deck at its frequency for the flush and 16 "
+            "more cycles, and samples every output where an input edge starts, from the first cycle after the flush. "
+            "The search is that of fmax_ideal_mhz, eight coarse frequencies from 1 GHz, then five bisections. It "
+            "is reported only. Each entry gives fmax_mhz and, in parentheses, the last bisection step.", "",
             "| cell | " + " | ".join(f"{corner} (MHz)" for corner in corners) + " |",
             "|---|" + "---:|" * len(corners)]
         for cell in ordered_cells(table):

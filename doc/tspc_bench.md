@@ -129,7 +129,7 @@ These targets run the bench outside CI through `signoff sim`, each into reports/
 |---|---|
 | `make tspc-kit` | our clkbuf_16 and clkinv_16 and the kit's, extracted with rc as the drive bench extracts them, at the three corners |
 | `make tspc96` | the four cells on a 96-bit register at tt (below) |
-| `make tspc-fmax` | fmax_mhz, the highest shifting frequency of the 32-bit register through each of the four cells and the supply, with the coarse list and bisection of fmax_ideal_mhz, 48 cycles a step; and fmax_ideal_mhz of the 32-bit register against the short register's, which must agree within the last bisection step or the short register is lengthened |
+| `make tspc-fmax` | fmax_mhz, the highest shifting frequency of the 32-bit register for the bench's data pattern through each of the four cells and the supply, with the coarse list and bisection of fmax_ideal_mhz, 48 cycles a step; and fmax_ideal_mhz of the 32-bit register against the short register's, which must agree within the last bisection step or the short register is lengthened |
 | `make tspc-crosscheck` | the comparisons below, into reports/tspc_crosscheck.md |
 
 ## 96 bits
@@ -172,7 +172,7 @@ In the CI run at commit d258f61 both clock cells meet the single-edge glitch, sl
 
 The 500 MHz peak comes in the first five cycles. Starting the clock steps the mean supply current from its leakage to about 0.31 mA (clkbuf_16 at tt, averaged over the last 16 cycles of a copy of the CI run's deck), and that step rings the loop. Each edge then lands on that ring as well as on the rings of the edges before it, which the choice of f0 only partly cancels. Over the last 16 cycles, once the step has decayed, the peak is about half the bound. The bench measures the whole run, as the row asks, and the miss stands.
 
-Through the buffer and the supply model the 32-bit register shifts right up to fmax_mhz of 2786 MHz with our clkbuf_16 and 3671 MHz with our clkinv_16 at tt, against 2629 and 4274 MHz with the kit's cells (run at commit 35384fc). That is well under fmax_ideal_mhz, because the buffered edge is far slower than the ideal 25 ps one.
+Through the buffer and the supply model the 32-bit register shifts right up to fmax_mhz of 2786 MHz with our clkbuf_16 and 3671 MHz with our clkinv_16 at tt, against 2629 and 4274 MHz with the kit's cells (run at commit 35384fc). That is well under fmax_ideal_mhz, because the buffered edge is far slower than the ideal 25 ps one. These figures hold only for the bench's pattern fed from the first cycle, and other data can fail below them. Through our clkbuf_16 the register drops bits below 2786 MHz when a run of zeros comes before the pattern, or when the pattern starts at its fourth bit. fmax_mhz is therefore no operating limit.
 
 The single-edge glitch follows eq. (8) closely, at 87% to 92% of the bound. A faster edge gives a larger glitch, so our cells, whose edges are faster than the kit's, sit closer to the bound than the kit's cells on the same register (reports/tspc.md).
 

@@ -161,7 +161,7 @@ At 96 bits no Cd meets both the 700 to 800 MHz window of f0 and Cd of at least 4
 
 Run: commit 35384fc, 2026-12-20 19:54 UTC, ngspice-45, 8 signoff sims at once, 564 s wall.
 
-fmax_mhz is the highest frequency at which the 32-bit register shifts every bit right when clocked through the cell and the supply model (Cd 2.25 pF, the least series resistance). Each step runs the 500 MHz run's deck at its frequency for the flush and 16 more cycles, and samples every output where an input edge starts, from the first cycle after the flush. The search is that of fmax_ideal_mhz, eight coarse frequencies from 1 GHz, then five bisections. It is reported only. Each entry gives fmax_mhz and, in parentheses, the last bisection step.
+fmax_mhz is the highest frequency at which the 32-bit register shifts every bit right for the bench's data pattern when clocked through the cell and the supply model (Cd 2.25 pF, the least series resistance). Each step runs the 500 MHz run's deck at its frequency for the flush and 16 more cycles, and samples every output where an input edge starts, from the first cycle after the flush. The search is that of fmax_ideal_mhz, eight coarse frequencies from 1 GHz, then five bisections. It is reported only. Each entry gives fmax_mhz and, in parentheses, the last bisection step.
 
 | cell | tt_025C_1v80 (MHz) | ss_100C_1v60 (MHz) | ff_n40C_1v95 (MHz) |
 |---|---:|---:|---:|
